@@ -1,0 +1,191 @@
+# Row cell builder
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import layers
+from .kit_bounds import read_kit
+from .magic_devices import Device, generate
+
+CONTACT = 160
+CONTACT_SPACE = 180
+CONTACT_IN_ACTIV = 70
+CONTACT_IN_POLY = 70
+METAL1_END = 50
+TAP_PITCH = 480
+TAP_OFFSET = 240
+VIA1 = 190
+VIA1_END = 50
+VIA1_SIDE = 10
+
+
+@dataclass
+class Placement:
+    device: Device
+    x: int
+    y: int
+    name: str
+
+
+@dataclass
+class CellLayout:
+    name: str
+    sites: int
+    kit: object = None
+    placements: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.kit is None:
+            self.kit = read_kit()
+        self.width = self.sites * self.kit.site_width
+        self.height = self.kit.site_height
+
+    # Devices and plain shapes
+
+    def device(self, name, kind, w, l, x, y):
+        """Place a generator device with its gate centred at (x, y)."""
+        placement = Placement(Device(kind, w, l), x, y, name)
+        self.placements.append(placement)
+        return placement
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+    def poly(self, x0, y0, x1, y1):
+        self.rect(layers.GATPOLY, x0, y0, x1, y1)
+
+    def metal1(self, x0, y0, x1, y1):
+        self.rect(layers.METAL1, x0, y0, x1, y1)
+
+    def metal2(self, x0, y0, x1, y1):
+        self.rect(layers.METAL2, x0, y0, x1, y1)
+
+    # Contacts and vias
+
+    def diff_contacts(self, x, bottom, top, metal=True):
+        """Contacts at x on Activ from bottom to top; returns the Metal1 box."""
+        span = top - bottom - 2 * CONTACT_IN_ACTIV
+        count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+        used = count * CONTACT + (count - 1) * CONTACT_SPACE
+        if used > span:
+            raise ValueError(f"{self.name}: no room for a contact at x={x} from {bottom} to {top}")
+        y = bottom + CONTACT_IN_ACTIV + (span - used) // 2
+        for _ in range(count):
+            self.rect(layers.CONT, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+            y += CONTACT + CONTACT_SPACE
+        first = bottom + CONTACT_IN_ACTIV + (span - used) // 2
+        box = (x - CONTACT // 2 - METAL1_END, first - METAL1_END,
+               x + CONTACT // 2 + METAL1_END, first + used + METAL1_END)
+        if metal:
+            self.metal1(*box)
+        return box
+
+    def poly_contact(self, x, y, metal=None):
+        """Gate contact centred at (x, y) with its poly pad; metal gives the Metal1 box."""
+        half = CONTACT // 2
+        self.rect(layers.CONT, x - half, y - half, x + half, y + half)
+        pad = half + CONTACT_IN_POLY
+        self.poly(x - pad, y - pad, x + pad, y + pad)
+        if metal is None:
+            metal = (x - half - METAL1_END, y - half - METAL1_END - 45,
+                     x + half + METAL1_END, y + half + METAL1_END + 45)
+        self.metal1(*metal)
+
+    def via1(self, x, y):
+        half = VIA1 // 2
+        self.rect(layers.VIA1, x - half, y - half, x + half, y + half)
+        self.metal1(x - half - VIA1_SIDE, y - half - VIA1_END, x + half + VIA1_SIDE, y + half + VIA1_END)
+        self.metal2(x - half - VIA1_END, y - half - VIA1_SIDE, x + half + VIA1_END, y + half + VIA1_SIDE)
+
+    # Pins
+
+    def pin(self, net, layer_name, x0, y0, x1, y1):
+        drawing, pin, _ = layers.PIN_LAYERS[layer_name]
+        self.rect(drawing, x0, y0, x1, y1)
+        self.rect(pin, x0, y0, x1, y1)
+        self.pins.append((net, layer_name, db.Box(x0, y0, x1, y1)))
+
+    # Row template
+
+    def template(self):
+        kit = self.kit
+        width = self.width
+        template = kit.template
+
+        # Supply rails
+        for net, (bottom, top) in (("VSS", kit.vss_rail), ("VDD", kit.vdd_rail)):
+            self.pin(net, "Metal1", 0, bottom, width, top)
+
+        # Substrate and well taps under the rails
+        self.rect(layers.ACTIV, 0, template.tap_activ_bottom, width, template.tap_activ_top)
+        self.rect(layers.PSD, -template.tap_psd_side_reach, template.tap_psd_bottom,
+                  width + template.tap_psd_side_reach, template.tap_psd_top)
+        self.rect(layers.ACTIV, 0, template.ntap_activ_bottom, width, template.ntap_activ_top)
+        for rail_y in ((template.tap_activ_bottom + template.tap_activ_top) // 2,
+                       (template.ntap_activ_bottom + template.ntap_activ_top) // 2):
+            for x in range(TAP_OFFSET, width, TAP_PITCH):
+                self.rect(layers.CONT, x - CONTACT // 2, rail_y - CONTACT // 2,
+                          x + CONTACT // 2, rail_y + CONTACT // 2)
+
+        # Wells, implants and markers
+        self.rect(layers.NWELL, -template.nwell_side_reach, template.nwell_bottom,
+                  width + template.nwell_side_reach, template.nwell_top)
+        self.rect(layers.PSD, -template.pmos_psd_side_reach, template.pmos_psd_bottom,
+                  width + template.pmos_psd_side_reach, template.pmos_psd_top)
+        self.rect(layers.PR_BOUNDARY, 0, 0, width, self.height)
+        self.rect(layers.DIGIBND, 0, 0, width, self.height)
+
+    # Output
+
+    def write(self, path, run_dir):
+        generated = generate([placement.device for placement in self.placements], run_dir)
+        layout = db.Layout()
+        layout.dbu = self.kit.dbu
+        top = layout.create_cell(self.name)
+        index = {}
+
+        def layer(pair):
+            if pair not in index:
+                index[pair] = layout.layer(*pair)
+            return index[pair]
+
+        # Copy device shapes, flattened
+        for placement in self.placements:
+            source = generated[placement.device]
+            cell = source.cell(placement.device.cell_name)
+            shift = db.Trans(placement.x, placement.y)
+            for pair in layers.DEVICE_LAYERS:
+                source_index = source.find_layer(*pair)
+                if source_index is None:
+                    continue
+                region = db.Region(cell.begin_shapes_rec(source_index))
+                top.shapes(layer(pair)).insert(region.transformed(shift))
+
+        # Draw wiring, template and labels
+        self.template()
+        for pair, box in self.shapes:
+            top.shapes(layer(pair)).insert(box)
+        for net, layer_name, box in self.pins:
+            text_layer = layers.PIN_LAYERS[layer_name][2]
+            top.shapes(layer(text_layer)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
+
+        # Merge each layer so shared diffusion and overlapping poly are one shape
+        for pair, layer_index in index.items():
+            if pair in (layers.METAL1_TEXT, layers.METAL2_TEXT, layers.METAL3_TEXT):
+                continue
+            shapes = top.shapes(layer_index)
+            region = db.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
+        return path
