@@ -1,0 +1,64 @@
+di_iso_lo_x1
+============
+
+di_iso_lo_x1 is a pass-gate isolation cell that holds its output low while isolation is asserted. It is used where a signal leaves a domain that may be switched off: while ISO_N is low, the output is 0 whatever A does, and A may float.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - A
+     - input
+     - VDD
+     - data from the domain that may be off
+   * - ISO_N
+     - input
+     - VDD
+     - isolation enable, asserted low
+   * - Y
+     - output
+     - VDD
+     - Y = A & ISO_N
+   * - VDD, VSS
+     - supply
+     -
+     - 1.2 V core supply and ground
+
+Circuit
+-------
+
+An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, MP_pass gated by ISO) passes A to the internal node X while ISO_N is high, and an NMOS clamp gated by ISO pulls X to VSS while it is low. Two inverters buffer X to Y. A reaches only the diffusion of the transmission gate, never a gate, so a floating A cannot turn any device on. A NAND-based cell would have symmetric inputs, so exchanging A and ISO_N would leave it electrically unchanged. The pass-gate form keeps the two pins distinct.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - W/L (um)
+   * - MN_iso, MP_iso
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.50/0.13, 0.75/0.13
+   * - MN_pass, MP_pass
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.50/0.13, 0.75/0.13
+   * - MN_clamp
+     - sg13_lv_nmos
+     - 0.50/0.13
+   * - MN_buf, MP_buf
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.50/0.13, 0.75/0.13
+   * - MN_out, MP_out
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.74/0.13, 1.00/0.13
+
+Layout
+------
+
+The cell is 8 sites wide (3.84 um by 3.78 um, 14.515 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The nine transistors need five gate columns in the NMOS row (output inverter, ISO inverter, pass NMOS, clamp and X inverter). At the kit's contacted gate pitch of 0.51 um, with one diffusion break between the two NMOS chains, the diffusion alone spans 3.58 um, which leaves 7 sites (3.36 um) out of reach. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
+
+The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um. The pin XB reaches the output inverter's gate over a Metal2 jumper, which is listed as an obstruction in the LEF.
+
+Timing and leakage figures come with the Liberty view, which is not built yet.

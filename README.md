@@ -1,0 +1,35 @@
+# Dimrail
+
+Dimrail is a set of circuit-level QA rules for IHP SG13G2 cells that cross between the 1.2 V core supply (VDD) and the 3.3 V I/O supply (VDDH). The kit's DRC and LVS decks prove geometry and connectivity. Dimrail reads the transistor netlist that the kit's KLayout LVS deck extracts and looks for the circuit mistakes that those decks cannot see: a pull-down too weak to flip a cross-coupled load, an NMOS-only pass device handing a weak 1 to a gate, a node left floating in some input state, and a ratioed path that burns static current. Standby leakage is the quantity that the rules protect.
+
+The rules are proved on the di_ library, a set of level-shifter and isolation cells drawn for the 3.78 um rows of sg13g2_stdcell. The cells are generated from source: Magic's sg13g2 device generators draw the transistors, klayout.db places and wires them on a row template read from the kit, and every schematic is hand-written CDL.
+
+## Commands
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayout, Netgen, ngspice and the sign-off tool `signoff` on your PATH. Both commands create the Python environment in `.venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef. |
+| `make check` | Runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
+
+`make views` copies rebuilt LEF files over the committed ones in views/lef after a deliberate layout change. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and is installed on the machine, not in this repository. It runs the kit's DRC on each cell and on abutted cells, LVS against the CDL, parasitic extraction, the LEF, originality, Liberty and re-simulation checks, and the project's own benches. Its configuration is signoff/dimrail.toml, which includes the locked limits in signoff/dimrail.limits.toml. Every check that is not met yet, and every cell, rule, view, study, fault case and block that is not built yet, stands in signoff/pending with its reason.
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
+| layout/ | row template from the kit, Magic device generator driver, klayout.db cell builder |
+| char/ | intent reader and the LEF writer |
+| views/ | committed LEF abstracts, each naming its generator |
+| benches/ | SPICE benches that signoff runs |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | cell datasheets and the design review record |
+| tests/ | pytest suites; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
