@@ -59,6 +59,6 @@ Layout
 
 The cell is 8 sites wide (3.84 um by 3.78 um, 14.515 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The nine transistors need five gate columns in the NMOS row (output inverter, ISO inverter, pass NMOS, clamp and X inverter). At the kit's contacted gate pitch of 0.51 um, with one diffusion break between the two NMOS chains, the diffusion alone spans 3.58 um, which leaves 7 sites (3.36 um) out of reach. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
 
-The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um. The pin XB reaches the output inverter's gate over a Metal2 jumper, which is listed as an obstruction in the LEF.
+The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um. The internal net XB reaches the output inverter's gate over a Metal2 jumper, which is listed as an obstruction in the LEF.
 
 Timing and leakage figures come with the Liberty view, which is not built yet.
