@@ -1,0 +1,135 @@
+Design review
+=============
+
+The first plan for Dimrail went through one round of design review before any design work began. The reviewers had no part in the plan and were given only the specification and the plan. Each finding was checked before the plan was changed, and no requirement was eased. The plan as fixed is the Dimrail architecture.
+
+The table gives each finding with its failing case, the fix that went into the plan and the test or run that you can look at to see it covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 17 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - Two up-shifters face each other across a shared VSS rail, one in the flipped row below. Their islands at 0.05 to 1.59 um and -1.59 to -0.05 um are 0.10 um apart. The DRC deck takes NWell nets from geometry, so the two islands are different nets and NW.b1 (1.8 um) fails. No island position in the 1.54 um window suits both this case and a kit cell below. All three reviewers found it.
+     - High
+     - The VDDH Metal3 strap is centred on the VSS rail line (y = 0), which the row flip leaves in place. A facing cell shares the strap, so facing islands are one net and NW.b (0.62 um) applies. The island bottom moves to 0.31 um, and to 0.39 um with finding 14.
+     - Signoff abutment with each cell against itself in every flip. The first routed block with two shifters facing across VSS.
+     - Open
+   * - 2
+     - The kit NWell edges vary. The bottom edge reaches down to 1.595 um in sg13g2_dlhq_1, to 1.615 um near a side in sg13g2_mux4_1 and to 1.65 um in sg13g2_dfrbp_2 and sg13g2_sdfrbp_1. Several cells reach 0.30 um beyond a side. An island at 0.05 um leaves 1.645 um to a dlhq_1 in the row below, and a side bound of 2.03 um leaves 1.737 um to an o21ai_1 neighbour.
+     - High
+     - A script computes the bounds over every kit cell at each build (worst case 1.595, 1.615, 4.17 and 0.30 um). Island sides are at 2.10 um and the bottom at 0.31 um, which leaves 1.905 um to a dlhq_1 below.
+     - ``layout/kit_bounds.py`` and ``tests/test_kit_bounds.py`` (a synthetic kit cell 1 nm past each worst case in both name orders, and a missing and a garbled LEF and GDS). Signoff abutment on di_iso_lo_x1.
+     - Covered. The second half, a routed block with a kit flip-flop facing a shifter, is open with the block.
+   * - 3
+     - With the island at 0.31 to 1.59 um and NW.c1 at 0.62 um, no hv P+ fits (0.04 um).
+     - High
+     - Every di\_ cell carries DigiBnd, the kit's marker for digital components (SG13G2 Layout Rules, section 8.1). Inside it NW.c1 is 0.31 um, which leaves room for hv P+ up to 0.66 um. The kit's maximal deck checks this rule as NW.c1.dig.
+     - The template draws every di\_ cell under DigiBnd (16/0), and signoff drc passes on di_iso_lo_x1.
+     - Partly covered. The hv case is open until di_lsup_x1 exists.
+   * - 4
+     - The DCVSL flip is judged at ss_cold only. At -40 C, 1.08 V and 3.6 V the ratio of pull-down to pull-up current is 0.95 at ss but 0.83 at sf in ngspice, so a pair at the margin passes Dimrail and fails at sf. A PMOS writer against a keeper's NMOS is worst at fs.
+     - High
+     - Unit currents and the margin study cover ss_cold, sf_cold and fs_cold, and each fight is judged at its worst point.
+     - Unit test with the worst point in both orders. Margin study sweep at the three points.
+     - Open
+   * - 5
+     - In core_off, A of di_lsup_en_x1 floats and is taken as mid-rail. The lv input inverter then counts as a VDD-to-VSS path although VDD is 0 V, so a clean cell fails the rule.
+     - Medium
+     - Each mode gives every supply its voltage, and sources at the same voltage are one node. A static path must join different voltages.
+     - Unit test in which di_lsup_en_x1 is clean in core_off and a VDDH-to-off-VDD path fires.
+     - Open
+   * - 6
+     - keeper_removed fires two rules. The floating node X, taken as X, turns on both devices of the next inverter, so the static-path rule fires as well.
+     - Medium
+     - In the static-path rule a floating internal net keeps its charge and is tried at 0 and at 1. Only declared floating inputs are taken as mid-rail.
+     - ``tests/cases`` keeper_removed fires exactly the floating rule.
+     - Open
+   * - 7
+     - The ratio rule assumed that sg13g2_buf_1 drives an input pin. sg13g2_nor4_1 pulls up through four series PMOS, about a quarter of buf_1, so a real block can write di_iso_latch_x1 more weakly than the cell check assumed.
+     - Medium
+     - The writer at an input pin is the weakest x1 kit stack for that edge (nor4_1 rising, nand4_1 falling). ``dimrail block`` repeats each fight with the real driver.
+     - Unit test for each edge. Block check of di_iso_latch_x1 A driven by a NOR-type gate.
+     - Open
+   * - 8
+     - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.
+     - Medium
+     - ``bias`` and ``levels`` in ``signoff/dimrail.toml`` are written from ``intent.toml`` by a script, and a test catches drift. Liberty gives input_signal_level VDDH on VDDH-domain inputs. vddh is a parameter of both locked corners.
+     - Signoff logic and arcs on di_lsdn_x1 and di_lsup_en_x1. The drift test.
+     - Open
+   * - 9
+     - Kit cells break Dimrail. sg13g2_antennanp holds only diodes, an unknown class that gives exit 2. In tiehi and tielo a diode-connected NMOS leaves a net that seeds to no fixed point or floats. The kit LVS deck's default flat mode loses the block hierarchy, and 8 flip-flops would seed 2^16 loop states.
+     - Medium
+     - Diode classes never conduct, tap classes are wires that name well nets, and a diode-connected MOS conducts one way. Blocks are extracted with ``--run_mode=deep`` and a flat result is an error. Kit cells in a block are held to the published kit findings.
+     - ``dimrail kit`` on all 84 cells with exit 0 or 1, never 2, and tiehi and tielo clean. ``dimrail block`` reports per-cell subcircuits.
+     - Open
+   * - 10
+     - The 35 um^2 area target for di_lsup_x1 does not close. x1 drive needs about 1.2 um of hv PMOS (72 uA per 0.30/0.45 um finger against 237 uA for the lv PMOS of buf_1). The island, its side bounds and the NWell of the lv inverter come to about 21 sites.
+     - Medium
+     - Budget 40 um^2 (21 sites) and goal 35 um^2. The estimate is in Dimrail architecture, section First size estimate.
+     - Signoff figure di_lsup_x1.area_um2 as a goal.
+     - Open
+   * - 11
+     - CI on 2 cores. The figures in the plan give at least 56 min before faults, re-simulation, block extraction and ``dimrail kit``, which alone takes about 14 min.
+     - Medium
+     - Each step is budgeted at 2 cores (59 min in all) and 8 cores (20 min). ``dimrail kit`` leaves the gating run. Liberty is made at two corners and the cold points run through spec rows.
+     - ``.ci/run`` prints the time of each step at every landing.
+     - Covered. It is measured at each landing, against the budget table in Dimrail architecture, section Budgets.
+   * - 12
+     - di_lsdn_x1 with VDDH off and VDD on. A floats into the hv inverter on VDD, a static path that no declared mode shows.
+     - Low
+     - Down-shifters are declared not specified for that mode, and the datasheet says so. Dimrail shows the path when it is asked for that mode.
+     - Unit test in which the lsdn mode with VDDH off fires the static-path rule.
+     - Open
+   * - 13
+     - weak_pulldown shrunk only below the rule's margin may still flip in ngspice, so its fault entry on the flip bench catches nothing.
+     - Low
+     - The case shrinks the pull-downs below the ngspice failure width at ss_cold.
+     - ``[[fault]]`` entry whose fails names the spec flip row.
+     - Open
+   * - 14
+     - Found after the round by a probe layout of the fixes for 1 to 3. A kit cell facing across VSS has its substrate tap 0.15 um (Activ) and 0.18 um (pSD) past the line. An island at 0.31 um breaks NW.f and a ThickGateOx bottom at 0.40 um breaks TGO.b. The hv PMOS pSD (0.40 um around the gate) falls within pSD.b of the tap's pSD.
+     - High
+     - Island bottom at 0.39 um and ThickGateOx bottom at 0.43 um, which also meets TGO.e to the mirrored copy. The hv PMOS pSD is extended to the VSS line, where it merges with the facing pSD. P+ active runs from 0.70 to 1.28 um and hv NMOS active from 2.08 to 3.08 um.
+     - The kit_bounds test. Signoff abutment. The array DRC test that comes with di_lsup_x1.
+     - Open
+
+Cases from the second review
+----------------------------
+
+A later reading of the plan raised three more cases, found without simulation. Each was then run in the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 20 10
+
+   * - No.
+     - Failing case
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - The block check misses a 1.2 V driver on a 3.3 V input. A 1.2 V flip-flop driving EN of di_lsup_en_x1 leaves its hv EN inverter with both devices on (PMOS V_GS = 1.2 - 3.3 = -2.1 V, NMOS V_GS = 1.2 V). This is a continuous VDDH-to-VSS path, and the block rules as planned (lv gate on a VDDH net, undriven input, ratioed input) do not report it. A kit buffer that the flow inserts between a 3.3 V input port and A of di_lsdn has the same effect.
+     - The block rule gives every top-level port a domain. On every block net it compares the driver's supply with the level that each receiving pin requires, and a mismatch is a finding.
+     - ``dimrail block``
+     - Holds. An ngspice run of ``benches/studies/hv_inverter_low_input.sp`` at tt (hv 0.5/0.45 um devices, VDDH 3.3 V) draws 30.3 uA from VDDH with the input at 1.2 V and 0.15 pA with it at 3.3 V, and the output sits at 2.72 V. The block rule is not built yet and is listed in ``signoff/pending`` as unbuilt:rule:block-levels.
+   * - 2
+     - One ratio margin cannot serve both the DCVSL pair and the keeper. At sf_cold a 1.9 um pull-down has a ratio of 0.83, and the flip fails between 1.2 and 1.4 um (ratio about 0.52 to 0.61). A mismatch factor of 1.4 therefore gives a margin of at most 0.86, while a keeper write at ratio 0.9 can stop X short of the inverter's trip point and still pass. The write bench runs only at tt and ss, although fs_cold is hardest for writing a 1.
+     - Each fight type and write direction has a separate margin, taken from its ngspice failure boundary. The flip and write benches also run at sf_cold and fs_cold.
+     - The ratio rule and the ratio margin study.
+     - Not built yet. Listed in ``signoff/pending`` as unbuilt:rule:ratio, unbuilt:study:ratio-margin and unbuilt:study:cold-benches.
+   * - 3
+     - Isolation-cell leakage drawn through pin A is not counted. With ISO_N = 0 and A = 1, X is clamped to 0 and both off devices of the transmission gate leak from A through the clamp to VSS. A leakage figure taken from the VDD current leaves this out.
+     - Leakage in a state is the net power delivered by all sources, input pins included.
+     - The bench ``benches/iso_lo_standby.sp`` and the signoff spec row iso_lo_standby_leakage, which hold the all-sources leakage of every input state of di_iso_lo_x1 at tt to at most 2x sg13g2_buf_1.
+     - See result below.
+
+The result for case 3 is read from the spec row iso_lo_standby_leakage at tt.
+
+When you change the architecture, the change gets the same design review, by a fresh reviewer who sees only the specification and the changed plan.
