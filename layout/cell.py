@@ -90,6 +90,7 @@ class CellLayout:
         self.rect(layers.CONT, x - half, y - half, x + half, y + half)
         pad = half + CONTACT_IN_POLY
         self.poly(x - pad, y - pad, x + pad, y + pad)
+        # Stretch the default pad to the Metal1 minimum area (0.09 um^2)
         if metal is None:
             metal = (x - half - METAL1_END, y - half - METAL1_END - 45,
                      x + half + METAL1_END, y + half + METAL1_END + 45)

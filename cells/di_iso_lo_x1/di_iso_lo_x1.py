@@ -7,11 +7,11 @@ LV_P = "sg13_lv_pmos"
 L = 130
 GATE = L // 2
 
-# Gate columns: output inverter, ISO inverter, pass gate, clamp, X inverter
-E, A_GATE, C, B, D = 535, 1120, 2210, 2720, 3305
+# Gate columns
+OUT_GATE, ISO_GATE, PASS_GATE, CLAMP_GATE, BUF_GATE = 535, 1120, 2210, 2720, 3305
 
 # Diffusion contact columns
-Y_COL, VSS1, ISO_COL, A_COL, X_COL, VSS2, XB_COL = 280, 825, 1375, 1955, 2465, 3010, 3560
+Y_COLUMN, VSS1, ISO_COLUMN, A_COLUMN, X_COLUMN, VSS2, XB_COLUMN = 280, 825, 1375, 1955, 2465, 3010, 3560
 VDD2 = 3050
 
 # Rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
@@ -31,56 +31,56 @@ def pmos(cell, name, w, x):
 
 def draw(cell):
     # Output inverter and ISO inverter share one diffusion run
-    out_n = nmos(cell, "MN_out", 740, E)
-    out_p = pmos(cell, "MP_out", 1000, E)
-    iso_n = nmos(cell, "MN_iso", 500, A_GATE)
-    iso_p = pmos(cell, "MP_iso", 750, A_GATE)
+    out_n = nmos(cell, "MN_out", 740, OUT_GATE)
+    out_p = pmos(cell, "MP_out", 1000, OUT_GATE)
+    iso_n = nmos(cell, "MN_iso", 500, ISO_GATE)
+    iso_p = pmos(cell, "MP_iso", 750, ISO_GATE)
 
     # Pass gate, clamp and X inverter
-    pass_n = nmos(cell, "MN_pass", 500, C)
-    pass_p = pmos(cell, "MP_pass", 750, C)
-    nmos(cell, "MN_clamp", 500, B)
-    buf_n = nmos(cell, "MN_buf", 500, D)
-    buf_p = pmos(cell, "MP_buf", 750, D)
+    pass_n = nmos(cell, "MN_pass", 500, PASS_GATE)
+    pass_p = pmos(cell, "MP_pass", 750, PASS_GATE)
+    nmos(cell, "MN_clamp", 500, CLAMP_GATE)
+    buf_n = nmos(cell, "MN_buf", 500, BUF_GATE)
+    buf_p = pmos(cell, "MP_buf", 750, BUF_GATE)
 
     # Gate poly through the band
     endcap = 180
     n_gate_top = N_TOP + endcap
     p_gate_bottom = P_BOTTOM - endcap
-    for x in (E, A_GATE, D):
+    for x in (OUT_GATE, ISO_GATE, BUF_GATE):
         cell.poly(x - GATE, n_gate_top - 10, x + GATE, p_gate_bottom + 10)
 
     # ISO_N strap from the ISO inverter gate to the pass NMOS
-    cell.poly(A_GATE - GATE, LOW_Y - 150, C + GATE, LOW_Y - 20)
-    cell.poly(C - GATE, n_gate_top - 10, C + GATE, LOW_Y - 20)
+    cell.poly(ISO_GATE - GATE, LOW_Y - 150, PASS_GATE + GATE, LOW_Y - 20)
+    cell.poly(PASS_GATE - GATE, n_gate_top - 10, PASS_GATE + GATE, LOW_Y - 20)
     cell.poly_contact(935, LOW_Y, metal=(790, 1420, 1065, 1750))
     cell.pin("ISO_N", "Metal1", 790, 1420, 1065, 1750)
 
     # ISO strap to the pass PMOS and the clamp
     cell.poly_contact(1515, HIGH_Y, metal=(1385, 1950, 1645, 2210))
-    cell.poly(1365, HIGH_Y - 150, B + GATE, HIGH_Y - 20)
-    cell.poly(C - GATE, HIGH_Y - 150, C + GATE, p_gate_bottom + 10)
-    cell.poly(B - GATE, n_gate_top - 10, B + GATE, HIGH_Y - 20)
+    cell.poly(1365, HIGH_Y - 150, CLAMP_GATE + GATE, HIGH_Y - 20)
+    cell.poly(PASS_GATE - GATE, HIGH_Y - 150, PASS_GATE + GATE, p_gate_bottom + 10)
+    cell.poly(CLAMP_GATE - GATE, n_gate_top - 10, CLAMP_GATE + GATE, HIGH_Y - 20)
 
     # Gate contacts of the two buffer inverters
     cell.poly_contact(720, HIGH_Y, metal=(590, 1935, 905, 2225))
     cell.poly_contact(3120, HIGH_Y, metal=(2990, 1950, 3250, 2210))
 
     # Diffusion contacts
-    y_n = cell.diff_contacts(Y_COL, *out_n)
-    y_p = cell.diff_contacts(Y_COL, *out_p)
+    y_n = cell.diff_contacts(Y_COLUMN, *out_n)
+    y_p = cell.diff_contacts(Y_COLUMN, *out_p)
     vss1 = cell.diff_contacts(VSS1, iso_n[0], 1260)
     vdd1 = cell.diff_contacts(VSS1, 2600, iso_p[1])
-    iso_n_box = cell.diff_contacts(ISO_COL, *iso_n)
-    iso_p_box = cell.diff_contacts(ISO_COL, *iso_p)
-    a_n = cell.diff_contacts(A_COL, *pass_n)
-    a_p = cell.diff_contacts(A_COL, *pass_p)
-    x_n = cell.diff_contacts(X_COL, *pass_n)
-    x_p = cell.diff_contacts(X_COL, *pass_p)
+    iso_n_box = cell.diff_contacts(ISO_COLUMN, *iso_n)
+    iso_p_box = cell.diff_contacts(ISO_COLUMN, *iso_p)
+    a_n = cell.diff_contacts(A_COLUMN, *pass_n)
+    a_p = cell.diff_contacts(A_COLUMN, *pass_p)
+    x_n = cell.diff_contacts(X_COLUMN, *pass_n)
+    x_p = cell.diff_contacts(X_COLUMN, *pass_p)
     vss2 = cell.diff_contacts(VSS2, *buf_n)
     vdd2 = cell.diff_contacts(VDD2, 2600, buf_p[1])
-    xb_n = cell.diff_contacts(XB_COL, *buf_n)
-    xb_p = cell.diff_contacts(XB_COL, *buf_p)
+    xb_n = cell.diff_contacts(XB_COLUMN, *buf_n)
+    xb_p = cell.diff_contacts(XB_COLUMN, *buf_p)
 
     # Rail stubs
     vss_top = cell.kit.vss_rail[1]
@@ -99,8 +99,8 @@ def draw(cell):
     # X to the buffer gate, XB over Metal2 to the output gate
     cell.metal1(x_n[2] - 10, 1950, 3000, 2210)
     cell.via1(720, HIGH_Y)
-    cell.via1(XB_COL, HIGH_Y)
-    cell.metal2(720 - 105, HIGH_Y - 105, XB_COL + 105, HIGH_Y + 105)
+    cell.via1(XB_COLUMN, HIGH_Y)
+    cell.metal2(720 - 105, HIGH_Y - 105, XB_COLUMN + 105, HIGH_Y + 105)
 
     # Pins
     cell.pin("A", "Metal1", a_n[0], a_n[1], a_n[2], a_p[3])

@@ -1,0 +1,67 @@
+* di_iso_lo_x1 standby leakage
+
+.param vdd=1.2
+
+* Give each input state its own cell and sources. The suffix names the levels of A and ISO_N.
+* Leakage is the power from every source, the input pins included, because with ISO_N low
+* and A high the pass gate leaks from A through the clamp, which no VDD current shows.
+
+* A = 0, ISO_N = 0
+vdd_a0_iso0 vdd_a0_iso0 0 {vdd}
+vss_a0_iso0 vss_a0_iso0 0 0
+va_a0_iso0 a_a0_iso0 0 0
+viso_a0_iso0 iso_n_a0_iso0 0 0
+xiso0 a_a0_iso0 iso_n_a0_iso0 y_a0_iso0 vdd_a0_iso0 vss_a0_iso0 di_iso_lo_x1
+
+* A = 1, ISO_N = 0
+vdd_a1_iso0 vdd_a1_iso0 0 {vdd}
+vss_a1_iso0 vss_a1_iso0 0 0
+va_a1_iso0 a_a1_iso0 0 {vdd}
+viso_a1_iso0 iso_n_a1_iso0 0 0
+xiso1 a_a1_iso0 iso_n_a1_iso0 y_a1_iso0 vdd_a1_iso0 vss_a1_iso0 di_iso_lo_x1
+
+* A = 0, ISO_N = 1
+vdd_a0_iso1 vdd_a0_iso1 0 {vdd}
+vss_a0_iso1 vss_a0_iso1 0 0
+va_a0_iso1 a_a0_iso1 0 0
+viso_a0_iso1 iso_n_a0_iso1 0 {vdd}
+xiso2 a_a0_iso1 iso_n_a0_iso1 y_a0_iso1 vdd_a0_iso1 vss_a0_iso1 di_iso_lo_x1
+
+* A = 1, ISO_N = 1
+vdd_a1_iso1 vdd_a1_iso1 0 {vdd}
+vss_a1_iso1 vss_a1_iso1 0 0
+va_a1_iso1 a_a1_iso1 0 {vdd}
+viso_a1_iso1 iso_n_a1_iso1 0 {vdd}
+xiso3 a_a1_iso1 iso_n_a1_iso1 y_a1_iso1 vdd_a1_iso1 vss_a1_iso1 di_iso_lo_x1
+
+.control
+op
+
+* Sum the power from every source
+* A source's current is positive into its plus node, so the current into the cell is -i().
+foreach state a0_iso0 a1_iso0 a0_iso1 a1_iso1
+  let pin_a_{$state} = -v(a_{$state}) * i(va_{$state}) * 1e12
+  let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(iso_n_{$state}) * i(viso_{$state})) * 1e12 + pin_a_{$state}
+end
+
+* Report each state
+let leak_a0_iso0_pw = leak_a0_iso0
+let leak_a1_iso0_pw = leak_a1_iso0
+let leak_a0_iso1_pw = leak_a0_iso1
+let leak_a1_iso1_pw = leak_a1_iso1
+print leak_a0_iso0_pw leak_a1_iso0_pw leak_a0_iso1_pw leak_a1_iso1_pw
+
+* Find the worst state
+let leak_worst_pw = leak_a0_iso0
+let worst_pin_a = pin_a_a0_iso0
+foreach state a1_iso0 a0_iso1 a1_iso1
+  if leak_{$state} > leak_worst_pw
+    let leak_worst_pw = leak_{$state}
+    let worst_pin_a = pin_a_{$state}
+  end
+end
+let leak_worst_pin_a_pct = 100 * worst_pin_a / leak_worst_pw
+print leak_worst_pw leak_worst_pin_a_pct
+.endc
+
+.end
