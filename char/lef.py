@@ -57,12 +57,19 @@ def pin_shapes(layout, cell):
                 if shape.is_text():
                     labels.append((shape.text.string, shape.text.trans.disp))
         used = db.Region()
+        owners = {}
         for net, point in labels:
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             mark = marks.interacting(probe)
             if mark.is_empty():
                 raise LefError(f"label {net} on {name} lies on no pin shape")
             shapes = metal.interacting(mark)
+            if shapes.is_empty():
+                raise LefError(f"pin {net} on {name} has no metal under it")
+            for polygon in shapes.each():
+                other = owners.setdefault(str(polygon), net)
+                if other != net:
+                    raise LefError(f"pins {other} and {net} share metal on {name}")
             pins.setdefault(net, {}).setdefault(name, db.Region())
             pins[net][name] += shapes
             used += shapes

@@ -61,12 +61,13 @@ def tcl_script(devices):
 def generate(devices, run_dir):
     """Run Magic once for every distinct device and return {Device: klayout Cell layout}."""
     devices = sorted(set(devices), key=lambda device: device.cell_name)
+    script_text = tcl_script(devices)
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     script = run_dir / "devices.tcl"
-    script.write_text(tcl_script(devices))
+    script.write_text(script_text)
     if shutil.which("magic") is None:
         raise DeviceError("magic is not on PATH")
 

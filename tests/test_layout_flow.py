@@ -168,7 +168,7 @@ BAD_INTENTS = {
     "no_direction": (GOOD_INTENT.replace('direction = "input"\n', ""), "pin A has no direction"),
     "bad_direction": (GOOD_INTENT.replace('"input"', '"in"'), "pin A has no direction"),
     "pin_not_table": (GOOD_INTENT.replace('[pins.A]\ndirection = "input"\ndomain = "VDD"\n',
-                                          '[pins]\nA = "input"\n'), "pin A has no direction"),
+                                          '[pins]\nA = "input"\n'), "pin A is not a table"),
     "unknown_domain": (GOOD_INTENT.replace('domain = "VDD"', 'domain = "VDDH"'),
                        "pin A names no supply"),
 }
