@@ -55,9 +55,11 @@ print leak_a0_iso0_pw leak_a1_iso0_pw leak_a0_iso1_pw leak_a1_iso1_pw
 let leak_worst_pw = leak_a0_iso0
 let worst_pin_a = pin_a_a0_iso0
 foreach state a1_iso0 a0_iso1 a1_iso1
-  if leak_{$state} > leak_worst_pw
-    let leak_worst_pw = leak_{$state}
-    let worst_pin_a = pin_a_{$state}
+  let candidate = leak_{$state}
+  let candidate_pin_a = pin_a_{$state}
+  if candidate > leak_worst_pw
+    let leak_worst_pw = candidate
+    let worst_pin_a = candidate_pin_a
   end
 end
 let leak_worst_pin_a_pct = 100 * worst_pin_a / leak_worst_pw

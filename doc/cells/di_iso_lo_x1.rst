@@ -61,4 +61,32 @@ The cell is 8 sites wide (3.84 um by 3.78 um, 14.515 um^2, figure di_iso_lo_x1.a
 
 The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um. The internal net XB reaches the output inverter's gate over a Metal2 jumper, which is listed as an obstruction in the LEF.
 
-Timing and leakage figures come with the Liberty view, which is not built yet.
+Leakage
+-------
+
+Leakage in an input state is the net power delivered by every source, the input pins included. With ISO_N low and A high, X is clamped to VSS and the two off devices of the transmission gate leak from A through the clamp, so a figure taken from the VDD current alone would leave out about a quarter of the total. The table gives the figures of the bench ``benches/iso_lo_standby.sp`` on the extracted netlist at tt (1.2 V, 25 C), from ``signoff sim signoff/dimrail.toml iso_lo_standby --corner tt``.
+
+.. list-table:: Leakage at tt, all sources
+   :header-rows: 1
+
+   * - A
+     - ISO_N
+     - leakage (pW)
+   * - 0
+     - 0
+     - 135.3
+   * - 1
+     - 0
+     - 185.4
+   * - 0
+     - 1
+     - 164.6
+   * - 1
+     - 1
+     - 165.9
+
+The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_lo_standby_leakage holds. In that state 27.4% of the power enters through A. At ss (1.08 V, 125 C) the worst state is A = 0, ISO_N = 1 at 983 pW. The limit is stated at tt only.
+
+The bench's sum was compared once with the source currents of the same state: 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.
+
+Timing figures come with the Liberty view, which is not built yet.
