@@ -284,3 +284,12 @@ def test_pin_without_metal(tmp_path, kit):
     with pytest.raises(LefError, match=r"\bA\b"):
         text = write_lef(gds, PROBE, PROBE_INTENT, kit)
         print(f"  abstract written anyway, pin A has {len(parse_lef(text).pins['A'].rects)} rects")
+
+
+def test_pins_sharing_metal(tmp_path, kit):
+    print("labels A and VSS on one merged Metal1 polygon")
+    shapes = probe_shapes()
+    shapes[layers.METAL1] = shapes[layers.METAL1] + [db.Box(300, 200, 560, 1400)]
+    gds = write_probe(tmp_path / "probe.gds", shapes)
+    with pytest.raises(LefError, match="share metal on Metal1"):
+        write_lef(gds, PROBE, PROBE_INTENT, kit)
