@@ -1,0 +1,93 @@
+# Standby leakage bench arithmetic
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "iso_lo_standby.sp"
+VDD = 1.2
+STATES = ("a0_iso0", "a1_iso0", "a0_iso1", "a1_iso1")
+
+
+def stub(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
+    """Resistor stand-in for the cell, so every state's power is V^2/R."""
+    return f"""* resistor stand-in
+.subckt di_iso_lo_x1 A ISO_N Y VDD VSS
+r_vdd VDD VSS {r_vdd}
+r_a A VSS {r_a}
+r_iso ISO_N VSS {r_iso}
+r_vdd_a VDD A {r_vdd_a}
+r_vdd_iso VDD ISO_N {r_vdd_iso}
+r_y Y VSS 1e12
+.ends
+"""
+
+
+def expected(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
+    """Power delivered by every source in each state; an input at 0 V returns current for free."""
+    power = {}
+    for state in STATES:
+        a = VDD if state.startswith("a1") else 0.0
+        iso = VDD if state.endswith("iso1") else 0.0
+        total = (VDD ** 2 / r_vdd + a ** 2 / r_a + iso ** 2 / r_iso
+                 + (VDD - a) * VDD / r_vdd_a + (VDD - iso) * VDD / r_vdd_iso)
+        power[state] = total * 1e12
+    return power
+
+
+def run_bench(tmp_path, resistors):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    deck = tmp_path / "bench.sp"
+    text = BENCH.read_text()
+    title, rest = text.split("\n", 1)
+    deck.write_text(f"{title}\n.include stub.sp\n{rest}")
+    (tmp_path / "stub.sp").write_text(stub(*resistors))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "rror" in output:
+        raise RuntimeError(f"ngspice failed:\n{output}")
+    figures = dict((name, float(value)) for name, value in
+                   re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    return figures
+
+
+@pytest.mark.parametrize("resistors, worst", [
+    ((1e10, 1e9, 2e9, 1e12, 1e12), "a1_iso1"),
+    ((1e10, 1e12, 1e12, 1e9, 2e9), "a0_iso0"),
+    ((1e10, 1e9, 1e12, 1e12, 1e9), "a1_iso0"),
+    ((1e10, 1e12, 1e9, 1e9, 1e12), "a0_iso1"),
+])
+def test_worst_state(tmp_path, resistors, worst):
+    print(f"stand-in {resistors}: worst state should be {worst}")
+    figures = run_bench(tmp_path, resistors)
+    power = expected(*resistors)
+    for state in STATES:
+        assert figures[f"leak_{state}_pw"] == pytest.approx(power[state], rel=1e-3)
+    assert figures["leak_worst_pw"] == pytest.approx(power[worst], rel=1e-3)
+    assert max(power, key=power.get) == worst
+
+
+def test_pin_a_share(tmp_path):
+    print("pin A share of the worst state against V^2/R")
+    resistors = (1e10, 1e9, 1e12, 1e12, 1e9)
+    figures = run_bench(tmp_path, resistors)
+    power = expected(*resistors)
+    share = 100 * (VDD ** 2 / 1e9 * 1e12) / power["a1_iso0"]
+    assert figures["leak_worst_pin_a_pct"] == pytest.approx(share, rel=1e-3)
+
+
+def test_missing_cell_fails(tmp_path):
+    print("bench without any cell must fail")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(BENCH.read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0 or "rror" in output
+    assert not re.search(r"^leak_worst_pw\s*=", output, re.MULTILINE)
