@@ -12,7 +12,7 @@ OUT_GATE, ISO_GATE, PASS_GATE, CLAMP_GATE, BUF_GATE = 535, 1120, 2210, 2720, 330
 
 # Diffusion contact columns
 Y_COLUMN, VSS1, ISO_COLUMN, A_COLUMN, X_COLUMN, VSS2, XB_COLUMN = 280, 825, 1375, 1955, 2465, 3010, 3560
-VDD2 = 3050
+VDD1, VDD2 = 825, 3050
 
 # Rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
 N_TOP, P_BOTTOM = 1330, 2300
@@ -70,7 +70,7 @@ def draw(cell):
     y_n = cell.diff_contacts(Y_COLUMN, *out_n)
     y_p = cell.diff_contacts(Y_COLUMN, *out_p)
     vss1 = cell.diff_contacts(VSS1, iso_n[0], 1260)
-    vdd1 = cell.diff_contacts(VSS1, 2600, iso_p[1])
+    vdd1 = cell.diff_contacts(VDD1, 2600, iso_p[1])
     iso_n_box = cell.diff_contacts(ISO_COLUMN, *iso_n)
     iso_p_box = cell.diff_contacts(ISO_COLUMN, *iso_p)
     a_n = cell.diff_contacts(A_COLUMN, *pass_n)
