@@ -19,6 +19,9 @@ TAP_OFFSET = 240
 VIA1 = 190
 VIA1_END = 50
 VIA1_SIDE = 10
+VIA2 = 190
+VIA2_END = 50
+VIA2_SIDE = 5
 
 
 @dataclass
@@ -27,6 +30,7 @@ class Placement:
     x: int
     y: int
     name: str
+    layers: tuple = layers.DEVICE_LAYERS
 
 
 @dataclass
@@ -37,18 +41,23 @@ class CellLayout:
     placements: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    core_well: tuple = None
+    tap_cuts: list = field(default_factory=list)
 
     def __post_init__(self):
         if self.kit is None:
             self.kit = read_kit()
         self.width = self.sites * self.kit.site_width
         self.height = self.kit.site_height
+        if self.core_well is None:
+            self.core_well = (0, self.width)
 
     # Devices and plain shapes
 
-    def device(self, name, kind, w, l, x, y):
-        """Place a generator device with its gate centred at (x, y)."""
-        placement = Placement(Device(kind, w, l), x, y, name)
+    def device(self, name, kind, w, l, x, y, skip=()):
+        """Place a generator device with its gate centred at (x, y), leaving out the skip layers."""
+        kept = tuple(pair for pair in layers.DEVICE_LAYERS if pair not in skip)
+        placement = Placement(Device(kind, w, l), x, y, name, kept)
         self.placements.append(placement)
         return placement
 
@@ -66,7 +75,7 @@ class CellLayout:
 
     # Contacts and vias
 
-    def diff_contacts(self, x, bottom, top, metal=True):
+    def diff_contacts(self, x, bottom, top, metal=True, side=METAL1_END):
         """Contacts at x on Activ from bottom to top; returns the Metal1 box."""
         span = top - bottom - 2 * CONTACT_IN_ACTIV
         count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
@@ -78,8 +87,8 @@ class CellLayout:
             self.rect(layers.CONT, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
             y += CONTACT + CONTACT_SPACE
         first = bottom + CONTACT_IN_ACTIV + (span - used) // 2
-        box = (x - CONTACT // 2 - METAL1_END, first - METAL1_END,
-               x + CONTACT // 2 + METAL1_END, first + used + METAL1_END)
+        box = (x - CONTACT // 2 - side, first - METAL1_END,
+               x + CONTACT // 2 + side, first + used + METAL1_END)
         if metal:
             self.metal1(*box)
         return box
@@ -102,6 +111,13 @@ class CellLayout:
         self.metal1(x - half - VIA1_SIDE, y - half - VIA1_END, x + half + VIA1_SIDE, y + half + VIA1_END)
         self.metal2(x - half - VIA1_END, y - half - VIA1_SIDE, x + half + VIA1_END, y + half + VIA1_SIDE)
 
+    def via2(self, x, y):
+        half = VIA2 // 2
+        self.rect(layers.VIA2, x - half, y - half, x + half, y + half)
+        self.metal2(x - half - VIA2_SIDE, y - half - VIA2_END, x + half + VIA2_SIDE, y + half + VIA2_END)
+        self.rect(layers.METAL3, x - half - VIA2_END, y - half - VIA2_SIDE,
+                  x + half + VIA2_END, y + half + VIA2_SIDE)
+
     # Pins
 
     def pin(self, net, layer_name, x0, y0, x1, y1):
@@ -116,27 +132,45 @@ class CellLayout:
         kit = self.kit
         width = self.width
         template = kit.template
+        well_left, well_right = self.core_well
 
         # Supply rails
         for net, (bottom, top) in (("VSS", kit.vss_rail), ("VDD", kit.vdd_rail)):
             self.pin(net, "Metal1", 0, bottom, width, top)
 
-        # Substrate and well taps under the rails
-        self.rect(layers.ACTIV, 0, template.tap_activ_bottom, width, template.tap_activ_top)
+        # Substrate tap under VSS, cut where a VDDH island sits
+        tap = db.Region(db.Box(0, template.tap_activ_bottom, width, template.tap_activ_top))
+        for left, right in self.tap_cuts:
+            tap -= db.Region(db.Box(left, template.tap_activ_bottom, right, template.tap_activ_top))
+        for piece in tap.each():
+            box = piece.bbox()
+            self.rect(layers.ACTIV, box.left, box.bottom, box.right, box.top)
         self.rect(layers.PSD, -template.tap_psd_side_reach, template.tap_psd_bottom,
                   width + template.tap_psd_side_reach, template.tap_psd_top)
-        self.rect(layers.ACTIV, 0, template.ntap_activ_bottom, width, template.ntap_activ_top)
-        for rail_y in ((template.tap_activ_bottom + template.tap_activ_top) // 2,
-                       (template.ntap_activ_bottom + template.ntap_activ_top) // 2):
-            for x in range(TAP_OFFSET, width, TAP_PITCH):
-                self.rect(layers.CONT, x - CONTACT // 2, rail_y - CONTACT // 2,
-                          x + CONTACT // 2, rail_y + CONTACT // 2)
+        tap_y = (template.tap_activ_bottom + template.tap_activ_top) // 2
+        for x in range(TAP_OFFSET, width, TAP_PITCH):
+            contact = db.Box(x - CONTACT // 2, tap_y - CONTACT // 2, x + CONTACT // 2, tap_y + CONTACT // 2)
+            if (db.Region(contact.enlarged(CONTACT_IN_ACTIV, 0)) - tap).is_empty():
+                self.rect(layers.CONT, contact.left, contact.bottom, contact.right, contact.top)
 
-        # Wells, implants and markers
-        self.rect(layers.NWELL, -template.nwell_side_reach, template.nwell_bottom,
+        # Well tap under VDD
+        self.rect(layers.ACTIV, 0, template.ntap_activ_bottom, width, template.ntap_activ_top)
+        ntap_y = (template.ntap_activ_bottom + template.ntap_activ_top) // 2
+        for x in range(TAP_OFFSET, width, TAP_PITCH):
+            self.rect(layers.CONT, x - CONTACT // 2, ntap_y - CONTACT // 2,
+                      x + CONTACT // 2, ntap_y + CONTACT // 2)
+
+        # Core well, with a full-width band along the top edge where it is narrower than the cell.
+        # The band stops where a flipped row above starts its own well, so any neighbour above
+        # merges with it; a well edge ending on the top edge would leave a notch under NW.b.
+        self.rect(layers.NWELL, well_left - template.nwell_side_reach, template.nwell_bottom,
+                  well_right + template.nwell_side_reach, template.nwell_top)
+        self.rect(layers.NWELL, -template.nwell_side_reach, 2 * self.height - template.nwell_top,
                   width + template.nwell_side_reach, template.nwell_top)
-        self.rect(layers.PSD, -template.pmos_psd_side_reach, template.pmos_psd_bottom,
-                  width + template.pmos_psd_side_reach, template.pmos_psd_top)
+
+        # Implants and markers
+        self.rect(layers.PSD, well_left - template.pmos_psd_side_reach, template.pmos_psd_bottom,
+                  well_right + template.pmos_psd_side_reach, template.pmos_psd_top)
         self.rect(layers.PR_BOUNDARY, 0, 0, width, self.height)
         self.rect(layers.DIGIBND, 0, 0, width, self.height)
 
@@ -159,7 +193,7 @@ class CellLayout:
             source = generated[placement.device]
             cell = source.cell(placement.device.cell_name)
             shift = db.Trans(placement.x, placement.y)
-            for pair in layers.DEVICE_LAYERS:
+            for pair in placement.layers:
                 source_index = source.find_layer(*pair)
                 if source_index is None:
                     continue

@@ -138,6 +138,73 @@ def test_minimal_cell(kit, tmp_path):
         assert metal.interacting(probe).bbox() == rail, net
 
 
+def test_narrow_core_well(kit, tmp_path):
+    sites, core_right = 10, 1010
+    cell = CellLayout("probe_x1", sites, kit, core_well=(0, core_right))
+    print("writing a ten-site cell whose core well spans 1.01 um")
+    path = cell.write(tmp_path / "probe_x1.gds", tmp_path / "run")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("probe_x1")
+    template = kit.template
+    width = sites * kit.site_width
+
+    # The well covers the core span and a full-width band along the top edge
+    nwell = region(layout, top, layers.NWELL)
+    band_bottom = 2 * kit.site_height - template.nwell_top
+    expected = db.Region(db.Box(-template.nwell_side_reach, template.nwell_bottom,
+                                core_right + template.nwell_side_reach, template.nwell_top))
+    expected += db.Region(db.Box(-template.nwell_side_reach, band_bottom,
+                                 width + template.nwell_side_reach, template.nwell_top))
+    print(f"  NWell {nwell}, band from {band_bottom}")
+    assert (nwell ^ expected.merged()).is_empty()
+
+    # The PMOS pSD follows the core span and the well tap the full width
+    psd = region(layout, top, layers.PSD)
+    assert psd.interacting(db.Region(db.Box(core_right + 200, 2000, core_right + 201, 2001))).is_empty()
+    activ = region(layout, top, layers.ACTIV)
+    ntap = activ.interacting(db.Region(db.Box(width - 10, 3700, width - 9, 3701)))
+    assert ntap.bbox() == db.Box(0, template.ntap_activ_bottom, width, template.ntap_activ_top)
+
+
+def test_tap_cut(kit, tmp_path):
+    sites, cut = 10, (1300, 3100)
+    cell = CellLayout("probe_x1", sites, kit, tap_cuts=[cut])
+    print(f"writing a ten-site cell with its substrate tap cut from {cut[0]} to {cut[1]}")
+    path = cell.write(tmp_path / "probe_x1.gds", tmp_path / "run")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("probe_x1")
+    template = kit.template
+
+    # The tap Activ stops at the cut, and every contact keeps its enclosure
+    activ = region(layout, top, layers.ACTIV)
+    tap = activ & db.Region(db.Box(-1000, template.tap_activ_bottom, 10000, template.tap_activ_top))
+    print(f"  tap pieces {[str(piece.bbox()) for piece in tap.each()]}")
+    assert [piece.bbox() for piece in tap.each()] == [
+        db.Box(0, template.tap_activ_bottom, cut[0], template.tap_activ_top),
+        db.Box(cut[1], template.tap_activ_bottom, sites * 480, template.tap_activ_top)]
+    contacts = region(layout, top, layers.CONT) & db.Region(db.Box(-1000, -500, 10000, 500))
+    xs = sorted(contact.bbox().center().x for contact in contacts.each())
+    print(f"  tap contacts at {xs}")
+    assert xs == [240, 720, 3600, 4080, 4560]
+
+
+def test_device_skips_layers(kit, tmp_path):
+    cell = CellLayout("probe_x1", 6, kit)
+    cell.device("MP", "sg13_hv_pmos", 300, 450, 1440, 850, skip=(layers.NWELL, layers.THICKGATEOX))
+    print("writing an hv PMOS without the generator's NWell and ThickGateOx")
+    path = cell.write(tmp_path / "probe_x1.gds", tmp_path / "run")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("probe_x1")
+    low = db.Region(db.Box(-1000, 250, 4000, 1500))
+    print(f"  NWell below the core well: {region(layout, top, layers.NWELL) & low}")
+    assert (region(layout, top, layers.NWELL) & low).is_empty()
+    assert layout.find_layer(*layers.THICKGATEOX) is None
+    assert not (region(layout, top, layers.ACTIV) & low).is_empty()
+
+
 # Check the cell intent reader
 
 GOOD_INTENT = """\
@@ -201,6 +268,15 @@ def test_missing_intent(tmp_path):
         read_intent("probe_x1", tmp_path / "intent.toml")
     with pytest.raises(IntentError, match="no intent file"):
         read_intent("di_absent_x1")
+
+
+def test_lsup_intent():
+    print("reading cells/di_lsup_x1/intent.toml")
+    intent = read_intent("di_lsup_x1")
+    pins = intent["pins"]
+    assert list(pins) == ["A", "Y", "VDD", "VDDH", "VSS"]
+    assert (pins["A"]["domain"], pins["Y"]["domain"]) == ("VDD", "VDDH")
+    assert intent["supplies"] == {"VDD": 1.2, "VDDH": 3.3, "VSS": 0.0}
 
 
 def test_real_intent():
