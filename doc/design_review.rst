@@ -19,20 +19,20 @@ The table gives each finding with its failing case, the fix that went into the p
      - Two up-shifters face each other across a shared VSS rail, one in the flipped row below. Their islands at 0.05 to 1.59 um and -1.59 to -0.05 um are 0.10 um apart. The DRC deck takes NWell nets from geometry, so the two islands are different nets and NW.b1 (1.8 um) fails. No island position in the 1.54 um window suits both this case and a kit cell below. All three reviewers found it.
      - High
      - The VDDH Metal3 strap is centred on the VSS rail line (y = 0), which the row flip leaves in place. A facing cell shares the strap, so facing islands are one net and NW.b (0.62 um) applies. The island bottom moves to 0.31 um, and to 0.39 um with finding 14.
-     - Signoff abutment with each cell against itself in every flip. The first routed block with two shifters facing across VSS.
-     - Open
+     - Signoff abutment, which places each cell against itself in every flip, so di_lsup_x1 meets its own copy across the shared VSS rail and strap. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 flipped below itself. The first routed block with two shifters facing across VSS.
+     - Covered for the cell. The routed block is open with the block.
    * - 2
      - The kit NWell edges vary. The bottom edge reaches down to 1.595 um in sg13g2_dlhq_1, to 1.615 um near a side in sg13g2_mux4_1 and to 1.65 um in sg13g2_dfrbp_2 and sg13g2_sdfrbp_1. Several cells reach 0.30 um beyond a side. An island at 0.05 um leaves 1.645 um to a dlhq_1 in the row below, and a side bound of 2.03 um leaves 1.737 um to an o21ai_1 neighbour.
      - High
      - A script computes the bounds over every kit cell at each build (worst case 1.595, 1.615, 4.17 and 0.30 um). Island sides are at 2.10 um and the bottom at 0.31 um, which leaves 1.905 um to a dlhq_1 below.
-     - ``layout/kit_bounds.py`` and ``tests/test_kit_bounds.py`` (a synthetic kit cell 1 nm past each worst case in both name orders, and a missing and a garbled LEF and GDS). Signoff abutment on di_iso_lo_x1.
+     - ``layout/kit_bounds.py`` and ``tests/test_kit_bounds.py`` (a synthetic kit cell 1 nm past each worst case in both name orders, and a missing and a garbled LEF and GDS). ``layout/island.py`` turns the worst case into the island bounds, and ``tests/test_island.py`` moves each worst case 10 nm and checks that the bound follows and that di_lsup_x1 refuses a side bound 5 nm past what it fits. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 with sg13g2_dlhq_1 in the flipped row below and above and sg13g2_slgcp_1 on both sides. Signoff abutment on di_iso_lo_x1 and di_lsup_x1.
      - Covered. The second half, a routed block with a kit flip-flop facing a shifter, is open with the block.
    * - 3
      - With the island at 0.31 to 1.59 um and NW.c1 at 0.62 um, no hv P+ fits (0.04 um).
      - High
      - Every di\_ cell carries DigiBnd, the kit's marker for digital components (SG13G2 Layout Rules, section 8.1). Inside it NW.c1 is 0.31 um, which leaves room for hv P+ up to 0.66 um. The kit's maximal deck checks this rule as NW.c1.dig.
-     - The template draws every di\_ cell under DigiBnd (16/0), and signoff drc passes on di_iso_lo_x1.
-     - Partly covered. The hv case is open until di_lsup_x1 exists.
+     - The template draws every di\_ cell under DigiBnd (16/0). Signoff drc, which runs the kit's main and maximal decks, passes on di_iso_lo_x1 and on di_lsup_x1, whose hv P+ is 0.31 um inside its island.
+     - Covered.
    * - 4
      - The DCVSL flip is judged at ss_cold only. At -40 C, 1.08 V and 3.6 V the ratio of pull-down to pull-up current is 0.95 at ss but 0.83 at sf in ngspice, so a pair at the margin passes Dimrail and fails at sf. A PMOS writer against a keeper's NMOS is worst at fs.
      - High
@@ -73,8 +73,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - The 35 um^2 area target for di_lsup_x1 does not close. x1 drive needs about 1.2 um of hv PMOS (72 uA per 0.30/0.45 um finger against 237 uA for the lv PMOS of buf_1). The island, its side bounds and the NWell of the lv inverter come to about 21 sites.
      - Medium
      - Budget 40 um^2 (21 sites) and goal 35 um^2. The estimate is in Dimrail architecture, section First size estimate.
-     - Signoff figure di_lsup_x1.area_um2 as a goal.
-     - Open
+     - Signoff figure di_lsup_x1.area_um2 as a goal of at most 40 um^2.
+     - Covered. The cell is 21 sites (38.102 um^2 in ``signoff run``). The 35 um^2 goal is not met, and the arithmetic is in the di_lsup_x1 datasheet.
    * - 11
      - CI on 2 cores. The figures in the plan give at least 56 min before faults, re-simulation, block extraction and ``dimrail kit``, which alone takes about 14 min.
      - Medium
@@ -97,8 +97,38 @@ The table gives each finding with its failing case, the fix that went into the p
      - Found after the round by a probe layout of the fixes for 1 to 3. A kit cell facing across VSS has its substrate tap 0.15 um (Activ) and 0.18 um (pSD) past the line. An island at 0.31 um breaks NW.f and a ThickGateOx bottom at 0.40 um breaks TGO.b. The hv PMOS pSD (0.40 um around the gate) falls within pSD.b of the tap's pSD.
      - High
      - Island bottom at 0.39 um and ThickGateOx bottom at 0.43 um, which also meets TGO.e to the mirrored copy. The hv PMOS pSD is extended to the VSS line, where it merges with the facing pSD. P+ active runs from 0.70 to 1.28 um and hv NMOS active from 2.08 to 3.08 um.
-     - The kit_bounds test. Signoff abutment. The array DRC test that comes with di_lsup_x1.
-     - Open
+     - ``tests/test_island.py`` (the bounds of the installed kit equal those of the fix, and a TGO.b 10 nm wider than the kit's leaves no room). Signoff abutment. ``tests/test_lsup_array.py`` with sg13g2_dlhq_1 facing di_lsup_x1 across VSS.
+     - Covered.
+
+Cases found while drawing di_lsup_x1
+------------------------------------
+
+The first layout of di_lsup_x1 met every bound of the island and still failed signoff abutment in three ways. None of them changes a bound of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 20 10
+
+   * - No.
+     - Failing case
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - The cell's own VDD well covers only the core inverter, and it ends on the top edge at 1.25 um. A cell in the flipped row above may sit at any site offset, and sites are 0.48 um apart, so some neighbour's VDD well edge always lands less than NW.b (0.62 um) from it and leaves a notch.
+     - The template draws a full-width band of the core well along the top edge, from 3.39 um, where a flipped row above starts its own well. The hv N+ bound of 3.08 um already keeps NW.d1.dig to that line.
+     - Signoff abutment. ``tests/test_layout_flow.py`` (test_narrow_core_well).
+     - Holds.
+   * - 2
+     - Facing up-shifters at a site offset put their VDDH Via2 stacks 0 to 0.2 um apart on the shared strap, which breaks M2.b and V2.b.
+     - Via2 stacks sit on site centres only. Mirroring keeps that lattice, so facing stacks either coincide or lie 0.48 um apart.
+     - Signoff abutment.
+     - Holds.
+   * - 3
+     - Magic's hv PMOS generator draws ThickGateOx 0.10 um beyond the poly of a 0.30 um finger, at 0.42 um from the VSS line, so the copy mirrored across VSS is 0.84 um away (TGO.e needs 0.86 um).
+     - The generators' NWell and ThickGateOx are left out of hv devices, and one ThickGateOx region is drawn from the island bounds.
+     - Signoff abutment. ``tests/test_layout_flow.py`` (test_device_skips_layers).
+     - Holds.
 
 Cases from the second review
 ----------------------------

@@ -1,0 +1,15 @@
+* di_lsup_x1 schematic
+* Y = A. A at VDD, Y at VDDH. DCVSL pair on VDDH with hv pull-downs driven from the core.
+
+.SUBCKT di_lsup_x1 A Y VDD VDDH VSS
+*.PININFO A:I Y:O VDD:B VDDH:B VSS:B
+MN_inv A_N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP_inv A_N A VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+MN_x X A VSS VSS sg13_hv_nmos w=1.9u l=0.45u
+MN_xb XB A_N VSS VSS sg13_hv_nmos w=1.9u l=0.45u
+MP_x X XB VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u
+MP_xb XB X VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u
+MP_out0 Y X VDDH VDDH sg13_hv_pmos w=0.58u l=0.45u
+MP_out1 Y X VDDH VDDH sg13_hv_pmos w=0.58u l=0.45u
+MN_out Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u
+.ENDS

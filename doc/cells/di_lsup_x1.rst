@@ -1,0 +1,122 @@
+di_lsup_x1
+==========
+
+di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH). It is a row cell of sg13g2_stdcell height and abuts the kit's cells on both sides and across both rails. VDDH reaches the cell on its own Metal3 strap over the VSS rail, so the cell needs no third rail.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - A
+     - input
+     - VDD
+     - data from the core
+   * - Y
+     - output
+     - VDDH
+     - Y = A
+   * - VDD, VSS
+     - supply
+     -
+     - 1.2 V core supply and ground, Metal1 rails
+   * - VDDH
+     - supply
+     -
+     - 3.3 V supply, Metal3 strap centred on the VSS rail line
+
+Circuit
+-------
+
+A core inverter makes A_N. Two hv NMOS pull-downs, MN_x gated by A and MN_xb gated by A_N, write the cross-coupled hv PMOS pair MP_x and MP_xb on VDDH. The hv inverter MP_out0, MP_out1 and MN_out drives Y from X. With A high, MN_x pulls X low against MP_x, MP_xb turns on and Y rises to VDDH. The pull-downs must overpower the PMOS that holds the old state, so the flip is a ratioed fight whose hardest point is cold with VDD low and VDDH high. The ratio rule and its flip bench judge that fight.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - W/L (um)
+   * - MN_inv, MP_inv
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.50/0.13, 0.75/0.13
+   * - MN_x, MN_xb
+     - sg13_hv_nmos
+     - 1.90/0.45 each
+   * - MP_x, MP_xb
+     - sg13_hv_pmos
+     - 0.30/0.45 each
+   * - MP_out0, MP_out1
+     - sg13_hv_pmos
+     - 0.58/0.45 each
+   * - MN_out
+     - sg13_hv_nmos
+     - 1.00/0.45
+
+The cell is not specified with VDD off. A and A_N then float into the gates of the pull-downs, which can turn both on together. Use di_lsup_en_x1 where the core may be switched off.
+
+Layout
+------
+
+The hv PMOS sit in an NWell island tied to VDDH, in the lower half of the cell next to the VSS rail. A cell flipped below shares the VSS rail and the Metal3 strap, so the two facing islands are one net and need only the same-net NWell space. Every bound of the island is computed at build time by ``layout/island.py`` from the worst-case kit wells that ``layout/kit_bounds.py`` measures over all sg13g2_stdcell cells, and from the rule values of the kit's DRC decks. The recipe refuses to build when a kit change leaves them no room.
+
+.. list-table:: Island bounds with the installed kit
+   :header-rows: 1
+
+   * - bound
+     - value (um)
+     - set by
+   * - island bottom
+     - 0.39
+     - a facing kit substrate tap at 0.15 um plus NW.f
+   * - island top
+     - 1.59
+     - the flipped row above, whose NWell reaches down to 3.39 um, less NW.b1
+   * - island sides
+     - at least 2.10 from each cell edge
+     - a side neighbour's NWell 0.30 um into the cell from 1.615 um, NW.b1 corner to corner
+   * - hv P+ Activ
+     - 0.70 to 1.28
+     - NW.c1.dig inside the island
+   * - ThickGateOx
+     - 0.43 to 3.35
+     - TGO.b to the facing tap and TGO.e to the mirrored copy, at both edges
+   * - hv N+ Activ above the island
+     - 2.08 to 3.08
+     - pSD.i1 and pSD.j1 from the P+ band, NW.d1.dig to the row above
+
+The island carries DigiBnd, as every di\_ cell does, because the thick-oxide NWell rules inside it (NW.c1.dig, NW.d1.dig, NW.e1.dig) are what let an hv PMOS fit the row at all. The island is tapped by an N+ tie to VDDH beside the PMOS strip. The substrate tap under VSS is cut where the island sits. The PMOS pSD runs down to the VSS line, where it merges with the pSD of a facing tap.
+
+The cell's own VDD well holds only the core inverter PMOS at the left edge, with a full-width band along the top edge from 3.39 um. A flipped row above draws its NWell down to 3.39 um anyway. Without the band, the end of a narrow well on the top edge would leave a notch of less than NW.b (0.62 um) against some neighbour above, because sites are only 0.48 um apart.
+
+The VDDH strap is a Metal3 bar as wide as the VSS rail and centred on it. It reaches the island through Via2 and Metal2. The Via2 stacks sit on site centres only, so those of a facing cell at any site offset either coincide with them or clear V2.b.
+
+.. list-table:: Floorplan (x, um)
+   :header-rows: 1
+
+   * - region
+     - from
+     - to
+   * - core inverter and its VDD well
+     - 0
+     - 1.25
+   * - MN_x
+     - 1.56
+     - 2.69
+   * - VDDH island (PMOS strip and tie)
+     - 3.045
+     - 7.785
+   * - MN_xb
+     - 8.095
+     - 9.225
+   * - ThickGateOx edge
+     - 1.29
+     - 9.495
+
+The cell is 21 sites wide, 10.08 um by 3.78 um or 38.102 um^2 (figure di_lsup_x1.area_um2 of ``signoff run``), within the budget of 40 um^2. The goal of 35 um^2 is not met. The core well and NW.b1 fix the island's left edge at 3.045 um, and the island holds four contacted hv gates and its tie, 4.74 um in all. The right pull-down and the thick-oxide edge end at 9.495 um, and the oxide must stay 0.43 um inside the cell edge to clear a mirrored neighbour (TGO.e). The cell needs at least 9.925 um, which rounds up to 21 sites. The goal would need 19 sites (9.12 um).
+
+Switching
+---------
+
+The study deck ``benches/studies/lsup_switching.sp`` drives the extracted netlist at tt (1.2 V, 3.3 V, 25 C) into 10 fF. It gives a delay from A to Y of 398 ps for a rising output and 494 ps for a falling one, with Y settling at 3.3 V and at 0 V. Liberty tables, the flip bench at the cold points and per-state leakage come with the characterisation of the cell and are listed in signoff/pending until then.

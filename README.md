@@ -26,7 +26,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
-| layout/ | row template from the kit, Magic device generator driver, klayout.db cell builder |
+| layout/ | row template from the kit, VDDH island bounds, Magic device generator driver, klayout.db cell builder |
 | char/ | intent reader and the LEF writer |
 | views/ | committed LEF abstracts, each naming its generator |
 | benches/ | SPICE benches that signoff runs |
