@@ -103,7 +103,7 @@ The table gives each finding with its failing case, the fix that went into the p
 Cases found while drawing di_lsup_x1
 ------------------------------------
 
-The first layout of di_lsup_x1 met every bound of the island and still failed signoff abutment in three ways. None of them changes a bound of the plan.
+The first layout of di_lsup_x1 met every bound of the island and still failed signoff abutment in three ways. None of them changes a bound of the plan. The fourth case is a gap in the kit's DRC decks that the array test found.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +129,11 @@ The first layout of di_lsup_x1 met every bound of the island and still failed si
      - The generators' NWell and ThickGateOx are left out of hv devices, and one ThickGateOx region is drawn from the island bounds.
      - Signoff abutment. ``tests/test_layout_flow.py`` (test_device_skips_layers).
      - Holds.
+   * - 4
+     - The kit's main DRC deck connects every well to every other through the transistor diffusion, so the VDDH island and a VDD well count as one net and only NW.b (0.62 um) applies between them. The maximal deck has no NW.b1. An NWell drawn 1.0 um under the island and touching a tap or a transistor was reported by neither deck, so a clean signoff drc or abutment does not show the 1.8 um of NW.b1.
+     - The array test measures every VDDH island against every other NWell directly, and fails if a well runs into an island. Signoff asks for a pending row to be removed while nothing fails under it, so the gap stands here and not in signoff/pending.
+     - ``tests/test_lsup_array.py`` (test_island_to_other_wells, with planted wells at 1.800 um, which passes, and 1.795 um, which is caught). The nearest well in the array is 1.800 um from an island.
+     - Holds for the array. The routed block needs the same measurement.
 
 Cases from the second review
 ----------------------------

@@ -1,0 +1,470 @@
+# di_lsup_x1 array DRC
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout import layers  # noqa: E402
+from layout.build import build  # noqa: E402
+from layout.island import read_rules  # noqa: E402
+from layout.kit_bounds import read_kit  # noqa: E402
+
+CELL = "di_lsup_x1"
+TOP = "lsup_array"
+BELOW_CELL = "sg13g2_dlhq_1"
+BESIDE_CELL = "sg13g2_slgcp_1"
+
+# Sites from the upright di_lsup_x1 to the dlhq_1 under it: its right well end under the
+# island, its left well end under the island, and its well across the whole island
+BELOW_SITES = (-2, 8, 4)
+
+PLANT_GAP = 1000
+PLANT_SIZE = 700
+
+DRC_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc")
+DECKS = {
+    "main": DRC_DIR / "ihp-sg13g2.drc",
+    "maximal": DRC_DIR / "rule_decks" / "sg13g2_maximal.drc",
+}
+
+
+class DrcError(Exception):
+    pass
+
+
+class ReportError(Exception):
+    pass
+
+
+# Read a DRC report
+
+@dataclass
+class Report:
+    top_cell: str
+    rules: tuple
+    findings: Counter
+    markers: dict
+
+
+_PATH_PART = re.compile(r"'((?:[^'\\]|\\.)*)'|([^.']+)")
+
+
+def _category_name(text):
+    # Markers quote each part of their rule path, as in 'NW.b1'
+    return ".".join(quoted or bare for quoted, bare in _PATH_PART.findall(text or ""))
+
+
+def _declared(categories, parent=""):
+    for category in categories.findall("category"):
+        name = parent + (category.findtext("name") or "")
+        yield name
+        nested = category.find("categories")
+        if nested is not None:
+            yield from _declared(nested, name + ".")
+
+
+def read_report(path):
+    path = Path(path)
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise ReportError(f"cannot read DRC report {path}: {error}") from error
+    if root.tag != "report-database":
+        raise ReportError(f"{path}: root element is <{root.tag}>, not <report-database>")
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or items is None:
+        raise ReportError(f"{path}: no <categories> or no <items> section")
+
+    rules = tuple(_declared(categories))
+    if not rules:
+        raise ReportError(f"{path}: declares no rules")
+
+    # Count the markers of each rule
+    findings = Counter()
+    markers = {}
+    for item in items.findall("item"):
+        rule = _category_name(item.findtext("category"))
+        if rule not in rules:
+            raise ReportError(f"{path}: a marker names undeclared rule {item.findtext('category')!r}")
+        findings[rule] += 1
+        markers.setdefault(rule, []).extend(value.text or "" for value in item.iter("value"))
+    return Report(root.findtext("top-cell") or "", rules, findings, markers)
+
+
+def listing(findings):
+    return ", ".join(f"{rule} {count}" for rule, count in sorted(findings.items()))
+
+
+# Run a kit deck
+
+def run_deck(deck, gds, out_dir, top=TOP):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise DrcError("klayout is not on PATH")
+    deck = Path(deck)
+    report = Path(out_dir) / f"{deck.stem}.lyrdb"
+    log = Path(out_dir) / f"{deck.stem}.log"
+    report.unlink(missing_ok=True)
+
+    # Both decks read the thread count from threads, and the main deck takes every core
+    # when it is missing. Density is a deck of its own (rule_decks/density.drc) and is not
+    # run, because its coverage windows are sized for a die and no cell array meets them.
+    command = [klayout, "-b", "-r", str(deck),
+               "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"topcell={top}",
+               "-rd", "run_mode=flat", "-rd", "threads=1"]
+    started = time.monotonic()
+    with open(log, "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, check=False)
+    seconds = time.monotonic() - started
+    if result.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
+        raise DrcError(f"{deck.name} exited with {result.returncode}, log {log}:\n{tail}")
+
+    data = read_report(report)
+    if data.top_cell != top:
+        raise DrcError(f"{report} is for top cell {data.top_cell!r}, not {top!r}")
+    return data, seconds
+
+
+# Build the array
+
+@dataclass
+class Array:
+    path: Path
+    width: int
+    island: db.Box
+    below: str
+    beside: str
+    placements: list
+    faced: list
+
+
+def copy_cell(layout, gds, name):
+    source = db.Layout()
+    source.read(str(gds))
+    found = source.cell(name)
+    assert found is not None, f"{gds} has no cell {name}"
+    assert source.dbu == layout.dbu, f"{gds} is on a {source.dbu} um grid"
+    cell = layout.create_cell(name)
+    cell.copy_tree(found)
+    return cell
+
+
+def merged(layout, cell, pair):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
+
+
+def placement(left, width, height, row, mirrored=False):
+    # Row 0 is upright, row -1 is flipped about the VSS line and row 1 about the VDD line
+    code = {(False, False): db.Trans.R0, (False, True): db.Trans.M90,
+            (True, False): db.Trans.M0, (True, True): db.Trans.R180}[(row != 0, mirrored)]
+    return db.Trans(code, left + width if mirrored else left, 2 * height if row == 1 else 0)
+
+
+def build_array(kit, cell_gds, below, beside, path):
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell(TOP)
+    cells = {CELL: copy_cell(layout, cell_gds, CELL)}
+    for name in (below, beside):
+        cells[name] = copy_cell(layout, kit.gds, name)
+    widths = {name: merged(layout, cell, layers.PR_BOUNDARY).bbox().width() for name, cell in cells.items()}
+    width, height, site = widths[CELL], kit.site_height, kit.site_width
+
+    # Find the VDDH island, the one NWell of the cell clear of the core well
+    wells = merged(layout, cells[CELL], layers.NWELL)
+    islands = [polygon.bbox() for polygon in wells.each() if polygon.bbox().top < kit.template.nwell_bottom]
+    assert len(islands) == 1, f"{CELL} has {len(islands)} NWell islands below the core well"
+
+    # Lay out the upright row
+    uprights = [width + widths[beside] + index * width for index in range(4)]
+    rows = [(beside, -widths[beside], 0, False), (CELL, 0, 0, False), (beside, width, 0, False),
+            (CELL, uprights[0], 0, False), (CELL, uprights[1], 0, False),
+            (CELL, uprights[2], 0, True), (CELL, uprights[3], 0, False)]
+
+    # Put the worst well cell under three upright cells, then di_lsup_x1 under itself
+    faced = []
+    for left, sites in zip((0, uprights[0], uprights[1]), BELOW_SITES):
+        rows.append((below, left + sites * site, -1, False))
+        faced.append((islands[0].moved(left, 0), left + sites * site))
+    rows.append((CELL, uprights[2], -1, True))
+    rows.append((CELL, uprights[3], -1, False))
+
+    # Fill the flipped row above
+    for left in range(-widths[beside], uprights[3] + width, widths[below]):
+        rows.append((below, left, 1, False))
+
+    placements = []
+    for name, left, row, mirrored in rows:
+        trans = placement(left, widths[name], height, row, mirrored)
+        top.insert(db.CellInstArray(cells[name].cell_index(), trans))
+        placements.append((name, trans))
+
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return Array(Path(path), width, islands[0], below, beside, placements, faced)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_kit()
+
+
+@pytest.fixture(scope="module")
+def array(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lsup_array")
+    worst = kit.worst
+    below = worst.nwell_bottom.cell
+    beside = next(name for name in worst.nwell_side_reach.cells if name != below)
+
+    print(f"\nbuilding {CELL} into {folder}")
+    cell_gds = build(CELL, folder / "gds", folder / "run", kit)
+
+    print(f"placing {CELL} between {beside} on each side, {below} below and above")
+    made = build_array(kit, cell_gds, below, beside, folder / f"{TOP}.gds")
+    counts = Counter(name for name, _ in made.placements)
+    print(f"  {TOP}.gds: {', '.join(f'{count} {name}' for name, count in sorted(counts.items()))}")
+    return made
+
+
+def instances(array, name):
+    layout = db.Layout()
+    layout.read(str(array.path))
+    cell = layout.cell(name)
+    boundary = merged(layout, cell, layers.PR_BOUNDARY).bbox()
+    wells = merged(layout, cell, layers.NWELL)
+    return [(trans, boundary.transformed(trans), wells.transformed(trans))
+            for placed, trans in array.placements if placed == name]
+
+
+# Check the neighbours and their placement
+
+def test_worst_case_neighbours(kit):
+    worst = kit.worst
+    print(f"deepest NWell {worst.nwell_bottom.cell} at {kit.um(worst.nwell_bottom.value)} um")
+    print(f"widest NWell reach {', '.join(worst.nwell_side_reach.cells)} "
+          f"at {kit.um(worst.nwell_side_reach.value)} um")
+    assert worst.nwell_bottom.cell == BELOW_CELL
+    assert set(worst.nwell_side_reach.cells) == {BELOW_CELL, BESIDE_CELL}
+
+
+def test_array_placement(kit, array):
+    height = kit.site_height
+
+    print(f"checking that {array.beside} abuts {CELL} on both sides")
+    left, right = sorted((box for _, box, _ in instances(array, array.beside)), key=lambda box: box.left)
+    assert (left.right, right.left) == (0, array.width)
+    assert all((box.bottom, box.top) == (0, height) for box in (left, right))
+
+    print(f"checking that each {array.below} below has its NWell under the island")
+    below = {box.left: wells.bbox() for _, box, wells in instances(array, array.below) if box.top == 0}
+    facing = []
+    for island, left in array.faced:
+        reach = below[left]
+        assert reach.top < 0 and reach.left < island.right and reach.right > island.left
+        facing.append((island.left < reach.left, reach.right < island.right))
+        print(f"  NWell {reach.left - island.left}..{reach.right - island.left} nm from the island's "
+              f"left end, {island.bottom - reach.top} nm under it")
+    assert sorted(facing) == [(False, False), (False, True), (True, False)]
+
+
+# Run the kit decks
+
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_array_drc(array, deck, tmp_path):
+    print(f"running the {deck} deck on {array.path.name}")
+    report, seconds = run_deck(DECKS[deck], array.path, tmp_path)
+    print(f"  {len(report.rules)} rules checked in {seconds:.1f} s, "
+          f"{sum(report.findings.values())} markers")
+    assert report.findings == Counter(), f"{deck} deck reports {listing(report.findings)}"
+
+
+def test_planted_fault_is_reported(array, tmp_path):
+    layout = db.Layout()
+    layout.read(str(array.path))
+    top = layout.cell(TOP)
+
+    # Plant a well under the island's right end, clear of every Activ, so the deck gives it a
+    # net of its own. A well that touches a tap or a transistor is not reported, because the
+    # deck joins every well through the transistor diffusion and NW.b1 then sees one net.
+    island = array.island
+    plant = db.Box(island.right - PLANT_SIZE // 2, island.bottom - PLANT_GAP - PLANT_SIZE,
+                   island.right + PLANT_SIZE // 2, island.bottom - PLANT_GAP)
+    assert (merged(layout, top, layers.ACTIV) & db.Region(plant)).is_empty()
+    top.shapes(layout.layer(*layers.NWELL)).insert(plant)
+    planted = tmp_path / f"{TOP}_planted.gds"
+    layout.write(str(planted))
+
+    print(f"running the main deck with an NWell at {plant}, {PLANT_GAP} nm under the island")
+    report, seconds = run_deck(DECKS["main"], planted, tmp_path)
+    print(f"  {listing(report.findings) or 'nothing'} in {seconds:.1f} s")
+    assert report.findings["NW.b1"] >= 1
+
+    # Look for the NW.b1 marker spanning the gap up to the island
+    bottom = plant.to_dtype(layout.dbu).top
+    top_edge = island.to_dtype(layout.dbu).bottom
+    spans = [db.DPolygon.from_s(value.split(":", 1)[1]).bbox()
+             for value in report.markers["NW.b1"] if value.startswith("polygon:")]
+    print(f"  NW.b1 markers {', '.join(str(span) for span in spans)}")
+    assert any(span.bottom <= bottom + 0.001 and span.top >= top_edge - 0.001 for span in spans)
+
+
+# Measure wells of different nets
+
+def well_spacing(layout, top, islands, spacing):
+    """Edge pairs closer than spacing between a VDDH island and any other NWell."""
+    wells = merged(layout, top, layers.NWELL)
+    others = wells.not_interacting(islands)
+    joined = wells.interacting(islands) - islands
+    if not joined.is_empty():
+        raise AssertionError(f"NWell joins a VDDH island at {joined.bbox()}")
+    return islands.separation_check(others, spacing, False, db.Metrics.Euclidian)
+
+
+def island_region(array):
+    region = db.Region()
+    for name, trans in array.placements:
+        if name == CELL:
+            region.insert(array.island.transformed(trans))
+    return region.merged()
+
+
+def test_island_to_other_wells(kit, array):
+    # The main deck joins every well through transistor diffusion and the maximal deck has no
+    # NW.b1, so neither sees the VDDH island against a VDD well. Measure it here instead.
+    layout = db.Layout()
+    layout.read(str(array.path))
+    spacing = read_rules(dbu=kit.dbu)["NW_b1"]
+    islands = island_region(array)
+    print(f"measuring {islands.count()} islands against every other NWell for {spacing} nm")
+    found = well_spacing(layout, layout.cell(TOP), islands, spacing)
+    nearest = min(pair.distance() for pair in
+                  islands.separation_check(merged(layout, layout.cell(TOP), layers.NWELL)
+                                           .not_interacting(islands), 3 * spacing,
+                                           False, db.Metrics.Euclidian).each())
+    print(f"  {found.count()} pairs closer, nearest well {nearest} nm away")
+    assert found.is_empty(), f"{found.count()} pairs closer than {spacing} nm, first {next(found.each())}"
+
+
+@pytest.mark.parametrize("gap, caught", [(1800, False), (1795, True)])
+def test_island_spacing_plant(kit, array, gap, caught):
+    layout = db.Layout()
+    layout.read(str(array.path))
+    top = layout.cell(TOP)
+    island = array.island
+    plant = db.Box(island.right - PLANT_SIZE // 2, island.bottom - gap - PLANT_SIZE,
+                   island.right + PLANT_SIZE // 2, island.bottom - gap)
+    top.shapes(layout.layer(*layers.NWELL)).insert(plant)
+    print(f"planting an NWell {gap} nm under the island")
+    found = well_spacing(layout, top, island_region(array), read_rules(dbu=kit.dbu)["NW_b1"])
+    print(f"  {found.count()} pairs closer than NW.b1")
+    assert (not found.is_empty()) == caught
+
+
+def test_well_joining_island_fails(array):
+    layout = db.Layout()
+    layout.read(str(array.path))
+    top = layout.cell(TOP)
+    island = array.island
+    top.shapes(layout.layer(*layers.NWELL)).insert(db.Box(island.right - 100, island.bottom - 900,
+                                                          island.right + 100, island.bottom + 100))
+    print("planting an NWell that runs into the island")
+    with pytest.raises(AssertionError, match="joins a VDDH island"):
+        well_spacing(layout, top, island_region(array), 1800)
+
+
+# Check the harness fails
+
+GOOD_REPORT = """\
+<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>lsup_array</top-cell>
+ <categories>
+  <category><name>NW.b1</name><categories></categories></category>
+  <category><name>Act.a</name><categories></categories></category>
+ </categories>
+ <cells><cell><name>lsup_array</name></cell></cells>
+ <items>
+  <item><category>'NW.b1'</category><values><value>polygon: (0,0;0,1;1,1;1,0)</value></values></item>
+  <item><category>'NW.b1'</category><values><value>polygon: (2,0;2,1;3,1;3,0)</value></values></item>
+ </items>
+</report-database>
+"""
+
+BAD_REPORTS = {
+    "empty": ("", "cannot read DRC report"),
+    "truncated": (GOOD_REPORT[:GOOD_REPORT.index("<items>") + 30], "cannot read DRC report"),
+    "binary": (b"\x00\xff\xfe garbage \x9c", "cannot read DRC report"),
+    "other_root": ("<netlist><items/></netlist>", "not <report-database>"),
+    "no_items": (GOOD_REPORT.replace("<items>", "<markers>").replace("</items>", "</markers>"), "no <items>"),
+    "no_rules": ("<report-database><categories/><items/></report-database>", "declares no rules"),
+    "undeclared_rule": (GOOD_REPORT.replace("'NW.b1'", "'NW.x'", 1), "undeclared rule \"'NW.x'\""),
+}
+
+
+def test_good_report(tmp_path):
+    path = tmp_path / "good.lyrdb"
+    path.write_text(GOOD_REPORT)
+    print("reading a report with two NW.b1 markers")
+    report = read_report(path)
+    assert report.top_cell == TOP
+    assert report.rules == ("NW.b1", "Act.a")
+    assert report.findings == Counter({"NW.b1": 2})
+    assert report.markers["NW.b1"][1] == "polygon: (2,0;2,1;3,1;3,0)"
+    assert listing(report.findings) == "NW.b1 2"
+
+
+@pytest.mark.parametrize("case", sorted(BAD_REPORTS))
+def test_bad_report(tmp_path, case):
+    text, message = BAD_REPORTS[case]
+    path = tmp_path / "bad.lyrdb"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    print(f"reading a garbled report ({case.replace('_', ' ')})")
+    with pytest.raises(ReportError, match=message):
+        read_report(path)
+
+
+def test_missing_report(tmp_path):
+    print("reading a report that was never written")
+    with pytest.raises(ReportError, match="cannot read DRC report"):
+        read_report(tmp_path / "absent.lyrdb")
+
+
+def test_missing_klayout(tmp_path, monkeypatch):
+    print("running a deck with klayout off PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(DrcError, match="klayout is not on PATH"):
+        run_deck(DECKS["main"], tmp_path / "array.gds", tmp_path)
+
+
+def test_failing_deck(tmp_path):
+    deck = tmp_path / "stops.drc"
+    deck.write_text('raise "deck stopped"\n')
+    print("running a deck that stops with an error")
+    with pytest.raises(DrcError, match="exited with 1"):
+        run_deck(deck, tmp_path / "array.gds", tmp_path)
+
+
+def test_wrong_top_cell(array, tmp_path):
+    print("running the maximal deck on a top cell that is not in the array")
+    with pytest.raises(DrcError, match="exited with"):
+        run_deck(DECKS["maximal"], array.path, tmp_path, top="nocell")
+    assert not (tmp_path / "sg13g2_maximal.lyrdb").exists()
