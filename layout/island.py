@@ -2,12 +2,11 @@
 
 import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit_bounds import KitError
+from .kit_bounds import KitError, kit_file, to_dbu
 
 DRC = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks")
 TABLE_FILE = DRC / "sg13g2_tech_default.json"
@@ -24,15 +23,6 @@ _OUTPUT = re.compile(r'\.output\("([^"]+)",\s*"([^"]*)"\)')
 _VALUE = re.compile(r"=\s*(-?[0-9.]+)\s*$")
 
 
-def _kit_file(path, relative):
-    if path is not None:
-        return Path(path)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError(f"PDK_ROOT is not set and no path was given for {relative.name}")
-    return Path(root) / relative
-
-
 def _read_text(path, what):
     try:
         return Path(path).read_text(encoding="utf-8")
@@ -40,19 +30,16 @@ def _read_text(path, what):
         raise KitError(f"cannot read {what} {path}: {error}") from error
 
 
-def _to_dbu(value, dbu, where):
+def _rule_dbu(value, dbu, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise KitError(f"{where}: {value!r} is not a number")
-    scaled = value / dbu
-    if abs(scaled - round(scaled)) > 1e-6:
-        raise KitError(f"{where}: {value} um is off the database grid")
-    return int(round(scaled))
+    return to_dbu(value, dbu, where)
 
 
 def read_rules(table=None, deck=None, dbu=0.001):
     """Rule values in database units, keyed as the JSON table names them."""
-    table_path = _kit_file(table, TABLE_FILE)
-    deck_path = _kit_file(deck, DECK_FILE)
+    table_path = kit_file(table, TABLE_FILE)
+    deck_path = kit_file(deck, DECK_FILE)
 
     # Read the main deck's table
     try:
@@ -63,7 +50,7 @@ def read_rules(table=None, deck=None, dbu=0.001):
     for name in TABLE_RULES:
         if name not in values:
             raise KitError(f"{table_path}: no value for {name}")
-        rules[name] = _to_dbu(values[name], dbu, f"{table_path}: {name}")
+        rules[name] = _rule_dbu(values[name], dbu, f"{table_path}: {name}")
 
     # Read the DigiBnd rules from the maximal deck
     found = dict(_OUTPUT.findall(_read_text(deck_path, "DRC deck")))
@@ -73,7 +60,7 @@ def read_rules(table=None, deck=None, dbu=0.001):
         match = _VALUE.search(found[name])
         if match is None:
             raise KitError(f"{deck_path}: rule {name} gives no value in {found[name]!r}")
-        rules[name.replace(".", "_")] = _to_dbu(float(match.group(1)), dbu, f"{deck_path}: {name}")
+        rules[name.replace(".", "_")] = _rule_dbu(float(match.group(1)), dbu, f"{deck_path}: {name}")
     return rules
 
 

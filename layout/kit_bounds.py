@@ -321,7 +321,7 @@ def _read_lef(path):
     return reader
 
 
-def _to_dbu(value, dbu, where):
+def to_dbu(value, dbu, where):
     scaled = value / dbu
     rounded = round(scaled)
     if abs(scaled - rounded) > 1e-6:
@@ -342,7 +342,7 @@ def _core_site(lef, dbu):
         raise KitError(f"{lef.path}: cells use SITE {name}, which the LEF does not define")
     (width, height), line = lef.sites[name]
     where = f"{lef.path}:{line}"
-    return name, _to_dbu(width, dbu, where), _to_dbu(height, dbu, where)
+    return name, to_dbu(width, dbu, where), to_dbu(height, dbu, where)
 
 
 def _rails(lef, dbu, use, skipped):
@@ -350,7 +350,7 @@ def _rails(lef, dbu, use, skipped):
     found = {}
     for name in sorted(lef.macros):
         macro = lef.macros[name]
-        width = _to_dbu(macro.size[0], dbu, f"{lef.path}:{macro.size_line}")
+        width = to_dbu(macro.size[0], dbu, f"{lef.path}:{macro.size_line}")
         pins = [pin for pin in macro.pins if pin.use == use]
         if not pins:
             skipped.append(Skip(name, f"no USE {use} pin in the LEF", (bound,)))
@@ -365,7 +365,7 @@ def _rails(lef, dbu, use, skipped):
                 if rect.layer != RAIL_LAYER:
                     continue
                 where = f"{lef.path}:{rect.line}"
-                x1, y1, x2, y2 = (_to_dbu(value, dbu, where) for value in rect.box)
+                x1, y1, x2, y2 = (to_dbu(value, dbu, where) for value in rect.box)
                 if min(x1, x2) <= 0 and max(x1, x2) >= width:
                     spans.add((min(y1, y2), max(y1, y2)))
         if not spans:
@@ -529,7 +529,7 @@ def _worst(samples, sense):
 
 # Build the kit record
 
-def _default(path, relative):
+def kit_file(path, relative):
     if path is not None:
         return Path(path)
     root = os.environ.get("PDK_ROOT")
@@ -539,8 +539,8 @@ def _default(path, relative):
 
 
 def read_kit(lef=None, gds=None):
-    lef_path = _default(lef, LEF_FILE)
-    gds_path = _default(gds, GDS_FILE)
+    lef_path = kit_file(lef, LEF_FILE)
+    gds_path = kit_file(gds, GDS_FILE)
     if not lef_path.is_file():
         raise KitError(f"LEF {lef_path} does not exist or is not a file")
     lef_data = _read_lef(lef_path)
@@ -560,7 +560,7 @@ def read_kit(lef=None, gds=None):
             skipped.append(Skip(cell.name, "in the GDS but not in the LEF", GDS_BOUNDS))
 
     # Measure every LEF cell in the GDS
-    near_side = _to_dbu(NEAR_SIDE_UM, dbu, "near side distance")
+    near_side = to_dbu(NEAR_SIDE_UM, dbu, "near side distance")
     samples = {bound: [] for bound in GDS_BOUNDS}
     measured = []
     for name in sorted(lef_data.macros):
@@ -581,7 +581,7 @@ def read_kit(lef=None, gds=None):
             raise KitError(f"{gds_path}: prBoundary of {name} starts at "
                            f"({box.left}, {box.bottom}), not at the origin")
         where = f"{lef_data.path}:{macro.size_line}"
-        size = tuple(_to_dbu(value, dbu, where) for value in macro.size)
+        size = tuple(to_dbu(value, dbu, where) for value in macro.size)
         if size != (box.width(), box.height()):
             raise KitError(f"{name}: LEF SIZE {size} and GDS prBoundary "
                            f"{(box.width(), box.height())} disagree")
