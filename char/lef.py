@@ -8,7 +8,7 @@ import klayout.db as db
 
 from layout import layers
 from layout.kit_bounds import read_kit
-from .intent import read_intent
+from dimrail.intent import read_intent
 
 METALS = (
     ("Metal1", layers.METAL1, layers.METAL1_PIN, layers.METAL1_TEXT),

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.intent import IntentError, read_intent  # noqa: E402
+from dimrail.intent import IntentError, read_intent  # noqa: E402
 from layout import layers  # noqa: E402
 from layout.cell import CellLayout  # noqa: E402
 from layout.kit_bounds import read_kit  # noqa: E402

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.intent import read_intent  # noqa: E402
+from dimrail.intent import read_intent  # noqa: E402
 from char.lef import LefError, write_lef  # noqa: E402
 from layout import layers  # noqa: E402
 from layout.build import build  # noqa: E402

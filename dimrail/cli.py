@@ -1,0 +1,197 @@
+# Dimrail command line
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+import klayout.db as db
+
+from layout.lef_reader import LefError, read_lef
+from .intent import IntentError, kit_intent, read_intent
+from .netlist import NetlistError, extract, read_netlist
+from .rules import CheckError, Checker
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIBRARY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+HEADER = ("cell", "rule", "mode", "state", "nets", "devices", "figure")
+CLEAN, FIRED, FAILED = 0, 1, 2
+
+
+class Result:
+    def __init__(self, cell, findings=(), error=None, seconds=None, note=None):
+        self.cell = cell
+        self.findings = list(findings)
+        self.error = error
+        self.seconds = seconds or {}
+        self.note = note
+
+    def status(self):
+        if self.error:
+            return FAILED
+        return FIRED if self.findings else CLEAN
+
+
+# Check one cell
+
+def kit_path(relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set")
+    return Path(root) / relative
+
+
+def intent_for(cell, intent_path=None):
+    if intent_path:
+        return read_intent(cell, intent_path)
+    own = ROOT / "cells" / cell / "intent.toml"
+    if own.is_file():
+        return read_intent(cell, own)
+    lef = read_lef(kit_path(KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef"))
+    if cell not in lef.macros:
+        raise CheckError(f"no intent for {cell}: it has no cells/{cell}/intent.toml and is no kit cell")
+    return kit_intent(cell, lef.macros[cell])
+
+
+def top_cell(gds):
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise NetlistError(f"cannot read GDS {gds}: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise NetlistError(f"{gds} has {len(tops)} top cells; name one with --cell")
+    return tops[0].name
+
+
+def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, run_root="build/dimrail"):
+    started = time.perf_counter()
+    seconds = {}
+    try:
+        if netlist is None:
+            cell = cell or top_cell(gds)
+            netlist = extract(gds, cell, Path(run_root) / cell)
+            seconds["extract"] = time.perf_counter() - started
+        elif cell is None:
+            raise CheckError("a netlist needs --cell")
+        checked = time.perf_counter()
+        intent = intent_for(cell, intent_path)
+        signals = [name for name, pin in intent["pins"].items() if "use" not in pin]
+        circuit = read_netlist(netlist, cell, empty_ok=not signals)
+        if not circuit.transistors and not circuit.diodes and not signals:
+            return Result(cell, seconds=seconds, note="no devices and no signal pins, nothing to check")
+        findings = Checker(circuit, intent).run(modes)
+        seconds["check"] = time.perf_counter() - checked
+        return Result(cell, findings, seconds=seconds)
+    except (CheckError, NetlistError, IntentError, LefError) as error:
+        return Result(cell or str(gds), error=str(error), seconds=seconds)
+
+
+# Report
+
+def print_table(results, stream=sys.stdout):
+    rows = [finding.row() for result in results for finding in result.findings]
+    widths = [max([len(title)] + [len(row[index]) for row in rows]) for index, title in enumerate(HEADER)]
+    print("  ".join(title.ljust(width) for title, width in zip(HEADER, widths)).rstrip(), file=stream)
+    for row in rows:
+        print("  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip(), file=stream)
+    for result in results:
+        if result.note:
+            print(f"note {result.cell}: {result.note}", file=stream)
+        if result.error:
+            print(f"error {result.cell}: {result.error}", file=stream)
+    clean = sum(result.status() == CLEAN for result in results)
+    fired = sum(result.status() == FIRED for result in results)
+    failed = sum(result.status() == FAILED for result in results)
+    print(f"{len(results)} cells: {clean} clean, {fired} with findings, {failed} not checked", file=stream)
+
+
+def write_json(results, path):
+    data = {"cells": [{"cell": result.cell, "status": ("clean", "findings", "error")[result.status()],
+                       "error": result.error, "note": result.note, "seconds": result.seconds,
+                       "findings": [asdict(finding) for finding in result.findings]}
+                      for result in results]}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def finish(results, json_path):
+    print_table(results)
+    if json_path:
+        write_json(results, json_path)
+    return max((result.status() for result in results), default=FAILED)
+
+
+# Commands
+
+def built_cells():
+    cells = []
+    for intent in sorted((ROOT / "cells").glob("*/intent.toml")):
+        cell = intent.parent.name
+        if (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
+            cells.append(cell)
+    return cells
+
+
+def _kit_job(job):
+    cell, gds, run_root = job
+    return check_cell(cell, gds=gds, run_root=run_root)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dimrail", description="Circuit-level QA rules for SG13G2 cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("check", help="check one cell")
+    check.add_argument("gds", nargs="?")
+    check.add_argument("--cell")
+    check.add_argument("--netlist", help="an extracted netlist to read in place of extracting the GDS")
+    check.add_argument("--intent")
+    check.add_argument("--mode", action="append")
+    check.add_argument("--json")
+    check.add_argument("--run", default="build/dimrail")
+    library = commands.add_parser("lib", help="check every di_ cell that is built")
+    library.add_argument("--json", default="build/dimrail/lib.json")
+    kit = commands.add_parser("kit", help="check every sg13g2_stdcell cell")
+    kit.add_argument("--json", default="build/dimrail/kit.json")
+    kit.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    if args.command == "check":
+        if not args.gds and not args.netlist:
+            parser.error("check needs a GDS or --netlist")
+        result = check_cell(args.cell, gds=args.gds, netlist=args.netlist, intent_path=args.intent,
+                            modes=args.mode, run_root=args.run)
+        return finish([result], args.json)
+
+    if args.command == "lib":
+        cells = built_cells()
+        if not cells:
+            print("no di_ cell is built; run make first", file=sys.stderr)
+            return FAILED
+        results = []
+        for cell in cells:
+            print(f"checking {cell}", flush=True)
+            results.append(check_cell(cell, gds=ROOT / "build" / "gds" / f"{cell}.gds"))
+        return finish(results, args.json)
+
+    # Extract the kit cells in parallel, one run folder each
+    try:
+        lef = read_lef(kit_path(KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef"))
+        gds = kit_path(KIT_LIBRARY / "gds" / "sg13g2_stdcell.gds")
+    except (CheckError, LefError) as error:
+        print(f"dimrail: {error}", file=sys.stderr)
+        return FAILED
+    jobs = [(cell, gds, "build/dimrail/kit") for cell in sorted(lef.macros)]
+    print(f"checking {len(jobs)} kit cells with {args.jobs} workers", flush=True)
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(_kit_job, jobs))
+    return finish(results, args.json)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

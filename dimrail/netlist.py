@@ -1,0 +1,196 @@
+# Extracted netlist reader
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .unionfind import UnionFind
+
+LVS_RUNNER = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+
+MOS_CLASSES = {
+    "sg13_lv_nmos": ("n", "lv"),
+    "sg13_lv_pmos": ("p", "lv"),
+    "sg13_hv_nmos": ("n", "hv"),
+    "sg13_hv_pmos": ("p", "hv"),
+}
+DIODE_CLASSES = ("dantenna", "dpantenna", "schottky_nbl1")
+TAP_CLASSES = ("ntap1", "ptap1")
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    oxide: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+    def diffusion(self):
+        return (self.drain, self.source)
+
+
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    model: str
+    anode: str
+    cathode: str
+
+
+@dataclass
+class Circuit:
+    name: str
+    pins: tuple
+    transistors: list = field(default_factory=list)
+    diodes: list = field(default_factory=list)
+    aliases: dict = field(default_factory=dict)
+
+    def nets(self):
+        found = set(self.pins)
+        for device in self.transistors:
+            found.update((device.drain, device.gate, device.source, device.bulk))
+        for diode in self.diodes:
+            found.update((diode.anode, diode.cathode))
+        return found
+
+    def gate_nets(self):
+        return {device.gate for device in self.transistors}
+
+
+# Run the kit's LVS deck in extract-only mode
+
+def lvs_runner():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    runner = Path(root) / LVS_RUNNER
+    if not runner.is_file():
+        raise NetlistError(f"no LVS runner at {runner}")
+    return runner
+
+
+def extract(gds, cell_name, run_dir, deep=False):
+    """Extract a cell from a GDS with the kit's LVS deck and return the netlist path."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise NetlistError(f"GDS {gds} does not exist or is not a file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise NetlistError(f"cannot read GDS {gds}: {error}") from error
+    if layout.cell(cell_name) is None:
+        raise NetlistError(f"{gds} holds no cell {cell_name}")
+
+    python = sys.executable
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    command = [python, str(lvs_runner()), f"--layout={gds.resolve()}", f"--topcell={cell_name}",
+               "--net_only", f"--run_dir={run_dir.resolve()}", f"--run_mode={'deep' if deep else 'flat'}"]
+    log = run_dir / "extract.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    # The runner names its netlist after the GDS file, not the cell
+    netlist = run_dir / f"{gds.stem}_extracted.cir"
+    if result.returncode != 0 or not netlist.is_file():
+        raise NetlistError(f"kit LVS extraction of {cell_name} failed (exit {result.returncode}), see {log}")
+    return netlist
+
+
+# Read a netlist into switch-level devices
+
+def _terminal(device, name):
+    for terminal in device.device_class().terminal_definitions():
+        if terminal.name == name:
+            net = device.net_for_terminal(terminal.id())
+            return net.expanded_name() if net is not None else None
+    raise NetlistError(f"device {device.expanded_name()} has no terminal {name}")
+
+
+def _parameter(device, name):
+    for parameter in device.device_class().parameter_definitions():
+        if parameter.name == name:
+            return device.parameter(parameter.id())
+    raise NetlistError(f"device {device.expanded_name()} has no parameter {name}")
+
+
+def read_netlist(path, cell_name, empty_ok=False):
+    """Read a SPICE netlist and return the named subcircuit as a Circuit.
+
+    With empty_ok, a netlist that holds no subcircuit at all gives a circuit with no devices,
+    as the kit's deck writes for a cell with nothing to extract (the fill cells)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} does not exist")
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error}") from error
+    circuit = netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
+    if circuit is None and empty_ok and not any(True for _ in netlist.each_circuit()):
+        return Circuit(cell_name, ())
+    if circuit is None:
+        raise NetlistError(f"{path} holds no subcircuit {cell_name}")
+    if any(True for _ in circuit.each_subcircuit()):
+        raise NetlistError(f"{cell_name} in {path} has subcircuit instances; flatten it first")
+
+    pins = tuple(pin.name() for pin in circuit.each_pin())
+    union = UnionFind()
+    keep = set(pins)
+    raw = []
+
+    # Sort devices into switches, diodes and taps
+    for device in circuit.each_device():
+        model = device.device_class().name.lower()
+        name = device.expanded_name()
+        if model in MOS_CLASSES:
+            terminals = [_terminal(device, key) for key in ("D", "G", "S", "B")]
+            if None in terminals:
+                raise NetlistError(f"{cell_name}: {model} {name} has an unconnected terminal")
+            raw.append(("mos", model, name, terminals,
+                        _parameter(device, "W"), _parameter(device, "L")))
+        elif model in DIODE_CLASSES:
+            terminals = [_terminal(device, key) for key in ("A", "C")]
+            raw.append(("diode", model, name, terminals))
+        elif model in TAP_CLASSES:
+            nets = [net for net in (_terminal(device, key) for key in
+                                    [t.name for t in device.device_class().terminal_definitions()])
+                    if net is not None]
+            for net in nets[1:]:
+                union.join(nets[0], net, keep)
+        else:
+            raise NetlistError(f"{cell_name}: device {name} is of class {model}, which Dimrail does not know")
+
+    # Rename nets joined by taps
+    result = Circuit(cell_name, pins)
+    for item in raw:
+        if item[0] == "mos":
+            _, model, name, (drain, gate, source, bulk), width, length = item
+            kind, oxide = MOS_CLASSES[model]
+            drain, gate, source, bulk = (union.find(net) for net in (drain, gate, source, bulk))
+            result.transistors.append(Transistor(name, kind, oxide, model, drain, gate, source, bulk,
+                                                 round(width, 6), round(length, 6)))
+        else:
+            _, model, name, (anode, cathode) = item
+            result.diodes.append(Diode(name, model, union.find(anode), union.find(cathode)))
+    result.aliases = {net: union.find(net) for net in union.parent if union.find(net) != net}
+    return result

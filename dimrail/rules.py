@@ -1,0 +1,204 @@
+# Dimrail QA rules
+
+import itertools
+from dataclasses import dataclass
+
+from .intent import inputs, modes, outputs
+from .switch import EPSILON, FLOAT, SwitchGraph, Undecided
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finding:
+    cell: str
+    rule: str
+    mode: str
+    state: str
+    nets: tuple
+    devices: tuple
+    figure: str
+
+    def row(self):
+        return (self.cell, self.rule, self.mode, self.state, " ".join(self.nets),
+                " ".join(self.devices), self.figure)
+
+
+class Checker:
+    def __init__(self, circuit, intent):
+        self.circuit = circuit
+        self.intent = intent
+        self.supplies = dict(intent.get("supplies", {}))
+        self.pins = intent["pins"]
+        self.inputs = inputs(intent)
+        self.outputs = outputs(intent)
+        self.modes = modes(intent, intent.get("cell", circuit.name))
+
+        # Every pin of the intent must be a net of the netlist
+        present = set(circuit.pins) | circuit.nets()
+        missing = [pin for pin in self.pins if pin not in present]
+        if missing:
+            raise CheckError(f"{circuit.name}: pins {', '.join(missing)} of the intent are not in the netlist")
+
+        # Core supply: VDD, or else the lowest supply above 0 V
+        positive = {name: volts for name, volts in self.supplies.items() if volts > 0}
+        if "VDD" in positive:
+            self.core = positive["VDD"]
+        else:
+            self.core = min(positive.values()) if positive else 0.0
+        self.high_nets = {name for name, volts in self.supplies.items() if volts > self.core + EPSILON}
+        self.high_nets |= {pin for pin in self.inputs
+                           if self.supplies.get(self.pins[pin]["domain"], 0.0) > self.core + EPSILON}
+
+        try:
+            self.graph = SwitchGraph(circuit, set(self.supplies) | set(self.inputs))
+        except Undecided as error:
+            raise CheckError(str(error)) from error
+
+    # Input states of a mode
+
+    def states(self, mode, floating_levels):
+        free = [pin for pin in self.inputs if pin not in mode.held and pin not in mode.floating]
+        if floating_levels:
+            free += list(mode.floating)
+        for bits in itertools.product((0, 1), repeat=len(free)):
+            levels = dict(mode.held)
+            levels.update(zip(free, bits))
+            sources = {name: mode.supplies[name] for name in self.supplies if name in self.circuit.nets()}
+            for pin, bit in levels.items():
+                sources[pin] = mode.supplies[self.pins[pin]["domain"]] if bit else 0.0
+            mids = frozenset() if floating_levels else frozenset(mode.floating)
+            label = " ".join([f"{pin}={levels[pin]}" for pin in self.inputs if pin in levels]
+                             + [f"{pin}=float" for pin in sorted(mids)])
+            yield label or "-", sources, mids
+
+    def solutions(self, mode, floating_levels):
+        for label, sources, mids in self.states(mode, floating_levels):
+            try:
+                found = self.graph.solve(sources, mids)
+            except Undecided as error:
+                raise CheckError(f"{error} (mode {mode.name}, {label})") from error
+            for solution in found:
+                stored = " ".join(f"{net}={value:g}" for net, value in sorted(solution.seeds.items()))
+                yield (f"{label} [{stored}]" if stored and len(found) > 1 else label), solution
+
+    # Run every rule over every mode
+
+    def run(self, mode_names=None):
+        chosen = [mode for mode in self.modes if mode_names is None or mode.name in mode_names]
+        if mode_names is not None:
+            unknown = set(mode_names) - {mode.name for mode in self.modes}
+            if unknown:
+                raise CheckError(f"{self.circuit.name}: no mode {', '.join(sorted(unknown))} in the intent")
+        findings = []
+        findings += self.well_findings()
+        for mode in chosen:
+            for label, solution in self.solutions(mode, floating_levels=False):
+                findings += self.static_path(mode, label, solution)
+                findings += self.domain(mode, label, solution)
+            for label, solution in self.solutions(mode, floating_levels=True):
+                findings += self.floating(mode, label, solution)
+                findings += self.domain(mode, label, solution)
+        unique = []
+        for finding in findings:
+            if finding not in unique:
+                unique.append(finding)
+        return unique
+
+    def finding(self, rule, mode, state, nets, devices, figure):
+        return Finding(self.circuit.name, rule, mode, state, tuple(nets), tuple(devices), figure)
+
+    # Static path: conducting channels join sources at different voltages
+
+    def static_path(self, mode, label, solution):
+        union, attached, direct = self.graph.conducting_groups(solution.conducting(), solution.sources)
+        members = {}
+        for net in union.parent:
+            members.setdefault(union.find(net), set()).add(net)
+        found = []
+        for root, touching in sorted(attached.items()):
+            if max(volts for volts, _ in touching) - min(volts for volts, _ in touching) < EPSILON:
+                continue
+            high = max(touching, key=lambda item: (item[0], item[1]))
+            low = min(touching, key=lambda item: (item[0], item[1]))
+            nets, devices = self.graph.path(solution, high[1], low[1], members[root])
+            found.append(self.finding("static path", mode.name, label, nets, devices,
+                                      f"{high[1]} {high[0]:g} V to {low[1]} {low[0]:g} V"))
+        for device in direct:
+            first, second = solution.sources[device.drain], solution.sources[device.source]
+            if abs(first - second) > EPSILON:
+                found.append(self.finding("static path", mode.name, label, [device.drain, device.source],
+                                          [device.name], f"{device.drain} {first:g} V to "
+                                          f"{device.source} {second:g} V"))
+        return found
+
+    # Floating: a gate or output net with no conducting path to a source
+
+    def floating(self, mode, label, solution):
+        gates = {}
+        for device in self.graph.devices:
+            gates.setdefault(device.gate, []).append(device.name)
+        found = []
+        for net, value in sorted(solution.values.items()):
+            if value != FLOAT:
+                continue
+            is_output = self.pins.get(net, {}).get("direction") == "output"
+            if is_output and self.pins[net].get("three_state"):
+                continue
+            if net in gates or is_output:
+                found.append(self.finding("floating", mode.name, label, [net], sorted(gates.get(net, [])),
+                                          "gates a device" if net in gates else "output pin"))
+        return found
+
+    # Domain: lv devices on high nets, forward-biased PMOS bodies, shared wells
+
+    def reach(self, solution):
+        """Highest source voltage that each net reaches through conducting channels."""
+        union, attached, _ = self.graph.conducting_groups(solution.conducting(), solution.sources)
+        reach = dict(solution.sources)
+        for net in union.parent:
+            touching = attached.get(union.find(net))
+            reach[net] = max(volts for volts, _ in touching) if touching else None
+        return reach
+
+    def domain(self, mode, label, solution):
+        reach = self.reach(solution)
+        found = []
+        for device in self.graph.devices:
+            if device.oxide == "lv":
+                for terminal, net in (("gate", device.gate), ("drain", device.drain), ("source", device.source)):
+                    volts = reach.get(net)
+                    if net in self.high_nets:
+                        found.append(self.finding("domain", "any", "any", [net], [device.name],
+                                                  f"lv {terminal} on {net}"))
+                    elif volts is not None and volts > self.core + EPSILON:
+                        found.append(self.finding("domain", mode.name, label, [net], [device.name],
+                                                  f"lv {terminal} at {volts:g} V"))
+            if device.kind == "p":
+                body = solution.sources.get(device.bulk, solution.values.get(device.bulk))
+                sides = [reach.get(net) for net in device.diffusion()]
+                sides = [volts for volts in sides if volts is not None]
+                if isinstance(body, float) and sides and max(sides) > body + EPSILON:
+                    found.append(self.finding("domain", mode.name, label, [device.bulk], [device.name],
+                                              f"PMOS body {body:g} V below {max(sides):g} V"))
+        return found
+
+    def well_findings(self):
+        wells = {}
+        for device in self.graph.devices:
+            if device.kind == "p":
+                supply = next((net for net in device.diffusion() if net in self.supplies), None)
+                wells.setdefault(device.bulk, []).append((device, supply))
+        found = []
+        for bulk, members in sorted(wells.items()):
+            lv = {supply for device, supply in members if device.oxide == "lv" and supply}
+            hv = {supply for device, supply in members if device.oxide == "hv" and supply}
+            if lv and hv and lv != hv:
+                devices = sorted(device.name for device, _ in members)
+                found.append(self.finding("domain", "any", "any", [bulk], devices,
+                                          f"one well holds lv PMOS on {'/'.join(sorted(lv))} "
+                                          f"and hv PMOS on {'/'.join(sorted(hv))}"))
+        return found
+

@@ -1,0 +1,267 @@
+# Switch-level state evaluation
+
+import itertools
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .unionfind import UnionFind
+
+FIGHT = "fight"
+FLOAT = "float"
+MID = "mid"
+ON, OFF, MAYBE = "on", "off", "maybe"
+EPSILON = 1e-6
+SEED_LIMIT = 12
+
+
+class Undecided(Exception):
+    pass
+
+
+@dataclass
+class Solution:
+    values: dict
+    edges: dict
+    sources: dict
+    mids: frozenset
+    seeds: dict = field(default_factory=dict)
+    guesses: dict = field(default_factory=dict)
+
+    def conducting(self):
+        return [device for device, state in self.edges.items() if state == ON]
+
+    def key(self):
+        return tuple(sorted((net, str(value)) for net, value in self.values.items()))
+
+
+def same(first, second):
+    return isinstance(first, float) and isinstance(second, float) and abs(first - second) < EPSILON
+
+
+class SwitchGraph:
+    """Nets as nodes and transistors as source-drain edges, with the cell's loop nets found."""
+
+    def __init__(self, circuit, cut_nets):
+        self.circuit = circuit
+        self.devices = list(circuit.transistors)
+        self.nets = sorted(circuit.nets())
+        self.graph = nx.MultiGraph()
+        self.graph.add_nodes_from(self.nets)
+        for device in self.devices:
+            self.graph.add_edge(device.drain, device.source, key=device.name, device=device)
+        self.cut = set(cut_nets)
+        self.groups = self.channel_groups()
+        self.loop_nets, self.seed_nets = self._loops()
+
+    def channel_groups(self):
+        """Channel-connected groups of nets, cut at supplies and input pins."""
+        union = UnionFind(self.nets)
+        for device in self.devices:
+            if device.drain not in self.cut and device.source not in self.cut:
+                union.join(device.drain, device.source)
+        groups = {}
+        for net in self.nets:
+            if net not in self.cut:
+                groups.setdefault(union.find(net), set()).add(net)
+        return {net: groups[union.find(net)] for net in self.nets if net not in self.cut}
+
+    def _loops(self):
+        groups = self.groups
+        depends = nx.DiGraph()
+        for device in self.devices:
+            if device.gate in self.cut:
+                continue
+            for terminal in device.diffusion():
+                for net in groups.get(terminal, ()):
+                    depends.add_edge(device.gate, net)
+        loop_nets = set()
+        for component in nx.strongly_connected_components(depends):
+            if len(component) > 1 or any(depends.has_edge(net, net) for net in component):
+                loop_nets.update(component)
+
+        # Seed a small set of nets that breaks every loop
+        remaining = depends.subgraph(loop_nets).copy()
+        seeds = []
+        while True:
+            cyclic = [net for component in nx.strongly_connected_components(remaining)
+                      for net in component
+                      if len(component) > 1 or remaining.has_edge(net, net)]
+            if not cyclic:
+                break
+            pick = max(sorted(cyclic), key=lambda net: remaining.in_degree(net) * remaining.out_degree(net)
+                       + (1000 if remaining.has_edge(net, net) else 0))
+            seeds.append(pick)
+            remaining.remove_node(pick)
+        if len(seeds) > SEED_LIMIT:
+            raise Undecided(f"{self.circuit.name}: {len(seeds)} loop nets to seed, more than {SEED_LIMIT}")
+        return loop_nets, seeds
+
+    def levels(self, net, sources):
+        """Voltages a net can take: 0 V and every source that its channel group touches."""
+        found = {0.0}
+        group = self.groups.get(net, {net})
+        for device in self.devices:
+            for terminal in device.diffusion():
+                if terminal in group:
+                    for other in device.diffusion():
+                        if other in sources:
+                            found.add(sources[other])
+        return sorted(found)
+
+    # Evaluate one assignment to a fixed point
+
+    def settle(self, sources, mids, seeds, guesses):
+        values = {net: None for net in self.nets if net not in sources}
+        for net in mids:
+            values[net] = MID
+        limit = 4 * len(self.nets) + 10
+        for _ in range(limit):
+            edges = {device: self._edge(device, sources, values, seeds, guesses) for device in self.devices}
+            updated = self._values(edges, sources, mids)
+            if updated == values:
+                return Solution(values, edges, dict(sources), frozenset(mids), dict(seeds), dict(guesses))
+            values = updated
+        raise Undecided(f"{self.circuit.name}: no fixed point after {limit} passes")
+
+    def _gate(self, net, sources, values, seeds, guesses):
+        if net in sources:
+            return sources[net]
+        value = values.get(net)
+        if value == MID or isinstance(value, float):
+            return value
+        if net in guesses:
+            return guesses[net]
+        return seeds.get(net)
+
+    def _edge(self, device, sources, values, seeds, guesses):
+        if device.gate in device.diffusion():
+            return self._diode(device, sources, values)
+        gate = self._gate(device.gate, sources, values, seeds, guesses)
+        if gate is None:
+            return MAYBE
+        if gate == MID:
+            return ON
+        if device.kind == "n":
+            return ON if gate > EPSILON else OFF
+        body = self._gate(device.bulk, sources, values, seeds, guesses)
+        if not isinstance(body, float):
+            return MAYBE
+        return ON if gate < body - EPSILON else OFF
+
+    def conducting_groups(self, devices, sources):
+        """Join nets through the given devices, cut at sources, which hold their own level.
+
+        Returns the union of non-source nets, the sources each group touches as (volts, net),
+        and the devices that join two sources directly."""
+        union = UnionFind(net for net in self.nets if net not in sources)
+        touching, direct = {}, []
+        for device in devices:
+            first, second = device.drain, device.source
+            if first in sources and second in sources:
+                direct.append(device)
+            elif first in sources or second in sources:
+                source, other = (first, second) if first in sources else (second, first)
+                touching.setdefault(other, set()).add((sources[source], source))
+            else:
+                union.join(first, second)
+        attached = {}
+        for net, found in touching.items():
+            attached.setdefault(union.find(net), set()).update(found)
+        return union, attached, direct
+
+    def _diode(self, device, sources, values):
+        """A MOS with its gate on one diffusion terminal conducts one way only.
+
+        An NMOS can only pull its gate side down towards the other terminal, and a PMOS can only
+        pull it up, so each conducts when the other terminal sits at the level it pulls to."""
+        other = device.source if device.gate == device.drain else device.drain
+        level = sources.get(other, values.get(other))
+        if not isinstance(level, float):
+            return MAYBE
+        if device.kind == "n":
+            return ON if level < EPSILON else OFF
+        return ON if level > EPSILON else OFF
+
+    def _values(self, edges, sources, mids):
+        definite, fixed_reach, _ = self.conducting_groups([d for d, state in edges.items() if state == ON], sources)
+        possible, maybe_reach, _ = self.conducting_groups([d for d, state in edges.items() if state != OFF], sources)
+        values = {}
+        for net in self.nets:
+            if net in sources:
+                continue
+            if net in mids:
+                values[net] = MID
+                continue
+            fixed = {round(volts, 6) for volts, _ in fixed_reach.get(definite.find(net), ())}
+            maybe = {round(volts, 6) for volts, _ in maybe_reach.get(possible.find(net), ())}
+            if len(fixed) > 1:
+                values[net] = FIGHT
+            elif fixed and maybe == fixed:
+                values[net] = float(next(iter(fixed)))
+            elif not maybe:
+                values[net] = FLOAT
+            else:
+                values[net] = None
+        return values
+
+    # Find every consistent fixed point of a state
+
+    def solve(self, sources, mids=frozenset()):
+        sources = {net: float(volts) for net, volts in sources.items()}
+        choices = [self.levels(net, sources) for net in self.seed_nets]
+        found = {}
+        for combination in itertools.product(*choices):
+            seeds = dict(zip(self.seed_nets, combination))
+            for solution in self._branch(sources, mids, seeds, {}):
+                if self._consistent(solution):
+                    found.setdefault(solution.key(), solution)
+        if not found:
+            state = ", ".join(f"{net}={volts:g}" for net, volts in sorted(sources.items()))
+            raise Undecided(f"{self.circuit.name}: no consistent state with {state}")
+        return list(found.values())
+
+    def _branch(self, sources, mids, seeds, guesses):
+        solution = self.settle(sources, mids, seeds, guesses)
+        unsure = [device for device, state in solution.edges.items() if state == MAYBE]
+        if not unsure:
+            return [solution]
+
+        # Guess the charge of floating and fighting gates, which never sets a level of its own
+        open_nets = sorted({device.gate for device in unsure
+                            if solution.values.get(device.gate) in (FLOAT, FIGHT) and device.gate not in guesses}
+                           | {device.bulk for device in unsure
+                              if solution.values.get(device.bulk) in (FLOAT, FIGHT) and device.bulk not in guesses})
+        if not open_nets:
+            names = ", ".join(sorted(device.name for device in unsure))
+            raise Undecided(f"{self.circuit.name}: devices {names} stay undecided")
+        results = []
+        for combination in itertools.product(*(self.levels(net, sources) for net in open_nets)):
+            results.extend(self._branch(sources, mids, seeds, dict(guesses, **dict(zip(open_nets, combination)))))
+        return results
+
+    def _consistent(self, solution):
+        # A fight on a loop net is a transient, so it is never a stored state
+        if any(solution.values.get(net) == FIGHT for net in self.loop_nets):
+            return False
+        for net, seed in solution.seeds.items():
+            value = solution.values.get(net)
+            if value == FLOAT and same(solution.guesses.get(net, seed), seed):
+                continue
+            if not same(value, seed):
+                return False
+        return True
+
+    # Paths for the report
+
+    def path(self, solution, start, end, members):
+        """Shortest conducting path from one source to another through the given nets."""
+        conducting = nx.MultiGraph()
+        for device in solution.conducting():
+            if {device.drain, device.source} <= members | {start, end}:
+                conducting.add_edge(device.drain, device.source, key=device.name, device=device)
+        nets = nx.shortest_path(conducting, start, end)
+        devices = []
+        for first, second in zip(nets, nets[1:]):
+            devices.append(sorted(conducting.get_edge_data(first, second))[0])
+        return nets, devices
