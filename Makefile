@@ -8,9 +8,9 @@ CELLS := di_iso_lo_x1 di_lsup_x1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gds lef views check test signoff clean
+.PHONY: all venv gds lef views dimrail bench check test signoff clean
 
-all: gds lef
+all: gds lef dimrail
 
 venv: $(VENV)/.installed
 
@@ -24,6 +24,13 @@ gds: venv
 
 lef: gds
 	$(BIN)/python -m char.lef $(CELLS)
+
+dimrail: gds
+	$(BIN)/dimrail lib
+
+# Time Dimrail per cell; a benchmark, not a timed test
+bench: gds
+	$(BIN)/python -m dimrail.bench
 
 # Copy rebuilt views over the committed ones after a deliberate change
 views: lef

@@ -36,8 +36,17 @@ class Checker:
         self.outputs = outputs(intent)
         self.modes = modes(intent, intent.get("cell", circuit.name))
 
-        # Every pin of the intent must be a net of the netlist
+        # Every pin of the intent must be a net of the netlist. The kit's deck names a net that
+        # joins two labels by both, as in VDD|VDDH, which the domain rule reports for supplies.
         present = set(circuit.pins) | circuit.nets()
+        self.joined = []
+        for net in sorted(present):
+            names = net.split("|")
+            if len(names) > 1:
+                if not set(names) <= set(self.supplies):
+                    raise CheckError(f"{circuit.name}: pins {', '.join(names)} are one net in the layout")
+                self.joined.append(net)
+                present.update(names)
         missing = [pin for pin in self.pins if pin not in present]
         if missing:
             raise CheckError(f"{circuit.name}: pins {', '.join(missing)} of the intent are not in the netlist")
@@ -52,6 +61,8 @@ class Checker:
         self.high_nets |= {pin for pin in self.inputs
                            if self.supplies.get(self.pins[pin]["domain"], 0.0) > self.core + EPSILON}
 
+        if self.joined:
+            return
         try:
             self.graph = SwitchGraph(circuit, set(self.supplies) | set(self.inputs))
         except Undecided as error:
@@ -92,6 +103,11 @@ class Checker:
             unknown = set(mode_names) - {mode.name for mode in self.modes}
             if unknown:
                 raise CheckError(f"{self.circuit.name}: no mode {', '.join(sorted(unknown))} in the intent")
+        # Joined supplies leave no state to evaluate
+        if self.joined:
+            return [self.finding("domain", "any", "any", [net], [],
+                                 f"supplies {' and '.join(net.split('|'))} are one net; states not evaluated")
+                    for net in self.joined]
         findings = []
         findings += self.well_findings()
         for mode in chosen:

@@ -1,0 +1,64 @@
+Dimrail findings on sg13g2_stdcell
+==================================
+
+Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. The rules run were domain, static path and floating. The weak-level and ratio rules are not built yet, and their findings on the kit will be added here when they are.
+
+The run checked 84 cells in 1 min 30 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices.
+
+Findings
+--------
+
+Every finding is the floating rule on the output of a three-state cell while it is disabled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rule
+     - state
+     - net
+     - assessment
+   * - sg13g2_ebufn_2, sg13g2_ebufn_4, sg13g2_ebufn_8
+     - floating
+     - TE_B = 1, A = 0 and A = 1
+     - Z
+     - By design. TE_B high turns off both output stacks, and Z is left to the bus.
+   * - sg13g2_einvn_2, sg13g2_einvn_4, sg13g2_einvn_8
+     - floating
+     - TE_B = 1, A = 0 and A = 1
+     - Z
+     - By design, as for sg13g2_ebufn.
+
+The floating rule exempts an output that the intent declares three-state. The kit's LEF marks no pin as TRISTATE, so the kit default intent cannot declare it, and these six cells are reported. In a block, a disabled three-state output is a hazard only where no other driver or keeper holds the net, which the block check judges.
+
+Cells with no devices
+---------------------
+
+sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 hold only their supply rails. The kit's deck writes an empty netlist for them, and Dimrail reports them as having nothing to check.
+
+Cells without findings
+----------------------
+
+The remaining 74 cells have no finding in any input state. They include the cells that the rules have to treat with care:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - structure
+     - how Dimrail treats it
+   * - sg13g2_tiehi, sg13g2_tielo
+     - a diode-connected MOS holds the first internal node at one rail
+     - The MOS conducts one way, so the node is driven and never floats.
+   * - sg13g2_antennanp
+     - two antenna diodes on A
+     - Diodes never conduct. A is an input and nothing else is checked.
+   * - sg13g2_sighold
+     - two weak inverters in a loop on the inout pin SH
+     - SH and the internal node are seeded, and both stored states are consistent.
+   * - sg13g2_decap_4, sg13g2_decap_8
+     - MOS capacitors with both diffusions on the gate's opposite rail
+     - The channels conduct, but between sources at one voltage, so no path is reported.
+   * - latches and flip-flops (sg13g2_dlhq_1 to sg13g2_sdfbbp_1)
+     - feedback loops
+     - A small set of loop nets is seeded with both levels, and only consistent fixed points are kept.

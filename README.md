@@ -10,10 +10,22 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 
 | command | what it does |
 |---|---|
-| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef. |
+| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, then runs `dimrail lib` on the built cells. |
 | `make check` | Runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
 
-`make views` copies rebuilt LEF files over the committed ones in views/lef after a deliberate layout change. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make views` copies rebuilt LEF files over the committed ones in views/lef after a deliberate layout change. `make bench` times Dimrail on the di_ cells and ten kit cells. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Dimrail
+
+Dimrail extracts a cell with the kit's KLayout LVS deck (`run_lvs.py --net_only`), evaluates every input state of every supply mode at switch level, and reports the rules that fire. The supplies, pin domains and modes come from the cell's `cells/CELL/intent.toml`. A kit cell gets VDD at 1.2 V, VSS at 0 V and its pin directions from the kit's LEF.
+
+| command | what it does |
+|---|---|
+| `.venv/bin/dimrail check CELL.gds` | checks one cell; `--cell`, `--intent`, `--mode` and `--json` narrow or record it, and `--netlist` reads an extracted netlist in place of the GDS |
+| `.venv/bin/dimrail lib` | checks every di_ cell in build/gds and writes build/dimrail/lib.json |
+| `.venv/bin/dimrail kit` | checks every sg13g2_stdcell cell and writes build/dimrail/kit.json; the findings are explained in doc/findings_sg13g2_stdcell.rst |
+
+The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, or a state with no consistent solution). The rules built so far are domain, static path and floating. The weak-level and ratio rules and `dimrail block` are listed in signoff/pending.
 
 ## Sign-off
 
@@ -26,8 +38,9 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
-| layout/ | row template from the kit, VDDH island bounds, Magic device generator driver, klayout.db cell builder |
-| char/ | intent reader and the LEF writer |
+| layout/ | row template from the kit, the LEF reader, VDDH island bounds, Magic device generator driver, klayout.db cell builder |
+| dimrail/ | the QA rules: intent reader, netlist reader, switch graph, state evaluation, rules and command line |
+| char/ | LEF writer |
 | views/ | committed LEF abstracts, each naming its generator |
 | benches/ | SPICE benches that signoff runs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
