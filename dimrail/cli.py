@@ -89,7 +89,7 @@ def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, 
         seconds["check"] = time.perf_counter() - checked
         return Result(cell, findings, seconds=seconds)
     except (CheckError, NetlistError, IntentError, LefError) as error:
-        return Result(cell or str(gds), error=str(error), seconds=seconds)
+        return Result(cell or str(gds or netlist), error=str(error), seconds=seconds)
 
 
 # Report

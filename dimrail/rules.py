@@ -64,7 +64,7 @@ class Checker:
         if self.joined:
             return
         try:
-            self.graph = SwitchGraph(circuit, set(self.supplies) | set(self.inputs))
+            self.graph = SwitchGraph(circuit, set(self.supplies), set(self.inputs))
         except Undecided as error:
             raise CheckError(str(error)) from error
 
@@ -143,11 +143,11 @@ class Checker:
             found.append(self.finding("static path", mode.name, label, nets, devices,
                                       f"{high[1]} {high[0]:g} V to {low[1]} {low[0]:g} V"))
         for device in direct:
-            first, second = solution.sources[device.drain], solution.sources[device.source]
-            if abs(first - second) > EPSILON:
-                found.append(self.finding("static path", mode.name, label, [device.drain, device.source],
-                                          [device.name], f"{device.drain} {first:g} V to "
-                                          f"{device.source} {second:g} V"))
+            ends = sorted(device.diffusion(), key=lambda net: (-solution.sources[net], net))
+            high, low = solution.sources[ends[0]], solution.sources[ends[1]]
+            if high - low > EPSILON:
+                found.append(self.finding("static path", mode.name, label, ends, [device.name],
+                                          f"{ends[0]} {high:g} V to {ends[1]} {low:g} V"))
         return found
 
     # Floating: a gate or output net with no conducting path to a source

@@ -42,16 +42,18 @@ def same(first, second):
 class SwitchGraph:
     """Nets as nodes and transistors as source-drain edges, with the cell's loop nets found."""
 
-    def __init__(self, circuit, cut_nets):
+    def __init__(self, circuit, supplies, inputs):
         self.circuit = circuit
+        self.supplies = set(supplies)
         self.devices = list(circuit.transistors)
         self.nets = sorted(circuit.nets())
         self.graph = nx.MultiGraph()
         self.graph.add_nodes_from(self.nets)
         for device in self.devices:
             self.graph.add_edge(device.drain, device.source, key=device.name, device=device)
-        self.cut = set(cut_nets)
+        self.cut = set(supplies) | set(inputs)
         self.groups = self.channel_groups()
+        self.group_supplies = self._group_supplies()
         self.loop_nets, self.seed_nets = self._loops()
 
     def channel_groups(self):
@@ -65,6 +67,27 @@ class SwitchGraph:
             if net not in self.cut:
                 groups.setdefault(union.find(net), set()).add(net)
         return {net: groups[union.find(net)] for net in self.nets if net not in self.cut}
+
+    def _group_supplies(self):
+        """Cut nets that each channel group can reach through any of its devices, whatever their gates."""
+        found = {}
+        for device in self.devices:
+            for terminal in device.diffusion():
+                if terminal in self.groups:
+                    group = frozenset(self.groups[terminal])
+                    found.setdefault(group, set()).update(net for net in device.diffusion() if net in self.cut)
+        return found
+
+    def _held(self, net, sources):
+        """Level of a net that every channel, on or off, leads only to supplies at one voltage.
+
+        Leakage holds such a net at that voltage, as in a core inverter whose VDD and VSS are
+        both at 0 V, so it is not floating. A net that an input can reach gets no such level."""
+        reached = self.group_supplies.get(frozenset(self.groups.get(net, ())), set())
+        if not reached or not reached <= self.supplies:
+            return None
+        levels = {round(sources[supply], 6) for supply in reached if supply in sources}
+        return float(levels.pop()) if len(levels) == 1 else None
 
     def _loops(self):
         groups = self.groups
@@ -200,7 +223,8 @@ class SwitchGraph:
             elif fixed and maybe == fixed:
                 values[net] = float(next(iter(fixed)))
             elif not maybe:
-                values[net] = FLOAT
+                held = self._held(net, sources)
+                values[net] = FLOAT if held is None else held
             else:
                 values[net] = None
         return values

@@ -43,14 +43,14 @@ The table gives each finding with its failing case, the fix that went into the p
      - In core_off, A of di_lsup_en_x1 floats and is taken as mid-rail. The lv input inverter then counts as a VDD-to-VSS path although VDD is 0 V, so a clean cell fails the rule.
      - Medium
      - Each mode gives every supply its voltage, and sources at the same voltage are one node. A static path must join different voltages.
-     - Unit test in which di_lsup_en_x1 is clean in core_off and a VDDH-to-off-VDD path fires.
-     - Open
+     - ``tests/test_dimrail_rules.py``: the case lsup_en (built like di_lsup_en_x1) is clean in core_off with A floating, and lsup_en_leak, which adds a PMOS from VDDH to the off VDD, fires the static-path rule (test_lsup_en_leak_to_off_core). The case dead_node shows the limit: a node whose channels reach VDD and VSS, both at 0 V, is held there, while at 0.1 V apart it floats.
+     - Covered for the rule. di_lsup_en_x1 itself is not built yet.
    * - 6
      - keeper_removed fires two rules. The floating node X, taken as X, turns on both devices of the next inverter, so the static-path rule fires as well.
      - Medium
      - In the static-path rule a floating internal net keeps its charge and is tried at 0 and at 1. Only declared floating inputs are taken as mid-rail.
-     - ``tests/cases`` keeper_removed fires exactly the floating rule.
-     - Open
+     - ``tests/test_dimrail_rules.py``: the isolation latch case iso_latch is clean in both modes, and iso_latch_no_feedback fires exactly the floating rule, on X only (test_iso_latch_without_feedback).
+     - Covered for the rule. The keeper_removed fault on di_iso_latch_x1 comes with that cell.
    * - 7
      - The ratio rule assumed that sg13g2_buf_1 drives an input pin. sg13g2_nor4_1 pulls up through four series PMOS, about a quarter of buf_1, so a real block can write di_iso_latch_x1 more weakly than the cell check assumed.
      - Medium
@@ -67,8 +67,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - Kit cells break Dimrail. sg13g2_antennanp holds only diodes, an unknown class that gives exit 2. In tiehi and tielo a diode-connected NMOS leaves a net that seeds to no fixed point or floats. The kit LVS deck's default flat mode loses the block hierarchy, and 8 flip-flops would seed 2^16 loop states.
      - Medium
      - Diode classes never conduct, tap classes are wires that name well nets, and a diode-connected MOS conducts one way. Blocks are extracted with ``--run_mode=deep`` and a flat result is an error. Kit cells in a block are held to the published kit findings.
-     - ``dimrail kit`` on all 84 cells with exit 0 or 1, never 2, and tiehi and tielo clean. ``dimrail block`` reports per-cell subcircuits.
-     - Open
+     - ``dimrail kit`` on all 84 cells exited 0 or 1 for every cell and 2 for none (doc/findings_sg13g2_stdcell.rst). ``tests/test_dimrail_cli.py`` (test_kit_cell) extracts sg13g2_tiehi, sg13g2_tielo and sg13g2_antennanp with the kit's deck and finds the tie cells clean and the antenna cell checked without error. ``dimrail block`` reports per-cell subcircuits.
+     - Covered for cells. The deep extraction of blocks is open with ``dimrail block``.
    * - 10
      - The 35 um^2 area target for di_lsup_x1 does not close. x1 drive needs about 1.2 um of hv PMOS (72 uA per 0.30/0.45 um finger against 237 uA for the lv PMOS of buf_1). The island, its side bounds and the NWell of the lv inverter come to about 21 sites.
      - Medium
@@ -85,8 +85,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - di_lsdn_x1 with VDDH off and VDD on. A floats into the hv inverter on VDD, a static path that no declared mode shows.
      - Low
      - Down-shifters are declared not specified for that mode, and the datasheet says so. Dimrail shows the path when it is asked for that mode.
-     - Unit test in which the lsdn mode with VDDH off fires the static-path rule.
-     - Open
+     - ``tests/test_dimrail_rules.py``: the case lsdn (an hv inverter on VDD with A in the VDDH domain, then an lv inverter) is clean in its normal mode and fires the static-path rule with VDDH at 0 V and A floating (test_lsdn_vddh_off).
+     - Covered for the rule. The datasheet note comes with di_lsdn_x1.
    * - 13
      - weak_pulldown shrunk only below the rule's margin may still flip in ngspice, so its fault entry on the flip bench catches nothing.
      - Low

@@ -1,0 +1,27 @@
+# VDDH inverter with its well on VNW
+cell = "body_equal"
+
+[supplies]
+VDDH = 3.3
+VNW = 3.3
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDDH"
+
+[pins.Y]
+direction = "output"
+domain = "VDDH"
+
+[pins.VDDH]
+direction = "inout"
+use = "power"
+
+[pins.VNW]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"

@@ -1,0 +1,5 @@
+* core inverter
+.SUBCKT mode_holds_output A Y VDD VSS
+MN Y A VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP Y A VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+.ENDS mode_holds_output

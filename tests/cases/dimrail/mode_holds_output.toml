@@ -1,0 +1,27 @@
+# Inverter whose mode holds its output
+cell = "mode_holds_output"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"
+
+[[mode]]
+name = "normal"
+supplies = {VDD = 1.2, VSS = 0.0}
+held = {Y = 0}

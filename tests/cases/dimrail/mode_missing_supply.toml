@@ -1,0 +1,26 @@
+# Inverter whose mode leaves out VSS
+cell = "mode_missing_supply"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"
+
+[[mode]]
+name = "core_off"
+supplies = {VDD = 0.0}

@@ -1,0 +1,4 @@
+* NMOS pass gate straight to a three-state output pin
+.SUBCKT pass_output_three_state A EN Y VDD VSS
+MN_pass Y EN A VSS sg13_lv_nmos L=0.13u W=0.5u
+.ENDS pass_output_three_state

@@ -1,0 +1,5 @@
+* core inverter whose enable pin the intent names but the netlist lacks
+.SUBCKT pin_missing A Y VDD VSS
+MN Y A VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP Y A VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+.ENDS pin_missing

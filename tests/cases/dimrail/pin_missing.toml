@@ -1,0 +1,26 @@
+# Inverter with an enable that is not in the netlist
+cell = "pin_missing"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.EN]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"

@@ -1,0 +1,199 @@
+# Dimrail command line tests
+
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dimrail.cli import intent_for  # noqa: E402
+from dimrail.netlist import extract, read_netlist  # noqa: E402
+from dimrail.rules import Checker  # noqa: E402
+from layout.build import build  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "dimrail"
+DIMRAIL = Path(sys.executable).parent / "dimrail"
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds",
+               "sg13g2_stdcell.gds")
+KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_antennanp")
+CLEAN, FIRED, FAILED = 0, 1, 2
+
+
+def dimrail(*arguments, cwd, env=None):
+    command = [str(DIMRAIL), "check", *map(str, arguments)]
+    print("  " + " ".join(command[1:]))
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=env)
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"    {line}")
+    print(f"  exit {result.returncode}")
+    return result
+
+
+def case_arguments(case):
+    return ["--netlist", CASES / f"{case}.cir", "--cell", case, "--intent", CASES / f"{case}.toml"]
+
+
+# Check exit codes on hand-written cases
+
+EXIT_CODES = [
+    ("inverter", None, CLEAN),
+    ("iso_latch", None, CLEAN),
+    ("second_supply_1v20", None, CLEAN),
+    ("pseudo_nmos_inverter", None, FIRED),
+    ("pass_gate_float", None, FIRED),
+    ("lv_clamp_vddh", None, FIRED),
+    ("second_supply_1v25", None, FIRED),
+    ("supply_discharge", "core_off", CLEAN),
+    ("supply_discharge", "core_residue", FIRED),
+    ("lsdn", "normal", CLEAN),
+    ("lsdn", "vddh_off", FIRED),
+]
+SUMMARY = {CLEAN: "1 cells: 1 clean, 0 with findings, 0 not checked",
+           FIRED: "1 cells: 0 clean, 1 with findings, 0 not checked"}
+
+
+@pytest.mark.parametrize("case, mode, code", EXIT_CODES,
+                         ids=[f"{case}-{mode or 'all'}" for case, mode, _ in EXIT_CODES])
+def test_exit_code(tmp_path, case, mode, code):
+    print(f"checking {case} in {mode or 'every mode'}")
+    result = dimrail(*case_arguments(case), *(["--mode", mode] if mode else []), cwd=tmp_path)
+    assert result.returncode == code
+    assert result.stdout.splitlines()[-1] == SUMMARY[code]
+
+
+def test_json_report(tmp_path):
+    report = tmp_path / "report" / "lsdn.json"
+    print(f"writing the lsdn findings to {report.name}")
+    result = dimrail(*case_arguments("lsdn"), "--json", report, cwd=tmp_path)
+    assert result.returncode == FIRED
+
+    # Read back the one finding
+    data = json.loads(report.read_text())
+    cells = data["cells"]
+    assert [(cell["cell"], cell["status"], cell["error"]) for cell in cells] == [("lsdn", "findings", None)]
+    assert cells[0]["findings"] == [{
+        "cell": "lsdn", "rule": "static path", "mode": "vddh_off", "state": "A=float",
+        "nets": ["VDD", "A_N", "VSS"], "devices": ["P_IN", "N_IN"], "figure": "VDD 1.2 V to VSS 0 V"}]
+    assert "lsdn  static path  vddh_off  A=float" in result.stdout
+
+
+# Check input that must be refused
+
+REFUSED = [
+    ("garbled", "cannot read netlist"),
+    ("rppd_load", "class rppd, which Dimrail does not know"),
+    ("pin_missing", "pins EN of the intent are not in the netlist"),
+    ("misnamed", "holds no subcircuit misnamed"),
+    ("mode_missing_supply", "must give a voltage to each of"),
+    ("mode_holds_output", "holds Y, which is no input"),
+    ("ring_oscillator", "ring_oscillator: no fixed point"),
+]
+
+
+@pytest.mark.parametrize("case, message", REFUSED, ids=[case for case, _ in REFUSED])
+def test_refused_case(tmp_path, case, message):
+    print(f"checking {case}, which must not run")
+    result = dimrail(*case_arguments(case), cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert message in result.stdout
+
+
+def test_missing_netlist(tmp_path):
+    print("checking a netlist that does not exist")
+    result = dimrail("--netlist", tmp_path / "inverter.cir", "--cell", "inverter",
+                     "--intent", CASES / "inverter.toml", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "does not exist" in result.stdout
+
+
+def test_unknown_mode(tmp_path):
+    print("asking lsdn for a mode it does not declare")
+    result = dimrail(*case_arguments("lsdn"), "--mode", "core_off", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "no mode core_off in the intent" in result.stdout
+
+
+def test_netlist_without_cell(tmp_path):
+    print("giving a netlist without --cell")
+    result = dimrail("--netlist", CASES / "inverter.cir", "--intent", CASES / "inverter.toml", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "a netlist needs --cell" in result.stdout
+
+
+def test_nothing_to_check(tmp_path):
+    print("giving neither a GDS nor a netlist")
+    result = dimrail(cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "check needs a GDS or --netlist" in result.stderr
+
+
+@pytest.mark.parametrize("cell", [None, "garbled"])
+def test_garbled_gds(tmp_path, cell):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    print(f"checking a garbled GDS {'as ' + cell if cell else 'for its top cell'}")
+    result = dimrail(gds, *(["--cell", cell] if cell else []), "--run", tmp_path / "run", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "cannot read GDS" in result.stdout
+
+
+def test_missing_gds(tmp_path):
+    print("checking a GDS that does not exist")
+    result = dimrail(tmp_path / "absent.gds", "--run", tmp_path / "run", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "cannot read GDS" in result.stdout
+
+
+def test_wrong_kit(tmp_path):
+    print("checking a kit cell with PDK_ROOT on a kit that is not there")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = dimrail("--netlist", CASES / "inverter.cir", "--cell", "sg13g2_inv_1", cwd=tmp_path, env=env)
+    assert result.returncode == FAILED
+    assert "cannot read LEF" in result.stdout
+
+
+# Check kit cells extracted live
+
+@pytest.fixture(scope="module")
+def kit_netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit")
+    print(f"\nextracting {', '.join(KIT_CELLS)} from {KIT_GDS}")
+    with ThreadPoolExecutor(max_workers=len(KIT_CELLS)) as pool:
+        paths = pool.map(lambda cell: extract(KIT_GDS, cell, folder / cell), KIT_CELLS)
+        return dict(zip(KIT_CELLS, paths))
+
+
+@pytest.mark.parametrize("cell, codes", [
+    ("sg13g2_tiehi", {CLEAN}),
+    ("sg13g2_tielo", {CLEAN}),
+    ("sg13g2_antennanp", {CLEAN, FIRED}),
+], ids=KIT_CELLS)
+def test_kit_cell(kit_netlists, tmp_path, cell, codes):
+    netlist = kit_netlists[cell]
+    circuit = read_netlist(netlist, cell)
+    print(f"checking {cell}: {len(circuit.transistors)} transistors, {len(circuit.diodes)} diodes")
+    findings = Checker(circuit, intent_for(cell)).run()
+    if codes == {CLEAN}:
+        assert findings == []
+
+    # Run the same netlist through the command line
+    result = dimrail("--netlist", netlist, "--cell", cell, cwd=tmp_path)
+    assert result.returncode in codes
+
+
+# Check freshly built di_ cells
+
+@pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1"])
+def test_built_cell(tmp_path, cell):
+    print(f"building {cell} into {tmp_path}")
+    gds = build(cell, tmp_path / "gds", tmp_path / "magic")
+    print(f"checking {gds.name}")
+    result = dimrail(gds, "--run", tmp_path / "dimrail", cwd=tmp_path)
+    assert result.returncode == CLEAN
+    assert result.stdout.splitlines()[-1] == SUMMARY[CLEAN]

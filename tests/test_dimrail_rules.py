@@ -1,0 +1,308 @@
+# Dimrail rule tests
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dimrail.intent import IntentError, read_intent  # noqa: E402
+from dimrail.netlist import NetlistError, read_netlist  # noqa: E402
+from dimrail.rules import CheckError, Checker  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "dimrail"
+STATIC, FLOATING, DOMAIN = "static path", "floating", "domain"
+
+# Rules that each case must fire, in every mode (None) or in the one mode named
+EXPECTED = [
+    # One firing and one clean case per rule
+    ("inverter", None, set()),
+    ("antenna_inverter", None, set()),
+    ("well_tap", None, set()),
+    ("pseudo_nmos_inverter", None, {STATIC}),
+    ("pass_gate_float", None, {FLOATING}),
+    ("pass_output", None, {FLOATING}),
+    ("pass_output_three_state", None, set()),
+    ("lv_clamp_vddh", None, {DOMAIN}),
+    ("hv_clamp_vddh", None, set()),
+    ("hv_drives_lv", None, {DOMAIN}),
+    ("shared_well", None, {DOMAIN}),
+    ("joined_supplies", None, {DOMAIN}),
+
+    # A net whose every channel leads to supplies at one voltage is held there, at 0 V apart
+    # but not at 0.1 V apart
+    ("dead_node", "core_off", set()),
+    ("dead_node", "core_0v1", {STATIC, FLOATING}),
+    ("separate_wells", None, set()),
+
+    # Just inside and just past each limit
+    ("second_supply_1v20", None, set()),
+    ("second_supply_1v25", None, {DOMAIN}),
+    ("body_equal", None, set()),
+    ("body_0v05_low", None, {DOMAIN}),
+    ("supply_discharge", "normal", set()),
+    ("supply_discharge", "core_off", set()),
+    ("supply_discharge", "core_residue", {STATIC}),
+
+    # Worst picks in both orders
+    ("three_sources", None, {STATIC}),
+    ("three_sources_reversed", None, {STATIC}),
+    ("leak_drain_high", None, {STATIC}),
+    ("leak_source_high", None, {STATIC}),
+    ("body_drain_high", None, {DOMAIN}),
+    ("body_source_high", None, {DOMAIN}),
+
+    # Design review findings 5, 6 and 12
+    ("lsup_en", "normal", set()),
+    ("lsup_en", "core_off", set()),
+    ("lsup_en_leak", "normal", {STATIC}),
+    ("lsup_en_leak", "core_off", {STATIC}),
+    ("iso_latch", None, set()),
+    ("iso_latch_no_feedback", None, {FLOATING}),
+    ("lsdn", "normal", set()),
+    ("lsdn", "vddh_off", {STATIC}),
+]
+
+# Figure that each case gives for the rule
+FIGURES = [
+    ("three_sources", STATIC, "VDDH 3.3 V to VSS 0 V"),
+    ("three_sources_reversed", STATIC, "VDDH 3.3 V to VSS 0 V"),
+    ("leak_drain_high", STATIC, "VDDH 3.3 V to VDD 1.2 V"),
+    ("leak_source_high", STATIC, "VDDH 3.3 V to VDD 1.2 V"),
+    ("supply_discharge", STATIC, "VDD 0.1 V to VSS 0 V"),
+    ("body_drain_high", DOMAIN, "PMOS body 1.2 V below 3.3 V"),
+    ("body_source_high", DOMAIN, "PMOS body 1.2 V below 3.3 V"),
+    ("body_0v05_low", DOMAIN, "PMOS body 3.25 V below 3.3 V"),
+]
+
+
+@dataclass(frozen=True)
+class Miss:
+    key: str
+    reported: object
+    reason: str
+
+
+# Cases that Dimrail gets wrong today, with what it reports instead
+KNOWN_MISSES = [
+    Miss("shared_well all modes", {DOMAIN, STATIC},
+         "The core PMOS in the VDDH well is taken to conduct with A = 1 because its gate (1.2 V) is below "
+         "its body (3.3 V), although its gate is at the level of its source (VDD)."),
+]
+
+
+def judge(key, observed, expected):
+    misses = [miss for miss in KNOWN_MISSES if miss.key == key]
+    if not misses:
+        assert observed == expected, key
+        return
+    print(f"  known miss: {misses[0].reason}")
+    assert observed != expected, f"{key} now passes; take it off KNOWN_MISSES"
+    assert observed == misses[0].reported, f"{key} fails in a new way"
+
+
+def check(case, mode=None):
+    circuit = read_netlist(CASES / f"{case}.cir", case)
+    intent = read_intent(case, CASES / f"{case}.toml")
+    findings = Checker(circuit, intent).run([mode] if mode else None)
+    for finding in findings:
+        print("  " + "  ".join(finding.row()))
+    return findings
+
+
+def only(findings, rule):
+    return [finding for finding in findings if finding.rule == rule]
+
+
+# Check the rule set of every case
+
+@pytest.mark.parametrize("case, mode, rules", EXPECTED,
+                         ids=[f"{case}-{mode or 'all'}" for case, mode, _ in EXPECTED])
+def test_rules_fired(case, mode, rules):
+    print(f"checking {case} in {mode or 'every mode'}, expecting {sorted(rules) or 'nothing'}")
+    fired = {finding.rule for finding in check(case, mode)}
+    judge(f"{case} {mode or 'all modes'}", fired, rules)
+
+
+@pytest.mark.parametrize("case, rule, figure", FIGURES, ids=[case for case, _, _ in FIGURES])
+def test_worst_figure(case, rule, figure):
+    print(f"checking the {rule} figure of {case}")
+    figures = sorted({finding.figure for finding in only(check(case), rule)})
+    judge(f"{case} figure", figures, [figure])
+
+
+def test_known_misses_are_listed_cases():
+    keys = {f"{case} {mode or 'all modes'}" for case, mode, _ in EXPECTED}
+    keys |= {f"{case} figure" for case, _, _ in FIGURES}
+    print(f"matching {len(KNOWN_MISSES)} known misses against the case tables")
+    assert [miss.key for miss in KNOWN_MISSES if miss.key not in keys] == []
+
+
+# Check what the findings name
+
+def test_pseudo_nmos_path():
+    print("checking the path through the pseudo-NMOS inverter")
+    findings = check("pseudo_nmos_inverter")
+    assert [(finding.mode, finding.state, finding.nets, finding.devices, finding.figure)
+            for finding in findings] == [
+        ("normal", "A=1", ("VDD", "Y", "VSS"), ("P_LOAD", "N_PD"), "VDD 1.2 V to VSS 0 V")]
+
+
+def test_three_sources_path():
+    for case in ("three_sources", "three_sources_reversed"):
+        print(f"checking the path through {case}")
+        findings = only(check(case), STATIC)
+        assert [(finding.nets, finding.devices) for finding in findings] == [
+            (("VDDH", "X", "VSS"), ("P_HIGH", "N_LOW"))]
+
+
+def test_pass_gate_float_states():
+    print("checking that X floats exactly while EN = 0")
+    findings = check("pass_gate_float")
+    assert sorted(finding.state for finding in findings) == ["A=0 EN=0", "A=1 EN=0"]
+    assert {(finding.nets, finding.devices, finding.figure) for finding in findings} == {
+        (("X",), ("N", "P"), "gates a device")}
+
+
+def test_pass_output_float():
+    print("checking that the output pin of pass_output floats while EN = 0")
+    findings = check("pass_output")
+    assert {(finding.state, finding.nets, finding.figure) for finding in findings} == {
+        ("A=0 EN=0", ("Y",), "output pin"), ("A=1 EN=0", ("Y",), "output pin")}
+
+
+def test_lv_drain_on_vddh():
+    print("checking the lv clamp on VDDH")
+    findings = check("lv_clamp_vddh")
+    assert [(finding.mode, finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        ("any", ("VDDH",), ("N_CLAMP",), "lv drain on VDDH")]
+
+
+def test_hv_inverter_into_lv_gate():
+    print("checking the lv gates behind the VDDH inverter")
+    findings = check("hv_drives_lv")
+    assert {(finding.state, finding.nets, finding.devices, finding.figure) for finding in findings} == {
+        ("A=0", ("X",), ("N",), "lv gate at 3.3 V"), ("A=0", ("X",), ("P",), "lv gate at 3.3 V")}
+
+
+def test_second_supply_past_core():
+    print("checking the lv inverter on a 1.25 V VDDH")
+    figures = {finding.figure for finding in check("second_supply_1v25")}
+    assert figures == {"lv gate on B", "lv source on VDDH", "lv drain at 1.25 V"}
+
+
+def test_shared_well():
+    print("checking the well that holds a core and a VDDH PMOS")
+    findings = only(check("shared_well"), DOMAIN)
+    assert [(finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        (("VDDH",), ("P", "P_H"), "one well holds lv PMOS on VDD and hv PMOS on VDDH")]
+
+
+def test_lsup_en_leak_to_off_core():
+    print("checking the VDDH path into the off VDD of lsup_en_leak")
+    findings = only(check("lsup_en_leak", "core_off"), STATIC)
+    assert [(finding.state, set(finding.nets), finding.devices) for finding in findings] == [
+        ("EN=0 A=float", {"VDD", "VDDH"}, ("P_LEAK",))]
+    assert set(findings[0].figure.split(" to ")) == {"VDDH 3.3 V", "VDD 0 V"}
+
+
+def test_iso_latch_without_feedback():
+    print("checking that only X floats once the feedback inverter is removed")
+    findings = check("iso_latch_no_feedback")
+    assert {finding.nets for finding in findings} == {("X",)}
+    assert {finding.mode for finding in findings} == {"normal", "isolated"}
+    assert all("ISO_N=0" in finding.state for finding in findings)
+
+
+def test_lsdn_vddh_off():
+    print("checking the path through the hv inverter of lsdn with A floating")
+    findings = check("lsdn", "vddh_off")
+    assert [(finding.state, finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        ("A=float", ("VDD", "A_N", "VSS"), ("P_IN", "N_IN"), "VDD 1.2 V to VSS 0 V")]
+
+
+# Check diodes and taps in the reader
+
+def test_diodes_and_taps():
+    print("reading antenna_inverter and well_tap")
+    antenna = read_netlist(CASES / "antenna_inverter.cir", "antenna_inverter")
+    assert sorted((diode.model, diode.anode, diode.cathode) for diode in antenna.diodes) == [
+        ("dantenna", "VSS", "A"), ("dpantenna", "A", "VDD")]
+    tapped = read_netlist(CASES / "well_tap.cir", "well_tap")
+    print(f"  well_tap aliases {tapped.aliases}")
+    assert tapped.aliases == {"NW": "VDD"}
+    assert {device.name: device.bulk for device in tapped.transistors} == {"N": "VSS", "P": "VDD"}
+
+
+# Check the di_ schematics
+
+@pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1"])
+def test_di_schematic_clean(cell):
+    path = ROOT / "cells" / cell / f"{cell}.cdl"
+    print(f"reading {path.relative_to(ROOT)}")
+    circuit = read_netlist(path, cell)
+    intent = read_intent(cell)
+    print(f"  {len(circuit.transistors)} transistors, modes {[mode['name'] for mode in intent.get('mode', [])]}")
+    assert len(circuit.transistors) == 9
+    assert Checker(circuit, intent).run() == []
+
+
+# Check input that must be refused
+
+def test_missing_netlist(tmp_path):
+    print("reading a netlist that does not exist")
+    with pytest.raises(NetlistError, match="does not exist"):
+        read_netlist(tmp_path / "inverter.cir", "inverter")
+
+
+BAD_NETLISTS = [
+    ("garbled", "garbled", "must have four nodes"),
+    ("rppd_load", "rppd_load", "class rppd, which Dimrail does not know"),
+    ("misnamed", "misnamed", "holds no subcircuit misnamed"),
+    ("inverter", "inverter_x2", "holds no subcircuit inverter_x2"),
+]
+
+
+@pytest.mark.parametrize("case, cell, message", BAD_NETLISTS, ids=[cell for _, cell, _ in BAD_NETLISTS])
+def test_bad_netlist(case, cell, message):
+    print(f"reading {case}.cir as {cell}")
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(CASES / f"{case}.cir", cell)
+
+
+BAD_INTENTS = [
+    ("mode_missing_supply", "mode core_off must give a voltage to each of"),
+    ("mode_holds_output", "mode normal holds Y, which is no input"),
+]
+
+
+@pytest.mark.parametrize("case, message", BAD_INTENTS, ids=[case for case, _ in BAD_INTENTS])
+def test_bad_intent(case, message):
+    print(f"reading {case}.toml")
+    with pytest.raises(IntentError, match=message):
+        read_intent(case, CASES / f"{case}.toml")
+
+
+def test_intent_pin_not_in_netlist():
+    print("checking an intent whose EN pin the netlist lacks")
+    circuit = read_netlist(CASES / "pin_missing.cir", "pin_missing")
+    with pytest.raises(CheckError, match="pins EN of the intent are not in the netlist"):
+        Checker(circuit, read_intent("pin_missing", CASES / "pin_missing.toml"))
+
+
+def test_unknown_mode():
+    print("asking for a mode that lsdn does not declare")
+    checker = Checker(read_netlist(CASES / "lsdn.cir", "lsdn"), read_intent("lsdn", CASES / "lsdn.toml"))
+    with pytest.raises(CheckError, match="no mode core_off"):
+        checker.run(["core_off"])
+
+
+def test_undecided_ring():
+    print("checking a three-inverter ring, which settles nowhere")
+    circuit = read_netlist(CASES / "ring_oscillator.cir", "ring_oscillator")
+    checker = Checker(circuit, read_intent("ring_oscillator", CASES / "ring_oscillator.toml"))
+    with pytest.raises(CheckError, match="ring_oscillator"):
+        checker.run()
