@@ -6,8 +6,8 @@ import time
 import tracemalloc
 from pathlib import Path
 
-from .cli import ROOT, KIT_LIBRARY, built_cells, intent_for, kit_path
-from .netlist import NetlistError, extract, read_netlist
+from .cli import ROOT, KIT_LIBRARY, built_cells, intent_for
+from .netlist import NetlistError, extract, kit_path, read_netlist
 from .rules import Checker
 
 KIT_SAMPLE = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor4_1", "sg13g2_mux4_1", "sg13g2_xor2_1",

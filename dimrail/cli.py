@@ -9,11 +9,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-import klayout.db as db
-
 from layout.lef_reader import LefError, read_lef
 from .intent import IntentError, kit_intent, read_intent
-from .netlist import NetlistError, extract, read_netlist
+from .netlist import NetlistError, extract, kit_path, load_gds, read_netlist
 from .rules import CheckError, Checker
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,13 +36,6 @@ class Result:
 
 # Check one cell
 
-def kit_path(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    return Path(root) / relative
-
-
 def intent_for(cell, intent_path=None):
     if intent_path:
         return read_intent(cell, intent_path)
@@ -58,11 +49,7 @@ def intent_for(cell, intent_path=None):
 
 
 def top_cell(gds):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise NetlistError(f"cannot read GDS {gds}: {error}") from error
+    layout = load_gds(gds)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise NetlistError(f"{gds} has {len(tops)} top cells; name one with --cell")
@@ -183,7 +170,7 @@ def main(argv=None):
     try:
         lef = read_lef(kit_path(KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef"))
         gds = kit_path(KIT_LIBRARY / "gds" / "sg13g2_stdcell.gds")
-    except (CheckError, LefError) as error:
+    except (NetlistError, LefError) as error:
         print(f"dimrail: {error}", file=sys.stderr)
         return FAILED
     jobs = [(cell, gds, "build/dimrail/kit") for cell in sorted(lef.macros)]

@@ -1,6 +1,5 @@
 # Extracted netlist reader
 
-import os
 import shutil
 import subprocess
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout.kit_bounds import KitError, kit_file, read_gds
 from .unionfind import UnionFind
 
 LVS_RUNNER = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
@@ -75,26 +75,30 @@ class Circuit:
 # Run the kit's LVS deck in extract-only mode
 
 def lvs_runner():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    runner = Path(root) / LVS_RUNNER
+    runner = kit_path(LVS_RUNNER)
     if not runner.is_file():
         raise NetlistError(f"no LVS runner at {runner}")
     return runner
 
 
+def kit_path(relative):
+    try:
+        return kit_file(None, relative)
+    except KitError as error:
+        raise NetlistError(str(error)) from error
+
+
+def load_gds(gds):
+    try:
+        return read_gds(gds)
+    except KitError as error:
+        raise NetlistError(str(error)) from error
+
+
 def extract(gds, cell_name, run_dir, deep=False):
     """Extract a cell from a GDS with the kit's LVS deck and return the netlist path."""
     gds = Path(gds)
-    if not gds.is_file():
-        raise NetlistError(f"GDS {gds} does not exist or is not a file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise NetlistError(f"cannot read GDS {gds}: {error}") from error
-    if layout.cell(cell_name) is None:
+    if load_gds(gds).cell(cell_name) is None:
         raise NetlistError(f"{gds} holds no cell {cell_name}")
 
     python = sys.executable

@@ -111,12 +111,18 @@ class Checker:
         findings = []
         findings += self.well_findings()
         for mode in chosen:
-            for label, solution in self.solutions(mode, floating_levels=False):
+            settled = list(self.solutions(mode, floating_levels=False))
+            for label, solution in settled:
                 findings += self.static_path(mode, label, solution)
                 findings += self.domain(mode, label, solution)
-            for label, solution in self.solutions(mode, floating_levels=True):
+
+            # Without floating inputs both evaluations are the same states
+            if mode.floating:
+                settled = list(self.solutions(mode, floating_levels=True))
+            for label, solution in settled:
                 findings += self.floating(mode, label, solution)
-                findings += self.domain(mode, label, solution)
+                if mode.floating:
+                    findings += self.domain(mode, label, solution)
         unique = []
         for finding in findings:
             if finding not in unique:

@@ -69,21 +69,21 @@ class SwitchGraph:
         return {net: groups[union.find(net)] for net in self.nets if net not in self.cut}
 
     def _group_supplies(self):
-        """Cut nets that each channel group can reach through any of its devices, whatever their gates."""
-        found = {}
+        """Cut nets that each net's channel group reaches through any device, whatever its gate."""
+        by_group = {}
         for device in self.devices:
             for terminal in device.diffusion():
                 if terminal in self.groups:
-                    group = frozenset(self.groups[terminal])
-                    found.setdefault(group, set()).update(net for net in device.diffusion() if net in self.cut)
-        return found
+                    by_group.setdefault(id(self.groups[terminal]), set()).update(
+                        net for net in device.diffusion() if net in self.cut)
+        return {net: frozenset(by_group.get(id(group), ())) for net, group in self.groups.items()}
 
     def _held(self, net, sources):
         """Level of a net that every channel, on or off, leads only to supplies at one voltage.
 
         Leakage holds such a net at that voltage, as in a core inverter whose VDD and VSS are
         both at 0 V, so it is not floating. A net that an input can reach gets no such level."""
-        reached = self.group_supplies.get(frozenset(self.groups.get(net, ())), set())
+        reached = self.group_supplies.get(net, frozenset())
         if not reached or not reached <= self.supplies:
             return None
         levels = {round(sources[supply], 6) for supply in reached if supply in sources}

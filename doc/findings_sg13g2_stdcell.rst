@@ -3,7 +3,7 @@ Dimrail findings on sg13g2_stdcell
 
 Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. The rules run were domain, static path and floating. The weak-level and ratio rules are not built yet, and their findings on the kit will be added here when they are.
 
-The run checked 84 cells in 1 min 30 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices.
+The run checked 84 cells in 1 min 22 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices.
 
 Findings
 --------
@@ -62,3 +62,5 @@ The remaining 74 cells have no finding in any input state. They include the cell
    * - latches and flip-flops (sg13g2_dlhq_1 to sg13g2_sdfbbp_1)
      - feedback loops
      - A small set of loop nets is seeded with both levels, and only consistent fixed points are kept.
+
+The 74 cells without findings are: sg13g2_a21o_1, sg13g2_a21o_2, sg13g2_a21oi_1, sg13g2_a21oi_2, sg13g2_a221oi_1, sg13g2_a22oi_1, sg13g2_and2_1, sg13g2_and2_2, sg13g2_and3_1, sg13g2_and3_2, sg13g2_and4_1, sg13g2_and4_2, sg13g2_antennanp, sg13g2_buf_1, sg13g2_buf_16, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_decap_4, sg13g2_decap_8, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_dlhq_1, sg13g2_dlhr_1, sg13g2_dlhrq_1, sg13g2_dllr_1, sg13g2_dllrq_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1, sg13g2_inv_1, sg13g2_inv_16, sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_lgcp_1, sg13g2_mux2_1, sg13g2_mux2_2, sg13g2_mux4_1, sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_nand2b_1, sg13g2_nand2b_2, sg13g2_nand3_1, sg13g2_nand3b_1, sg13g2_nand4_1, sg13g2_nor2_1, sg13g2_nor2_2, sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_nor3_1, sg13g2_nor3_2, sg13g2_nor4_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or3_1, sg13g2_or3_2, sg13g2_or4_1, sg13g2_or4_2, sg13g2_sdfbbp_1, sg13g2_sdfrbp_1, sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1, sg13g2_sdfrbpq_2, sg13g2_sighold, sg13g2_slgcp_1, sg13g2_tiehi, sg13g2_tielo, sg13g2_xnor2_1 and sg13g2_xor2_1.

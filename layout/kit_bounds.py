@@ -182,7 +182,7 @@ def _rails(lef, dbu, use, skipped):
 
 # Read and measure the GDS
 
-def _read_gds(path):
+def read_gds(path):
     if not Path(path).is_file():
         raise KitError(f"GDS {path} does not exist or is not a file")
     if not os.access(path, os.R_OK):
@@ -337,7 +337,7 @@ def read_kit(lef=None, gds=None):
     if not lef_path.is_file():
         raise KitError(f"LEF {lef_path} does not exist or is not a file")
     lef_data = _read_lef(lef_path)
-    layout = _read_gds(gds_path)
+    layout = read_gds(gds_path)
     dbu = layout.dbu
 
     skipped = []

@@ -147,7 +147,7 @@ def test_missing_gds(tmp_path):
     print("checking a GDS that does not exist")
     result = dimrail(tmp_path / "absent.gds", "--run", tmp_path / "run", cwd=tmp_path)
     assert result.returncode == FAILED
-    assert "cannot read GDS" in result.stdout
+    assert "absent.gds does not exist" in result.stdout
 
 
 def test_wrong_kit(tmp_path):
