@@ -44,5 +44,5 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | views/ | committed LEF abstracts, each naming its generator |
 | benches/ | SPICE benches that signoff runs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | cell datasheets and the design review record |
+| doc/ | the rules, cell datasheets, findings on sg13g2_stdcell and the design review record |
 | tests/ | pytest suites; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
