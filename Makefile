@@ -8,9 +8,9 @@ CELLS := di_iso_lo_x1 di_lsup_x1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gds lef views dimrail bench check test signoff clean
+.PHONY: all venv gds lef lib views dimrail bench check test signoff clean
 
-all: gds lef dimrail
+all: gds lef lib dimrail
 
 venv: $(VENV)/.installed
 
@@ -25,17 +25,28 @@ gds: venv
 lef: gds
 	$(BIN)/python -m char.lef $(CELLS)
 
+# Characterise the netlists that signoff extracts, then write Liberty and Verilog
+lib: lef
+	signoff extract signoff/dimrail.toml $(CELLS)
+	$(BIN)/python -m char.characterize $(CELLS)
+	$(BIN)/python -m char.liberty $(CELLS)
+	$(BIN)/python -m char.verilog $(CELLS)
+
 dimrail: gds
 	$(BIN)/dimrail lib
 
-# Time Dimrail per cell; a benchmark, not a timed test
-bench: gds
+# Time Dimrail and the characterisation per cell; a benchmark, not a timed test
+bench: lib
 	$(BIN)/python -m dimrail.bench
+	$(BIN)/python -m char.characterize $(CELLS) --run build/char/bench/runs --out build/char/bench
 
 # Copy rebuilt views over the committed ones after a deliberate change
-views: lef
-	mkdir -p views/lef
+views: lef lib
+	mkdir -p views/lef views/lib/tt views/lib/ss views/verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) views/lef/
+	cp build/lib/tt/*.lib views/lib/tt/
+	cp build/lib/ss/*.lib views/lib/ss/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) views/verilog/
 
 test: venv
 	$(BIN)/python -m pytest -q

@@ -61,8 +61,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.
      - Medium
      - ``bias`` and ``levels`` in ``signoff/dimrail.toml`` are written from ``intent.toml`` by a script, and a test catches drift. Liberty gives input_signal_level VDDH on VDDH-domain inputs. vddh is a parameter of both locked corners.
-     - Signoff logic and arcs on di_lsdn_x1 and di_lsup_en_x1. The drift test.
-     - Open
+     - ``char/signoff_cells.py`` writes signoff/cells.toml from the intents, and ``tests/test_signoff_cells.py`` fails when the committed file differs. Signoff logic and arcs pass on di_lsup_x1 with VDDH biased from the corner's vddh and Y judged at VDDH levels. The Liberty gives input_signal_level and output_signal_level on the pins of multi-supply cells. Signoff logic and arcs on di_lsdn_x1 and di_lsup_en_x1.
+     - Covered for di_lsup_x1. The VDDH-domain inputs come with di_lsdn_x1 and di_lsup_en_x1.
    * - 9
      - Kit cells break Dimrail. sg13g2_antennanp holds only diodes, an unknown class that gives exit 2. In tiehi and tielo a diode-connected NMOS leaves a net that seeds to no fixed point or floats. The kit LVS deck's default flat mode loses the block hierarchy, and 8 flip-flops would seed 2^16 loop states.
      - Medium

@@ -89,4 +89,71 @@ The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power
 
 The bench's sum was compared once with the source currents of the same state: 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.
 
-Timing figures come with the Liberty view, which is not built yet.
+Timing
+------
+
+The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib come from the project's ngspice runs on the netlist that ``signoff extract`` writes (``make lib``), with 5 input slews by 5 loads per arc. The arc from A is characterised with ISO_N high and the arc from ISO_N with A high. The Verilog model views/verilog/di_iso_lo_x1.v takes its specify delays from the tt tables at an input slew of 0.08 ns and a load of 5 fF.
+
+The table compares the cell with sg13g2_and2_1, which performs the same function, at an input slew of 0.08 ns into 15 fF. The figures are printed by ``python -m char.datasheet``, from our Liberty and the kit's typical and slow Liberty files. The kit's leakage is the figure that its Liberty gives.
+
+.. list-table:: Delay and leakage against sg13g2_and2_1
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - arc
+     - rise (ps)
+     - fall (ps)
+     - mean leakage (pW)
+     - worst leakage (pW)
+     - area (um^2)
+   * - tt
+     - di_iso_lo_x1
+     - A to Y
+     - 141.1
+     - 128.0
+     - 162.8
+     - 185.4
+     - 14.515
+   * - tt
+     - di_iso_lo_x1
+     - ISO_N to Y
+     - 167.9
+     - 166.8
+     -
+     -
+     -
+   * - tt
+     - sg13g2_and2_1
+     - A to X
+     - 135.1
+     - 118.4
+     - 137.6
+     - 177.2
+     - 9.072
+   * - ss
+     - di_iso_lo_x1
+     - A to Y
+     - 206.8
+     - 187.6
+     - 885.6
+     - 983.1
+     - 14.515
+   * - ss
+     - di_iso_lo_x1
+     - ISO_N to Y
+     - 250.3
+     - 252.2
+     -
+     -
+     -
+   * - ss
+     - sg13g2_and2_1
+     - A to X
+     - 199.1
+     - 172.4
+     - 635.4
+     - 854.9
+     - 9.072
+
+The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and 60% more area than sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.

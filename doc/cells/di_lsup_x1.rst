@@ -116,7 +116,53 @@ The VDDH strap is a Metal3 bar as wide as the VSS rail and centred on it. It rea
 
 The cell is 21 sites wide, 10.08 um by 3.78 um or 38.102 um^2 (figure di_lsup_x1.area_um2 of ``signoff run``), within the budget of 40 um^2. The goal of 35 um^2 is not met. The core well and NW.b1 fix the island's left edge at 3.045 um, and the island holds four contacted hv gates and its tie, 4.74 um in all. The right pull-down and the thick-oxide edge end at 9.495 um, and the oxide must stay 0.43 um inside the cell edge to clear a mirrored neighbour (TGO.e). The cell needs at least 9.925 um, which rounds up to 21 sites. The goal would need 19 sites (9.12 um).
 
-Switching
----------
+Timing and leakage
+------------------
 
-The study deck ``benches/studies/lsup_switching.sp`` drives the extracted netlist at tt (1.2 V, 3.3 V, 25 C) into 10 fF. It gives a delay from A to Y of 398 ps for a rising output and 494 ps for a falling one, with Y settling at 3.3 V and at 0 V. Liberty tables, the flip bench at the cold points and per-state leakage come with the characterisation of the cell and are listed in signoff/pending until then.
+The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib come from the project's ngspice runs on the netlist that ``signoff extract`` writes (``make lib``), with 5 input slews by 5 loads. A is driven at VDD and Y is measured at VDDH. The Liberty marks the cell as a low-to-high level shifter for inputs from 1.08 V to 1.32 V and outputs from 2.97 V to 3.63 V. The Verilog model views/verilog/di_lsup_x1.v takes its specify delays from the tt tables at an input slew of 0.08 ns and a load of 5 fF. Leakage in each state is the power from every source, A included.
+
+.. list-table:: At an input slew of 0.08 ns into 15 fF (python -m char.datasheet)
+   :header-rows: 1
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - mean leakage (pW)
+     - worst leakage (pW)
+   * - tt (1.2 V, 3.3 V, 25 C)
+     - 454.6
+     - 534.9
+     - 39.9
+     - 55.1
+   * - ss (1.08 V, 3.0 V, 125 C)
+     - 1089.9
+     - 1097.4
+     - 324.6
+     - 419.7
+
+The worst state at tt (A = 1, 55.1 pW) is half of the 110.3 pW that the kit's typical Liberty gives sg13g2_buf_1. Of the A = 0 state (24.8 pW), 6.5% comes from VDDH. ``tests/test_characterize.py`` compares that share with a separate ngspice deck.
+
+The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCVSL core with an input inverter of 2.75/4.75 um and an output inverter of 1.9/3.9 um. It is not a row cell. The two study decks below drive each cell with a 50 ps edge into 10 fF at tt. di_lsup_x1 is simulated from its extracted netlist and sg13g2_LevelUp from the kit's schematic netlist.
+
+.. list-table:: Delay A to Y into 10 fF at tt
+   :header-rows: 1
+
+   * - cell
+     - netlist
+     - rise (ps)
+     - fall (ps)
+     - deck
+   * - di_lsup_x1
+     - extracted
+     - 398
+     - 494
+     - benches/studies/lsup_switching.sp
+   * - sg13g2_LevelUp
+     - kit schematic
+     - 538
+     - 628
+     - benches/studies/levelup_switching.sp
+
+The rising delay meets the goal of 400 ps and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
+
+The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench at the cold points and the ratio rule that judges it are listed in signoff/pending.

@@ -1,0 +1,213 @@
+# Liberty writer
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from dimrail.intent import inputs, read_intent
+from layout.lef_reader import LefError, read_lef
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "char/liberty.py"
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(name, template, record, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f"{pad}  index_1 ({row(record['slews_ns'])});",
+             f"{pad}  index_2 ({row(record['loads_pf'])});",
+             f"{pad}  values ( \\"]
+    lines += [f"{pad}    {row(line)}{', ' if index < len(values) - 1 else ''}\\"
+              for index, line in enumerate(values)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def liberty_function(function):
+    return function.replace(" ", "")
+
+
+def cell_area(cell, lef_path):
+    try:
+        lef = read_lef(lef_path)
+    except LefError as error:
+        raise LibertyError(str(error)) from error
+    if cell not in lef.macros:
+        raise LibertyError(f"{lef_path} has no MACRO {cell}")
+    width, height = lef.macros[cell].size
+    return width * height
+
+
+def supplies_of(intent):
+    power = [name for name, volts in intent["supplies"].items() if volts > 0]
+    ground = [name for name, volts in intent["supplies"].items() if volts == 0]
+    return power, ground
+
+
+def write_cell(intent, record, area):
+    cell = intent["cell"]
+    pins = intent["pins"]
+    power, ground = supplies_of(intent)
+    volts = {name: value for name, value in record["supplies"].items()}
+    several = len(power) > 1
+    lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
+
+    # Mark level shifters and isolation cells
+    kind = intent.get("kind")
+    if kind == "level_shifter":
+        # Give the ranges around the nominal supplies, the same at every corner
+        nominal = intent["supplies"]
+        source = pins[inputs(intent)[0]]["domain"]
+        target = next(pin["domain"] for pin in pins.values() if pin["direction"] == "output")
+        lines += ["    is_level_shifter : true;",
+                  f"    level_shifter_type : {'LH' if nominal[target] > nominal[source] else 'HL'};",
+                  f"    input_voltage_range ({number(nominal[source] * 0.9)}, {number(nominal[source] * 1.1)});",
+                  f"    output_voltage_range ({number(nominal[target] * 0.9)}, {number(nominal[target] * 1.1)});"]
+    if kind == "isolation":
+        lines.append("    is_isolation_cell : true;")
+
+    # Leakage in every input state, from every supply and input pin
+    leakage = record["leakage"]
+    lines.append(f"    cell_leakage_power : {number(sum(item['total_pw'] for item in leakage) / len(leakage))};")
+    for item in leakage:
+        when = "&".join(name if level else f"!{name}" for name, level in item["state"].items())
+        lines += ["    leakage_power () {", f"      value : {number(item['total_pw'])};",
+                  f'      when : "{when}";', "    }"]
+
+    # Supply pins
+    for name in power + ground:
+        pg_type = "primary_power" if name in power else "primary_ground"
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {pg_type};", "    }"]
+
+    # Signal pins
+    for name, pin in pins.items():
+        if "use" in pin:
+            continue
+        domain = pin["domain"]
+        lines += [f"    pin ({name}) {{", f"      direction : {pin['direction']};",
+                  f"      related_power_pin : {domain};", f"      related_ground_pin : {ground[0]};"]
+        if pin["direction"] == "input":
+            capacitance = record["pins"].get(name)
+            if capacitance is None:
+                raise LibertyError(f"{cell}: no capacitance measured on {name}")
+            rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+            lines += [f"      capacitance : {number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+            if several:
+                lines.append(f"      input_signal_level : {domain};")
+            if pin.get("isolation") == "enable":
+                lines.append("      isolation_cell_enable_pin : true;")
+            if pin.get("isolation") == "data":
+                lines.append("      isolation_cell_data_pin : true;")
+        else:
+            lines += [f'      function : "{liberty_function(pin["function"])}";',
+                      f"      max_capacitance : {number(record['loads_pf'][-1])};"]
+            if several:
+                lines.append(f"      output_signal_level : {domain};")
+            for arc in record["arcs"]:
+                if arc["output"] != name:
+                    continue
+                lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                          f"        timing_sense : {'positive_unate' if arc['positive'] else 'negative_unate'};",
+                          "        timing_type : combinational;"]
+                for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    lines += table(key, "delay_template", record, arc[key], 8)
+                lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+                for key in ("rise_power", "fall_power"):
+                    lines += table(key, "energy_template", record, arc[key], 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_library(name, records, intents, areas):
+    first = records[0]
+    corner = first["corner"]
+    voltages = {}
+    for record in records:
+        voltages.update(record["supplies"])
+    lines = [f"/* {name}, generated by {GENERATOR} from the project's ngspice runs on extracted netlists;"
+             " do not edit */",
+             f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             "  input_threshold_pct_fall : 50;",
+             "  input_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  slew_derate_from_library : 1;",
+             "  slew_lower_threshold_pct_fall : 20;",
+             "  slew_lower_threshold_pct_rise : 20;",
+             "  slew_upper_threshold_pct_fall : 80;",
+             "  slew_upper_threshold_pct_rise : 80;",
+             "  nom_process : 1;",
+             f"  nom_temperature : {number(corner['temp'])};",
+             f"  nom_voltage : {number(corner['vdd'])};"]
+    for supply, value in sorted(voltages.items()):
+        lines.append(f"  voltage_map ({supply}, {number(value)});")
+    lines += [f"  operating_conditions ({name}) {{", "    process : 1;",
+              f"    temperature : {number(corner['temp'])};", f"    voltage : {number(corner['vdd'])};", "  }",
+              f"  default_operating_conditions : {name};"]
+    for template, variable in (("lu_table_template (delay_template)", "input_net_transition"),
+                               ("power_lut_template (energy_template)", "input_transition_time")):
+        lines += [f"  {template} {{", f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({row(first['slews_ns'])});", f"    index_2 ({row(first['loads_pf'])});", "  }"]
+    for record in records:
+        lines += write_cell(intents[record["cell"]], record, areas[record["cell"]])
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write one Liberty library per corner from characterisation")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--lef", default="views/lef")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    try:
+        intents = {cell: read_intent(cell) for cell in args.cells}
+        areas = {cell: cell_area(cell, Path(args.lef) / f"{cell}.lef") for cell in args.cells}
+        corners = sorted({path.name.split(".")[1] for path in Path(args.char).glob("*.json")})
+        if not corners:
+            raise LibertyError(f"no characterisation records in {args.char}")
+        for corner in corners:
+            records = []
+            for cell in args.cells:
+                path = Path(args.char) / f"{cell}.{corner}.json"
+                if not path.is_file():
+                    raise LibertyError(f"no characterisation of {cell} at {corner} ({path})")
+                records.append(json.loads(path.read_text()))
+            name = f"dimrail_{corner}"
+            out = Path(args.out) / corner / f"{name}.lib"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(write_library(name, records, intents, areas))
+            print(f"wrote {out}", flush=True)
+    except LibertyError as error:
+        print(f"liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,10 +10,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 
 | command | what it does |
 |---|---|
-| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, then runs `dimrail lib` on the built cells. |
+| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, characterises the netlists that `signoff extract` writes into Liberty (build/lib) and Verilog (build/verilog), then runs `dimrail lib` on the built cells. |
 | `make check` | Runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
 
-`make views` copies rebuilt LEF files over the committed ones in views/lef after a deliberate layout change. `make bench` times Dimrail on the di_ cells and ten kit cells. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Dimrail
 
@@ -40,9 +40,9 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
 | layout/ | row template from the kit, the LEF reader, VDDH island bounds, Magic device generator driver, klayout.db cell builder |
 | dimrail/ | the QA rules: intent reader, netlist reader, switch graph, state evaluation, rules and command line |
-| char/ | LEF writer |
-| views/ | committed LEF abstracts, each naming its generator |
-| benches/ | SPICE benches that signoff runs |
+| char/ | characteriser, LEF, Liberty and Verilog writers, Liberty reader and the signoff cell entries |
+| views/ | committed LEF, Liberty (tt and ss) and Verilog views, each naming its generator |
+| benches/ | SPICE benches that signoff runs, and study decks in benches/studies |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | the rules, cell datasheets, findings on sg13g2_stdcell and the design review record |
 | tests/ | pytest suites; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
