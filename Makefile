@@ -7,8 +7,9 @@ CELLS := di_iso_lo_x1 di_lsup_x1
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all venv gds lef lib views dimrail bench check test signoff clean
+.PHONY: all venv gds lef lib views dimrail block bench check test signoff clean
 
 all: gds lef lib dimrail
 
@@ -32,6 +33,12 @@ lib: lef
 	$(BIN)/python -m char.liberty $(CELLS)
 	$(BIN)/python -m char.verilog $(CELLS)
 
+# Place and route the two-domain block with the committed views and the built GDS
+block: lib
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/build/block BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) \
+		NUM_CORES=$(shell nproc)
+
 dimrail: gds
 	$(BIN)/dimrail lib
 
@@ -51,7 +58,7 @@ views: lef lib
 test: venv
 	$(BIN)/python -m pytest -q
 
-signoff: all
+signoff: all block
 	signoff run signoff/dimrail.toml
 
 check: test signoff

@@ -198,3 +198,23 @@ def read_netlist(path, cell_name, empty_ok=False):
             result.diodes.append(Diode(name, model, union.find(anode), union.find(cathode)))
     result.aliases = {net: union.find(net) for net in union.parent if union.find(net) != net}
     return result
+
+
+def block_cells(path, top):
+    """Count the cell subcircuits of a block netlist; a flat netlist is an error."""
+    path = Path(path)
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error}") from error
+    circuit = netlist.circuit_by_name(top.upper()) or netlist.circuit_by_name(top)
+    if circuit is None:
+        raise NetlistError(f"{path} holds no subcircuit {top}")
+    counts = {}
+    for instance in circuit.each_subcircuit():
+        name = instance.circuit_ref().name.lower()
+        counts[name] = counts.get(name, 0) + 1
+    if not counts:
+        raise NetlistError(f"{top} in {path} is flat; extract blocks with --run_mode=deep")
+    return counts

@@ -19,14 +19,14 @@ The table gives each finding with its failing case, the fix that went into the p
      - Two up-shifters face each other across a shared VSS rail, one in the flipped row below. Their islands at 0.05 to 1.59 um and -1.59 to -0.05 um are 0.10 um apart. The DRC deck takes NWell nets from geometry, so the two islands are different nets and NW.b1 (1.8 um) fails. No island position in the 1.54 um window suits both this case and a kit cell below. All three reviewers found it.
      - High
      - The VDDH Metal3 strap is centred on the VSS rail line (y = 0), which the row flip leaves in place. A facing cell shares the strap, so facing islands are one net and NW.b (0.62 um) applies. The island bottom moves to 0.31 um, and to 0.39 um with finding 14.
-     - Signoff abutment, which places each cell against itself in every flip, so di_lsup_x1 meets its own copy across the shared VSS rail and strap. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 flipped below itself. The first routed block with two shifters facing across VSS.
-     - Covered for the cell. The routed block is open with the block.
+     - Signoff abutment, which places each cell against itself in every flip, so di_lsup_x1 meets its own copy across the shared VSS rail and strap. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 flipped below itself. The routed block holds shift_0 and shift_1 facing across one VSS line (``tests/test_block.py``), and signoff routed finds no DRC violation and a matching LVS on it.
+     - Covered.
    * - 2
      - The kit NWell edges vary. The bottom edge reaches down to 1.595 um in sg13g2_dlhq_1, to 1.615 um near a side in sg13g2_mux4_1 and to 1.65 um in sg13g2_dfrbp_2 and sg13g2_sdfrbp_1. Several cells reach 0.30 um beyond a side. An island at 0.05 um leaves 1.645 um to a dlhq_1 in the row below, and a side bound of 2.03 um leaves 1.737 um to an o21ai_1 neighbour.
      - High
      - A script computes the bounds over every kit cell at each build (worst case 1.595, 1.615, 4.17 and 0.30 um). Island sides are at 2.10 um and the bottom at 0.31 um, which leaves 1.905 um to a dlhq_1 below.
-     - ``layout/kit_bounds.py`` and ``tests/test_kit_bounds.py`` (a synthetic kit cell 1 nm past each worst case in both name orders, and a missing and a garbled LEF and GDS). ``layout/island.py`` turns the worst case into the island bounds, and ``tests/test_island.py`` moves each worst case 10 nm and checks that the bound follows and that di_lsup_x1 refuses a side bound 5 nm past what it fits. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 with sg13g2_dlhq_1 in the flipped row below and above and sg13g2_slgcp_1 on both sides. Signoff abutment on di_iso_lo_x1 and di_lsup_x1.
-     - Covered. The second half, a routed block with a kit flip-flop facing a shifter, is open with the block.
+     - ``layout/kit_bounds.py`` and ``tests/test_kit_bounds.py`` (a synthetic kit cell 1 nm past each worst case in both name orders, and a missing and a garbled LEF and GDS). ``layout/island.py`` turns the worst case into the island bounds, and ``tests/test_island.py`` moves each worst case 10 nm and checks that the bound follows and that di_lsup_x1 refuses a side bound 5 nm past what it fits. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 with sg13g2_dlhq_1 in the flipped row below and above and sg13g2_slgcp_1 on both sides. Signoff abutment on di_iso_lo_x1 and di_lsup_x1. The routed block holds shift_2 facing the kit flip-flop bank_0 across VSS, with the flip-flop's well under the island, and ``tests/test_block.py`` measures every island of the routed GDS against every other well.
+     - Covered.
    * - 3
      - With the island at 0.31 to 1.59 um and NW.c1 at 0.62 um, no hv P+ fits (0.04 um).
      - High
@@ -67,8 +67,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - Kit cells break Dimrail. sg13g2_antennanp holds only diodes, an unknown class that gives exit 2. In tiehi and tielo a diode-connected NMOS leaves a net that seeds to no fixed point or floats. The kit LVS deck's default flat mode loses the block hierarchy, and 8 flip-flops would seed 2^16 loop states.
      - Medium
      - Diode classes never conduct, tap classes are wires that name well nets, and a diode-connected MOS conducts one way. Blocks are extracted with ``--run_mode=deep`` and a flat result is an error. Kit cells in a block are held to the published kit findings.
-     - ``dimrail kit`` on all 84 cells exited 0 or 1 for every cell and 2 for none (doc/findings_sg13g2_stdcell.rst). ``tests/test_dimrail_cli.py`` (test_kit_cell) extracts sg13g2_tiehi, sg13g2_tielo and sg13g2_antennanp with the kit's deck and finds the tie cells clean and the antenna cell checked without error. ``dimrail block`` reports per-cell subcircuits.
-     - Covered for cells. The deep extraction of blocks is open with ``dimrail block``.
+     - ``dimrail kit`` on all 84 cells exited 0 or 1 for every cell and 2 for none (doc/findings_sg13g2_stdcell.rst). ``tests/test_dimrail_cli.py`` (test_kit_cell) extracts sg13g2_tiehi, sg13g2_tielo and sg13g2_antennanp with the kit's deck and finds the tie cells clean and the antenna cell checked without error. ``tests/test_block.py`` extracts the routed block with ``--run_mode=deep`` and finds every cell as a subcircuit, and refuses a flat netlist. ``dimrail block`` reports per-cell subcircuits.
+     - Covered for cells and for the deep extraction. ``dimrail block`` itself is not built yet.
    * - 10
      - The 35 um^2 area target for di_lsup_x1 does not close. x1 drive needs about 1.2 um of hv PMOS (72 uA per 0.30/0.45 um finger against 237 uA for the lv PMOS of buf_1). The island, its side bounds and the NWell of the lv inverter come to about 21 sites.
      - Medium
@@ -133,7 +133,7 @@ The first layout of di_lsup_x1 met every bound of the island and still failed si
      - The kit's main DRC deck connects every well to every other through the transistor diffusion, so the VDDH island and a VDD well count as one net and only NW.b (0.62 um) applies between them. The maximal deck has no NW.b1. An NWell drawn 1.0 um under the island and touching a tap or a transistor was reported by neither deck, so a clean signoff drc or abutment does not show the 1.8 um of NW.b1.
      - The array test measures every VDDH island against every other NWell directly, and fails if a well runs into an island. Signoff asks for a pending row to be removed while nothing fails under it, so the gap stands here and not in signoff/pending.
      - ``tests/test_lsup_array.py`` (test_island_to_other_wells, with planted wells at 1.800 um, which passes, and 1.795 um, which is caught). The nearest well in the array is 1.800 um from an island.
-     - Holds for the array. The routed block needs the same measurement.
+     - Holds for the array and for the routed block (``tests/test_block.py``).
 
 Cases from the second review
 ----------------------------

@@ -21,6 +21,7 @@ from layout import layers  # noqa: E402
 from layout.build import build  # noqa: E402
 from layout.island import read_rules  # noqa: E402
 from layout.kit_bounds import read_kit  # noqa: E402
+from layout.wells import WellError, island_spacing  # noqa: E402
 
 CELL = "di_lsup_x1"
 TOP = "lsup_array"
@@ -326,16 +327,6 @@ def test_planted_fault_is_reported(array, tmp_path):
 
 # Measure wells of different nets
 
-def well_spacing(layout, top, islands, spacing):
-    """Edge pairs closer than spacing between a VDDH island and any other NWell."""
-    wells = merged(layout, top, layers.NWELL)
-    others = wells.not_interacting(islands)
-    joined = wells.interacting(islands) - islands
-    if not joined.is_empty():
-        raise AssertionError(f"NWell joins a VDDH island at {joined.bbox()}")
-    return islands.separation_check(others, spacing, False, db.Metrics.Euclidian)
-
-
 def island_region(array):
     region = db.Region()
     for name, trans in array.placements:
@@ -352,7 +343,7 @@ def test_island_to_other_wells(kit, array):
     spacing = read_rules(dbu=kit.dbu)["NW_b1"]
     islands = island_region(array)
     print(f"measuring {islands.count()} islands against every other NWell for {spacing} nm")
-    found = well_spacing(layout, layout.cell(TOP), islands, spacing)
+    found = island_spacing(layout, layout.cell(TOP), islands, spacing)
     nearest = min(pair.distance() for pair in
                   islands.separation_check(merged(layout, layout.cell(TOP), layers.NWELL)
                                            .not_interacting(islands), 3 * spacing,
@@ -371,7 +362,7 @@ def test_island_spacing_plant(kit, array, gap, caught):
                    island.right + PLANT_SIZE // 2, island.bottom - gap)
     top.shapes(layout.layer(*layers.NWELL)).insert(plant)
     print(f"planting an NWell {gap} nm under the island")
-    found = well_spacing(layout, top, island_region(array), read_rules(dbu=kit.dbu)["NW_b1"])
+    found = island_spacing(layout, top, island_region(array), read_rules(dbu=kit.dbu)["NW_b1"])
     print(f"  {found.count()} pairs closer than NW.b1")
     assert (not found.is_empty()) == caught
 
@@ -384,8 +375,8 @@ def test_well_joining_island_fails(array):
     top.shapes(layout.layer(*layers.NWELL)).insert(db.Box(island.right - 100, island.bottom - 900,
                                                           island.right + 100, island.bottom + 100))
     print("planting an NWell that runs into the island")
-    with pytest.raises(AssertionError, match="joins a VDDH island"):
-        well_spacing(layout, top, island_region(array), 1800)
+    with pytest.raises(WellError, match="joins a VDDH island"):
+        island_spacing(layout, top, island_region(array), 1800)
 
 
 # Check the harness fails

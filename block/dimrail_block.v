@@ -1,0 +1,28 @@
+// Two-domain register bank
+
+module dimrail_block (clk, rst_n, iso_n, d, y);
+  input clk, rst_n, iso_n;
+  input [3:0] d;
+  output [3:0] y;
+
+  wire [3:0] q;
+  wire [3:0] held;
+
+  // Core register bank
+  sg13g2_dfrbp_1 bank_0 (.CLK(clk), .D(d[0]), .RESET_B(rst_n), .Q(q[0]), .Q_N());
+  sg13g2_dfrbp_1 bank_1 (.CLK(clk), .D(d[1]), .RESET_B(rst_n), .Q(q[1]), .Q_N());
+  sg13g2_dfrbp_1 bank_2 (.CLK(clk), .D(d[2]), .RESET_B(rst_n), .Q(q[2]), .Q_N());
+  sg13g2_dfrbp_1 bank_3 (.CLK(clk), .D(d[3]), .RESET_B(rst_n), .Q(q[3]), .Q_N());
+
+  // Isolation while the core output is not valid
+  di_iso_lo_x1 iso_0 (.A(q[0]), .ISO_N(iso_n), .Y(held[0]));
+  di_iso_lo_x1 iso_1 (.A(q[1]), .ISO_N(iso_n), .Y(held[1]));
+  di_iso_lo_x1 iso_2 (.A(q[2]), .ISO_N(iso_n), .Y(held[2]));
+  di_iso_lo_x1 iso_3 (.A(q[3]), .ISO_N(iso_n), .Y(held[3]));
+
+  // Up shifters to the 3.3 V outputs
+  di_lsup_x1 shift_0 (.A(held[0]), .Y(y[0]));
+  di_lsup_x1 shift_1 (.A(held[1]), .Y(y[1]));
+  di_lsup_x1 shift_2 (.A(held[2]), .Y(y[2]));
+  di_lsup_x1 shift_3 (.A(held[3]), .Y(y[3]));
+endmodule

@@ -1,0 +1,103 @@
+Two-domain block
+================
+
+dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. ISO_N comes from an input port. The block uses every row cell that the library has so far.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - clk, rst_n
+     - input
+     - VDD
+     - clock and asynchronous reset of the bank
+   * - d[3:0]
+     - input
+     - VDD
+     - data into the bank
+   * - iso_n
+     - input
+     - VDD
+     - isolation enable, asserted low
+   * - y[3:0]
+     - output
+     - VDDH
+     - the bank's outputs at 3.3 V
+   * - VDD, VSS
+     - supply
+     -
+     - the kit's power grid on TopMetal1 and TopMetal2
+   * - VDDH
+     - supply
+     -
+     - Metal4 pin at the top edge of the die
+
+``make block`` runs OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with block/config.mk. The flow reads the committed LEF and Liberty views of the di\_ cells and the GDS that ``make`` has just built, so the block always uses the cells as drawn. The results are in build/block.
+
+Floorplan
+---------
+
+The die is 130 um square with the core from (20.16, 22.68) to (109.92, 109.62) um, inside the kit's power ring. ``block/place_shifters.tcl`` places the shifter column at 84 sites from the core's left edge, clear of the kit's VSS stripes on TopMetal1, and holds it there:
+
+.. list-table:: Shifter column
+   :header-rows: 1
+
+   * - instance
+     - row
+     - orientation
+     - faces across its VSS line
+   * - shift_1
+     - ROW_7
+     - flipped
+     - shift_0
+   * - shift_0
+     - ROW_8
+     - upright
+     - shift_1
+   * - bank_0 (sg13g2_dfrbp_1)
+     - ROW_11
+     - flipped
+     - shift_2
+   * - shift_2
+     - ROW_12
+     - upright
+     - bank_0
+   * - shift_3
+     - ROW_16
+     - upright
+     - whatever the placer puts below it
+
+The placer places the remaining cells. These placements are what the design review asked the block to show: two shifters facing each other across VSS, and a shifter facing a kit flip-flop.
+
+VDDH supply
+-----------
+
+``block/vddh.tcl`` runs after the kit's power grid and writes the VDDH grid as special wires through OpenDB. A Metal3 stripe covers each VSS line that carries a shifter strap, over the width of the column. A Metal4 riser, 1 um wide, runs up the middle of the column, joins each stripe with two Via3 cuts and leaves the die at its top edge as the VDDH pin. The stripes stay inside the column because no VSS via stack from Metal1 to TopMetal1 can pass a strap. The kit's grid drops VSS stacks only where its VSS stripes on TopMetal1 (at x = 33.76 um and 109.36 um in this block) cross a VSS line, both outside the column. Its VDD stripe at x = 71.56 um runs along the column's right edge but drops its stacks on VDD lines only, which carry no strap.
+
+Results
+-------
+
+The figures come from ``make block`` and ``signoff run signoff/dimrail.toml --only routed`` on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - signoff routed, uses
+     - di_iso_lo_x1 and di_lsup_x1 are used as now drawn
+   * - signoff routed, DRC
+     - no violation in the kit's KLayout deck
+   * - signoff routed, LVS
+     - 260 devices match
+   * - VDDH islands against other wells
+     - 4 islands, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
+   * - kit LVS deck, deep extraction
+     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 4 sg13g2_dfrbp_1, 10 sg13g2_buf_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
+
+The flow took 1 minute on 8 cores and the routed check 15 seconds. Signoff notes that the block's timing, antennas and density are not checked by its routed check. The kit's DRC deck cannot see the 1.8 um between a VDDH island and a VDD well (see the design review), which is why the test measures it.
+
+Dimrail on the merged GDS waits for ``dimrail block``, which is listed in signoff/pending.

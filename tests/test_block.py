@@ -1,0 +1,118 @@
+# Routed block tests
+
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dimrail.netlist import NetlistError, block_cells, extract  # noqa: E402
+from layout.island import read_rules  # noqa: E402
+from layout.kit_bounds import read_kit  # noqa: E402
+from layout.wells import WellError, island_spacing, placed_islands  # noqa: E402
+
+RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "dimrail_block" / "base"
+TOP = "dimrail_block"
+ROW_HEIGHT = 3780
+_COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(?:FIXED|PLACED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)\s*;")
+
+
+def components(path):
+    """Placed components of a DEF file by name: master, x, y and orientation."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} does not exist; run make block first")
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = _COMPONENT.match(line)
+        if match:
+            name, master, x, y, orient = match.groups()
+            found[name] = (master, int(x), int(y), orient)
+    return found
+
+
+@pytest.fixture(scope="module")
+def placed():
+    return components(RESULTS / "6_final.def")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_kit()
+
+
+# Check the facing placements
+
+def test_shifters_face_each_other(placed):
+    print("checking shift_0 over shift_1 across one VSS line")
+    upper, lower = placed["shift_0"], placed["shift_1"]
+    assert upper[0] == lower[0] == "di_lsup_x1"
+    assert (upper[3], lower[3]) == ("N", "FS")
+    assert upper[1] == lower[1]
+    assert lower[2] + ROW_HEIGHT == upper[2]
+
+
+def test_shifter_faces_flip_flop(placed):
+    print("checking shift_2 over the kit flip-flop bank_0 across one VSS line")
+    shifter, flop = placed["shift_2"], placed["bank_0"]
+    assert flop[0] == "sg13g2_dfrbp_1" and flop[3] == "FS" and shifter[3] == "N"
+    assert flop[2] + ROW_HEIGHT == shifter[2]
+
+    # The flip-flop must reach under the island, which starts 3.045 um into the shifter
+    assert flop[1] <= shifter[1] + 3045
+
+
+def test_every_row_cell_is_used(placed):
+    masters = {master for master, *_ in placed.values()}
+    print(f"finding the di_ cells among {len(placed)} components")
+    assert {"di_lsup_x1", "di_iso_lo_x1"} <= masters
+
+
+def test_garbled_def_gives_nothing(tmp_path):
+    path = tmp_path / "garbled.def"
+    path.write_text("COMPONENTS 1 ;\n - shift_0 di_lsup_x1 + FIXED ( 60480 ) N ;\nEND COMPONENTS\n")
+    print("reading a DEF whose only component has half a location")
+    assert components(path) == {}
+    with pytest.raises(FileNotFoundError, match="run make block"):
+        components(tmp_path / "absent.def")
+
+
+# Measure the VDDH islands against every other well
+
+def test_islands_keep_their_spacing(kit):
+    layout = db.Layout()
+    layout.read(str(RESULTS / "6_final.gds"))
+    top = layout.cell(TOP)
+    islands = placed_islands(layout, top, "di_lsup_x1", kit.template.nwell_bottom)
+    spacing = read_rules(dbu=layout.dbu)["NW_b1"]
+    print(f"measuring {islands.count()} islands of the routed block for {spacing} nm")
+    found = island_spacing(layout, top, islands, spacing)
+    assert islands.count() >= 3
+    assert found.is_empty(), f"first pair {next(found.each())}"
+
+
+def test_missing_cell_fails(kit):
+    layout = db.Layout()
+    layout.read(str(RESULTS / "6_final.gds"))
+    print("asking for the islands of a cell that the block does not hold")
+    with pytest.raises(WellError, match="holds no di_nocell"):
+        placed_islands(layout, layout.cell(TOP), "di_nocell", kit.template.nwell_bottom)
+
+
+# Extract the block hierarchically
+
+def test_deep_extraction_keeps_cells(tmp_path):
+    print("extracting the routed block with the kit's LVS deck in deep mode")
+    netlist = extract(RESULTS / "6_final.gds", TOP, tmp_path / "run", deep=True)
+    counts = block_cells(netlist, TOP)
+    print(f"  subcircuits {counts}")
+    assert counts["di_lsup_x1"] == 4 and counts["di_iso_lo_x1"] == 4 and counts["sg13g2_dfrbp_1"] == 4
+
+
+def test_flat_netlist_is_refused():
+    print("reading a flat netlist as a block")
+    with pytest.raises(NetlistError, match="is flat"):
+        block_cells(ROOT / "tests" / "cases" / "dimrail" / "inverter.cir", "inverter")

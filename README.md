@@ -6,12 +6,12 @@ The rules are proved on the di_ library, a set of level-shifter and isolation ce
 
 ## Commands
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayout, Netgen, ngspice and the sign-off tool `signoff` on your PATH. Both commands create the Python environment in `.venv` on first use.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayout, Netgen, ngspice, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off tool `signoff` on your PATH. Both commands create the Python environment in `.venv` on first use.
 
 | command | what it does |
 |---|---|
 | `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, characterises the netlists that `signoff extract` writes into Liberty (build/lib) and Verilog (build/verilog), then runs `dimrail lib` on the built cells. |
-| `make check` | Runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
+| `make check` | Places and routes the two-domain block if it is not built (`make block`), runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
@@ -43,6 +43,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | char/ | characteriser, LEF, Liberty and Verilog writers, Liberty reader and the signoff cell entries |
 | views/ | committed LEF, Liberty (tt and ss) and Verilog views, each naming its generator |
 | benches/ | SPICE benches that signoff runs, and study decks in benches/studies |
+| block/ | the two-domain block: RTL, constraints, flow configuration, shifter placement and VDDH wiring |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | the rules, cell datasheets, findings on sg13g2_stdcell and the design review record |
+| doc/ | the rules, cell datasheets, the two-domain block, findings on sg13g2_stdcell and the design review record |
 | tests/ | pytest suites; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
