@@ -136,11 +136,8 @@ def _parameter(device, name):
     raise NetlistError(f"device {device.expanded_name()} has no parameter {name}")
 
 
-def read_netlist(path, cell_name, empty_ok=False):
-    """Read a SPICE netlist and return the named subcircuit as a Circuit.
-
-    With empty_ok, a netlist that holds no subcircuit at all gives a circuit with no devices,
-    as the kit's deck writes for a cell with nothing to extract (the fill cells)."""
+def _load(path, cell_name):
+    """Read a SPICE netlist with klayout.db and find a subcircuit, or None, by name."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
@@ -149,7 +146,15 @@ def read_netlist(path, cell_name, empty_ok=False):
         netlist.read(str(path), db.NetlistSpiceReader())
     except RuntimeError as error:
         raise NetlistError(f"cannot read netlist {path}: {error}") from error
-    circuit = netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
+    return netlist, netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
+
+
+def read_netlist(path, cell_name, empty_ok=False):
+    """Read a SPICE netlist and return the named subcircuit as a Circuit.
+
+    With empty_ok, a netlist that holds no subcircuit at all gives a circuit with no devices,
+    as the kit's deck writes for a cell with nothing to extract (the fill cells)."""
+    netlist, circuit = _load(path, cell_name)
     if circuit is None and empty_ok and not any(True for _ in netlist.each_circuit()):
         return Circuit(cell_name, ())
     if circuit is None:
@@ -202,13 +207,7 @@ def read_netlist(path, cell_name, empty_ok=False):
 
 def block_cells(path, top):
     """Count the cell subcircuits of a block netlist; a flat netlist is an error."""
-    path = Path(path)
-    netlist = db.Netlist()
-    try:
-        netlist.read(str(path), db.NetlistSpiceReader())
-    except RuntimeError as error:
-        raise NetlistError(f"cannot read netlist {path}: {error}") from error
-    circuit = netlist.circuit_by_name(top.upper()) or netlist.circuit_by_name(top)
+    _, circuit = _load(path, top)
     if circuit is None:
         raise NetlistError(f"{path} holds no subcircuit {top}")
     counts = {}
