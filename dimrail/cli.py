@@ -21,9 +21,10 @@ CLEAN, FIRED, FAILED = 0, 1, 2
 
 
 class Result:
-    def __init__(self, cell, findings=(), error=None, seconds=None, note=None):
+    def __init__(self, cell, findings=(), error=None, seconds=None, note=None, fights=()):
         self.cell = cell
         self.findings = list(findings)
+        self.fights = list(fights)
         self.error = error
         self.seconds = seconds or {}
         self.note = note
@@ -72,9 +73,10 @@ def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, 
         circuit = read_netlist(netlist, cell, empty_ok=not signals)
         if not circuit.transistors and not circuit.diodes and not signals:
             return Result(cell, seconds=seconds, note="no devices and no signal pins, nothing to check")
-        findings = Checker(circuit, intent).run(modes)
+        checker = Checker(circuit, intent)
+        findings = checker.run(modes)
         seconds["check"] = time.perf_counter() - checked
-        return Result(cell, findings, seconds=seconds)
+        return Result(cell, findings, seconds=seconds, fights=checker.fights)
     except (CheckError, NetlistError, IntentError, LefError) as error:
         return Result(cell or str(gds or netlist), error=str(error), seconds=seconds)
 
@@ -87,6 +89,14 @@ def print_table(results, stream=sys.stdout):
     print("  ".join(title.ljust(width) for title, width in zip(HEADER, widths)).rstrip(), file=stream)
     for row in rows:
         print("  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip(), file=stream)
+    fights = [(result.cell, fight) for result in results for fight in result.fights]
+    if fights:
+        print("", file=stream)
+        print("fights judged by the ratio rule", file=stream)
+        for cell, fight in fights:
+            verdict = "passes" if fight.passes() else "FAILS"
+            print(f"  {cell}  {fight.mode}  {fight.change}  {fight.net}  {fight.kind} {fight.direction}  "
+                  f"ratio {fight.ratio:.3f} at {fight.point}  margin {fight.margin:g}  {verdict}", file=stream)
     for result in results:
         if result.note:
             print(f"note {result.cell}: {result.note}", file=stream)
@@ -101,7 +111,8 @@ def print_table(results, stream=sys.stdout):
 def write_json(results, path):
     data = {"cells": [{"cell": result.cell, "status": ("clean", "findings", "error")[result.status()],
                        "error": result.error, "note": result.note, "seconds": result.seconds,
-                       "findings": [asdict(finding) for finding in result.findings]}
+                       "findings": [asdict(finding) for finding in result.findings],
+                       "fights": [asdict(fight) for fight in result.fights]}
                       for result in results]}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")

@@ -4,6 +4,7 @@ import itertools
 from dataclasses import dataclass
 
 from .intent import inputs, modes, outputs
+from .ratio import FightFinder, RatioError, RatioModel
 from .switch import EPSILON, FLOAT, SwitchGraph, Undecided
 
 
@@ -27,8 +28,10 @@ class Finding:
 
 
 class Checker:
-    def __init__(self, circuit, intent):
+    def __init__(self, circuit, intent, ratio_model=None):
         self.circuit = circuit
+        self.ratio_model = ratio_model
+        self.fights = []
         self.intent = intent
         self.supplies = dict(intent.get("supplies", {}))
         self.pins = intent["pins"]
@@ -123,6 +126,7 @@ class Checker:
                 findings += self.floating(mode, label, solution)
                 if mode.floating:
                     findings += self.domain(mode, label, solution)
+            findings += self.ratio(mode, settled)
         unique = []
         for finding in findings:
             if finding not in unique:
@@ -131,6 +135,40 @@ class Checker:
 
     def finding(self, rule, mode, state, nets, devices, figure):
         return Finding(self.circuit.name, rule, mode, state, tuple(nets), tuple(devices), figure)
+
+    # Ratio: a new path against a stored holder, too weak at its worst cold point
+
+    def load_ratio_model(self):
+        if self.ratio_model is None:
+            try:
+                self.ratio_model = RatioModel()
+            except RatioError as error:
+                raise CheckError(str(error)) from error
+        return self.ratio_model
+
+    def ratio(self, mode, settled):
+        finder = FightFinder(self.graph, mode.supplies, set(self.inputs), self.load_ratio_model)
+        free = [pin for pin in self.inputs if pin not in mode.held and pin not in mode.floating]
+        found = []
+        for label, solution in settled:
+            for pin in free:
+                sources = dict(solution.sources)
+                high = mode.supplies[self.pins[pin]["domain"]]
+                rising = sources[pin] < EPSILON
+                sources[pin] = high if rising else 0.0
+                change = f"{label}, {pin} {'rises' if rising else 'falls'}"
+                try:
+                    fights = finder.transition(mode.name, change, solution, sources)
+                except RatioError as error:
+                    raise CheckError(str(error)) from error
+                for fight in fights:
+                    self.fights.append(fight)
+                    if not fight.passes():
+                        found.append(self.finding(
+                            "ratio", mode.name, change, [fight.net], list(fight.writers + fight.holders),
+                            f"{fight.kind} {fight.direction} ratio {fight.ratio:.3f} at {fight.point}, "
+                            f"below the margin {fight.margin:g}"))
+        return found
 
     # Static path: conducting channels join sources at different voltages
 

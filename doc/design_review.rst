@@ -37,8 +37,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - The DCVSL flip is judged at ss_cold only. At -40 C, 1.08 V and 3.6 V the ratio of pull-down to pull-up current is 0.95 at ss but 0.83 at sf in ngspice, so a pair at the margin passes Dimrail and fails at sf. A PMOS writer against a keeper's NMOS is worst at fs.
      - High
      - Unit currents and the margin study cover ss_cold, sf_cold and fs_cold, and each fight is judged at its worst point.
-     - Unit test with the worst point in both orders. Margin study sweep at the three points.
-     - Open
+     - ``tests/test_ratio_rule.py`` (test_worst_point) weakens the hv NMOS at ss_cold or at fs_cold, with the table's rows in either order, and finds the fight judged there. The ratio margin study (doc/studies/ratio_margin.rst) sweeps every fight at ss_cold, sf_cold and fs_cold, and di_lsup_x1's flip is judged at sf_cold (ratio 0.896 against the dcvsl.fall margin of 0.65).
+     - Covered.
    * - 5
      - In core_off, A of di_lsup_en_x1 floats and is taken as mid-rail. The lv input inverter then counts as a VDD-to-VSS path although VDD is 0 V, so a clean cell fails the rule.
      - Medium
@@ -55,8 +55,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - The ratio rule assumed that sg13g2_buf_1 drives an input pin. sg13g2_nor4_1 pulls up through four series PMOS, about a quarter of buf_1, so a real block can write di_iso_latch_x1 more weakly than the cell check assumed.
      - Medium
      - The writer at an input pin is the weakest x1 kit stack for that edge (nor4_1 rising, nand4_1 falling). ``dimrail block`` repeats each fight with the real driver.
-     - Unit test for each edge. Block check of di_iso_latch_x1 A driven by a NOR-type gate.
-     - Open
+     - ``tests/test_ratio_rule.py`` writes a keeper latch from its pin both ways, with the stacks read from the kit's CDL, and checks the rising write against a hand calculation. The block check of di_iso_latch_x1 A driven by a NOR-type gate.
+     - Covered for cells. The block check comes with ``dimrail block``.
    * - 8
      - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.
      - Medium
@@ -91,8 +91,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - weak_pulldown shrunk only below the rule's margin may still flip in ngspice, so its fault entry on the flip bench catches nothing.
      - Low
      - The case shrinks the pull-downs below the ngspice failure width at ss_cold.
-     - ``[[fault]]`` entry whose fails names the spec flip row.
-     - Open
+     - The patch ``tests/cases/faults/weak_pulldown.patch`` shrinks both pull-downs to 0.9 um, below the 1.148 um at which the flip fails at ss_cold in the ratio margin study. The ``[[fault]]`` entry weak_pulldown_flip fails the spec row lsup_flip_cold, and weak_pulldown_ratio fails ``make dimrail`` with a ratio finding. ``tests/test_ratio_rule.py`` shows that the patched copy fires exactly the ratio rule.
+     - Covered.
    * - 14
      - Found after the round by a probe layout of the fixes for 1 to 3. A kit cell facing across VSS has its substrate tap 0.15 um (Activ) and 0.18 um (pSD) past the line. An island at 0.31 um breaks NW.f and a ThickGateOx bottom at 0.40 um breaks TGO.b. The hv PMOS pSD (0.40 um around the gate) falls within pSD.b of the tap's pSD.
      - High
@@ -157,8 +157,8 @@ A later reading of the plan raised three more cases, found without simulation. E
    * - 2
      - One ratio margin cannot serve both the DCVSL pair and the keeper. At sf_cold a 1.9 um pull-down has a ratio of 0.83, and the flip fails between 1.2 and 1.4 um (ratio about 0.52 to 0.61). A mismatch factor of 1.4 therefore gives a margin of at most 0.86, while a keeper write at ratio 0.9 can stop X short of the inverter's trip point and still pass. The write bench runs only at tt and ss, although fs_cold is hardest for writing a 1.
      - Each fight type and write direction has a separate margin, taken from its ngspice failure boundary. The flip and write benches also run at sf_cold and fs_cold.
-     - The ratio rule and the ratio margin study.
-     - Not built yet. Listed in ``signoff/pending`` as unbuilt:rule:ratio, unbuilt:study:ratio-margin and unbuilt:study:cold-benches.
+     - ``dimrail/data/margins.toml`` holds one margin for each fight type and direction (dcvsl.fall 0.65, keeper.rise 4.44, keeper.fall 1.30, restorer.fall 1.04, latch.fall 0.72), each from its own ngspice boundary and 30 mismatch samples (doc/studies/ratio_margin.rst). The flip bench runs as the spec row lsup_flip_cold at tt and ss, at -40 C and 3.6 V, with 20 mismatch samples.
+     - Holds for the margins. The cold benches at sf and fs run only in the study, and the keeper write bench comes with di_iso_latch_x1 (unbuilt:study:cold-benches).
    * - 3
      - Isolation-cell leakage drawn through pin A is not counted. With ISO_N = 0 and A = 1, X is clamped to 0 and both off devices of the transmission gate leak from A through the clamp to VSS. A leakage figure taken from the VDD current leaves this out.
      - Leakage in a state is the net power delivered by all sources, input pins included.

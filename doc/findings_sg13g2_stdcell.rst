@@ -1,9 +1,9 @@
 Dimrail findings on sg13g2_stdcell
 ==================================
 
-Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. The rules run were domain, static path and floating. The weak-level and ratio rules are not built yet, and their findings on the kit will be added here when they are.
+Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. The rules run were domain, static path, floating and ratio. The weak-level rule is not built yet, and its findings on the kit will be added here when it is.
 
-The run checked 84 cells in 1 min 22 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices.
+The run checked 84 cells in 1 min 19 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices. The ratio rule found no fight in any kit cell. In sg13g2_dlhq_1, whose netlist was read as an example, the storage node is written through a clocked stage while the feedback stage is clocked off, so no write meets a holder that still conducts. The other latches and flip-flops were not read.
 
 Findings
 --------

@@ -18,8 +18,38 @@ An input that the mode declares floating is taken as mid-rail in the static-path
      - In some state, a net that gates a switch, or an output pin that the intent does not declare three-state, has no conducting path to a source. Nets that touch only diffusion, such as stack nodes, are not reported.
    * - domain
      - An lv device has its gate, drain or source on a net that reaches a source above the core supply, or on a supply or input pin of a higher domain. A PMOS body sits below the highest level that its drain or source reaches. One well holds lv and hv PMOS on different supplies. Two supplies are one net in the layout, in which case no state is evaluated.
+   * - ratio
+     - A write against a stored holder has a writer-to-holder strength ratio below the margin of its fight type and direction, at its worst cold point.
 
-The weak-level and ratio rules are not built yet.
+The weak-level rule is not built yet.
+
+Ratio
+-----
+
+The ratio rule judges the fights that the switch level takes as won. From each stored state, every input that the mode leaves free is changed, and the circuit is stepped to the new state. A net is in a fight when a path that the change opened drives it while a path that a stored net holds on still conducts. The writer is then taken to win, and the stepping goes on, so that a fight further down the cell is found too. A fight with a load that no stored net holds, such as a pseudo-NMOS load, is a static path and not a ratio finding.
+
+.. list-table:: Fight types
+   :header-rows: 1
+
+   * - type
+     - how it is recognised
+     - example
+   * - dcvsl
+     - the holder and the fought net feed each other through devices of the holder's kind only
+     - the cross-coupled PMOS of di_lsup_x1
+   * - restorer
+     - the holder is fed back through an inverter from the fought net, and the writer comes from a supply
+     - the restorer PMOS of a half latch
+   * - latch
+     - the holder is part of an inverter that its own gate net drives, and the writer comes from a supply
+     - the latch PMOS of a half latch, written by its reset
+   * - keeper
+     - the writer comes from an input pin
+     - a write through a transmission gate into a latch
+
+The strength of a device is its W/L times the unit current of its class from ``dimrail/data/unit_currents.csv``, taken with the gate at the supply that drives it and the drain at half of the supply that the fight is at. Devices in series add as resistances and devices in parallel as conductances, and the network is solved as such. An input pin that writes is driven through the weakest x1 stack of sg13g2_stdcell for its edge: the four series PMOS of sg13g2_nor4_1 for a rising write and the four series NMOS of sg13g2_nand4_1 for a falling one, with their sizes read from the kit's CDL. The ratio of writer to holder strength is computed at ss_cold, sf_cold and fs_cold (every process at -40 C with VDD at 1.08 V and VDDH at 3.6 V), and the lowest one is judged against the margin of its type and direction in ``dimrail/data/margins.toml``. The report gives every fight with its ratio, cold point and margin, whether it passes or not.
+
+``python -m dimrail.unit_currents`` rewrites the unit-current table. The margins come from the ratio margin study in doc/studies/ratio_margin.rst.
 
 Intent
 ------

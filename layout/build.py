@@ -11,8 +11,8 @@ from .kit_bounds import read_kit
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_recipe(cell_name):
-    path = ROOT / "cells" / cell_name / f"{cell_name}.py"
+def load_recipe(cell_name, cells_dir=None):
+    path = Path(cells_dir or ROOT / "cells") / cell_name / f"{cell_name}.py"
     if not path.is_file():
         raise SystemExit(f"no layout recipe {path}")
     spec = importlib.util.spec_from_file_location(f"recipe_{cell_name}", path)
@@ -21,8 +21,8 @@ def load_recipe(cell_name):
     return module
 
 
-def build(cell_name, out_dir, run_root, kit=None):
-    recipe = load_recipe(cell_name)
+def build(cell_name, out_dir, run_root, kit=None, cells_dir=None):
+    recipe = load_recipe(cell_name, cells_dir)
     cell = CellLayout(cell_name, recipe.SITES, kit or read_kit())
     recipe.draw(cell)
     return cell.write(Path(out_dir) / f"{cell_name}.gds", Path(run_root) / cell_name)

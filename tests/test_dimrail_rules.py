@@ -14,7 +14,7 @@ from dimrail.netlist import NetlistError, read_netlist  # noqa: E402
 from dimrail.rules import CheckError, Checker  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "dimrail"
-STATIC, FLOATING, DOMAIN = "static path", "floating", "domain"
+STATIC, FLOATING, DOMAIN, RATIO = "static path", "floating", "domain", "ratio"
 
 # Rules that each case must fire, in every mode (None) or in the one mode named
 EXPECTED = [
@@ -62,6 +62,9 @@ EXPECTED = [
     ("lsup_en_leak", "core_off", {STATIC}),
     ("iso_latch", None, set()),
     ("iso_latch_no_feedback", None, {FLOATING}),
+
+    # A feedback inverter as strong as a logic gate is no keeper that the weakest kit driver can write
+    ("iso_latch_strong_keeper", None, {RATIO}),
     ("lsdn", "normal", set()),
     ("lsdn", "vddh_off", {STATIC}),
 ]

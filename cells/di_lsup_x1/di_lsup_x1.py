@@ -213,6 +213,7 @@ def draw(cell):
     cell.poly_contact(x_contact, X_CONTACT_Y, metal=(x_contact - 130, X_BAR[0], x_contact + 130, X_BAR[1]))
 
     # X: left pull-down, strip end and the X gates
+    cell.metal1(left_x[0], left_x[1], left_x[2], X_BAR[1])
     cell.metal1(left_x[0], X_BAR[0], x_contact + 130, X_BAR[1])
     cell.metal1(x_strip[0], x_strip[1], x_strip[2], X_BAR[1])
 

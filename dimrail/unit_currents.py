@@ -1,0 +1,160 @@
+# Unit device currents
+
+import argparse
+import csv
+import io
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "dimrail" / "data" / "unit_currents.csv"
+SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+COMMAND = "python -m dimrail.unit_currents"
+
+# Points: process, temperature, VDD and VDDH
+POINTS = {
+    "tt": ("tt", 25, 1.2, 3.3),
+    "ss": ("ss", 125, 1.08, 3.0),
+    "ss_cold": ("ss", -40, 1.08, 3.6),
+    "sf_cold": ("sf", -40, 1.08, 3.6),
+    "fs_cold": ("fs", -40, 1.08, 3.6),
+}
+LENGTHS_UM = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.45}
+WIDTH_UM = 1.0
+
+# Biases of a fight: the supply whose level drives the gate, and the supply whose half is on the
+# drain. An NMOS source sits at 0 V and a PMOS source at the drain supply's full level.
+BIASES = {
+    "sg13_lv_nmos": [("VDD", "VDD")],
+    "sg13_lv_pmos": [("VSS", "VDD")],
+    "sg13_hv_nmos": [("VDD", "VDD"), ("VDD", "VDDH"), ("VDDH", "VDDH")],
+    "sg13_hv_pmos": [("VSS", "VDD"), ("VSS", "VDDH"), ("VDD", "VDDH")],
+}
+HEADER = ["device", "point", "gate", "drain", "amps_per_square"]
+
+
+class UnitError(Exception):
+    pass
+
+
+def levels(point):
+    _, _, vdd, vddh = POINTS[point]
+    return {"VSS": 0.0, "VDD": vdd, "VDDH": vddh}
+
+
+def deck(device, point, gate, drain):
+    process, temp, _, _ = POINTS[point]
+    volts = levels(point)
+    supply = volts[drain]
+    length = LENGTHS_UM[device]
+    if device.endswith("nmos"):
+        source, bulk, gate_volts = 0.0, 0.0, volts[gate]
+    else:
+        source, bulk, gate_volts = supply, supply, volts[gate]
+    oxide = "hv" if "_hv_" in device else "lv"
+    return "\n".join([
+        f"* {device} at {point}",
+        f".lib cornerMOS{oxide}.lib mos_{process}",
+        f".temp {temp}",
+        f"vd d 0 {supply / 2:g}",
+        f"vg g 0 {gate_volts:g}",
+        f"vs s 0 {source:g}",
+        f"vb b 0 {bulk:g}",
+        f"xm d g s b {device} w={WIDTH_UM}u l={length}u",
+        ".control", "op", "print i(vd)", "quit", ".endc", ".end", ""])
+
+
+def run(job):
+    device, point, gate, drain, run_dir = job
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UnitError("PDK_ROOT is not set")
+
+    # One thread for each run
+    (run_dir / ".spiceinit").write_text((Path(root) / SPICEINIT).read_text() + "\nset num_threads=1\n")
+    (run_dir / "deck.sp").write_text(deck(device, point, gate, drain))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
+    match = re.search(r"^i\(vd\)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or match is None:
+        raise UnitError(f"ngspice gave no drain current for {device} at {point}, see {run_dir}")
+    squares = WIDTH_UM / LENGTHS_UM[device]
+    return device, point, gate, drain, abs(float(match.group(1))) / squares
+
+
+def measure(run_root, workers):
+    jobs = []
+    for device, point in itertools.product(LENGTHS_UM, POINTS):
+        for gate, drain in BIASES[device]:
+            jobs.append((device, point, gate, drain, Path(run_root) / f"{device}_{point}_{gate}_{drain}"))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, jobs))
+
+
+def render(rows):
+    text = io.StringIO()
+    text.write(f"# Drain current per square of each kit MOS class at the bias of a fight, written by {COMMAND}\n")
+    text.write(f"# (dimrail/unit_currents.py): W = {WIDTH_UM} um at the least L, the gate at the named supply,\n")
+    text.write("# the drain at half of the other named supply, the source and body at its rail\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(HEADER)
+    for device, point, gate, drain, amps in rows:
+        writer.writerow([device, point, gate, drain, f"{amps:.5e}"])
+    return text.getvalue()
+
+
+def read_table(path=TABLE):
+    """Unit currents keyed by (device, point, gate, drain)."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    except (OSError, UnicodeDecodeError) as error:
+        raise UnitError(f"cannot read unit currents {path}: {error}") from error
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != HEADER:
+        raise UnitError(f"{path}: header is {header}, expected {HEADER}")
+    table = {}
+    for number, row in enumerate(reader, 2):
+        if len(row) != len(HEADER):
+            raise UnitError(f"{path}: row {number} has {len(row)} fields")
+        try:
+            amps = float(row[4])
+        except ValueError as error:
+            raise UnitError(f"{path}: row {number} current {row[4]!r} is not a number") from error
+        if amps <= 0:
+            raise UnitError(f"{path}: row {number} current {amps} is not positive")
+        table[tuple(row[:4])] = amps
+    if not table:
+        raise UnitError(f"{path}: no rows")
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure unit device currents at the bias of each fight")
+    parser.add_argument("--out", default=str(TABLE))
+    parser.add_argument("--run", default="build/unit_currents")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        rows = measure(args.run, args.jobs)
+    except UnitError as error:
+        print(f"unit_currents: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(render(rows))
+    print(f"wrote {args.out} with {len(rows)} rows", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

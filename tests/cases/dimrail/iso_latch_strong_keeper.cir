@@ -1,0 +1,13 @@
+* isolation latch whose feedback inverter is as strong as a logic gate
+.SUBCKT iso_latch_strong_keeper A ISO_N Y VDD VSS
+MN_iso ISO ISO_N VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_iso ISO ISO_N VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+MN_pass X ISO_N A VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_pass X ISO A VDD sg13_lv_pmos L=0.13u W=0.75u
+MN_fwd XB X VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_fwd XB X VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+MN_fb X XB VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_fb X XB VDD VDD sg13_lv_pmos L=0.13u W=0.3u
+MN_out Y XB VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_out Y XB VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+.ENDS iso_latch_strong_keeper
