@@ -5,7 +5,6 @@ import itertools
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -15,10 +14,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dimrail.intent import inputs, read_intent
+from dimrail.ngspice import SpiceError, environment, prepare
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dimrail.limits.toml"
-SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 SLEWS_NS = (0.02, 0.08, 0.2, 0.5, 1.2)
 LOADS_PF = (0.001, 0.005, 0.015, 0.04, 0.1)
@@ -151,22 +150,13 @@ def instance(intent, nets):
 
 
 def run_ngspice(deck_text, run_dir):
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set")
-    # Hold ngspice to one thread, because its own default takes every core and parallel runs
-    # then slow each other down several times over
-    init = (Path(root) / SPICEINIT).read_text()
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (run_dir / "deck.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        run_dir = prepare(run_dir, deck_text)
+    except SpiceError as error:
+        raise CharError(str(error)) from error
     with open(run_dir / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment())
     text = (run_dir / "ngspice.log").read_text(errors="replace")
     if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
         raise CharError(f"ngspice failed in {run_dir}, see ngspice.log")
@@ -212,7 +202,7 @@ def arc_deck(intent, corner, netlist, arc, slew, load):
     for edge, (start, end) in (("rise", (low, high)), ("fall", (high, low))):
         lines.append(f"meas tran slew_{edge} trig v({output}) val={start:g} {edge}=1 "
                      f"targ v({output}) val={end:g} {edge}=1")
-    for edge_name, (begin, end) in ((f"in_rise", (first, second)), (f"in_fall", (second, stop))):
+    for edge_name, (begin, end) in (("in_rise", (first, second)), ("in_fall", (second, stop))):
         for supply, value in volts.items():
             if value > 0:
                 lines.append(f"meas tran q_{supply.lower()}_{edge_name} integ i(v{supply.lower()}) "

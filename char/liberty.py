@@ -61,7 +61,6 @@ def write_cell(intent, record, area):
     cell = intent["cell"]
     pins = intent["pins"]
     power, ground = supplies_of(intent)
-    volts = {name: value for name, value in record["supplies"].items()}
     several = len(power) > 1
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
 

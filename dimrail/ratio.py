@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import NetlistError, read_netlist
-from .switch import EPSILON, FLOAT, MAYBE, OFF, ON
+from .switch import EPSILON, MAYBE, OFF, ON
 from .unit_currents import TABLE, UnitError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent

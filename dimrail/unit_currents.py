@@ -6,15 +6,15 @@ import io
 import itertools
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .ngspice import SpiceError, environment, prepare
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "dimrail" / "data" / "unit_currents.csv"
-SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 COMMAND = "python -m dimrail.unit_currents"
 
 # Points: process, temperature, VDD and VDDH
@@ -72,19 +72,12 @@ def deck(device, point, gate, drain):
 
 def run(job):
     device, point, gate, drain, run_dir = job
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise UnitError("PDK_ROOT is not set")
-
-    # One thread for each run
-    (run_dir / ".spiceinit").write_text((Path(root) / SPICEINIT).read_text() + "\nset num_threads=1\n")
-    (run_dir / "deck.sp").write_text(deck(device, point, gate, drain))
+    try:
+        run_dir = prepare(run_dir, deck(device, point, gate, drain))
+    except SpiceError as error:
+        raise UnitError(str(error)) from error
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
+                            env=environment(), stdin=subprocess.DEVNULL)
     match = re.search(r"^i\(vd\)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
     if result.returncode != 0 or match is None:
         raise UnitError(f"ngspice gave no drain current for {device} at {point}, see {run_dir}")

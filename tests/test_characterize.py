@@ -1,9 +1,7 @@
 # Characterisation tests
 
 import json
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +16,7 @@ from char.characterize import (  # noqa: E402
 from char.liberty import LibertyError, cell_area, write_library  # noqa: E402
 from char.verilog import LOAD_INDEX, SLEW_INDEX  # noqa: E402
 from dimrail.intent import read_intent  # noqa: E402
+from dimrail.ngspice import environment, prepare  # noqa: E402
 
 TT = Corner("tt", "tt", 1.2, 25.0, {"vddh": 3.3})
 
@@ -136,14 +135,9 @@ def test_specify_delays_are_the_stated_entry():
 # Compare figures that signoff does not simulate with decks written apart from the characteriser
 
 def second_run(deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
+    prepare(folder, deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
+                            env=environment(), stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout[-2000:]
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
 

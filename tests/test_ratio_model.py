@@ -1,6 +1,5 @@
 # Ratio model against ngspice
 
-import os
 import re
 import subprocess
 import sys
@@ -10,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dimrail.netlist import read_netlist  # noqa: E402
-from dimrail.unit_currents import POINTS, SPICEINIT, TABLE, read_table  # noqa: E402
+from dimrail.ngspice import environment, prepare  # noqa: E402
+from dimrail.unit_currents import POINTS, TABLE, read_table  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "di_lsup_x1" / "di_lsup_x1.cdl"
 
@@ -20,13 +20,9 @@ TOLERANCE = 1.3
 
 
 def kit_run(folder, deck):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((Path(root) / SPICEINIT).read_text() + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
+    prepare(folder, deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
+                            env=environment(), stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

@@ -4,7 +4,6 @@ import argparse
 import functools
 import json
 import math
-import os
 import re
 import statistics
 import subprocess
@@ -18,13 +17,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dimrail.netlist import NetlistError, read_netlist  # noqa: E402
-from dimrail.unit_currents import POINTS, SPICEINIT, read_table  # noqa: E402
+from dimrail.ngspice import SpiceError, environment, spiceinit  # noqa: E402
+from dimrail.ratio import RatioError, kit_stack as ratio_kit_stack  # noqa: E402
+from dimrail.unit_currents import POINTS, read_table  # noqa: E402
 
 COMMAND = "python benches/studies/ratio_margin.py"
 EXTRACTED = ROOT / "build" / "extracted" / "di_lsup_x1.spice"
 MARGINS = ROOT / "dimrail" / "data" / "margins.toml"
-KIT_CDL = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 COLD_POINTS = ("ss_cold", "sf_cold", "fs_cold")
 OPTIONS = "method=gear reltol=1e-3 trtol=0.15"
 SAMPLES = 30
@@ -60,27 +59,20 @@ def series(*strengths):
 
 
 @functools.cache
-def kit_stack(cell, kind):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
+def kit_stack(edge):
     try:
-        circuit = read_netlist(Path(root) / KIT_CDL, cell)
-    except NetlistError as error:
+        return tuple((device.model, device.w, device.l) for device in ratio_kit_stack(edge))
+    except RatioError as error:
         raise StudyError(str(error)) from error
-    devices = tuple((device.model, device.w, device.l) for device in circuit.transistors if device.kind == kind)
-    if len(devices) != 4:
-        raise StudyError(f"{cell} has {len(devices)} devices of kind {kind}, not a stack of four")
-    return devices
 
 
 # Netlist pieces
 
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    return (Path(root) / SPICEINIT).read_text() + "\nset num_threads=1\n"
+def one_thread_init():
+    try:
+        return spiceinit()
+    except SpiceError as error:
+        raise StudyError(str(error)) from error
 
 
 def header(title, point, seed, oxides):
@@ -265,9 +257,9 @@ class Keeper(Sweep):
 
     def model(self, point, value):
         if self.rise:
-            stack = [strength(model, w, l, point, "VSS", "VDD") for model, w, l in kit_stack("sg13g2_nor4_1", "p")]
+            stack = [strength(model, w, l, point, "VSS", "VDD") for model, w, l in kit_stack("rise")]
         else:
-            stack = [strength(model, w, l, point, "VDD", "VDD") for model, w, l in kit_stack("sg13g2_nand4_1", "n")]
+            stack = [strength(model, w, l, point, "VDD", "VDD") for model, w, l in kit_stack("fall")]
         gate = (strength("sg13_lv_nmos", 0.5, 0.13, point, "VDD", "VDD")
                 + strength("sg13_lv_pmos", 0.75, 0.13, point, "VSS", "VDD"))
         writer = series(*stack, gate)
@@ -373,7 +365,7 @@ def rule_ratio(sweep, value):
 class Runner:
     def __init__(self, folder, jobs):
         self.folder = Path(folder)
-        self.init = spiceinit()
+        self.init = one_thread_init()
         self.slots = threading.Semaphore(jobs)
         self.lock = threading.Lock()
         self.count = 0
@@ -395,7 +387,7 @@ class Runner:
                 (folder / "cell.spice").write_text(cell)
             with self.slots:
                 done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                      env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL)
+                                      env=environment(), stdin=subprocess.DEVNULL)
             text = done.stdout + done.stderr
             # A measure that finds no crossing is an error line too, and only the wanted ones matter
             failed = re.search(r"(?im)^\s*(error(?!: measure)|fatal)\b|timestep too small|aborted", text)
