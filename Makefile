@@ -3,7 +3,7 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := di_iso_lo_x1 di_lsup_x1
+CELLS := di_iso_lo_x1 di_lsup_x1 di_lsdn_x1
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -39,8 +39,9 @@ block: lib
 		WORK_HOME=$(CURDIR)/build/block BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) \
 		NUM_CORES=$(shell nproc)
 
+# Run the package of this tree, so that a copy of the project checks its own cells
 dimrail: gds
-	$(BIN)/dimrail lib
+	$(BIN)/python -m dimrail.cli lib
 
 # Time Dimrail and the characterisation per cell; a benchmark, not a timed test
 bench: lib

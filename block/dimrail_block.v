@@ -1,12 +1,16 @@
 // Two-domain register bank
 
-module dimrail_block (clk, rst_n, iso_n, d, y);
-  input clk, rst_n, iso_n;
+module dimrail_block (clk, rst_n_hv, iso_n, d, y);
+  input clk, rst_n_hv, iso_n;
   input [3:0] d;
   output [3:0] y;
 
   wire [3:0] q;
   wire [3:0] held;
+  wire rst_n;
+
+  // Reset from the 3.3 V side
+  di_lsdn_x1 reset_shift (.A(rst_n_hv), .Y(rst_n));
 
   // Core register bank
   sg13g2_dfrbp_1 bank_0 (.CLK(clk), .D(d[0]), .RESET_B(rst_n), .Q(q[0]), .Q_N());

@@ -31,3 +31,11 @@ foreach {name index} $placements {
   $inst setPlacementStatus FIRM
   puts "placed $name in [$row getName] at $x $row_y [$row getOrient]"
 }
+
+# Hold the 3.3 V nets, so that no repair step puts a core buffer on them
+set high_nets [get_nets {y[*] rst_n_hv}]
+if { [llength $high_nets] != 5 } {
+  error "expected the four outputs and the reset input as 3.3 V nets, found [llength $high_nets]"
+}
+set_dont_touch $high_nets
+puts "held [llength $high_nets] nets at 3.3 V don't-touch"

@@ -52,8 +52,10 @@ def cell_area(cell, lef_path):
 
 
 def supplies_of(intent):
-    power = [name for name, volts in intent["supplies"].items() if volts > 0]
-    ground = [name for name, volts in intent["supplies"].items() if volts == 0]
+    """Supply pins of the cell; a supply with no pin, such as VDDH of a down shifter, has none."""
+    pins = intent["pins"]
+    power = [name for name, volts in intent["supplies"].items() if volts > 0 and name in pins]
+    ground = [name for name, volts in intent["supplies"].items() if volts == 0 and name in pins]
     return power, ground
 
 
@@ -61,7 +63,7 @@ def write_cell(intent, record, area):
     cell = intent["cell"]
     pins = intent["pins"]
     power, ground = supplies_of(intent)
-    several = len(power) > 1
+    several = len([name for name, volts in intent["supplies"].items() if volts > 0]) > 1
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
 
     # Mark level shifters and isolation cells
@@ -96,8 +98,9 @@ def write_cell(intent, record, area):
         if "use" in pin:
             continue
         domain = pin["domain"]
+        related = domain if domain in power else power[0]
         lines += [f"    pin ({name}) {{", f"      direction : {pin['direction']};",
-                  f"      related_power_pin : {domain};", f"      related_ground_pin : {ground[0]};"]
+                  f"      related_power_pin : {related};", f"      related_ground_pin : {ground[0]};"]
         if pin["direction"] == "input":
             capacitance = record["pins"].get(name)
             if capacitance is None:

@@ -21,7 +21,7 @@ def cell_entry(intent):
     supplies = intent["supplies"]
     bias, levels = {}, {}
     for name, volts in supplies.items():
-        if name != "VDD" and volts > 0:
+        if name != "VDD" and volts > 0 and name in intent["pins"]:
             bias[name] = corner_name(name)
     for name, pin in intent["pins"].items():
         if "use" in pin or pin["domain"] == "VDD":

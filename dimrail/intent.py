@@ -19,6 +19,7 @@ class Mode:
     supplies: dict
     held: dict
     floating: tuple
+    specified: bool = True
 
 
 def read_intent(cell_name, path=None):
@@ -103,8 +104,11 @@ def modes(intent, where="intent"):
                 raise IntentError(f"{where}: mode {name} floats {pin!r}, which is no input")
             if pin in held:
                 raise IntentError(f"{where}: mode {name} both holds and floats {pin}")
+        specified = mode.get("specified", True)
+        if not isinstance(specified, bool):
+            raise IntentError(f"{where}: specified of mode {name} is not true or false")
         found.append(Mode(name, {key: float(value) for key, value in volts.items()},
-                          dict(held), tuple(floating)))
+                          dict(held), tuple(floating), specified))
     names = [mode.name for mode in found]
     if len(set(names)) != len(names):
         raise IntentError(f"{where}: mode names repeat in {names}")

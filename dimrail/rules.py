@@ -101,7 +101,9 @@ class Checker:
     # Run every rule over every mode
 
     def run(self, mode_names=None):
-        chosen = [mode for mode in self.modes if mode_names is None or mode.name in mode_names]
+        # A mode that the cell is not specified for is evaluated only when asked for by name
+        chosen = [mode for mode in self.modes
+                  if (mode_names is None and mode.specified) or (mode_names is not None and mode.name in mode_names)]
         if mode_names is not None:
             unknown = set(mode_names) - {mode.name for mode in self.modes}
             if unknown:

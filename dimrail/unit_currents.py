@@ -31,7 +31,7 @@ WIDTH_UM = 1.0
 # Biases of a fight: the supply whose level drives the gate, and the supply whose half is on the
 # drain. An NMOS source sits at 0 V and a PMOS source at the drain supply's full level.
 BIASES = {
-    "sg13_lv_nmos": [("VDD", "VDD")],
+    "sg13_lv_nmos": [("VDD", "VDD"), ("VDD", "VDDH")],
     "sg13_lv_pmos": [("VSS", "VDD")],
     "sg13_hv_nmos": [("VDD", "VDD"), ("VDD", "VDDH"), ("VDDH", "VDDH")],
     "sg13_hv_pmos": [("VSS", "VDD"), ("VSS", "VDDH"), ("VDD", "VDDH")],

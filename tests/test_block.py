@@ -116,3 +116,30 @@ def test_flat_netlist_is_refused():
     print("reading a flat netlist as a block")
     with pytest.raises(NetlistError, match="is flat"):
         block_cells(ROOT / "tests" / "cases" / "dimrail" / "inverter.cir", "inverter")
+
+
+# Check that the 3.3 V nets reach only the shifters and the ports
+
+_NET = re.compile(r"^\s*-\s+(\S+)((?:\s+\(\s*\S+\s+\S+\s*\))+)")
+HIGH_NETS = {"y[0]": "shift_0 Y", "y[1]": "shift_1 Y", "y[2]": "shift_2 Y", "y[3]": "shift_3 Y",
+             "rst_n_hv": "reset_shift A"}
+
+
+def nets(path):
+    """Connections of each net of a DEF NETS section by name, as 'instance pin' strings."""
+    text = Path(path).read_text()
+    section = text[text.index("\nNETS "):text.index("\nEND NETS")]
+    found = {}
+    for line in section.splitlines():
+        match = _NET.match(line)
+        if match:
+            name = match.group(1).replace("\\", "")
+            found[name] = sorted(" ".join(pair.split()) for pair in re.findall(r"\(\s*([^()]+?)\s*\)", match.group(2)))
+    return found
+
+
+def test_high_nets_reach_only_shifters():
+    connections = nets(RESULTS / "6_final.def")
+    for net, pin in HIGH_NETS.items():
+        print(f"  {net}: {connections.get(net)}")
+        assert connections.get(net) == sorted([f"PIN {net}", pin]), f"{net} reaches another cell"

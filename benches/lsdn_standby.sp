@@ -1,0 +1,39 @@
+* di_lsdn_x1 standby leakage
+
+.param vdd=1.2 vddh=3.3
+
+* Give each input state its own cell and sources; A sits at 0 V or at VDDH.
+* Leakage is the power from every source, A included, because A drives thick gates from VDDH.
+
+* A = 0
+vdd_a0 vdd_a0 0 {vdd}
+vss_a0 vss_a0 0 0
+va_a0 a_a0 0 0
+xlow a_a0 y_a0 vdd_a0 vss_a0 di_lsdn_x1
+
+* A = VDDH
+vdd_a1 vdd_a1 0 {vdd}
+vss_a1 vss_a1 0 0
+va_a1 a_a1 0 {vddh}
+xhigh a_a1 y_a1 vdd_a1 vss_a1 di_lsdn_x1
+
+.control
+op
+
+* Sum the power from every source; a source's current is positive into its plus node
+foreach state a0 a1
+  let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(a_{$state}) * i(va_{$state})) * 1e12
+end
+let leak_a0_pw = leak_a0
+let leak_a1_pw = leak_a1
+print leak_a0_pw leak_a1_pw
+
+* Find the worst state
+let leak_worst_pw = leak_a0
+if leak_a1 > leak_worst_pw
+  let leak_worst_pw = leak_a1
+end
+print leak_worst_pw
+.endc
+
+.end

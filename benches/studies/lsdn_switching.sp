@@ -1,0 +1,25 @@
+* di_lsdn_x1 switching on its extracted netlist at tt
+* Run from the project root after `signoff extract signoff/dimrail.toml di_lsdn_x1`, with the kit's
+* .spiceinit in the current folder: PDK=ihp-sg13g2 ngspice -b benches/studies/lsdn_switching.sp
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.include build/extracted/di_lsdn_x1.spice
+.temp 25
+.param vdd=1.2 vddh=3.3
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+va a 0 pulse(0 {vddh} 1n 50p 50p 4n 10n)
+xdut a y vdd vss di_lsdn_x1
+cload y 0 10f
+
+.control
+tran 5p 20n
+
+* Delays from A at half VDDH to Y at half VDD, and the settled levels
+meas tran delay_rise trig v(a) val=1.65 rise=1 targ v(y) val=0.6 rise=1
+meas tran delay_fall trig v(a) val=1.65 fall=1 targ v(y) val=0.6 fall=1
+meas tran y_high find v(y) at=4.5n
+meas tran y_low find v(y) at=9.5n
+.endc
+.end

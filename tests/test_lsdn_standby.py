@@ -1,0 +1,65 @@
+# Down shifter standby bench arithmetic
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "lsdn_standby.sp"
+VDD, VDDH = 1.2, 3.3
+
+
+def stub(r_vdd, r_a, r_vdd_a, gain):
+    """Stand-in for the cell: resistors, and a current from VDD to VSS of gain times (VDDH - A),
+    which only a low A draws, so either state can be the worse one."""
+    return f"""* stand-in
+.subckt di_lsdn_x1 A Y VDD VSS
+r_vdd VDD VSS {r_vdd}
+r_a A VSS {r_a}
+r_vdd_a VDD A {r_vdd_a}
+v_ref ref 0 {VDDH}
+g_low VDD VSS ref A {gain}
+r_y Y VSS 1e12
+.ends
+"""
+
+
+def expected(r_vdd, r_a, r_vdd_a, gain):
+    """Power delivered by every source in each state, the A source included."""
+    power = {}
+    for state, a in (("a0", 0.0), ("a1", VDDH)):
+        power[state] = (VDD ** 2 / r_vdd + a ** 2 / r_a + (VDD - a) ** 2 / r_vdd_a
+                        + VDD * gain * (VDDH - a)) * 1e12
+    return power
+
+
+def run(tmp_path, resistors):
+    deck = BENCH.read_text().replace(".control", stub(*resistors) + ".control", 1)
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-1500:]
+    return {name: float(value) for name, value in re.findall(r"^(leak_\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+
+
+# The worst state is A = 0 in the first stand-in and A = VDDH in the second
+@pytest.mark.parametrize("resistors, worst", [((1e11, 1e13, 1e13, 1e-10), "a0"), ((1e11, 1e11, 1e13, 1e-12), "a1")])
+def test_bench_arithmetic(tmp_path, resistors, worst):
+    print(f"running the standby bench on a stand-in with {resistors}")
+    values = run(tmp_path, resistors)
+    power = expected(*resistors)
+    print(f"  bench {values}, by hand {power}")
+    for state in ("a0", "a1"):
+        assert values[f"leak_{state}_pw"] == pytest.approx(power[state], rel=1e-6)
+    assert max(power, key=power.get) == worst
+    assert values["leak_worst_pw"] == pytest.approx(power[worst], rel=1e-6)
+
+
+def test_bench_without_cell(tmp_path):
+    print("running the standby bench with no cell to simulate")
+    (tmp_path / "deck.sp").write_text(BENCH.read_text())
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode != 0 or "leak_worst_pw" not in result.stdout
