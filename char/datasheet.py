@@ -11,7 +11,7 @@ KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow
 SLEW_NS, LOAD_PF = 0.08, 0.015
 
 # Each of our cells beside the kit cell that it is compared with
-COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1"}
+COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None}
 LEAKAGE_REFERENCE = "sg13g2_buf_1"
 
 

@@ -1,7 +1,7 @@
 Two-domain block
 ================
 
-dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. ISO_N comes from an input port. The block uses every row cell that the library has so far.
+dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. The bank's reset comes from a 3.3 V input port through one di_lsdn_x1 down shifter, and ISO_N from a 1.2 V input port. The block uses every row cell that the library has so far.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -10,10 +10,14 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
      - direction
      - domain
      - function
-   * - clk, rst_n
+   * - clk
      - input
      - VDD
-     - clock and asynchronous reset of the bank
+     - clock of the bank
+   * - rst_n_hv
+     - input
+     - VDDH
+     - asynchronous reset of the bank at 3.3 V, through di_lsdn_x1
    * - d[3:0]
      - input
      - VDD
@@ -36,6 +40,8 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
      - Metal4 pin at the top edge of the die
 
 ``make block`` runs OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with block/config.mk. The flow reads the committed LEF and Liberty views of the di\_ cells and the GDS that ``make`` has just built, so the block always uses the cells as drawn. The results are in build/block.
+
+The flow must not put a kit buffer on a 3.3 V port: its thin gates would sit on VDDH. block/config.mk sets DONT_BUFFER_PORTS, and ``block/place_shifters.tcl`` marks the nets y[3:0] and rst_n_hv don't-touch against timing repair. An earlier run without these put sg13g2_buf_1 cells on the 3.3 V ports. ``tests/test_block.py`` reads the routed DEF and fails when a 3.3 V net reaches any pin but its port and its shifter.
 
 Floorplan
 ---------
@@ -88,16 +94,18 @@ The figures come from ``make block`` and ``signoff run signoff/dimrail.toml --on
    * - check
      - result
    * - signoff routed, uses
-     - di_iso_lo_x1 and di_lsup_x1 are used as now drawn
+     - di_iso_lo_x1, di_lsdn_x1 and di_lsup_x1 are used as now drawn
    * - signoff routed, DRC
      - no violation in the kit's KLayout deck
    * - signoff routed, LVS
-     - 260 devices match
+     - 224 devices match
    * - VDDH islands against other wells
      - 4 islands, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
    * - kit LVS deck, deep extraction
-     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 4 sg13g2_dfrbp_1, 10 sg13g2_buf_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
+     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 1 di_lsdn_x1, 4 sg13g2_dfrbp_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
+   * - 3.3 V nets
+     - y[3:0] and rst_n_hv each join their port to one shifter pin and nothing else (``tests/test_block.py``)
 
-The flow took 1 minute on 8 cores and the routed check 15 seconds. Signoff notes that the block's timing, antennas and density are not checked by its routed check. The kit's DRC deck cannot see the 1.8 um between a VDDH island and a VDD well (see the design review), which is why the test measures it.
+The routed check took 15 seconds. Signoff notes that the block's timing, antennas and density are not checked by its routed check. The kit's DRC deck cannot see the 1.8 um between a VDDH island and a VDD well (see the design review), which is why the test measures it.
 
 Dimrail on the merged GDS waits for ``dimrail block``, which is listed in signoff/pending.

@@ -61,8 +61,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.
      - Medium
      - ``bias`` and ``levels`` in ``signoff/dimrail.toml`` are written from ``intent.toml`` by a script, and a test catches drift. Liberty gives input_signal_level VDDH on VDDH-domain inputs. vddh is a parameter of both locked corners.
-     - ``char/signoff_cells.py`` writes signoff/cells.toml from the intents, and ``tests/test_signoff_cells.py`` fails when the committed file differs. Signoff logic and arcs pass on di_lsup_x1 with VDDH biased from the corner's vddh and Y judged at VDDH levels. The Liberty gives input_signal_level and output_signal_level on the pins of multi-supply cells. Signoff logic and arcs on di_lsdn_x1 and di_lsup_en_x1.
-     - Covered for di_lsup_x1. The VDDH-domain inputs come with di_lsdn_x1 and di_lsup_en_x1.
+     - ``char/signoff_cells.py`` writes signoff/cells.toml from the intents, and ``tests/test_signoff_cells.py`` fails when the committed file differs. Signoff logic and arcs pass on di_lsup_x1 with VDDH biased from the corner's vddh and Y judged at VDDH levels. The Liberty gives input_signal_level and output_signal_level on the pins of multi-supply cells. Signoff logic and arcs pass on di_lsdn_x1 with A driven from 0 V to the corner's vddh, from its levels in signoff/cells.toml, and its Liberty gives A input_signal_level VDDH. Signoff logic and arcs on di_lsup_en_x1.
+     - Covered for di_lsup_x1 and di_lsdn_x1. The EN input comes with di_lsup_en_x1.
    * - 9
      - Kit cells break Dimrail. sg13g2_antennanp holds only diodes, an unknown class that gives exit 2. In tiehi and tielo a diode-connected NMOS leaves a net that seeds to no fixed point or floats. The kit LVS deck's default flat mode loses the block hierarchy, and 8 flip-flops would seed 2^16 loop states.
      - Medium
@@ -85,8 +85,8 @@ The table gives each finding with its failing case, the fix that went into the p
      - di_lsdn_x1 with VDDH off and VDD on. A floats into the hv inverter on VDD, a static path that no declared mode shows.
      - Low
      - Down-shifters are declared not specified for that mode, and the datasheet says so. Dimrail shows the path when it is asked for that mode.
-     - ``tests/test_dimrail_rules.py``: the case lsdn (an hv inverter on VDD with A in the VDDH domain, then an lv inverter) is clean in its normal mode and fires the static-path rule with VDDH at 0 V and A floating (test_lsdn_vddh_off).
-     - Covered for the rule. The datasheet note comes with di_lsdn_x1.
+     - ``tests/test_dimrail_rules.py``: the case lsdn (an hv inverter on VDD with A in the VDDH domain, then an lv inverter) is clean in its normal mode and fires the static-path rule with VDDH at 0 V and A floating (test_lsdn_vddh_off). The same file checks di_lsdn_x1's own schematic: clean in its specified mode, and the static path through MP_in and MN_in when the mode vddh_off, which its intent marks not specified, is asked for by name (test_di_lsdn_x1_vddh_off). The di_lsdn_x1 datasheet, section Supply modes, says that the cell is not specified with VDDH off.
+     - Covered.
    * - 13
      - weak_pulldown shrunk only below the rule's margin may still flip in ngspice, so its fault entry on the flip bench catches nothing.
      - Low
@@ -153,7 +153,7 @@ A later reading of the plan raised three more cases, found without simulation. E
      - The block check misses a 1.2 V driver on a 3.3 V input. A 1.2 V flip-flop driving EN of di_lsup_en_x1 leaves its hv EN inverter with both devices on (PMOS V_GS = 1.2 - 3.3 = -2.1 V, NMOS V_GS = 1.2 V). This is a continuous VDDH-to-VSS path, and the block rules as planned (lv gate on a VDDH net, undriven input, ratioed input) do not report it. A kit buffer that the flow inserts between a 3.3 V input port and A of di_lsdn has the same effect.
      - The block rule gives every top-level port a domain. On every block net it compares the driver's supply with the level that each receiving pin requires, and a mismatch is a finding.
      - ``dimrail block``
-     - Holds. An ngspice run of ``benches/studies/hv_inverter_low_input.sp`` at tt (hv 0.5/0.45 um devices, VDDH 3.3 V) draws 30.3 uA from VDDH with the input at 1.2 V and 0.15 pA with it at 3.3 V, and the output sits at 2.72 V. The block rule is not built yet and is listed in ``signoff/pending`` as unbuilt:rule:block-levels.
+     - Holds. An ngspice run of ``benches/studies/hv_inverter_low_input.sp`` at tt (hv 0.5/0.45 um devices, VDDH 3.3 V) draws 30.3 uA from VDDH with the input at 1.2 V and 0.15 pA with it at 3.3 V, and the output sits at 2.72 V. The block rule is not built yet and is listed in ``signoff/pending`` as unbuilt:rule:block-levels. For the buffer case the first block now keeps the flow's buffers off its 3.3 V ports, and ``tests/test_block.py`` (test_high_nets_reach_only_shifters) fails when rst_n_hv or y[3:0] reaches any pin but its port and its shifter; that test covers this block only, not the rule.
    * - 2
      - One ratio margin cannot serve both the DCVSL pair and the keeper. At sf_cold a 1.9 um pull-down has a ratio of 0.83, and the flip fails between 1.2 and 1.4 um (ratio about 0.52 to 0.61). A mismatch factor of 1.4 therefore gives a margin of at most 0.86, while a keeper write at ratio 0.9 can stop X short of the inverter's trip point and still pass. The write bench runs only at tt and ss, although fs_cold is hardest for writing a 1.
      - Each fight type and write direction has a separate margin, taken from its ngspice failure boundary. The flip and write benches also run at sf_cold and fs_cold.

@@ -242,15 +242,26 @@ def test_diodes_and_taps():
 
 # Check the di_ schematics
 
-@pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1"])
-def test_di_schematic_clean(cell):
+@pytest.mark.parametrize("cell, transistors", [("di_iso_lo_x1", 9), ("di_lsup_x1", 9), ("di_lsdn_x1", 4)])
+def test_di_schematic_clean(cell, transistors):
     path = ROOT / "cells" / cell / f"{cell}.cdl"
     print(f"reading {path.relative_to(ROOT)}")
     circuit = read_netlist(path, cell)
     intent = read_intent(cell)
     print(f"  {len(circuit.transistors)} transistors, modes {[mode['name'] for mode in intent.get('mode', [])]}")
-    assert len(circuit.transistors) == 9
+    assert len(circuit.transistors) == transistors
     assert Checker(circuit, intent).run() == []
+
+
+def test_di_lsdn_x1_vddh_off():
+    print("checking di_lsdn_x1 in the mode that its intent leaves unspecified")
+    cell = "di_lsdn_x1"
+    circuit = read_netlist(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    findings = Checker(circuit, read_intent(cell)).run(["vddh_off"])
+    for finding in findings:
+        print(f"  {finding.rule}: {finding.state} {finding.nets} {finding.figure}")
+    assert [(finding.rule, finding.state, finding.figure) for finding in findings] == [
+        (STATIC, "A=float", "VDD 1.2 V to VSS 0 V")]
 
 
 # Check input that must be refused

@@ -165,4 +165,4 @@ The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCV
 
 The rising delay meets the goal of 400 ps and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
 
-The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench at the cold points and the ratio rule that judges it are listed in signoff/pending.
+The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as the spec row lsup_flip_cold at tt and ss, at -40 C and 3.6 V, and as lsup_flip_cold_mismatch with 20 mismatch samples at tt. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.
