@@ -126,6 +126,7 @@ class Checker:
                 settled = list(self.solutions(mode, floating_levels=True))
             for label, solution in settled:
                 findings += self.floating(mode, label, solution)
+                findings += self.weak_level(mode, label, solution)
                 if mode.floating:
                     findings += self.domain(mode, label, solution)
             findings += self.ratio(mode, settled)
@@ -213,6 +214,82 @@ class Checker:
                 found.append(self.finding("floating", mode.name, label, [net], sorted(gates.get(net, [])),
                                           "gates a device" if net in gates else "output pin"))
         return found
+
+    # Weak level: a gate whose level the opposite device type passes, or below a PMOS source
+
+    def weak_level(self, mode, label, solution):
+        gated = {}
+        for device in self.graph.devices:
+            if device.gate not in device.diffusion():
+                gated.setdefault(device.gate, []).append(device)
+        conducting = solution.conducting()
+        reach = None
+        found = []
+        for net, devices in sorted(gated.items()):
+            if net in self.supplies:
+                continue
+            level = solution.sources.get(net, solution.values.get(net))
+            if not isinstance(level, float):
+                continue
+            high = level > EPSILON
+            opposite = sorted((device for device in devices if device.kind == ("p" if high else "n")),
+                              key=lambda device: device.name)
+            if not opposite:
+                continue
+            names = [device.name for device in opposite]
+
+            # A driven net must reach a source at its level through devices of the strong type
+            if net not in solution.sources:
+                path = self.level_path(net, level, conducting, solution.sources, strong=None)
+                if path is None:
+                    continue
+                if self.level_path(net, level, conducting, solution.sources, strong="p" if high else "n") is None:
+                    nets, through = path
+                    found.append(self.finding(
+                        "weak level", mode.name, label, nets, through + names,
+                        f"{net} {'1' if high else '0'} only through {'n' if high else 'p'} devices, "
+                        f"gates {', '.join(names)}"))
+                    continue
+
+            # A 1 below the source of the PMOS that it gates leaves that PMOS on
+            if high:
+                if reach is None:
+                    reach = self.reach(solution)
+                for device in opposite:
+                    sides = [reach.get(side) for side in device.diffusion()]
+                    top = max((volts for volts in sides if volts is not None), default=None)
+                    if top is not None and top > level + EPSILON:
+                        found.append(self.finding(
+                            "weak level", mode.name, label, [net], [device.name],
+                            f"{net} 1 at {level:g} V gates {device.name} with its source at {top:g} V"))
+        return found
+
+    def level_path(self, net, level, conducting, sources, strong):
+        """Shortest conducting path from a net to a source at its level, through one device type
+        when strong names it. Sources end a path and are never passed through."""
+        links = {}
+        for device in conducting:
+            if strong and device.kind != strong:
+                continue
+            links.setdefault(device.drain, []).append((device.source, device.name))
+            links.setdefault(device.source, []).append((device.drain, device.name))
+        previous = {net: None}
+        queue = [net]
+        for current in queue:
+            if current in sources:
+                if abs(sources[current] - level) < EPSILON:
+                    nets, through = [current], []
+                    while previous[nets[-1]] is not None:
+                        back, name = previous[nets[-1]]
+                        nets.append(back)
+                        through.append(name)
+                    return nets[::-1], through[::-1]
+                continue
+            for other, name in sorted(links.get(current, [])):
+                if other not in previous:
+                    previous[other] = (current, name)
+                    queue.append(other)
+        return None
 
     # Domain: lv devices on high nets, forward-biased PMOS bodies, shared wells
 

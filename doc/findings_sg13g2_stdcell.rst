@@ -1,9 +1,9 @@
 Dimrail findings on sg13g2_stdcell
 ==================================
 
-Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. The rules run were domain, static path, floating and ratio. The weak-level rule is not built yet, and its findings on the kit will be added here when it is.
+Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. All five rules were run: domain, static path, floating, weak level and ratio.
 
-The run checked 84 cells in 1 min 19 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices. The ratio rule found no fight in any kit cell. In sg13g2_dlhq_1, whose netlist was read as an example, the storage node is written through a clocked stage while the feedback stage is clocked off, so no write meets a holder that still conducts. The other latches and flip-flops were not read.
+The run checked 84 cells in 1 min 30 s on 6 workers. No cell made Dimrail stop with an error. 74 cells have no finding, 6 have findings, and 4 have no devices. The ratio rule found no fight in any kit cell. In sg13g2_dlhq_1, whose netlist was read as an example, the storage node is written through a clocked stage while the feedback stage is clocked off, so no write meets a holder that still conducts. The other latches and flip-flops were not read.
 
 Findings
 --------
@@ -30,6 +30,31 @@ Every finding is the floating rule on the output of a three-state cell while it 
      - By design, as for sg13g2_ebufn.
 
 The floating rule exempts an output that the intent declares three-state. The kit's LEF marks no pin as TRISTATE, so the kit default intent cannot declare it, and these six cells are reported. In a block, a disabled three-state output is a hazard only where no other driver or keeper holds the net, which the block check judges.
+
+Pass devices
+------------
+
+The weak-level rule fires on no kit cell. The kit never passes a level through one device type alone into a gate. Where a cell passes a signal, it uses a full transmission gate, an NMOS and a PMOS between the same two nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - transmission gates between the CDL nets
+   * - sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2
+     - Db and net6, net4 and net5
+   * - sg13g2_sdfrbp_1
+     - Dbb and net6, net4 and net5
+   * - sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1, sg13g2_sdfrbpq_2
+     - Dbbb and net6, net4 and net5
+   * - sg13g2_sdfbbp_1
+     - Db and DbbTG
+   * - sg13g2_mux4_1
+     - Xb and high, Xb and low
+   * - sg13g2_slgcp_1
+     - net1 and net6
+
+In every state in which such a gate conducts, both of its devices are on, so the passed net reaches its source through a PMOS for a 1 and through an NMOS for a 0. The other storage and multiplexer cells (sg13g2_dlhq_1, sg13g2_dlhr_1, sg13g2_dllr_1, sg13g2_mux2_1 and the rest) use clocked inverters, whose output is pulled up through PMOS only and down through NMOS only. The transmission gates were found by listing, from the kit's CDL, every NMOS and PMOS pair that shares both diffusion nets, neither of them a supply. The rule's own run is what shows that no gate net of any kit cell gets a weak level in any state.
 
 Cells with no devices
 ---------------------

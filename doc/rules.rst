@@ -18,10 +18,10 @@ An input that the mode declares floating is taken as mid-rail in the static-path
      - In some state, a net that gates a switch, or an output pin that the intent does not declare three-state, has no conducting path to a source. Nets that touch only diffusion, such as stack nodes, are not reported.
    * - domain
      - An lv device has its gate, drain or source on a net that reaches a source above the core supply, or on a supply or input pin of a higher domain. A PMOS body sits below the highest level that its drain or source reaches. One well holds lv and hv PMOS on different supplies. Two supplies are one net in the layout, in which case no state is evaluated.
+   * - weak level
+     - In some state, a net that gates a PMOS is at 1 but reaches its source only through paths that hold an NMOS, or a net that gates an NMOS is at 0 and reaches its source only through paths that hold a PMOS. A restorer that conducts in that state gives a path of the strong type and clears the finding. A net at 1, an input pin included, also fires when it is below the level that the PMOS it gates has on its source or drain. The report gives the net, the path to its source and the gated devices.
    * - ratio
      - A write against a stored holder has a writer-to-holder strength ratio below the margin of its fight type and direction, at its worst cold point.
-
-The weak-level rule is not built yet.
 
 Ratio
 -----
@@ -60,5 +60,7 @@ Limits
 ------
 
 The body of a PMOS bounds the level of its gate at which it conducts. A PMOS whose well sits above its own source supply is therefore taken as conducting with its gate at its source's level. This only arises in a cell that already breaks the domain rule, where it adds a false static path. The case stands in ``tests/test_dimrail_rules.py`` as a listed miss and in signoff/pending.
+
+A 1 below a PMOS's source also turns that PMOS on at switch level, so the static-path rule usually reports the same state. The weak-level rule names the gate that causes it. A diode-connected device, as in a tie cell, is not taken as gated by its own diffusion net.
 
 Switch levels know no threshold or strength. A core inverter at 0.1 V still switches, and a ratioed write is taken to win. Strength is the ratio rule's task.

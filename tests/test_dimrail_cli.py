@@ -53,6 +53,11 @@ EXIT_CODES = [
     ("supply_discharge", "core_residue", FIRED),
     ("lsdn", "normal", CLEAN),
     ("lsdn", "vddh_off", FIRED),
+    ("nmos_pass_inverter", None, FIRED),
+    ("nmos_pass_restorer", None, CLEAN),
+    ("tgate_inverter", None, CLEAN),
+    ("pmos_pass_inverter", None, FIRED),
+    ("core_one_hv_pmos", None, FIRED),
 ]
 SUMMARY = {CLEAN: "1 cells: 1 clean, 0 with findings, 0 not checked",
            FIRED: "1 cells: 0 clean, 1 with findings, 0 not checked"}
@@ -87,6 +92,7 @@ def test_json_report(tmp_path):
 
 REFUSED = [
     ("garbled", "cannot read netlist"),
+    ("nmos_pass_garbled", "cannot read netlist"),
     ("rppd_load", "class rppd, which Dimrail does not know"),
     ("pin_missing", "pins EN of the intent are not in the netlist"),
     ("misnamed", "holds no subcircuit misnamed"),
@@ -108,6 +114,14 @@ def test_missing_netlist(tmp_path):
     print("checking a netlist that does not exist")
     result = dimrail("--netlist", tmp_path / "inverter.cir", "--cell", "inverter",
                      "--intent", CASES / "inverter.toml", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert "does not exist" in result.stdout
+
+
+def test_missing_weak_level_netlist(tmp_path):
+    print("checking a weak-level case whose netlist does not exist")
+    result = dimrail("--netlist", tmp_path / "nmos_pass_inverter.cir", "--cell", "nmos_pass_inverter",
+                     "--intent", CASES / "nmos_pass_inverter.toml", cwd=tmp_path)
     assert result.returncode == FAILED
     assert "does not exist" in result.stdout
 

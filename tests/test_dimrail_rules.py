@@ -14,7 +14,7 @@ from dimrail.netlist import NetlistError, read_netlist  # noqa: E402
 from dimrail.rules import CheckError, Checker  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "dimrail"
-STATIC, FLOATING, DOMAIN, RATIO = "static path", "floating", "domain", "ratio"
+STATIC, FLOATING, DOMAIN, RATIO, WEAK = "static path", "floating", "domain", "ratio", "weak level"
 
 # Rules that each case must fire, in every mode (None) or in the one mode named
 EXPECTED = [
@@ -23,7 +23,8 @@ EXPECTED = [
     ("antenna_inverter", None, set()),
     ("well_tap", None, set()),
     ("pseudo_nmos_inverter", None, {STATIC}),
-    ("pass_gate_float", None, {FLOATING}),
+    # The NMOS-only pass device floats X while EN = 0 and hands it a weak 1 while EN = 1
+    ("pass_gate_float", None, {FLOATING, WEAK}),
     ("pass_output", None, {FLOATING}),
     ("pass_output_three_state", None, set()),
     ("lv_clamp_vddh", None, {DOMAIN}),
@@ -67,6 +68,17 @@ EXPECTED = [
     ("iso_latch_strong_keeper", None, {RATIO}),
     ("lsdn", "normal", set()),
     ("lsdn", "vddh_off", {STATIC}),
+
+    # Weak level: pass devices of one type, a restorer, and a 1 below a PMOS source. A 1 below
+    # the source also turns the PMOS on at switch level, which the static-path rule reports.
+    ("nmos_pass_inverter", None, {WEAK}),
+    ("nmos_pass_restorer", None, set()),
+    ("tgate_inverter", None, set()),
+    ("pmos_pass_inverter", None, {WEAK}),
+    ("core_one_hv_pmos", None, {STATIC, WEAK}),
+    ("core_one_hv_pmos_reversed", None, {STATIC, WEAK}),
+    ("hv_inverter_a3v30", None, set()),
+    ("hv_inverter_a3v25", None, {STATIC, WEAK}),
 ]
 
 # Figure that each case gives for the rule
@@ -79,6 +91,9 @@ FIGURES = [
     ("body_drain_high", DOMAIN, "PMOS body 1.2 V below 3.3 V"),
     ("body_source_high", DOMAIN, "PMOS body 1.2 V below 3.3 V"),
     ("body_0v05_low", DOMAIN, "PMOS body 3.25 V below 3.3 V"),
+    ("core_one_hv_pmos", WEAK, "X 1 at 1.2 V gates P_H with its source at 3.3 V"),
+    ("core_one_hv_pmos_reversed", WEAK, "X 1 at 1.2 V gates P_H with its source at 3.3 V"),
+    ("hv_inverter_a3v25", WEAK, "A 1 at 3.25 V gates P_H with its source at 3.3 V"),
 ]
 
 
@@ -164,7 +179,7 @@ def test_three_sources_path():
 
 def test_pass_gate_float_states():
     print("checking that X floats exactly while EN = 0")
-    findings = check("pass_gate_float")
+    findings = only(check("pass_gate_float"), FLOATING)
     assert sorted(finding.state for finding in findings) == ["A=0 EN=0", "A=1 EN=0"]
     assert {(finding.nets, finding.devices, finding.figure) for finding in findings} == {
         (("X",), ("N", "P"), "gates a device")}
@@ -225,6 +240,20 @@ def test_lsdn_vddh_off():
     findings = check("lsdn", "vddh_off")
     assert [(finding.state, finding.nets, finding.devices, finding.figure) for finding in findings] == [
         ("A=float", ("VDD", "A_N", "VSS"), ("P_IN", "N_IN"), "VDD 1.2 V to VSS 0 V")]
+
+
+def test_weak_one_report():
+    print("checking the path and gated device of the weak 1 on X")
+    findings = only(check("nmos_pass_inverter"), WEAK)
+    assert [(finding.mode, finding.state, finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        ("normal", "A=1", ("X", "A"), ("N_PASS", "P"), "X 1 only through n devices, gates P")]
+
+
+def test_weak_zero_report():
+    print("checking the path and gated device of the weak 0 on X")
+    findings = only(check("pmos_pass_inverter"), WEAK)
+    assert [(finding.state, finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        ("A=0", ("X", "A"), ("P_PASS", "N"), "X 0 only through p devices, gates N")]
 
 
 # Check diodes and taps in the reader

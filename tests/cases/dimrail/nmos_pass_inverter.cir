@@ -1,0 +1,6 @@
+* NMOS-only pass device, always on, into a core inverter
+.SUBCKT nmos_pass_inverter A Y VDD VSS
+MN_pass X VDD A VSS sg13_lv_nmos L=0.13u W=0.5u
+MN Y X VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP Y X VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+.ENDS nmos_pass_inverter

@@ -1,0 +1,7 @@
+* transmission gate, always on, into a core inverter
+.SUBCKT tgate_inverter A Y VDD VSS
+MN_pass X VDD A VSS sg13_lv_nmos L=0.13u W=0.5u
+MP_pass X VSS A VDD sg13_lv_pmos L=0.13u W=0.75u
+MN Y X VSS VSS sg13_lv_nmos L=0.13u W=0.5u
+MP Y X VDD VDD sg13_lv_pmos L=0.13u W=0.75u
+.ENDS tgate_inverter
