@@ -1,5 +1,5 @@
 # dimrail_block constraints
 create_clock -name clk -period 10.0 [get_ports clk]
 set_input_delay 2.0 -clock clk [get_ports {d[*] rst_n_hv iso_n}]
-set_output_delay 2.0 -clock clk [get_ports {y[*]}]
+set_output_delay 2.0 -clock clk [get_ports {y[*] kept}]
 set_load 0.01 [all_outputs]

@@ -1,9 +1,10 @@
 // Two-domain register bank
 
-module dimrail_block (clk, rst_n_hv, iso_n, d, y);
+module dimrail_block (clk, rst_n_hv, iso_n, d, y, kept);
   input clk, rst_n_hv, iso_n;
   input [3:0] d;
   output [3:0] y;
+  output kept;
 
   wire [3:0] q;
   wire [3:0] held;
@@ -23,6 +24,9 @@ module dimrail_block (clk, rst_n_hv, iso_n, d, y);
   di_iso_lo_x1 iso_1 (.A(q[1]), .ISO_N(iso_n), .Y(held[1]));
   di_iso_lo_x1 iso_2 (.A(q[2]), .ISO_N(iso_n), .Y(held[2]));
   di_iso_lo_x1 iso_3 (.A(q[3]), .ISO_N(iso_n), .Y(held[3]));
+
+  // Last valid bit 0 for the core side while isolation is asserted
+  di_iso_latch_x1 hold_0 (.A(q[0]), .ISO_N(iso_n), .Y(kept));
 
   // Up shifters to the 3.3 V outputs
   di_lsup_x1 shift_0 (.A(held[0]), .Y(y[0]));

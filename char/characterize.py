@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dimrail.intent import inputs, read_intent
+from dimrail.intent import inputs, outputs, read_intent
 from dimrail.ngspice import SpiceError, environment, prepare
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,19 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLE_NS = 12.0
 STEP_PS = 10
 BUDGET_CORE_SECONDS = 60
+
+# Latch constraints and the search for them
+CONSTRAINT_SLEWS_NS = (0.02, 0.08, 0.5)
+CONSTRAINTS = ("setup_falling", "hold_falling")
+QUICK_SLEW_NS = 0.05
+SEARCH_COPIES = 8
+SEARCH_ROUNDS = 8
+SEARCH_RESOLUTION_NS = 0.0005
+SEARCH_SETTLE_NS = 2.0
+SEARCH_STEP_PS = 20
+
+# A held output may move this far towards the other rail, short of the half that signoff allows
+HOLD_EXCURSION = 0.4
 
 
 class CharError(Exception):
@@ -46,9 +59,25 @@ class Arc:
     output: str
     side: tuple
     positive: bool
+    kind: str = "combinational"
 
     def when(self):
         return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+
+@dataclass(frozen=True)
+class Latch:
+    enable: str
+    data: str
+    output: str
+
+
+@dataclass(frozen=True)
+class Search:
+    kind: str
+    edge: int
+    data_slew: float
+    enable_slew: float
 
 
 # Read the corners and the cell's function
@@ -129,6 +158,22 @@ def arcs(intent):
                 if low != high:
                     found.append(Arc(name, output, tuple(sorted(side.items())), high))
     return found
+
+
+def latch_of(intent):
+    """Enable, data and output of an isolation latch: an isolation cell whose output has no function."""
+    pins = intent["pins"]
+    roles = {pin.get("isolation"): name for name, pin in pins.items()}
+    free = [name for name in outputs(intent) if not pins[name].get("function")]
+    if intent.get("kind") != "isolation" or not free or "enable" not in roles or "data" not in roles:
+        return None
+    return Latch(roles["enable"], roles["data"], free[0])
+
+
+def latch_arcs(latch):
+    """Data to output while the latch is open, and the output taking the data as the enable rises."""
+    return [Arc(latch.data, latch.output, ((latch.enable, 1),), True),
+            Arc(latch.enable, latch.output, (), True, "rising_edge")]
 
 
 # Write and run the decks
@@ -232,13 +277,222 @@ def leakage_deck(intent, corner, netlist, state):
     return "\n".join(lines), volts
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {volts:g}" for time, volts in points) + ")"
+
+
+def edge_points(times, start, high, slews):
+    """A waveform from start that turns over at each time, given as its midpoint, with a straight ramp."""
+    points, now = [(0, high if start else 0.0)], start
+    for time, slew in zip(times, slews):
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        points += [(time - ramp / 2, high if now else 0.0), (time + ramp / 2, 0.0 if now else high)]
+        now = 1 - now
+    return points
+
+
+def enable_deck(intent, corner, netlist, arc, slew, load, latch):
+    """The enable rises onto a stored value opposite to the data, once for each output edge."""
+    cell = intent["cell"]
+    volts = supply_volts(intent, corner)
+    high = level(intent, volts, latch.enable, 1)
+    out_supply = volts[intent["pins"][latch.output]["domain"]]
+    ramp, quick = slew / (SLEW_HIGH - SLEW_LOW), QUICK_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
+
+    # Close on 0, raise the data, open; close on 1, lower the data, open
+    close = 1.0
+    data_up = close + quick + 2.0
+    open_rise = data_up + quick + 2.0
+    close_high = open_rise + ramp + SETTLE_NS
+    data_down = close_high + ramp + 2.0
+    open_fall = data_down + quick + 2.0
+    stop = open_fall + ramp + SETTLE_NS
+    enable_times = (close + quick / 2, open_rise + ramp / 2, close_high + ramp / 2, open_fall + ramp / 2)
+    enable_slews = (QUICK_SLEW_NS, slew, slew, slew)
+
+    nets = {name: name.lower() for name in intent["pins"]}
+    lines = header(cell, corner, netlist)
+    for supply, value in volts.items():
+        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    lines.append(f"v{latch.enable.lower()} {latch.enable.lower()} 0 "
+                 f"{pwl(edge_points(enable_times, 1, high, enable_slews))}")
+    lines.append(f"v{latch.data.lower()} {latch.data.lower()} 0 "
+                 f"{pwl(edge_points((data_up + quick / 2, data_down + quick / 2), 0, high, (QUICK_SLEW_NS,) * 2))}")
+    lines.append(f"cload {latch.output.lower()} 0 {load}p")
+    lines.append(instance(intent, nets))
+
+    # Measure delays, slews and charges of the two opening edges
+    enable, output = latch.enable.lower(), latch.output.lower()
+    low, top, mid = out_supply * SLEW_LOW, out_supply * SLEW_HIGH, out_supply / 2
+    lines += [".control", f"tran {STEP_PS}p {stop:.6g}n 0 {10 * STEP_PS}p",
+              f"meas tran delay_rise trig v({enable}) val={high / 2:g} rise=1 targ v({output}) val={mid:g} rise=1",
+              f"meas tran delay_fall trig v({enable}) val={high / 2:g} rise=2 targ v({output}) val={mid:g} fall=1",
+              f"meas tran slew_rise trig v({output}) val={low:g} rise=1 targ v({output}) val={top:g} rise=1",
+              f"meas tran slew_fall trig v({output}) val={top:g} fall=1 targ v({output}) val={low:g} fall=1"]
+    # The windows take the names that arc_point reads, although both open on a rising enable
+    windows = {"in_rise": (open_rise, close_high), "in_fall": (open_fall, stop)}
+    for edge_name, (begin, end) in windows.items():
+        for supply, value in volts.items():
+            if value > 0:
+                lines.append(f"meas tran q_{supply.lower()}_{edge_name} integ i(v{supply.lower()}) "
+                             f"from={begin:.6g}n to={end:.6g}n")
+                lines.append(f"meas tran i_{supply.lower()}_{edge_name}_end find i(v{supply.lower()}) "
+                             f"at={end - 0.05:.6g}n")
+
+    # The enable's own charge on its rise and on the fall that closes the latch on 1
+    lines.append(f"meas tran q_pin_in_rise integ i(v{enable}) from={open_rise:.6g}n to={close_high:.6g}n")
+    lines.append(f"meas tran q_pin_in_fall integ i(v{enable}) from={close_high:.6g}n to={data_down:.6g}n")
+    lines += ["quit", ".endc", ".end", ""]
+    window = {edge: end - begin for edge, (begin, end) in windows.items()}
+    return "\n".join(lines), volts, window
+
+
+def search_deck(intent, corner, netlist, latch, search, gaps):
+    """One copy of the cell for each gap between the data edge and the closing enable edge.
+
+    A setup gap is the enable's midpoint less the data's, a hold gap the data's less the enable's.
+    """
+    cell = intent["cell"]
+    volts = supply_volts(intent, corner)
+    high = level(intent, volts, latch.enable, 1)
+    out_supply = volts[intent["pins"][latch.output]["domain"]]
+    ramps = [slew / (SLEW_HIGH - SLEW_LOW) for slew in (search.data_slew, search.enable_slew)]
+    reference = 1.0 + sum(ramps) + max(0.0, -min(gaps))
+    stop = reference + max(0.0, max(gaps)) + max(ramps) + SEARCH_SETTLE_NS
+    nets = {name: name.lower() for name in intent["pins"]}
+    lines = header(cell, corner, netlist)
+    for supply, value in volts.items():
+        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    for index, gap in enumerate(gaps):
+        data_time, enable_time = ((reference, reference + gap) if search.kind == "setup_falling"
+                                  else (reference + gap, reference))
+        copy = {name: f"{net}_{index}" if name in (latch.enable, latch.data, latch.output) else net
+                for name, net in nets.items()}
+        lines.append(f"v{copy[latch.enable]} {copy[latch.enable]} 0 "
+                     f"{pwl(edge_points((enable_time,), 1, high, (search.enable_slew,)))}")
+        lines.append(f"v{copy[latch.data]} {copy[latch.data]} 0 "
+                     f"{pwl(edge_points((data_time,), 1 - search.edge, high, (search.data_slew,)))}")
+        lines.append(f"cload_{index} {copy[latch.output]} 0 {LOADS_PF[0]}p")
+        lines.append(instance(intent, copy).replace("xdut", f"xdut{index}", 1))
+    lines += [".control", f"tran 1p {stop:.6g}n 0 {SEARCH_STEP_PS}p"]
+    for index in range(len(gaps)):
+        output = f"{latch.output.lower()}_{index}"
+        lines.append(f"meas tran end_{index} find v({output}) at={stop - 0.01:.6g}n")
+        lines.append(f"meas tran most_{index} max v({output}) from=0.5n to={stop - 0.01:.6g}n")
+        lines.append(f"meas tran least_{index} min v({output}) from=0.5n to={stop - 0.01:.6g}n")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), out_supply
+
+
+def stores(search, values, out_supply, index, where):
+    """Whether copy index ends on the value that the constraint keeps, and a held output stays near its rail."""
+    end = need(values, f"end_{index}", where) / out_supply
+    wanted = search.edge if search.kind == "setup_falling" else 1 - search.edge
+    settled = end >= 0.9 if wanted else end <= 0.1
+    if search.kind == "setup_falling":
+        return settled
+    moved = (need(values, f"most_{index}", where) / out_supply if wanted == 0
+             else 1 - need(values, f"least_{index}", where) / out_supply)
+    return settled and moved < HOLD_EXCURSION
+
+
+def find_boundary(works, low, high, copies=SEARCH_COPIES, rounds=SEARCH_ROUNDS, resolution=SEARCH_RESOLUTION_NS):
+    """The least gap above which every gap tried works, narrowing a failing low and a working high.
+
+    Only the first round simulates the two ends. Later rounds take them as known, because a gap
+    within a picosecond or two of the boundary can go either way in decks whose edges fall at
+    other absolute times.
+    """
+    def tried(gaps):
+        results = works(gaps)
+        if len(results) != len(gaps):
+            raise CharError(f"{len(results)} results for {len(gaps)} gaps")
+        return results
+
+    gaps = [low + (high - low) * index / (copies - 1) for index in range(copies)]
+    results = tried(gaps)
+    if results[0] or not results[-1]:
+        raise CharError(f"no boundary between {low:.4g} ns and {high:.4g} ns: the ends give {results[0]} "
+                        f"and {results[-1]}")
+    for _ in range(rounds):
+        first = max(index for index, ok in enumerate(results) if not ok) + 1
+        low, high = gaps[first - 1], gaps[first]
+        if high - low <= resolution:
+            return high
+        inner = [low + (high - low) * index / (copies + 1) for index in range(1, copies + 1)]
+        gaps, results = [low, *inner, high], [False, *tried(inner), True]
+    raise CharError(f"the boundary is still wider than {resolution} ns after {rounds} rounds")
+
+
+def search_constraint(intent, corner, netlist, latch, search, run_dir):
+    """Setup or hold at one pair of slews: the least gap at which the latch still keeps the right value."""
+    ramps = [slew / (SLEW_HIGH - SLEW_LOW) for slew in (search.data_slew, search.enable_slew)]
+    low, high = -sum(ramps) - 0.2, sum(ramps) + 0.5
+    where = f"{intent['cell']} {corner.name} {search}"
+    rounds = itertools.count()
+
+    def works(gaps):
+        text, out_supply = search_deck(intent, corner, netlist, latch, search, gaps)
+        values = run_ngspice(text, Path(run_dir) / f"round{next(rounds)}")
+        return [stores(search, values, out_supply, index, where) for index in range(len(gaps))]
+
+    return find_boundary(works, low, high)
+
+
+def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
+    """Currents with the enable low and the data pin left without a source, holding a written value.
+
+    A transient writes the value with the enable high and then lowers it; its node voltages seed the
+    operating point, in which the data pin has no source and settles where the pass gate's own
+    leakage puts it.
+    """
+    cell = intent["cell"]
+    volts = supply_volts(intent, corner)
+    high = level(intent, volts, latch.enable, 1)
+    nets = {name: name.lower() for name in intent["pins"]}
+    supplies = [f"v{supply.lower()} {supply.lower()} 0 {value:g}" for supply, value in volts.items()]
+
+    # Write the value and keep the node voltages
+    write = header(cell, corner, netlist) + supplies + [
+        f"v{latch.enable.lower()} {latch.enable.lower()} 0 {pwl(edge_points((2.0,), 1, high, (QUICK_SLEW_NS,)))}",
+        f"v{latch.data.lower()} {latch.data.lower()} 0 {high if stored else 0:g}",
+        instance(intent, nets), ".control", f"tran {STEP_PS}p 5n 0 {10 * STEP_PS}p", "wrnodev nodes.txt",
+        "quit", ".endc", ".end", ""]
+    run_ngspice("\n".join(write), Path(run_dir) / "write")
+    nodes = Path(run_dir) / "write" / "nodes.txt"
+    try:
+        found = re.findall(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", nodes.read_text(), re.MULTILINE)
+    except OSError as error:
+        raise CharError(f"{cell} {corner.name}: no node voltages after the write ({error})") from error
+    seeds = [f".nodeset v({node})={value}" for node, value in found
+             if node.startswith("xdut.") or node == latch.output.lower()]
+    if not seeds:
+        raise CharError(f"{cell} {corner.name}: the write left no inner node voltage in {nodes}")
+
+    # Hold with the data pin undriven
+    hold = header(cell, corner, netlist) + supplies + [
+        f"v{latch.enable.lower()} {latch.enable.lower()} 0 0", instance(intent, nets), *seeds,
+        ".control", "op"] + [f"print i(v{name.lower()})" for name in [*volts, latch.enable]] + [
+        f"print v({latch.output.lower()})", f"print v({latch.data.lower()})", "quit", ".endc", ".end", ""]
+    return run_ngspice("\n".join(hold), Path(run_dir) / "hold"), volts
+
+
 # Jobs for the process pool
 
 def _job(job):
     kind, cell, corner, netlist, run_dir, details = job
     intent = read_intent(cell)
     started = time.perf_counter()
-    if kind == "arc":
+    latch = latch_of(intent)
+    if kind == "search":
+        values = {"boundary": search_constraint(intent, corner, netlist, latch, details, run_dir)}
+        return kind, details, values, None, None, time.perf_counter() - started
+    if kind == "stored":
+        values, volts = stored_leakage(intent, corner, netlist, latch, dict(details)[latch.output], run_dir)
+        return kind, details, values, volts, None, time.perf_counter() - started
+    if kind == "arc" and details[0].kind == "rising_edge":
+        text, volts, window = enable_deck(intent, corner, netlist, *details, latch)
+    elif kind == "arc":
         text, volts, window = arc_deck(intent, corner, netlist, *details)
     else:
         (text, volts), window = leakage_deck(intent, corner, netlist, details), None
@@ -306,8 +560,11 @@ def tabulate(intent, corner, found, results):
                 rows["fall_power"].append(point["energy"][falling])
             for key in tables:
                 tables[key].append(rows[key])
-        record["arcs"].append({"pin": arc.pin, "output": arc.output, "side": dict(arc.side),
-                               "positive": arc.positive, "when": arc.when(), **tables})
+        entry = {"pin": arc.pin, "output": arc.output, "side": dict(arc.side), "positive": arc.positive,
+                 "when": arc.when(), **tables}
+        if arc.kind != "combinational":
+            entry["type"] = arc.kind
+        record["arcs"].append(entry)
 
         # Input capacitance from the charge that the driver gives at the smallest load
         point = points[(arc, SLEWS_NS[1], LOADS_PF[0])]
@@ -327,22 +584,68 @@ def tabulate(intent, corner, found, results):
             value = source_volts[name] if name in source_volts else level(intent, volts, name, state[name])
             powers[name] = -value * current * 1e12
         record["leakage"].append({"state": state, "powers_pw": powers, "total_pw": sum(powers.values())})
+
+    # Stored states, from the supplies and the low enable, with the output checked against the value
+    latch = latch_of(intent)
+    for kind, details, values, source_volts, _, _ in results:
+        if kind != "stored":
+            continue
+        state = dict(details)
+        where = f"{intent['cell']} {corner.name} stored {state}"
+        out_volts = volts[intent["pins"][latch.output]["domain"]]
+        shown = need(values, f"v({latch.output.lower()})", where) / out_volts
+        if not (shown >= 0.9 if state[latch.output] else shown <= 0.1):
+            raise CharError(f"{where}: the output is at {shown * out_volts:.3g} V, so the value was lost")
+        sources = dict(source_volts, **{latch.enable: 0.0})
+        powers = {name: -value * need(values, f"i(v{name.lower()})", where) * 1e12 for name, value in sources.items()}
+        record["leakage"].append({"state": state, "powers_pw": powers, "total_pw": sum(powers.values()),
+                                  "data_volts": need(values, f"v({latch.data.lower()})", where)})
+
+    # Setup and hold tables, indexed by data slew then enable slew
+    searches = {details: values["boundary"] for kind, details, values, _, _, _ in results if kind == "search"}
+    if searches:
+        record["latch"] = {"enable": latch.enable, "data": latch.data, "output": latch.output}
+        record["constraint_slews_ns"] = list(CONSTRAINT_SLEWS_NS)
+        record["constraints"] = []
+        for constraint in CONSTRAINTS:
+            entry = {"pin": latch.data, "related": latch.enable, "type": constraint}
+            for edge, key in ((1, "rise_constraint"), (0, "fall_constraint")):
+                entry[key] = [[searches[Search(constraint, edge, data_slew, enable_slew)]
+                               for enable_slew in CONSTRAINT_SLEWS_NS] for data_slew in CONSTRAINT_SLEWS_NS]
+            record["constraints"].append(entry)
     return record
 
 
 def characterize(cell, corner, netlist, run_root, workers):
     intent = read_intent(cell)
-    found = arcs(intent)
+    latch = latch_of(intent)
+    found = latch_arcs(latch) if latch else arcs(intent)
     if not found:
         raise CharError(f"{cell}: no arc from any input to an output with a function")
     jobs = []
     run_root = Path(run_root) / cell / corner.name
     netlist = str(Path(netlist).resolve())
+
+    # Searches go first, because each runs several decks in turn
+    if latch:
+        searches = [Search(*details) for details in itertools.product(CONSTRAINTS, (1, 0), CONSTRAINT_SLEWS_NS,
+                                                                       CONSTRAINT_SLEWS_NS)]
+        for index, search in enumerate(searches):
+            jobs.append(("search", cell, corner, netlist, run_root / f"search{index:02d}", search))
     for index, details in enumerate(itertools.product(found, SLEWS_NS, LOADS_PF)):
         jobs.append(("arc", cell, corner, netlist, run_root / f"arc{index:03d}", details))
+
+    # Leakage with every input driven, or for a latch only while it is open, then with each value stored
     signals = inputs(intent)
-    for index, bits in enumerate(itertools.product((0, 1), repeat=len(signals))):
-        jobs.append(("leak", cell, corner, netlist, run_root / f"leak{index:02d}", tuple(zip(signals, bits))))
+    states = [tuple(zip(signals, bits)) for bits in itertools.product((0, 1), repeat=len(signals))]
+    if latch:
+        states = [state for state in states if dict(state)[latch.enable]]
+    for index, state in enumerate(states):
+        jobs.append(("leak", cell, corner, netlist, run_root / f"leak{index:02d}", state))
+    if latch:
+        for stored in (0, 1):
+            jobs.append(("stored", cell, corner, netlist, run_root / f"stored{stored}",
+                         ((latch.enable, 0), (latch.output, stored))))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_job, jobs))
     record = tabulate(intent, corner, found, results)

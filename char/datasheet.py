@@ -11,7 +11,8 @@ KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow
 SLEW_NS, LOAD_PF = 0.08, 0.015
 
 # Each of our cells beside the kit cell that it is compared with
-COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None}
+COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None,
+            "di_iso_latch_x1": "sg13g2_dlhq_1"}
 LEAKAGE_REFERENCE = "sg13g2_buf_1"
 
 
@@ -19,6 +20,8 @@ def delays(cell, where):
     found = []
     for pin in cell.each("pin"):
         for timing in pin.each("timing"):
+            if timing.attributes.get("timing_type", "combinational").startswith(("setup", "hold", "min_pulse")):
+                continue
             related = timing.attributes["related_pin"]
             rise = lookup(timing.find("cell_rise"), SLEW_NS, LOAD_PF, where)
             fall = lookup(timing.find("cell_fall"), SLEW_NS, LOAD_PF, where)

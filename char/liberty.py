@@ -24,11 +24,11 @@ def row(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(name, template, record, values, indent):
+def table(name, template, record, values, indent, axes=("slews_ns", "loads_pf")):
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{",
-             f"{pad}  index_1 ({row(record['slews_ns'])});",
-             f"{pad}  index_2 ({row(record['loads_pf'])});",
+             f"{pad}  index_1 ({row(record[axes[0]])});",
+             f"{pad}  index_2 ({row(record[axes[1]])});",
              f"{pad}  values ( \\"]
     lines += [f"{pad}    {row(line)}{', ' if index < len(values) - 1 else ''}\\"
               for index, line in enumerate(values)]
@@ -88,6 +88,12 @@ def write_cell(intent, record, area):
         lines += ["    leakage_power () {", f"      value : {number(item['total_pw'])};",
                   f'      when : "{when}";', "    }"]
 
+    # Storage of a latch
+    latch = record.get("latch")
+    if latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{latch["enable"]}";',
+                  f'      data_in : "{latch["data"]}";', "    }"]
+
     # Supply pins
     for name in power + ground:
         pg_type = "primary_power" if name in power else "primary_ground"
@@ -114,17 +120,31 @@ def write_cell(intent, record, area):
                 lines.append("      isolation_cell_enable_pin : true;")
             if pin.get("isolation") == "data":
                 lines.append("      isolation_cell_data_pin : true;")
+            for constraint in record.get("constraints", []):
+                if constraint["pin"] != name:
+                    continue
+                lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
+                          f"        timing_type : {constraint['type']};"]
+                for key in ("rise_constraint", "fall_constraint"):
+                    lines += table(key, "constraint_template", record, constraint[key], 8,
+                                   ("constraint_slews_ns", "constraint_slews_ns"))
+                lines.append("      }")
         else:
-            lines += [f'      function : "{liberty_function(pin["function"])}";',
+            function = "IQ" if latch and latch["output"] == name else liberty_function(pin["function"])
+            lines += [f'      function : "{function}";',
                       f"      max_capacitance : {number(record['loads_pf'][-1])};"]
             if several:
                 lines.append(f"      output_signal_level : {domain};")
             for arc in record["arcs"]:
                 if arc["output"] != name:
                     continue
+                kind = arc.get("type", "combinational")
+                if kind != "combinational":
+                    sense = "non_unate"
+                else:
+                    sense = "positive_unate" if arc["positive"] else "negative_unate"
                 lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                          f"        timing_sense : {'positive_unate' if arc['positive'] else 'negative_unate'};",
-                          "        timing_type : combinational;"]
+                          f"        timing_sense : {sense};", f"        timing_type : {kind};"]
                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     lines += table(key, "delay_template", record, arc[key], 8)
                 lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["pin"]}";']
@@ -174,6 +194,14 @@ def write_library(name, records, intents, areas):
         lines += [f"  {template} {{", f"    variable_1 : {variable};",
                   "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({row(first['slews_ns'])});", f"    index_2 ({row(first['loads_pf'])});", "  }"]
+
+    # Setup and hold over the data pin's slew, then the enable's
+    constrained = next((record for record in records if record.get("constraints")), None)
+    if constrained:
+        lines += ["  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f"    index_1 ({row(constrained['constraint_slews_ns'])});",
+                  f"    index_2 ({row(constrained['constraint_slews_ns'])});", "  }"]
     for record in records:
         lines += write_cell(intents[record["cell"]], record, areas[record["cell"]])
     lines += ["}", ""]

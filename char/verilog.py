@@ -37,17 +37,39 @@ def write_model(intent, record):
     for name in signals:
         lines.append(f"  {pins[name]['direction']} {name};")
     lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(supplies)};", "`endif", ""]
-    for name in signals:
-        if pins[name]["direction"] == "output":
-            lines.append(f"  assign {name} = {expression(pins[name]['function'])};")
+    latch = record.get("latch")
+    if latch:
+        lines += ["  reg IQ;", "", f"  always @({latch['data']} or {latch['enable']})",
+                  f"    if ({latch['enable']})", f"      IQ = {latch['data']};", "",
+                  f"  assign {latch['output']} = IQ;"]
+    else:
+        for name in signals:
+            if pins[name]["direction"] == "output":
+                lines.append(f"  assign {name} = {expression(pins[name]['function'])};")
     lines += ["", "  specify"]
     for arc in record["arcs"]:
         rise = arc["cell_rise"][SLEW_INDEX][LOAD_INDEX]
         fall = arc["cell_fall"][SLEW_INDEX][LOAD_INDEX]
+        if arc.get("type") == "rising_edge":
+            lines.append(f"    (posedge {arc['pin']} => ({arc['output']} +: {latch['data']})) = "
+                         f"({rise:.4f}, {fall:.4f});")
+            continue
         sense = "+=>" if arc["positive"] else "-=>"
         condition = " && ".join(f"{name} == 1'b{level}" for name, level in arc["side"].items())
         prefix = f"if ({condition}) " if condition else ""
         lines.append(f"    {prefix}({arc['pin']} {sense} {arc['output']}) = ({rise:.4f}, {fall:.4f});")
+
+    # Setup and hold at the delays' slew, the larger of the data's two edges. $setuphold is used
+    # because the hold of the latch is negative, which $hold does not take.
+    limits = {}
+    for constraint in record.get("constraints", []):
+        at = record["constraint_slews_ns"].index(slew)
+        kind, edge = constraint["type"].split("_")
+        limits[kind] = max(constraint[key][at][at] for key in ("rise_constraint", "fall_constraint"))
+        reference = f"{'negedge' if edge == 'falling' else 'posedge'} {constraint['related']}"
+        data = constraint["pin"]
+    if limits:
+        lines.append(f"    $setuphold({reference}, {data}, {limits['setup']:.4f}, {limits['hold']:.4f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

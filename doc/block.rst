@@ -1,7 +1,7 @@
 Two-domain block
 ================
 
-dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. The bank's reset comes from a 3.3 V input port through one di_lsdn_x1 down shifter, and ISO_N from a 1.2 V input port. The block uses every row cell that the library has so far.
+dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. The bank's reset comes from a 3.3 V input port through one di_lsdn_x1 down shifter, and ISO_N from a 1.2 V input port. One di_iso_latch_x1 keeps the last valid bit 0 of the bank on a 1.2 V output port while isolation is asserted. The block uses every row cell that the library has so far.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -30,6 +30,10 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
      - output
      - VDDH
      - the bank's outputs at 3.3 V
+   * - kept
+     - output
+     - VDD
+     - bit 0 of the bank, held by di_iso_latch_x1 while iso_n is low
    * - VDD, VSS
      - supply
      -
@@ -94,15 +98,15 @@ The figures come from ``make block`` and ``signoff run signoff/dimrail.toml --on
    * - check
      - result
    * - signoff routed, uses
-     - di_iso_lo_x1, di_lsdn_x1 and di_lsup_x1 are used as now drawn
+     - di_iso_latch_x1, di_iso_lo_x1, di_lsdn_x1 and di_lsup_x1 are used as now drawn
    * - signoff routed, DRC
      - no violation in the kit's KLayout deck
    * - signoff routed, LVS
-     - 224 devices match
+     - 234 devices match
    * - VDDH islands against other wells
      - 4 islands, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
    * - kit LVS deck, deep extraction
-     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 1 di_lsdn_x1, 4 sg13g2_dfrbp_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
+     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 1 di_lsdn_x1, 1 di_iso_latch_x1, 4 sg13g2_dfrbp_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
    * - 3.3 V nets
      - y[3:0] and rst_n_hv each join their port to one shifter pin and nothing else (``tests/test_block.py``)
 

@@ -49,13 +49,13 @@ The table gives each finding with its failing case, the fix that went into the p
      - keeper_removed fires two rules. The floating node X, taken as X, turns on both devices of the next inverter, so the static-path rule fires as well.
      - Medium
      - In the static-path rule a floating internal net keeps its charge and is tried at 0 and at 1. Only declared floating inputs are taken as mid-rail.
-     - ``tests/test_dimrail_rules.py``: the isolation latch case iso_latch is clean in both modes, and iso_latch_no_feedback fires exactly the floating rule, on X only (test_iso_latch_without_feedback).
-     - Covered for the rule. The keeper_removed fault on di_iso_latch_x1 comes with that cell.
+     - ``tests/test_dimrail_rules.py``: the isolation latch case iso_latch is clean in both modes, and iso_latch_no_feedback fires exactly the floating rule, on X only (test_iso_latch_without_feedback). The fault keeper_removed takes both keeper devices out of a copy of di_iso_latch_x1, in layout and schematic, and fires exactly the floating rule on the extracted X (``tests/test_faults.py``, test_keeper_removed_fires_floating_only, and its ``[[fault]]`` entry in ``signoff run``).
+     - Covered.
    * - 7
      - The ratio rule assumed that sg13g2_buf_1 drives an input pin. sg13g2_nor4_1 pulls up through four series PMOS, about a quarter of buf_1, so a real block can write di_iso_latch_x1 more weakly than the cell check assumed.
      - Medium
      - The writer at an input pin is the weakest x1 kit stack for that edge (nor4_1 rising, nand4_1 falling). ``dimrail block`` repeats each fight with the real driver.
-     - ``tests/test_ratio_rule.py`` writes a keeper latch from its pin both ways, with the stacks read from the kit's CDL, and checks the rising write against a hand calculation. The block check of di_iso_latch_x1 A driven by a NOR-type gate.
+     - ``tests/test_ratio_rule.py`` writes a keeper latch from its pin both ways, with the stacks read from the kit's CDL, and checks the rising write against a hand calculation. ``dimrail check`` on di_iso_latch_x1 judges both keeper writes with these stacks (ratios 5.173 and 1.517 against margins 4.44 and 1.30), and ``benches/iso_latch_write.sp`` drives the cell from sg13g2_nor4_1 and sg13g2_nand4_1 in ngspice at -40 C, at tt and ss and in 20 mismatch samples (spec rows iso_latch_write_cold and iso_latch_write_cold_mismatch). The block check of di_iso_latch_x1 A driven by a NOR-type gate.
      - Covered for cells. The block check comes with ``dimrail block``.
    * - 8
      - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.

@@ -110,7 +110,7 @@ def test_deep_extraction_keeps_cells(tmp_path):
     counts = block_cells(netlist, TOP)
     print(f"  subcircuits {counts}")
     assert counts["di_lsup_x1"] == 4 and counts["di_iso_lo_x1"] == 4 and counts["sg13g2_dfrbp_1"] == 4
-    assert counts["di_lsdn_x1"] == 1
+    assert counts["di_lsdn_x1"] == 1 and counts["di_iso_latch_x1"] == 1
 
 
 def test_flat_netlist_is_refused():

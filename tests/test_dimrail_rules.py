@@ -271,7 +271,8 @@ def test_diodes_and_taps():
 
 # Check the di_ schematics
 
-@pytest.mark.parametrize("cell, transistors", [("di_iso_lo_x1", 9), ("di_lsup_x1", 9), ("di_lsdn_x1", 4)])
+@pytest.mark.parametrize("cell, transistors", [("di_iso_lo_x1", 9), ("di_lsup_x1", 9), ("di_lsdn_x1", 4),
+                                               ("di_iso_latch_x1", 10)])
 def test_di_schematic_clean(cell, transistors):
     path = ROOT / "cells" / cell / f"{cell}.cdl"
     print(f"reading {path.relative_to(ROOT)}")

@@ -18,11 +18,13 @@ FAULTS = ROOT / "tests" / "cases" / "faults"
 DIMRAIL = Path(sys.executable).parent / "dimrail"
 CLEAN, FIRED = 0, 1
 
-# Each fault: the cell it is planted in, a line that the patched copy must hold, and the rules it fires
+# Each fault: the cell it is planted in, a schematic line that the patched copy must hold (or, after
+# a "-", must no longer hold), and the rules it fires
 CASES = {
     "lv_nmos_on_vddh": ("di_lsup_x1", "MN_x X A VSS VSS sg13_lv_nmos w=1.9u l=0.13u", {"domain"}),
     "pseudo_nmos_load": ("di_iso_lo_x1", "MP_load X VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u", {"static path"}),
     "iso_pins_swapped": ("di_iso_lo_x1", "MN_pass X A ISO_N VSS sg13_lv_nmos w=0.5u l=0.13u", {"static path"}),
+    "keeper_removed": ("di_iso_latch_x1", "-MN_keep X XB VSS VSS sg13_lv_nmos w=0.3u l=2.0u", {"floating"}),
 }
 
 
@@ -65,7 +67,11 @@ def plant(name, tmp_path):
 
     # Plant the fault
     apply(name, project)
-    assert line in (project / "cells" / cell / f"{cell}.cdl").read_text()
+    schematic = (project / "cells" / cell / f"{cell}.cdl").read_text()
+    if line.startswith("-"):
+        assert line[1:] not in schematic
+    else:
+        assert line in schematic
     return check(cell, project, tmp_path / "fault")
 
 
@@ -115,3 +121,15 @@ def test_iso_pins_swapped_fires_static_path_when_isolated(tmp_path):
     assert rules_of(findings) == CASES["iso_pins_swapped"][2]
     assert {finding["mode"] for finding in findings} == {"isolated"}
     assert {finding["state"] for finding in findings} == {"ISO_N=0 A=float"}
+
+
+def test_keeper_removed_fires_floating_only(tmp_path):
+    status, findings = plant("keeper_removed", tmp_path)
+    assert status == FIRED
+    assert rules_of(findings) == CASES["keeper_removed"][2]
+
+    # X has no label in the layout, so the extracted net is known by the one inverter that it gates
+    assert len({tuple(finding["nets"]) for finding in findings}) == 1
+    assert {finding["figure"] for finding in findings} == {"gates a device"}
+    assert all(len(finding["devices"]) == 2 for finding in findings)
+    assert {finding["mode"] for finding in findings} == {"normal", "isolated"}

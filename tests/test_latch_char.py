@@ -1,0 +1,178 @@
+# Isolation latch characterisation tests
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char.characterize import (  # noqa: E402
+    CONSTRAINT_SLEWS_NS, CharError, Corner, Search, find_boundary, latch_arcs, latch_of, run_ngspice,
+    search_deck, stores)
+from char.liberty import write_library  # noqa: E402
+from char.verilog import SLEW_INDEX, write_model  # noqa: E402
+from dimrail.intent import read_intent  # noqa: E402
+from test_characterize import models, second_run  # noqa: E402
+
+TT = Corner("tt", "tt", 1.2, 25.0, {"vddh": 3.3})
+CELL = "di_iso_latch_x1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+RECORD = ROOT / "build" / "char" / f"{CELL}.tt.json"
+
+
+def record():
+    if not RECORD.is_file():
+        pytest.fail(f"no characterisation {RECORD}; run make lib first")
+    return json.loads(RECORD.read_text())
+
+
+# Find the latch and its arcs
+
+def test_latch_of_intent():
+    print("reading the latch roles of di_iso_latch_x1 and di_iso_lo_x1")
+    latch = latch_of(read_intent(CELL))
+    assert (latch.enable, latch.data, latch.output) == ("ISO_N", "A", "Y")
+    assert latch_of(read_intent("di_iso_lo_x1")) is None
+    found = latch_arcs(latch)
+    assert [(arc.pin, arc.side, arc.kind) for arc in found] == [
+        ("A", (("ISO_N", 1),), "combinational"), ("ISO_N", (), "rising_edge")]
+
+
+# Search on a made-up cell
+
+@pytest.mark.parametrize("limit", [-0.2871, 0.0, 0.0423, 1.3])
+def test_boundary_just_past_limit(limit):
+    print(f"searching for a limit of {limit} ns")
+    found = find_boundary(lambda gaps: [gap >= limit for gap in gaps], -2.0, 2.0)
+    assert limit <= found <= limit + 0.0005
+
+
+def test_boundary_needs_failing_low_end():
+    print("searching where the low end already works")
+    with pytest.raises(CharError, match="no boundary"):
+        find_boundary(lambda gaps: [True] * len(gaps), -1.0, 1.0)
+    print("searching where the high end still fails")
+    with pytest.raises(CharError, match="no boundary"):
+        find_boundary(lambda gaps: [False] * len(gaps), -1.0, 1.0)
+
+
+def test_boundary_above_last_failure():
+    # A lone failure above working gaps moves the boundary above it
+    print("searching with a failure inside the working range")
+    found = find_boundary(lambda gaps: [gap >= 0.1 and not 0.3 <= gap < 0.31 for gap in gaps], -1.0, 1.0,
+                          rounds=1, copies=101, resolution=0.05)
+    assert found == pytest.approx(0.32)
+
+
+def test_boundary_with_short_answer():
+    print("searching with a result missing")
+    with pytest.raises(CharError, match="results for"):
+        find_boundary(lambda gaps: [False] + [True] * (len(gaps) - 2), -1.0, 1.0)
+
+
+def test_boundary_round_limit():
+    print("searching with too few rounds for the resolution")
+    with pytest.raises(CharError, match="still wider"):
+        find_boundary(lambda gaps: [gap >= 0.123 for gap in gaps], -1.0, 1.0, rounds=2)
+
+
+# Garbled or missing search results
+
+def test_missing_end_level():
+    search = Search("setup_falling", 1, 0.02, 0.02)
+    values = {"end_0": 1.19, "most_0": 1.2, "least_0": 0.0}
+    print("judging a copy whose end level ngspice did not print")
+    with pytest.raises(CharError, match="printed no end_1"):
+        stores(search, values, 1.2, 1, "probe")
+    print("judging a held copy whose excursion ngspice did not print")
+    with pytest.raises(CharError, match="printed no most_0"):
+        stores(Search("hold_falling", 1, 0.02, 0.02), {"end_0": 0.0}, 1.2, 0, "probe")
+
+
+def test_garbled_search_output(tmp_path):
+    print("running a search deck whose measurement names a missing node")
+    intent = read_intent(CELL)
+    search = Search("setup_falling", 1, 0.02, 0.02)
+    text, supply = search_deck(intent, TT, NETLIST.resolve(), latch_of(intent), search, [0.0, 0.1])
+    text = text.replace("v(y_1)", "v(y_9)")
+    with pytest.raises(CharError):
+        values = run_ngspice(text, tmp_path / "garbled")
+        stores(search, values, supply, 1, "probe")
+
+
+# Re-simulate the stated limits just either side
+
+@pytest.mark.parametrize("kind", ["setup_falling", "hold_falling"])
+@pytest.mark.parametrize("edge", [1, 0])
+def test_stated_limit_both_ways(tmp_path, kind, edge):
+    stated = next(item for item in record()["constraints"] if item["type"] == kind)
+    key = "rise_constraint" if edge else "fall_constraint"
+    intent = read_intent(CELL)
+    latch = latch_of(intent)
+    for data_at, enable_at in ((0, 0), (1, 2)):
+        limit = stated[key][data_at][enable_at]
+        search = Search(kind, edge, CONSTRAINT_SLEWS_NS[data_at], CONSTRAINT_SLEWS_NS[enable_at])
+        gaps = [limit - 0.002, limit + 0.002]
+        text, supply = search_deck(intent, TT, NETLIST.resolve(), latch, search, gaps)
+        values = run_ngspice(text, tmp_path / f"both{data_at}{enable_at}")
+        results = [stores(search, values, supply, index, "probe") for index in range(2)]
+        print(f"  {kind} {key} at slews {search.data_slew}, {search.enable_slew} ns: {limit * 1e3:.2f} ps, "
+              f"2 ps short {results[0]}, 2 ps past {results[1]}")
+        assert results == [False, True]
+
+
+# Compare the stored states' leakage with a deck written apart from the characteriser
+
+def test_stored_leakage_second_run(tmp_path):
+    items = {item["state"]["Y"]: item for item in record()["leakage"] if item["state"].get("ISO_N") == 0}
+    assert set(items) == {0, 1}
+    found = {}
+    for stored in (0, 1):
+        # Set the loop with nodesets on its own nets, and leave A with no source at all
+        high, low = ("1.2", "0") if stored else ("0", "1.2")
+        deck = (f"* {CELL} stored {stored} through an ammeter\n{models('tt')}.include {NETLIST}\n.temp 25\n"
+                "vsupply supply 0 1.2\nvm_vdd supply vdd 0\nvss vss 0 0\nviso iso_n 0 0\n"
+                f"xcell a iso_n y vdd vss {CELL}\n.nodeset v(xcell.x)={high} v(xcell.xb)={low}\n"
+                ".control\nop\nlet watts = 1.2 * i(vm_vdd)\necho leak_pw = $&watts\n"
+                "let out = v(y)\necho out_v = $&out\nquit\n.endc\n.end\n")
+        values = second_run(deck, tmp_path / f"stored{stored}")
+        found[stored] = values["leak_pw"] * 1e12
+        table = items[stored]["total_pw"]
+        print(f"  stored {stored}: table {table:.2f} pW, ammeter deck {found[stored]:.2f} pW, "
+              f"Y at {values['out_v']:.3f} V")
+        assert abs(values["out_v"] - 1.2 * stored) < 0.05
+        assert abs(found[stored] - table) < 0.03 * table
+    assert abs(found[0] - found[1]) > 0.2 * max(found.values())
+
+
+# Check the written views
+
+def test_latch_views():
+    latch_record = record()
+    intent = read_intent(CELL)
+    print("writing Liberty and Verilog for di_iso_latch_x1")
+    text = write_library("probe", [latch_record], {CELL: intent}, {CELL: 10.0})
+    for line in ('latch (IQ, IQN) {', 'enable : "ISO_N";', 'data_in : "A";', 'function : "IQ";',
+                 "timing_type : rising_edge;", "timing_type : setup_falling;", "timing_type : hold_falling;",
+                 "variable_1 : constrained_pin_transition;", "isolation_cell_enable_pin : true;",
+                 "isolation_cell_data_pin : true;", 'when : "!ISO_N&Y";', 'when : "!ISO_N&!Y";',
+                 'when : "A&ISO_N";', 'when : "!A&ISO_N";'):
+        assert line in text, line
+    model = write_model(intent, latch_record)
+    for line in ("always @(A or ISO_N)", "assign Y = IQ;", "(posedge ISO_N => (Y +: A))",
+                 "$setuphold(negedge ISO_N, A, ", "`ifdef USE_POWER_PINS"):
+        assert line in model, line
+
+
+def test_setuphold_is_the_stated_entry():
+    latch_record = record()
+    model = (ROOT / "views" / "verilog" / f"{CELL}.v").read_text()
+    at = latch_record["constraint_slews_ns"].index(latch_record["slews_ns"][SLEW_INDEX])
+    limits = {item["type"]: max(item[key][at][at] for key in ("rise_constraint", "fall_constraint"))
+              for item in latch_record["constraints"]}
+    line = f"$setuphold(negedge ISO_N, A, {limits['setup_falling']:.4f}, {limits['hold_falling']:.4f});"
+    print(f"matching the committed model's limits with the tt tables: {line}")
+    assert line in model, line

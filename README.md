@@ -13,7 +13,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 | `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, characterises the netlists that `signoff extract` writes into Liberty (build/lib) and Verilog (build/verilog), then runs `dimrail lib` on the built cells. |
 | `make check` | Places and routes the two-domain block if it is not built (`make block`), runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
 
-`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Dimrail
 
