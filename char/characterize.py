@@ -178,7 +178,8 @@ def latch_arcs(latch):
 
 # Write and run the decks
 
-def header(cell, corner, netlist):
+def header(cell, corner, netlist, volts):
+    """Title, models, netlist, options and a source for each supply."""
     return [f"* {cell} characterisation at {corner.name}",
             f".lib cornerMOSlv.lib mos_{corner.process}",
             f".lib cornerMOShv.lib mos_{corner.process}",
@@ -186,7 +187,8 @@ def header(cell, corner, netlist):
             f".temp {corner.temp:g}",
             # Gear integration with a tight truncation tolerance, because the trapezoidal default
             # at a 10 ps step misplaces output edges of under 20 ps by 2 ps
-            ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"]
+            ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09",
+            *(f"v{supply.lower()} {supply.lower()} 0 {value:g}" for supply, value in volts.items())]
 
 
 def instance(intent, nets):
@@ -225,9 +227,7 @@ def arc_deck(intent, corner, netlist, arc, slew, load):
     first, second = 1.0, 1.0 + ramp + SETTLE_NS
     stop = second + ramp + SETTLE_NS
     nets = {name: name.lower() for name in intent["pins"]}
-    lines = header(cell, corner, netlist)
-    for supply, value in volts.items():
-        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    lines = header(cell, corner, netlist, volts)
     for name, bit in arc.side:
         lines.append(f"v{name.lower()} {name.lower()} 0 {level(intent, volts, name, bit):g}")
     lines.append(f"v{arc.pin.lower()} {arc.pin.lower()} 0 pwl(0 0 {first}n 0 {first + ramp:.6g}n {high_in:g} "
@@ -264,9 +264,7 @@ def leakage_deck(intent, corner, netlist, state):
     cell = intent["cell"]
     volts = supply_volts(intent, corner)
     nets = {name: name.lower() for name in intent["pins"]}
-    lines = header(cell, corner, netlist)
-    for supply, value in volts.items():
-        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    lines = header(cell, corner, netlist, volts)
     for name, bit in state:
         lines.append(f"v{name.lower()} {name.lower()} 0 {level(intent, volts, name, bit):g}")
     lines.append(instance(intent, nets))
@@ -311,9 +309,7 @@ def enable_deck(intent, corner, netlist, arc, slew, load, latch):
     enable_slews = (QUICK_SLEW_NS, slew, slew, slew)
 
     nets = {name: name.lower() for name in intent["pins"]}
-    lines = header(cell, corner, netlist)
-    for supply, value in volts.items():
-        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    lines = header(cell, corner, netlist, volts)
     lines.append(f"v{latch.enable.lower()} {latch.enable.lower()} 0 "
                  f"{pwl(edge_points(enable_times, 1, high, enable_slews))}")
     lines.append(f"v{latch.data.lower()} {latch.data.lower()} 0 "
@@ -360,9 +356,7 @@ def search_deck(intent, corner, netlist, latch, search, gaps):
     reference = 1.0 + sum(ramps) + max(0.0, -min(gaps))
     stop = reference + max(0.0, max(gaps)) + max(ramps) + SEARCH_SETTLE_NS
     nets = {name: name.lower() for name in intent["pins"]}
-    lines = header(cell, corner, netlist)
-    for supply, value in volts.items():
-        lines.append(f"v{supply.lower()} {supply.lower()} 0 {value:g}")
+    lines = header(cell, corner, netlist, volts)
     for index, gap in enumerate(gaps):
         data_time, enable_time = ((reference, reference + gap) if search.kind == "setup_falling"
                                   else (reference + gap, reference))
@@ -450,10 +444,9 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
     volts = supply_volts(intent, corner)
     high = level(intent, volts, latch.enable, 1)
     nets = {name: name.lower() for name in intent["pins"]}
-    supplies = [f"v{supply.lower()} {supply.lower()} 0 {value:g}" for supply, value in volts.items()]
 
     # Write the value and keep the node voltages
-    write = header(cell, corner, netlist) + supplies + [
+    write = header(cell, corner, netlist, volts) + [
         f"v{latch.enable.lower()} {latch.enable.lower()} 0 {pwl(edge_points((2.0,), 1, high, (QUICK_SLEW_NS,)))}",
         f"v{latch.data.lower()} {latch.data.lower()} 0 {high if stored else 0:g}",
         instance(intent, nets), ".control", f"tran {STEP_PS}p 5n 0 {10 * STEP_PS}p", "wrnodev nodes.txt",
@@ -470,7 +463,7 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
         raise CharError(f"{cell} {corner.name}: the write left no inner node voltage in {nodes}")
 
     # Hold with the data pin undriven
-    hold = header(cell, corner, netlist) + supplies + [
+    hold = header(cell, corner, netlist, volts) + [
         f"v{latch.enable.lower()} {latch.enable.lower()} 0 0", instance(intent, nets), *seeds,
         ".control", "op"] + [f"print i(v{name.lower()})" for name in [*volts, latch.enable]] + [
         f"print v({latch.output.lower()})", f"print v({latch.data.lower()})", "quit", ".endc", ".end", ""]

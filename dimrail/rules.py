@@ -222,7 +222,7 @@ class Checker:
         for device in self.graph.devices:
             if device.gate not in device.diffusion():
                 gated.setdefault(device.gate, []).append(device)
-        conducting = solution.conducting()
+        links = self.channel_links(solution.conducting())
         reach = None
         found = []
         for net, devices in sorted(gated.items()):
@@ -240,10 +240,10 @@ class Checker:
 
             # A driven net must reach a source at its level through devices of the strong type
             if net not in solution.sources:
-                path = self.level_path(net, level, conducting, solution.sources, strong=None)
+                path = self.level_path(net, level, links[None], solution.sources)
                 if path is None:
                     continue
-                if self.level_path(net, level, conducting, solution.sources, strong="p" if high else "n") is None:
+                if self.level_path(net, level, links["p" if high else "n"], solution.sources) is None:
                     nets, through = path
                     found.append(self.finding(
                         "weak level", mode.name, label, nets, through + names,
@@ -264,15 +264,20 @@ class Checker:
                             f"{net} 1 at {level:g} V gates {device.name} with its source at {top:g} V"))
         return found
 
-    def level_path(self, net, level, conducting, sources, strong):
-        """Shortest conducting path from a net to a source at its level, through one device type
-        when strong names it. Sources end a path and are never passed through."""
-        links = {}
+    @staticmethod
+    def channel_links(conducting):
+        """Neighbours of each net through conducting devices: through any device (None) and by type."""
+        links = {None: {}, "n": {}, "p": {}}
         for device in conducting:
-            if strong and device.kind != strong:
-                continue
-            links.setdefault(device.drain, []).append((device.source, device.name))
-            links.setdefault(device.source, []).append((device.drain, device.name))
+            for key in (None, device.kind):
+                links[key].setdefault(device.drain, []).append((device.source, device.name))
+                links[key].setdefault(device.source, []).append((device.drain, device.name))
+        return links
+
+    @staticmethod
+    def level_path(net, level, links, sources):
+        """Shortest path over the given links from a net to a source at its level. Sources end a
+        path and are never passed through."""
         previous = {net: None}
         queue = [net]
         for current in queue:

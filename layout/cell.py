@@ -23,6 +23,10 @@ VIA2 = 190
 VIA2_END = 50
 VIA2_SIDE = 5
 
+# Core rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
+N_TOP, P_BOTTOM = 1330, 2300
+LV_L = 130
+
 
 @dataclass
 class Placement:
@@ -60,6 +64,16 @@ class CellLayout:
         placement = Placement(Device(kind, w, l), x, y, name, kept)
         self.placements.append(placement)
         return placement
+
+    def nmos(self, name, w, x, l=LV_L):
+        """An lv NMOS hanging from the top of the NMOS row; returns its bottom and top."""
+        self.device(name, "sg13_lv_nmos", w, l, x, N_TOP - w // 2)
+        return N_TOP - w, N_TOP
+
+    def pmos(self, name, w, x, l=LV_L):
+        """An lv PMOS standing on the bottom of the PMOS row; returns its bottom and top."""
+        self.device(name, "sg13_lv_pmos", w, l, x, P_BOTTOM + w // 2)
+        return P_BOTTOM, P_BOTTOM + w
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))

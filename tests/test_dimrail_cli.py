@@ -110,18 +110,11 @@ def test_refused_case(tmp_path, case, message):
     assert message in result.stdout
 
 
-def test_missing_netlist(tmp_path):
-    print("checking a netlist that does not exist")
-    result = dimrail("--netlist", tmp_path / "inverter.cir", "--cell", "inverter",
-                     "--intent", CASES / "inverter.toml", cwd=tmp_path)
-    assert result.returncode == FAILED
-    assert "does not exist" in result.stdout
-
-
-def test_missing_weak_level_netlist(tmp_path):
-    print("checking a weak-level case whose netlist does not exist")
-    result = dimrail("--netlist", tmp_path / "nmos_pass_inverter.cir", "--cell", "nmos_pass_inverter",
-                     "--intent", CASES / "nmos_pass_inverter.toml", cwd=tmp_path)
+@pytest.mark.parametrize("case", ["inverter", "nmos_pass_inverter"])
+def test_missing_netlist(tmp_path, case):
+    print(f"checking {case} from a netlist that does not exist")
+    result = dimrail("--netlist", tmp_path / f"{case}.cir", "--cell", case,
+                     "--intent", CASES / f"{case}.toml", cwd=tmp_path)
     assert result.returncode == FAILED
     assert "does not exist" in result.stdout
 

@@ -1,9 +1,9 @@
 # di_iso_latch_x1 layout
 
+from layout.cell import N_TOP, P_BOTTOM
+
 SITES = 12
 
-LV_N = "sg13_lv_nmos"
-LV_P = "sg13_lv_pmos"
 L = 130
 GATE = L // 2
 KEEP_N_L, KEEP_P_L = 2000, 500
@@ -18,35 +18,24 @@ KEEP_N_GATE, KEEP_P_GATE = 3685, 2935
 Y_COLUMN, VSS1, ISO_COLUMN, A_COLUMN, X_COLUMN, VSS2, XB_COLUMN = 280, 825, 1375, 1955, 2465, 4905, 5415
 VDD1, VDD2, VDD3 = 825, 3375, 4905
 
-# Rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
-N_TOP, P_BOTTOM = 1330, 2300
+# Gate contacts in the band
 LOW_Y, HIGH_Y = 1550, 2080
-
-
-def nmos(cell, name, w, x, l=L):
-    cell.device(name, LV_N, w, l, x, N_TOP - w // 2)
-    return N_TOP - w, N_TOP
-
-
-def pmos(cell, name, w, x, l=L):
-    cell.device(name, LV_P, w, l, x, P_BOTTOM + w // 2)
-    return P_BOTTOM, P_BOTTOM + w
 
 
 def draw(cell):
     # Output inverter and ISO inverter share one diffusion run
-    out_n = nmos(cell, "MN_out", 740, OUT_GATE)
-    out_p = pmos(cell, "MP_out", 1000, OUT_GATE)
-    iso_n = nmos(cell, "MN_iso", 500, ISO_GATE)
-    iso_p = pmos(cell, "MP_iso", 750, ISO_GATE)
+    out_n = cell.nmos("MN_out", 740, OUT_GATE)
+    out_p = cell.pmos("MP_out", 1000, OUT_GATE)
+    iso_n = cell.nmos("MN_iso", 500, ISO_GATE)
+    iso_p = cell.pmos("MP_iso", 750, ISO_GATE)
 
     # Pass gate, keeper and forward inverter
-    pass_n = nmos(cell, "MN_pass", 500, PASS_GATE)
-    pass_p = pmos(cell, "MP_pass", 750, PASS_GATE)
-    keep_n = nmos(cell, "MN_keep", 300, KEEP_N_GATE, KEEP_N_L)
-    keep_p = pmos(cell, "MP_keep", 600, KEEP_P_GATE, KEEP_P_L)
-    fwd_n = nmos(cell, "MN_fwd", 500, FWD_GATE)
-    fwd_p = pmos(cell, "MP_fwd", 750, FWD_GATE)
+    pass_n = cell.nmos("MN_pass", 500, PASS_GATE)
+    pass_p = cell.pmos("MP_pass", 750, PASS_GATE)
+    keep_n = cell.nmos("MN_keep", 300, KEEP_N_GATE, KEEP_N_L)
+    keep_p = cell.pmos("MP_keep", 600, KEEP_P_GATE, KEEP_P_L)
+    fwd_n = cell.nmos("MN_fwd", 500, FWD_GATE)
+    fwd_p = cell.pmos("MP_fwd", 750, FWD_GATE)
 
     # Gate poly through the band
     endcap = 180

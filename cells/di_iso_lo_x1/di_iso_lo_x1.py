@@ -1,9 +1,9 @@
 # di_iso_lo_x1 layout
 
+from layout.cell import N_TOP, P_BOTTOM
+
 SITES = 8
 
-LV_N = "sg13_lv_nmos"
-LV_P = "sg13_lv_pmos"
 L = 130
 GATE = L // 2
 
@@ -14,34 +14,23 @@ OUT_GATE, ISO_GATE, PASS_GATE, CLAMP_GATE, BUF_GATE = 535, 1120, 2210, 2720, 330
 Y_COLUMN, VSS1, ISO_COLUMN, A_COLUMN, X_COLUMN, VSS2, XB_COLUMN = 280, 825, 1375, 1955, 2465, 3010, 3560
 VDD1, VDD2 = 825, 3050
 
-# Rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
-N_TOP, P_BOTTOM = 1330, 2300
+# Gate contacts in the band
 LOW_Y, HIGH_Y = 1550, 2080
-
-
-def nmos(cell, name, w, x):
-    cell.device(name, LV_N, w, L, x, N_TOP - w // 2)
-    return N_TOP - w, N_TOP
-
-
-def pmos(cell, name, w, x):
-    cell.device(name, LV_P, w, L, x, P_BOTTOM + w // 2)
-    return P_BOTTOM, P_BOTTOM + w
 
 
 def draw(cell):
     # Output inverter and ISO inverter share one diffusion run
-    out_n = nmos(cell, "MN_out", 740, OUT_GATE)
-    out_p = pmos(cell, "MP_out", 1000, OUT_GATE)
-    iso_n = nmos(cell, "MN_iso", 500, ISO_GATE)
-    iso_p = pmos(cell, "MP_iso", 750, ISO_GATE)
+    out_n = cell.nmos("MN_out", 740, OUT_GATE)
+    out_p = cell.pmos("MP_out", 1000, OUT_GATE)
+    iso_n = cell.nmos("MN_iso", 500, ISO_GATE)
+    iso_p = cell.pmos("MP_iso", 750, ISO_GATE)
 
     # Pass gate, clamp and X inverter
-    pass_n = nmos(cell, "MN_pass", 500, PASS_GATE)
-    pass_p = pmos(cell, "MP_pass", 750, PASS_GATE)
-    nmos(cell, "MN_clamp", 500, CLAMP_GATE)
-    buf_n = nmos(cell, "MN_buf", 500, BUF_GATE)
-    buf_p = pmos(cell, "MP_buf", 750, BUF_GATE)
+    pass_n = cell.nmos("MN_pass", 500, PASS_GATE)
+    pass_p = cell.pmos("MP_pass", 750, PASS_GATE)
+    cell.nmos("MN_clamp", 500, CLAMP_GATE)
+    buf_n = cell.nmos("MN_buf", 500, BUF_GATE)
+    buf_p = cell.pmos("MP_buf", 750, BUF_GATE)
 
     # Gate poly through the band
     endcap = 180

@@ -1,11 +1,11 @@
 # di_lsdn_x1 layout
 
 from layout import layers
+from layout.cell import N_TOP, P_BOTTOM
 from layout.island import read_rules
 
 SITES = 7
 
-LV_N, LV_P = "sg13_lv_nmos", "sg13_lv_pmos"
 HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
 LV_L, HV_L = 130, 450
 LV_GATE, HV_GATE = LV_L // 2, HV_L // 2
@@ -16,8 +16,7 @@ HV_CONTACT, LV_CONTACT = 415, 255
 IN_N_W, IN_P_W = 500, 1000
 OUT_N_W, OUT_P_W = 740, 1000
 
-# Rows of the lv inverter, as in the other core cells
-N_TOP, P_BOTTOM = 1330, 2300
+# Gate-contact band of the lv inverter
 BAND_Y = (1640, 1990)
 
 
@@ -49,8 +48,8 @@ def draw(cell):
 
     # lv inverter clear of the oxide by TGO.b
     out_gate = oxide_right + rules["TGO_b"] + ACTIV_PAST_GATE + LV_GATE
-    cell.device("MN_out", LV_N, OUT_N_W, LV_L, out_gate, N_TOP - OUT_N_W // 2)
-    cell.device("MP_out", LV_P, OUT_P_W, LV_L, out_gate, P_BOTTOM + OUT_P_W // 2)
+    cell.nmos("MN_out", OUT_N_W, out_gate)
+    cell.pmos("MP_out", OUT_P_W, out_gate)
     if out_gate + LV_GATE + ACTIV_PAST_GATE > cell.width - 150:
         raise ValueError(f"{cell.name}: the lv inverter runs past the cell edge")
 
