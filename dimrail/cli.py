@@ -76,7 +76,8 @@ def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, 
         checker = Checker(circuit, intent)
         findings = checker.run(modes)
         seconds["check"] = time.perf_counter() - checked
-        return Result(cell, findings, seconds=seconds, fights=checker.fights)
+        error = "; ".join(dict.fromkeys(checker.unjudged)) or None
+        return Result(cell, findings, error=error, seconds=seconds, fights=checker.fights)
     except (CheckError, NetlistError, IntentError, LefError) as error:
         return Result(cell or str(gds or netlist), error=str(error), seconds=seconds)
 
@@ -94,9 +95,10 @@ def print_table(results, stream=sys.stdout):
         print("", file=stream)
         print("fights judged by the ratio rule", file=stream)
         for cell, fight in fights:
-            verdict = "passes" if fight.passes() else "FAILS"
-            print(f"  {cell}  {fight.mode}  {fight.change}  {fight.net}  {fight.kind} {fight.direction}  "
-                  f"ratio {fight.ratio:.3f} at {fight.point}  margin {fight.margin:g}  {verdict}", file=stream)
+            verdict = "passes" if fight.passes() else "FAILS" if fight.judged() else "NOT JUDGED"
+            margin = f"{fight.margin:g}" if fight.judged() else "none"
+            print(f"  {cell}  {fight.mode}  {fight.change}  {fight.net}  {fight.kind or 'unknown'} {fight.direction}  "
+                  f"ratio {fight.ratio:.3f} at {fight.point}  margin {margin}  {verdict}", file=stream)
     for result in results:
         if result.note:
             print(f"note {result.cell}: {result.note}", file=stream)

@@ -57,6 +57,17 @@ def check_intent(intent, where):
     modes(intent, where)
 
 
+def supply_roles(intent):
+    """Role of each supply from its nominal voltage, whatever it is called: VSS at 0 V, VDD for the
+    lowest supply above it (the core) and VDDH for any higher one. The unit-current table and the
+    domain rule use these roles."""
+    supplies = intent.get("supplies", {})
+    positive = [volts for volts in supplies.values() if volts > 0]
+    core = min(positive, default=0.0)
+    return {name: "VSS" if volts <= 0 else "VDD" if abs(volts - core) < 1e-6 else "VDDH"
+            for name, volts in supplies.items()}
+
+
 def inputs(intent):
     return [name for name, pin in intent["pins"].items()
             if pin["direction"] == "input" and "use" not in pin]

@@ -3,7 +3,7 @@
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -19,8 +19,17 @@ MOS_CLASSES = {
     "sg13_hv_nmos": ("n", "hv"),
     "sg13_hv_pmos": ("p", "hv"),
 }
-DIODE_CLASSES = ("dantenna", "dpantenna", "schottky_nbl1")
+DIODE_CLASSES = ("dantenna", "dpantenna", "schottky_nbl1", "isolbox", "diodevss_2kv", "diodevss_4kv",
+                 "diodevdd_2kv", "diodevdd_4kv", "idiodevss_2kv", "idiodevss_4kv", "idiodevdd_2kv",
+                 "idiodevdd_4kv", "nmoscl_2", "nmoscl_4")
 TAP_CLASSES = ("ntap1", "ptap1")
+CAPACITOR_CLASSES = ("cap", "cap_cmim", "rfcmim", "sg13_hv_svaricap")
+
+# SPICE element of each kit device, for netlists that write devices as subcircuit calls (Magic, CDL)
+ELEMENTS = dict({model: "M" for model in MOS_CLASSES}, **{model: "D" for model in DIODE_CLASSES},
+                **{model: "R" for model in TAP_CLASSES + ("rsil", "rppd", "rhigh", "lvsres")},
+                **{model: "C" for model in CAPACITOR_CLASSES[1:]},
+                **{model: "Q" for model in ("npn13g2", "npn13g2l", "npn13g2v", "pnpmpa")})
 
 
 class NetlistError(Exception):
@@ -70,6 +79,18 @@ class Circuit:
 
     def gate_nets(self):
         return {device.gate for device in self.transistors}
+
+    def renamed(self, names):
+        """The same circuit with nets renamed through a mapping; nets not in it keep their names."""
+        def name(net):
+            return names.get(net, net)
+        return Circuit(self.name, tuple(name(pin) for pin in self.pins),
+                       [replace(device, drain=name(device.drain), gate=name(device.gate),
+                                source=name(device.source), bulk=name(device.bulk))
+                        for device in self.transistors],
+                       [replace(diode, anode=name(diode.anode), cathode=name(diode.cathode))
+                        for diode in self.diodes],
+                       {alias: name(net) for alias, net in self.aliases.items()})
 
 
 # Run the kit's LVS deck in extract-only mode
@@ -136,6 +157,36 @@ def _parameter(device, name):
     raise NetlistError(f"device {device.expanded_name()} has no parameter {name}")
 
 
+class KitReader(db.NetlistSpiceReaderDelegate):
+    """Reads the device lines of the kit's LVS deck, of Magic's extraction and of CDL.
+
+    Magic and CDL write devices as subcircuit calls (X0 d g s b sg13_lv_nmos), which become devices
+    here. CDL puts a lone slash before the subcircuit name. The kit's deck writes its tap resistors
+    with no value (R$1 VSS $2 ptap1 A=1p P=4u), which the plain reader refuses."""
+
+    def wants_subcircuit(self, name):
+        return name.lower() in ELEMENTS
+
+    def parse_element(self, text, element):
+        text = " ".join(token for token in text.split() if token != "/")
+        if element == "R":
+            parts = self.parse_element_components(text)
+            taps = [index for index, word in enumerate(parts.strings) if word.lower() in TAP_CLASSES]
+            if taps and taps[0] != 2:
+                self.error(f"tap {parts.strings[taps[0]]} needs two nets before its name")
+            if taps and "R" not in parts.parameters:
+                text += " R=0"
+        return db.NetlistSpiceReaderDelegate.parse_element(self, text, element)
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element == "X" and model.lower() in ELEMENTS:
+            element = ELEMENTS[model.lower()]
+            if element == "M" and len(nets) != 4:
+                self.error(f"{model} {name} has {len(nets)} terminals, not 4")
+        return db.NetlistSpiceReaderDelegate.element(self, circuit, element, name, model, value, nets,
+                                                     parameters)
+
+
 def _load(path, cell_name):
     """Read a SPICE netlist with klayout.db and find a subcircuit, or None, by name."""
     path = Path(path)
@@ -143,10 +194,20 @@ def _load(path, cell_name):
         raise NetlistError(f"netlist {path} does not exist")
     netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader())
+        netlist.read(str(path), db.NetlistSpiceReader(KitReader()))
     except RuntimeError as error:
         raise NetlistError(f"cannot read netlist {path}: {error}") from error
     return netlist, netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
+
+
+def _flatten(netlist, circuit):
+    """Pull every child subcircuit into the circuit, so that a schematic checks as drawn."""
+    while True:
+        children = {instance.circuit_ref().name: instance.circuit_ref() for instance in circuit.each_subcircuit()}
+        if not children:
+            return
+        for child in children.values():
+            netlist.flatten_circuit(child)
 
 
 def read_netlist(path, cell_name, empty_ok=False):
@@ -159,15 +220,14 @@ def read_netlist(path, cell_name, empty_ok=False):
         return Circuit(cell_name, ())
     if circuit is None:
         raise NetlistError(f"{path} holds no subcircuit {cell_name}")
-    if any(True for _ in circuit.each_subcircuit()):
-        raise NetlistError(f"{cell_name} in {path} has subcircuit instances; flatten it first")
+    _flatten(netlist, circuit)
 
     pins = tuple(pin.name() for pin in circuit.each_pin())
     union = UnionFind()
     keep = set(pins)
     raw = []
 
-    # Sort devices into switches, diodes and taps
+    # Sort devices into switches, diodes, capacitors and taps
     for device in circuit.each_device():
         model = device.device_class().name.lower()
         name = device.expanded_name()
@@ -180,6 +240,8 @@ def read_netlist(path, cell_name, empty_ok=False):
         elif model in DIODE_CLASSES:
             terminals = [_terminal(device, key) for key in ("A", "C")]
             raw.append(("diode", model, name, terminals))
+        elif model in CAPACITOR_CLASSES:
+            continue
         elif model in TAP_CLASSES:
             nets = [net for net in (_terminal(device, key) for key in
                                     [t.name for t in device.device_class().terminal_definitions()])

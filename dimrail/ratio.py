@@ -37,8 +37,18 @@ class Fight:
     point: str
     margin: float
 
+    def judged(self):
+        return self.margin is not None
+
     def passes(self):
-        return self.ratio >= self.margin
+        return self.judged() and self.ratio >= self.margin
+
+    def problem(self):
+        """Why a fight could not be judged."""
+        if self.kind is None:
+            return (f"the fight on {self.net} at {self.change} (mode {self.mode}; writers {', '.join(self.writers)}; "
+                    f"holders {', '.join(self.holders)}) matches no fight type of the ratio margin study")
+        return f"no margin for a {self.kind} write that goes {self.direction}, on {self.net} at {self.change}"
 
 
 # Read the data files
@@ -97,13 +107,14 @@ class RatioModel:
 
 # Find fights on the way from one stored state to the next
 
-def supply_name(volts, supplies):
+def supply_role(volts, supplies, roles):
+    """Role (VSS, VDD or VDDH) of the supply at a level of a mode, the core where two share it."""
     if volts < EPSILON:
         return "VSS"
-    names = [name for name, value in supplies.items() if abs(value - volts) < EPSILON and value > 0]
-    if not names:
+    found = {roles[name] for name, value in supplies.items() if abs(value - volts) < EPSILON and value > 0}
+    if not found:
         return None
-    return "VDD" if "VDD" in names else sorted(names)[0]
+    return "VDD" if "VDD" in found else sorted(found)[0]
 
 
 def conductance(nodes, edges, start, ends):
@@ -132,9 +143,10 @@ def conductance(nodes, edges, start, ends):
 
 
 class FightFinder:
-    def __init__(self, graph, supplies, pins, load_model):
+    def __init__(self, graph, supplies, roles, pins, load_model):
         self.graph = graph
         self.supplies = supplies
+        self.roles = roles
         self.pins = pins
         self.load_model = load_model
 
@@ -219,9 +231,7 @@ class FightFinder:
         pins = [name for _, name in writer_sources if name in self.pins]
         kind = "keeper" if pins else self.kind(net, stored)
         margin = self.model.margins.get((kind, direction))
-        if margin is None:
-            raise RatioError(f"no margin for a {kind} write that goes {direction}")
-        drain = supply_name(max(volts for volts, _ in touching), self.supplies)
+        drain = supply_role(max(volts for volts, _ in touching), self.supplies, self.roles)
 
         # Judge at the cold point with the lowest ratio
         worst = None
@@ -268,7 +278,8 @@ class FightFinder:
 
         A cross-coupled pair has devices of the holder's kind only, both ways. A restorer is fed
         back through an inverter from the fought net. A latch holder is itself part of an inverter
-        driven from its gate net, as the latch PMOS of a restorer's half latch."""
+        driven from its gate net, as the latch PMOS of a restorer's half latch. Any other feedback
+        has no type, and no margin judges it."""
         for holder in stored:
             back = {device.kind for device in self.graph.devices
                     if device.gate == net and holder.gate in device.diffusion()}
@@ -280,7 +291,7 @@ class FightFinder:
                 return "latch"
             if back == forward == {holder.kind}:
                 return "dcvsl"
-        return "restorer"
+        return None
 
     def network_strength(self, net, members, devices, ends, point, drain, sources, values, pins, direction):
         nodes = sorted(members | {name for _, name in ends})
@@ -289,7 +300,7 @@ class FightFinder:
             if not ({device.drain, device.source} <= set(nodes)):
                 continue
             gate = sources.get(device.gate, values.get(device.gate))
-            gate_supply = supply_name(gate, self.supplies) if isinstance(gate, float) else None
+            gate_supply = supply_role(gate, self.supplies, self.roles) if isinstance(gate, float) else None
             if gate_supply is None:
                 raise RatioError(f"{device.name} has its gate at no supply's level in a fight")
             edges.append((device.drain, device.source, self.model.strength(device, point, gate_supply, drain)))

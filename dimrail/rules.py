@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass
 
-from .intent import inputs, modes, outputs
+from .intent import inputs, modes, outputs, supply_roles
 from .ratio import FightFinder, RatioError, RatioModel
 from .switch import EPSILON, FLOAT, SwitchGraph, Undecided
 
@@ -29,37 +29,28 @@ class Finding:
 
 class Checker:
     def __init__(self, circuit, intent, ratio_model=None):
-        self.circuit = circuit
         self.ratio_model = ratio_model
         self.fights = []
+        self.unjudged = []
         self.intent = intent
         self.supplies = dict(intent.get("supplies", {}))
+        self.roles = supply_roles(intent)
         self.pins = intent["pins"]
         self.inputs = inputs(intent)
         self.outputs = outputs(intent)
         self.modes = modes(intent, intent.get("cell", circuit.name))
+        self.circuit = circuit = circuit.renamed(self.pin_names(circuit))
 
-        # Every pin of the intent must be a net of the netlist. The kit's deck names a net that
-        # joins two labels by both, as in VDD|VDDH, which the domain rule reports for supplies.
+        # Every pin of the intent must be a net of the netlist
         present = set(circuit.pins) | circuit.nets()
-        self.joined = []
-        for net in sorted(present):
-            names = net.split("|")
-            if len(names) > 1:
-                if not set(names) <= set(self.supplies):
-                    raise CheckError(f"{circuit.name}: pins {', '.join(names)} are one net in the layout")
-                self.joined.append(net)
-                present.update(names)
+        self.joined = sorted(net for net in present if "|" in net and set(net.split("|")) <= set(self.supplies))
+        present.update(name for net in self.joined for name in net.split("|"))
         missing = [pin for pin in self.pins if pin not in present]
         if missing:
             raise CheckError(f"{circuit.name}: pins {', '.join(missing)} of the intent are not in the netlist")
 
-        # Core supply: VDD, or else the lowest supply above 0 V
-        positive = {name: volts for name, volts in self.supplies.items() if volts > 0}
-        if "VDD" in positive:
-            self.core = positive["VDD"]
-        else:
-            self.core = min(positive.values()) if positive else 0.0
+        # Core supply: the lowest supply above 0 V
+        self.core = max((volts for name, volts in self.supplies.items() if self.roles[name] == "VDD"), default=0.0)
         self.high_nets = {name for name, volts in self.supplies.items() if volts > self.core + EPSILON}
         self.high_nets |= {pin for pin in self.inputs
                            if self.supplies.get(self.pins[pin]["domain"], 0.0) > self.core + EPSILON}
@@ -67,9 +58,31 @@ class Checker:
         if self.joined:
             return
         try:
-            self.graph = SwitchGraph(circuit, set(self.supplies), set(self.inputs))
+            self.graph = SwitchGraph(circuit, self.supplies, set(self.inputs))
         except Undecided as error:
             raise CheckError(str(error)) from error
+
+    def pin_names(self, circuit):
+        """Spell each net that carries an intent pin as the intent does.
+
+        Netlists differ in case from the intent (the SPICE reader writes names in upper case). The
+        kit's deck names a net after every label on it, the labels of child cells included, as in
+        ngate|o, so a net takes the name of the one intent pin among its labels. Two supplies on one
+        net keep both names (VDD|VDDH), which the domain rule reports; two signal pins are a short."""
+        spelled = {name.casefold(): name for name in self.pins}
+        names = {}
+        for net in sorted(set(circuit.pins) | circuit.nets()):
+            labels = [spelled[label.casefold()] for label in net.split("|") if label.casefold() in spelled]
+            if not labels:
+                continue
+            if len(labels) > 1 and not set(labels) <= set(self.supplies):
+                raise CheckError(f"{circuit.name}: pins {', '.join(labels)} are one net in the layout")
+            names[net] = "|".join(labels)
+        for name in set(names.values()):
+            nets = sorted(net for net, renamed in names.items() if renamed == name)
+            if len(nets) > 1:
+                raise CheckError(f"{circuit.name}: pin {name} is on {len(nets)} nets ({', '.join(nets)})")
+        return names
 
     # Input states of a mode
 
@@ -150,10 +163,13 @@ class Checker:
         return self.ratio_model
 
     def ratio(self, mode, settled):
-        finder = FightFinder(self.graph, mode.supplies, set(self.inputs), self.load_ratio_model)
+        """Ratio findings; a fight that cannot be judged goes to unjudged, reported after every rule."""
+        finder = FightFinder(self.graph, mode.supplies, self.roles, set(self.inputs), self.load_ratio_model)
         free = [pin for pin in self.inputs if pin not in mode.held and pin not in mode.floating]
         found = []
         for label, solution in settled:
+            if solution.fights:
+                continue
             for pin in free:
                 sources = dict(solution.sources)
                 high = mode.supplies[self.pins[pin]["domain"]]
@@ -162,11 +178,14 @@ class Checker:
                 change = f"{label}, {pin} {'rises' if rising else 'falls'}"
                 try:
                     fights = finder.transition(mode.name, change, solution, sources)
-                except RatioError as error:
-                    raise CheckError(str(error)) from error
+                except (RatioError, CheckError) as error:
+                    self.unjudged.append(str(error))
+                    continue
                 for fight in fights:
                     self.fights.append(fight)
-                    if not fight.passes():
+                    if not fight.judged():
+                        self.unjudged.append(fight.problem())
+                    elif not fight.passes():
                         found.append(self.finding(
                             "ratio", mode.name, change, [fight.net], list(fight.writers + fight.holders),
                             f"{fight.kind} {fight.direction} ratio {fight.ratio:.3f} at {fight.point}, "
@@ -245,10 +264,13 @@ class Checker:
                     continue
                 if self.level_path(net, level, links["p" if high else "n"], solution.sources) is None:
                     nets, through = path
+                    weak = "n" if high else "p"
+                    if any(device.gate in device.diffusion() for device in self.graph.devices
+                           if device.name in through and device.kind != weak):
+                        weak += " and diode-connected"
                     found.append(self.finding(
                         "weak level", mode.name, label, nets, through + names,
-                        f"{net} {'1' if high else '0'} only through {'n' if high else 'p'} devices, "
-                        f"gates {', '.join(names)}"))
+                        f"{net} {'1' if high else '0'} only through {weak} devices, gates {', '.join(names)}"))
                     continue
 
             # A 1 below the source of the PMOS that it gates leaves that PMOS on
@@ -266,10 +288,14 @@ class Checker:
 
     @staticmethod
     def channel_links(conducting):
-        """Neighbours of each net through conducting devices: through any device (None) and by type."""
+        """Neighbours of each net through conducting devices: through any device (None) and by type.
+
+        A diode-connected device stops a threshold short of the level on its far side, so it gives
+        no strong level of its type and stands only among the links of any type."""
         links = {None: {}, "n": {}, "p": {}}
         for device in conducting:
-            for key in (None, device.kind):
+            diode = device.gate in device.diffusion()
+            for key in (None,) if diode else (None, device.kind):
                 links[key].setdefault(device.drain, []).append((device.source, device.name))
                 links[key].setdefault(device.source, []).append((device.drain, device.name))
         return links

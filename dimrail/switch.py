@@ -19,6 +19,10 @@ class Undecided(Exception):
     pass
 
 
+class Oscillation(Undecided):
+    pass
+
+
 @dataclass
 class Solution:
     values: dict
@@ -27,6 +31,7 @@ class Solution:
     mids: frozenset
     seeds: dict = field(default_factory=dict)
     guesses: dict = field(default_factory=dict)
+    fights: tuple = ()
 
     def conducting(self):
         return [device for device, state in self.edges.items() if state == ON]
@@ -44,6 +49,7 @@ class SwitchGraph:
 
     def __init__(self, circuit, supplies, inputs):
         self.circuit = circuit
+        self.nominal = dict(supplies)
         self.supplies = set(supplies)
         self.devices = list(circuit.transistors)
         self.nets = sorted(circuit.nets())
@@ -79,12 +85,16 @@ class SwitchGraph:
         return {net: frozenset(by_group.get(id(group), ())) for net, group in self.groups.items()}
 
     def _held(self, net, sources):
-        """Level of a net that every channel, on or off, leads only to supplies at one voltage.
+        """Level of a net that every channel, on or off, leads only to supplies at one voltage, one
+        of them switched off in the mode.
 
         Leakage holds such a net at that voltage, as in a core inverter whose VDD and VSS are
-        both at 0 V, so it is not floating. A net that an input can reach gets no such level."""
+        both at 0 V, so it is not floating. An off channel to a powered rail is no path, so a net
+        with only that floats. A net that an input can reach gets no such level."""
         reached = self.group_supplies.get(net, frozenset())
         if not reached or not reached <= self.supplies:
+            return None
+        if not any(self.nominal[supply] > EPSILON and sources.get(supply, 0.0) < EPSILON for supply in reached):
             return None
         levels = {round(sources[supply], 6) for supply in reached if supply in sources}
         return float(levels.pop()) if len(levels) == 1 else None
@@ -145,7 +155,7 @@ class SwitchGraph:
             if updated == values:
                 return Solution(values, edges, dict(sources), frozenset(mids), dict(seeds), dict(guesses))
             values = updated
-        raise Undecided(f"{self.circuit.name}: no fixed point after {limit} passes")
+        raise Oscillation(f"{self.circuit.name}: no fixed point after {limit} passes")
 
     def _gate(self, net, sources, values, seeds, guesses):
         if net in sources:
@@ -200,6 +210,8 @@ class SwitchGraph:
         pull it up, so each conducts when the other terminal sits at the level it pulls to."""
         other = device.source if device.gate == device.drain else device.drain
         level = sources.get(other, values.get(other))
+        if level == MID:
+            return ON
         if not isinstance(level, float):
             return MAYBE
         if device.kind == "n":
@@ -232,21 +244,35 @@ class SwitchGraph:
     # Find every consistent fixed point of a state
 
     def solve(self, sources, mids=frozenset()):
+        """Every stored state of an input assignment, and every fight that no stored state ends.
+
+        A branch that never settles is dropped. Only when every branch oscillates is the state
+        undecided, as in a ring oscillator."""
         sources = {net: float(volts) for net, volts in sources.items()}
         choices = [self.levels(net, sources) for net in self.seed_nets]
-        found = {}
+        found, fought, oscillations = {}, {}, []
         for combination in itertools.product(*choices):
             seeds = dict(zip(self.seed_nets, combination))
-            for solution in self._branch(sources, mids, seeds, {}):
-                if self._consistent(solution):
+            for solution in self._branch(sources, mids, seeds, {}, oscillations):
+                verdict = self._consistent(solution)
+                if verdict is True:
                     found.setdefault(solution.key(), solution)
-        if not found:
+                elif verdict:
+                    solution.fights = verdict
+                    fought.setdefault(solution.key(), solution)
+        if not found and not fought:
+            if oscillations:
+                raise Undecided(oscillations[0])
             state = ", ".join(f"{net}={volts:g}" for net, volts in sorted(sources.items()))
             raise Undecided(f"{self.circuit.name}: no consistent state with {state}")
-        return list(found.values())
+        return list(found.values()) + [solution for key, solution in fought.items() if key not in found]
 
-    def _branch(self, sources, mids, seeds, guesses):
-        solution = self.settle(sources, mids, seeds, guesses)
+    def _branch(self, sources, mids, seeds, guesses, oscillations):
+        try:
+            solution = self.settle(sources, mids, seeds, guesses)
+        except Oscillation as error:
+            oscillations.append(str(error))
+            return []
         unsure = [device for device, state in solution.edges.items() if state == MAYBE]
         if not unsure:
             return [solution]
@@ -261,20 +287,46 @@ class SwitchGraph:
             raise Undecided(f"{self.circuit.name}: devices {names} stay undecided")
         results = []
         for combination in itertools.product(*(self.levels(net, sources) for net in open_nets)):
-            results.extend(self._branch(sources, mids, seeds, dict(guesses, **dict(zip(open_nets, combination)))))
+            results.extend(self._branch(sources, mids, seeds, dict(guesses, **dict(zip(open_nets, combination))),
+                                        oscillations))
         return results
 
     def _consistent(self, solution):
-        # A fight on a loop net is a transient, so it is never a stored state
-        if any(solution.values.get(net) == FIGHT for net in self.loop_nets):
-            return False
+        """True for a stored state, the fought loop nets for a lasting fight, False otherwise.
+
+        A fight on a loop net is a transient of a write when letting its writer win flips the loop,
+        so it is never a stored state. It lasts when the loop net, taken at its writer's level,
+        still fights: the holder is then gated by something that the write does not reach. The
+        writer is the side that reaches the net through devices gated by no loop net."""
+        fights = tuple(sorted(net for net in self.loop_nets if solution.values.get(net) == FIGHT))
+        for net in fights:
+            charge = solution.guesses.get(net, solution.seeds.get(net))
+            writers = self._writer_levels(solution, net)
+            if not writers or (len(writers) == 1 and not same(charge, next(iter(writers)))):
+                return False
         for net, seed in solution.seeds.items():
             value = solution.values.get(net)
             if value == FLOAT and same(solution.guesses.get(net, seed), seed):
                 continue
-            if not same(value, seed):
-                return False
-        return True
+            if net in fights or same(value, seed):
+                continue
+            return False
+        return fights or True
+
+    def _writer_levels(self, solution, net):
+        """Levels of the sources that reach a net through conducting devices gated by no loop net."""
+        levels, seen, frontier = set(), {net}, [net]
+        for current in frontier:
+            for device in solution.conducting():
+                if device.gate in self.loop_nets or current not in device.diffusion():
+                    continue
+                other = device.source if current == device.drain else device.drain
+                if other in solution.sources:
+                    levels.add(round(solution.sources[other], 6))
+                elif other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+        return levels
 
     # Paths for the report
 

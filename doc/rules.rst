@@ -3,7 +3,9 @@ Dimrail rules
 
 Dimrail checks a cell at switch level in every input state of every supply mode that its intent declares. It reads the netlist that the kit's KLayout LVS deck extracts from the layout, so it sees the cell as drawn. Each transistor is a switch between its source and drain. An NMOS conducts when its gate is above 0 V, and a PMOS when its gate is below the voltage of its body. The sources are the supplies at the mode's voltages and the input pins, each driven at 0 V or at the voltage of its own domain supply.
 
-Nets are evaluated to a fixed point. A net joined through conducting switches to sources at one voltage takes that voltage. Joined to sources at different voltages it is a fight, and joined to none it floats. A net whose every switch, on or off, leads only to supplies at one voltage is held there by leakage, which is how a core inverter behaves with VDD and VSS both at 0 V. Nets on feedback loops are seeded with each level they can take, and only the consistent fixed points are kept as stored states. A fight on a loop net is a transient of a write and is never kept. A MOS with its gate on one of its own diffusion terminals, as in the kit's tie cells, conducts one way only.
+Nets are evaluated to a fixed point. A net joined through conducting switches to sources at one voltage takes that voltage. Joined to sources at different voltages it is a fight, and joined to none it floats. An off switch is no path to a rail. Only where every switch of a net, on or off, leads to supplies at one voltage and one of them is switched off in the mode is the net held there by leakage, which is how a core inverter behaves with VDD and VSS both at 0 V. A MOS with its gate on one of its own diffusion terminals, as in the kit's tie cells, conducts one way only.
+
+Nets on feedback loops are seeded with each level they can take, and the consistent fixed points are kept as stored states. A fight on a loop net is usually a transient of a write: once the writer wins, the loop flips and the fight ends, so it is not kept. The writer is the side that reaches the net through switches that no loop net gates. When the net, taken at its writer's level, still fights, the loop cannot follow the write and the fight lasts. Such a state is kept, and the static-path rule reports it with its path. A branch of the evaluation that never settles is dropped. Only when every branch of a state oscillates, as in a ring oscillator, is the state undecided and the cell refused.
 
 An input that the mode declares floating is taken as mid-rail in the static-path rule, so every switch it gates conducts. In the floating rule it takes both levels. A net that floats keeps its charge, and the rules try it at each level it can take.
 
@@ -21,7 +23,7 @@ An input that the mode declares floating is taken as mid-rail in the static-path
    * - weak level
      - In some state, a net that gates a PMOS is at 1 but reaches its source only through paths that hold an NMOS, or a net that gates an NMOS is at 0 and reaches its source only through paths that hold a PMOS. A restorer that conducts in that state gives a path of the strong type and clears the finding. A net at 1, an input pin included, also fires when it is below the level that the PMOS it gates has on its source or drain. The report gives the net, the path to its source and the gated devices.
    * - ratio
-     - A write against a stored holder has a writer-to-holder strength ratio below the margin of its fight type and direction, at its worst cold point.
+     - A write against a stored holder has a writer-to-holder strength ratio below the margin of its fight type and direction, at its worst cold point. A fight of no known type, or of a type and direction without a margin, is never judged. It is reported by name after the other rules, and the check ends with exit status 2.
 
 Ratio
 -----
@@ -47,6 +49,8 @@ The ratio rule judges the fights that the switch level takes as won. From each s
      - the writer comes from an input pin
      - a write through a transmission gate into a latch
 
+A holder whose feedback matches none of these rows has no type. Its fight is listed with the kind ``unknown`` and the verdict ``NOT JUDGED``, and the error names the net, the state change, the writers and the holders.
+
 The strength of a device is its W/L times the unit current of its class from ``dimrail/data/unit_currents.csv``, taken with the gate at the supply that drives it and the drain at half of the supply that the fight is at. Devices in series add as resistances and devices in parallel as conductances, and the network is solved as such. An input pin that writes is driven through the weakest x1 stack of sg13g2_stdcell for its edge: the four series PMOS of sg13g2_nor4_1 for a rising write and the four series NMOS of sg13g2_nand4_1 for a falling one, with their sizes read from the kit's CDL. The ratio of writer to holder strength is computed at ss_cold, sf_cold and fs_cold (every process at -40 C with VDD at 1.08 V and VDDH at 3.6 V), and the lowest one is judged against the margin of its type and direction in ``dimrail/data/margins.toml``. The report gives every fight with its ratio, cold point and margin, whether it passes or not.
 
 ``python -m dimrail.unit_currents`` rewrites the unit-current table. The margins come from the ratio margin study in doc/studies/ratio_margin.rst.
@@ -56,11 +60,38 @@ Intent
 
 A di\_ cell's ``cells/CELL/intent.toml`` gives its supplies with their nominal voltages, each pin's direction and domain, and its supply modes. A mode gives every supply a voltage, and may hold inputs at a level (``held = {EN = 0}``) and declare inputs that float (``floating = ["A"]``). A cell with no mode has one, named normal, with every supply at its nominal voltage. A kit cell gets VDD at 1.2 V, VSS at 0 V, and the pin directions of the kit's LEF.
 
+Supplies are known by their role, never by their name. The role comes from the nominal voltage in the intent: 0 V is ground, the lowest voltage above it is the core supply, and any higher one is an I/O supply. A cell whose supplies are called vdd, iovdd and vss (as in sg13g2_io) is therefore checked and judged exactly as one with VDD, VDDH and VSS.
+
+Netlists
+--------
+
+``dimrail check`` reads three kinds of netlist, and gives the same findings on each for every di\_ cell (``tests/test_dimrail_cli.py``, ``test_built_cell``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - written by
+     - how it is read
+   * - ``CELL_extracted.cir``
+     - the kit's KLayout LVS deck, which ``dimrail check CELL.gds`` runs
+     - MOS devices as M lines; tap resistors (ntap1, ptap1), written with no value, join the well or substrate net to its supply
+   * - ``build/extracted/CELL.spice``
+     - ``signoff extract`` (Magic)
+     - devices as subcircuit calls (X0 d g s b sg13_lv_nmos); wiring capacitance is left out
+   * - ``cells/CELL/CELL.cdl``
+     - hand-written schematic, or the kit's CDL
+     - child subcircuits are flattened into the cell, with the CDL slash and the multiplier m
+
+Pin names are matched in any case, because the SPICE reader writes names in upper case and the kit's libraries spell their pins in either case. The kit's deck names a net after every label on it, those of child cells included (``ngate|o``). Such a net takes the name of the one intent pin among its labels. A pin that no net carries is reported as missing. Two signal pins on one net, or one pin on two nets, stop the check. Two supplies on one net are the domain finding above.
+
+Capacitors never conduct and are left out. Diodes never conduct but keep their nets. A device class that Dimrail does not know, such as a poly resistor or a bipolar transistor, stops the check. A line that cannot be read stops it with the file and line.
+
 Limits
 ------
 
 The body of a PMOS bounds the level of its gate at which it conducts. A PMOS whose well sits above its own source supply is therefore taken as conducting with its gate at its source's level. This only arises in a cell that already breaks the domain rule, where it adds a false static path. The case stands in ``tests/test_dimrail_rules.py`` as a listed miss and in signoff/pending.
 
-A 1 below a PMOS's source also turns that PMOS on at switch level, so the static-path rule usually reports the same state. The weak-level rule names the gate that causes it. A diode-connected device, as in a tie cell, is not taken as gated by its own diffusion net.
+A 1 below a PMOS's source also turns that PMOS on at switch level, so the static-path rule usually reports the same state. The weak-level rule names the gate that causes it. A diode-connected device, as in a tie cell, is not taken as gated by its own diffusion net. It stops a threshold short of the level on its far side, so the weak-level rule never counts it as a strong path.
 
 Switch levels know no threshold or strength. A core inverter at 0.1 V still switches, and a ratioed write is taken to win. Strength is the ratio rule's task.

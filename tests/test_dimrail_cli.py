@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,6 +59,14 @@ EXIT_CODES = [
     ("tgate_inverter", None, CLEAN),
     ("pmos_pass_inverter", None, FIRED),
     ("core_one_hv_pmos", None, FIRED),
+    ("lsup_pullup_removed", None, FIRED),
+    ("lsup_pair_nmos", None, FIRED),
+    ("lsup_pair_gate_a", None, FIRED),
+    ("tap_no_value", None, CLEAN),
+    ("magic_inverter", None, CLEAN),
+    ("cdl_hierarchy", None, CLEAN),
+    ("lowercase_pins", None, CLEAN),
+    ("renamed_supplies", None, CLEAN),
 ]
 SUMMARY = {CLEAN: "1 cells: 1 clean, 0 with findings, 0 not checked",
            FIRED: "1 cells: 0 clean, 1 with findings, 0 not checked"}
@@ -99,6 +108,9 @@ REFUSED = [
     ("mode_missing_supply", "must give a voltage to each of"),
     ("mode_holds_output", "holds Y, which is no input"),
     ("ring_oscillator", "ring_oscillator: no fixed point"),
+    ("tap_one_net", "tap_one_net.cir, line 5"),
+    ("magic_three_terminals", "magic_three_terminals.cir, line 3"),
+    ("child_label_missing", "pins pgate of the intent are not in the netlist"),
 ]
 
 
@@ -108,6 +120,19 @@ def test_refused_case(tmp_path, case, message):
     result = dimrail(*case_arguments(case), cwd=tmp_path)
     assert result.returncode == FAILED
     assert message in result.stdout
+
+
+def test_unjudged_fight_after_findings(tmp_path):
+    print("checking that a fight of no known type stops the check only after the other rules")
+    report = tmp_path / "report.json"
+    result = dimrail(*case_arguments("iso_lo_pass_from_y"), "--json", report, cwd=tmp_path)
+    assert result.returncode == FAILED
+    lines = result.stdout.splitlines()
+    assert lines[1].startswith("iso_lo_pass_from_y  weak level  normal  A=0 ISO_N=1")
+    assert any(line.endswith("unknown fall  ratio 1.000 at ss_cold  margin none  NOT JUDGED") for line in lines)
+    assert "matches no fight type of the ratio margin study" in lines[-2]
+    cell = json.loads(report.read_text())["cells"][0]
+    assert (cell["status"], [finding["rule"] for finding in cell["findings"]]) == ("error", ["weak level"])
 
 
 @pytest.mark.parametrize("case", ["inverter", "nmos_pass_inverter"])
@@ -194,13 +219,66 @@ def test_kit_cell(kit_netlists, tmp_path, cell, codes):
     assert result.returncode in codes
 
 
-# Check freshly built di_ cells
+# Check freshly built di_ cells, from the kit deck's extraction, signoff's extraction and the CDL
+
+def judged(report):
+    cell = json.loads(report.read_text())["cells"][0]
+    findings = sorted((finding["rule"], finding["mode"], finding["state"]) for finding in cell["findings"])
+    # Leave out the stored levels, which name the seeded net of each netlist
+    fights = sorted((fight["mode"], re.sub(r" \[.*\]", "", fight["change"]), fight["kind"], fight["direction"],
+                     fight["point"], round(fight["ratio"], 3)) for fight in cell["fights"])
+    return cell["status"], findings, fights
+
 
 @pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1", "di_lsdn_x1", "di_iso_latch_x1"])
 def test_built_cell(tmp_path, cell):
     print(f"building {cell} into {tmp_path}")
     gds = build(cell, tmp_path / "gds", tmp_path / "magic")
     print(f"checking {gds.name}")
-    result = dimrail(gds, "--run", tmp_path / "dimrail", cwd=tmp_path)
+    result = dimrail(gds, "--run", tmp_path / "dimrail", "--json", tmp_path / "kit.json", cwd=tmp_path)
     assert result.returncode == CLEAN
     assert result.stdout.splitlines()[-1] == SUMMARY[CLEAN]
+
+    # Read the same cell from signoff's extraction and from its schematic
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert extracted.is_file(), f"{extracted} is missing; run make first"
+    reports = {"kit": judged(tmp_path / "kit.json")}
+    for name, netlist in (("signoff", extracted), ("cdl", ROOT / "cells" / cell / f"{cell}.cdl")):
+        result = dimrail("--netlist", netlist, "--cell", cell, "--json", tmp_path / f"{name}.json", cwd=tmp_path)
+        assert result.returncode == CLEAN
+        reports[name] = judged(tmp_path / f"{name}.json")
+    print(f"  {reports['kit']}")
+    assert reports["signoff"] == reports["kit"] == reports["cdl"]
+
+
+def test_child_labels_in_gds(tmp_path):
+    # Put di_lsdn_x1 inside a parent that labels its A and Y pins IN and OUT, and leave out the
+    # OUT label in a second parent. The kit deck names each net by both labels.
+    print("building di_lsdn_x1 inside a parent with labels of its own")
+    import klayout.db as db
+    from layout.layers import METAL1_TEXT
+
+    child = build("di_lsdn_x1", tmp_path / "gds", tmp_path / "magic")
+    intent = (ROOT / "cells" / "di_lsdn_x1" / "intent.toml").read_text()
+    intent = intent.replace("[pins.A]", "[pins.IN]").replace("[pins.Y]", "[pins.OUT]").replace('"A"', '"IN"')
+    results = {}
+    for name, labels in (("lsdn_parent", {"A": "IN", "Y": "OUT"}), ("lsdn_parent_missing", {"A": "IN"})):
+        layout = db.Layout()
+        layout.read(str(child))
+        parent = layout.create_cell(name)
+        parent.insert(db.CellInstArray(layout.cell("di_lsdn_x1").cell_index(), db.Trans()))
+        layer = layout.layer(*METAL1_TEXT)
+        for shape in layout.cell("di_lsdn_x1").shapes(layer).each():
+            text = shape.text
+            parent.shapes(layer).insert(db.Text(labels.get(text.string, text.string), text.trans))
+        gds = tmp_path / f"{name}.gds"
+        layout.write(str(gds), db.SaveLayoutOptions())
+        (tmp_path / f"{name}.toml").write_text(intent.replace('cell = "di_lsdn_x1"', f'cell = "{name}"'))
+        results[name] = dimrail(gds, "--cell", name, "--intent", tmp_path / f"{name}.toml", "--run",
+                                tmp_path / "run", cwd=tmp_path)
+
+    netlist = next((tmp_path / "run" / "lsdn_parent").glob("*.cir")).read_text()
+    assert "A|IN" in netlist.replace("IN|A", "A|IN")
+    assert results["lsdn_parent"].returncode == CLEAN
+    assert results["lsdn_parent_missing"].returncode == FAILED
+    assert "pins OUT of the intent are not in the netlist" in results["lsdn_parent_missing"].stdout

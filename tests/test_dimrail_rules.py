@@ -79,6 +79,27 @@ EXPECTED = [
     ("core_one_hv_pmos_reversed", None, {STATIC, WEAK}),
     ("hv_inverter_a3v30", None, set()),
     ("hv_inverter_a3v25", None, {STATIC, WEAK}),
+
+    # Edits of the kit deck's extraction of the di_ cells. Without its pull-up the output floats,
+    # a pair device made NMOS leaves XB in a lasting fight with A = 0 (and X too with A = 1), and a
+    # pair gate on A fights the pull-down with A = 1. A pass NMOS gated from inside the cell makes
+    # fights that the ratio rule cannot judge; the rules that can report are checked here.
+    ("lsup_extracted", None, set()),
+    ("lsup_pullup_removed", None, {FLOATING}),
+    ("lsdn_pullup_removed", None, {FLOATING}),
+    ("lsup_pair_nmos", None, {STATIC, FLOATING}),
+    ("lsup_pair_gate_a", None, {STATIC, WEAK}),
+    ("iso_lo_pass_from_y", None, {WEAK}),
+    ("iso_lo_pass_from_xb", None, {STATIC}),
+    ("iso_lo_pass_from_x", None, {WEAK}),
+
+    # Netlists as the kit's deck, Magic and the kit's CDL write them
+    ("tap_no_value", None, set()),
+    ("magic_inverter", None, set()),
+    ("cdl_hierarchy", None, set()),
+    ("lowercase_pins", None, set()),
+    ("child_labels", None, {FLOATING}),
+    ("renamed_supplies", None, set()),
 ]
 
 # Figure that each case gives for the rule
@@ -94,6 +115,8 @@ FIGURES = [
     ("core_one_hv_pmos", WEAK, "X 1 at 1.2 V gates P_H with its source at 3.3 V"),
     ("core_one_hv_pmos_reversed", WEAK, "X 1 at 1.2 V gates P_H with its source at 3.3 V"),
     ("hv_inverter_a3v25", WEAK, "A 1 at 3.25 V gates P_H with its source at 3.3 V"),
+    ("lsup_pair_nmos", STATIC, "VDDH 3.3 V to VSS 0 V"),
+    ("iso_lo_pass_from_x", WEAK, "$6 0 only through p and diode-connected devices, gates $5"),
 ]
 
 
@@ -122,10 +145,13 @@ def judge(key, observed, expected):
     assert observed == misses[0].reported, f"{key} fails in a new way"
 
 
-def check(case, mode=None):
+def checker(case):
     circuit = read_netlist(CASES / f"{case}.cir", case)
-    intent = read_intent(case, CASES / f"{case}.toml")
-    findings = Checker(circuit, intent).run([mode] if mode else None)
+    return Checker(circuit, read_intent(case, CASES / f"{case}.toml"))
+
+
+def check(case, mode=None):
+    findings = checker(case).run([mode] if mode else None)
     for finding in findings:
         print("  " + "  ".join(finding.row()))
     return findings
@@ -256,6 +282,115 @@ def test_weak_zero_report():
         ("A=0", ("X", "A"), ("P_PASS", "N"), "X 0 only through p devices, gates N")]
 
 
+# Check what the edits of the di_ cells report
+
+@pytest.mark.parametrize("case", ["lsup_pullup_removed", "lsdn_pullup_removed"])
+def test_output_pullup_removed(case):
+    print(f"checking that Y of {case} floats where it should be 1")
+    findings = check(case)
+    assert [(finding.state, finding.nets, finding.figure) for finding in findings] == [
+        ("A=1", ("Y",), "output pin")]
+
+
+def test_pair_device_made_nmos():
+    print("checking the fight that lasts with A = 0 once a cross-coupled PMOS is an NMOS")
+    findings = only(check("lsup_pair_nmos"), STATIC)
+    assert {(finding.state, finding.nets, finding.devices) for finding in findings} == {
+        ("A=0 [$3=0]", ("VDDH", "$6", "VSS"), ("$7", "$3")),
+        ("A=1", ("VDDH", "$3", "VSS"), ("$6", "$2"))}
+
+
+def test_pair_gate_on_input():
+    print("checking the fight with A = 1 once a cross-coupled PMOS is gated by A")
+    findings = only(check("lsup_pair_gate_a"), STATIC)
+    assert [(finding.state, finding.nets, finding.devices, finding.figure) for finding in findings] == [
+        ("A=1", ("VDDH", "$3", "VSS"), ("$6", "$2"), "VDDH 3.3 V to VSS 0 V")]
+
+
+def test_unknown_fight_is_named():
+    print("checking that a fight of no known type is named and never judged")
+    rules = checker("iso_lo_pass_from_y")
+    findings = rules.run()
+    print(f"  unjudged: {rules.unjudged}")
+    assert {finding.rule for finding in findings} == {WEAK}
+    assert [fight.kind for fight in rules.fights] == [None]
+    assert rules.unjudged == ["the fight on $6 at A=1 ISO_N=1, ISO_N falls (mode normal; writers $4; holders $3) "
+                              "matches no fight type of the ratio margin study"]
+
+
+def test_unsettled_write_is_unjudged():
+    print("checking that a write that never settles is left unjudged after the static path")
+    rules = checker("iso_lo_pass_from_xb")
+    findings = rules.run()
+    assert [(finding.rule, finding.state) for finding in findings] == [(STATIC, "A=1 ISO_N=0")]
+    assert len(rules.unjudged) == 1 and "does not settle" in rules.unjudged[0]
+
+
+def test_lasting_fight_needs_its_writer():
+    # With X stored at 0 and A = 0, XB fights between its pull-down and the pair PMOS. In the drawn
+    # cell the pull-down flips X, so the fight is a write; in the edited cell X cannot follow.
+    print("checking that the drawn cell keeps no fight as a stored state")
+    for case, fought in (("lsup_extracted", []), ("lsup_pair_nmos", [("$6",), ("$3",)])):
+        rules = checker(case)
+        states = list(rules.solutions(rules.modes[0], floating_levels=False))
+        print(f"  {case}: {[(label, solution.fights) for label, solution in states]}")
+        assert [solution.fights for _, solution in states if solution.fights] == fought
+
+
+# Check the readers of kit, Magic and CDL netlists
+
+def test_tap_without_value():
+    print("reading a tap written with no value")
+    circuit = read_netlist(CASES / "tap_no_value.cir", "tap_no_value")
+    assert circuit.aliases == {"$1": "VSS"}
+    assert {device.name: device.bulk for device in circuit.transistors} == {"$1": "VSS", "$2": "VDD"}
+
+
+def test_magic_devices():
+    print("reading Magic's device calls and wiring capacitance")
+    circuit = read_netlist(CASES / "magic_inverter.cir", "magic_inverter")
+    assert sorted((device.model, device.drain, device.gate, device.source, device.w, device.l)
+                  for device in circuit.transistors) == [
+        ("sg13_lv_nmos", "Y", "A", "VSS", 0.5, 0.13), ("sg13_lv_pmos", "Y", "A", "VDD", 0.75, 0.13)]
+    assert circuit.diodes == []
+
+
+def test_cdl_hierarchy():
+    print("flattening a CDL buffer of two inverter instances")
+    circuit = read_netlist(CASES / "cdl_hierarchy.cir", "cdl_hierarchy")
+    assert sorted((device.name, device.drain, device.gate, device.bulk, device.w)
+                  for device in circuit.transistors) == [
+        ("I0.N0", "NET1", "A", "VSS", 1.0), ("I0.P0", "NET1", "A", "VDD", 0.75),
+        ("I1.N0", "Y", "NET1", "VSS", 1.0), ("I1.P0", "Y", "NET1", "VDD", 0.75)]
+
+
+def test_lowercase_pins():
+    print("matching lower-case intent pins to the netlist")
+    rules = checker("lowercase_pins")
+    assert rules.circuit.pins == ("i", "o", "vdd", "vss")
+    assert rules.run() == []
+
+
+def test_child_labels():
+    print("naming nets that child labels join by the parent's pins")
+    rules = checker("child_labels")
+    assert sorted(rules.circuit.pins) == ["core", "ngate", "pgate", "vdd", "vss"]
+    assert [(finding.state, finding.nets) for finding in rules.run()] == [("core=0", ("pgate",))]
+
+
+def test_renamed_supplies():
+    print("judging the DCVSL fights of di_lsup_x1 with its supplies named vdd and iovdd")
+    fights = {}
+    for case in ("lsup_extracted", "renamed_supplies"):
+        rules = checker(case)
+        assert rules.run() == []
+        fights[case] = sorted((fight.net, fight.kind, fight.direction, fight.point, round(fight.ratio, 6))
+                              for fight in rules.fights)
+        print(f"  {case}: {fights[case]}")
+    assert fights["renamed_supplies"] == fights["lsup_extracted"]
+    assert len(fights["lsup_extracted"]) == 2
+
+
 # Check diodes and taps in the reader
 
 def test_diodes_and_taps():
@@ -307,6 +442,9 @@ BAD_NETLISTS = [
     ("rppd_load", "rppd_load", "class rppd, which Dimrail does not know"),
     ("misnamed", "misnamed", "holds no subcircuit misnamed"),
     ("inverter", "inverter_x2", "holds no subcircuit inverter_x2"),
+    ("tap_one_net", "tap_one_net", "tap PTAP1 needs two nets before its name in .*tap_one_net.cir, line 5"),
+    ("magic_three_terminals", "magic_three_terminals",
+     "SG13_LV_NMOS 0 has 3 terminals, not 4 in .*magic_three_terminals.cir, line 3"),
 ]
 
 
@@ -335,6 +473,17 @@ def test_intent_pin_not_in_netlist():
     circuit = read_netlist(CASES / "pin_missing.cir", "pin_missing")
     with pytest.raises(CheckError, match="pins EN of the intent are not in the netlist"):
         Checker(circuit, read_intent("pin_missing", CASES / "pin_missing.toml"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("signal_pins_joined", "pins A, B are one net in the layout"),
+    ("pin_two_nets", r"pin Y is on 2 nets \(Y, Y\|O\)"),
+    ("child_label_missing", "pins pgate of the intent are not in the netlist"),
+])
+def test_pins_refused(case, message):
+    print(f"checking the pins of {case}")
+    with pytest.raises(CheckError, match=message):
+        checker(case)
 
 
 def test_unknown_mode():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from dimrail.intent import read_intent  # noqa: E402
 from dimrail.netlist import read_netlist  # noqa: E402
 from dimrail.ratio import RatioError, RatioModel, read_margins  # noqa: E402
-from dimrail.rules import CheckError, Checker  # noqa: E402
+from dimrail.rules import Checker  # noqa: E402
 from dimrail.unit_currents import TABLE, read_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ratio"
@@ -181,8 +181,12 @@ def test_garbled_margins(tmp_path, text, message):
 
 def test_fight_without_margin(tmp_path):
     print("judging a keeper with no keeper margin")
-    with pytest.raises(CheckError, match="no margin for a keeper write"):
-        check("keeper", model(tmp_path, {"dcvsl.fall": 0.5}))
+    circuit = read_netlist(CASES / "keeper.cir", "keeper")
+    checker = Checker(circuit, read_intent("keeper", CASES / "keeper.toml"), model(tmp_path, {"dcvsl.fall": 0.5}))
+    assert checker.run() == []
+    print(f"  unjudged: {checker.unjudged}")
+    assert checker.unjudged and all("no margin for a keeper write" in text for text in checker.unjudged)
+    assert not any(fight.judged() for fight in checker.fights)
 
 
 def test_cli_exits_2_without_kit_stack(tmp_path):

@@ -1,0 +1,7 @@
+* di_lsdn_x1 without its output PMOS
+* Kit deck extraction of di_lsdn_x1 with the lv PMOS from VDD to Y deleted
+.SUBCKT lsdn_pullup_removed VSS VDD Y A
+M$1 VSS \$4 Y VSS sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p PS=2.16u PD=2.16u rfmode=0
+M$2 VSS A \$4 VSS sg13_hv_nmos L=0.45u W=0.5u AS=0.17p AD=0.17p PS=1.68u PD=1.68u rfmode=0
+M$4 VDD A \$4 VDD sg13_hv_pmos L=0.45u W=1u AS=0.34p AD=0.34p PS=2.68u PD=2.68u rfmode=0
+.ENDS lsdn_pullup_removed

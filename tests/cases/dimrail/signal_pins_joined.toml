@@ -1,0 +1,26 @@
+# NAND2
+cell = "signal_pins_joined"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.B]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"

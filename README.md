@@ -21,11 +21,11 @@ Dimrail extracts a cell with the kit's KLayout LVS deck (`run_lvs.py --net_only`
 
 | command | what it does |
 |---|---|
-| `.venv/bin/dimrail check CELL.gds` | checks one cell; `--cell`, `--intent`, `--mode` and `--json` narrow or record it, and `--netlist` reads an extracted netlist in place of the GDS |
+| `.venv/bin/dimrail check CELL.gds` | checks one cell; `--cell`, `--intent`, `--mode` and `--json` narrow or record it, and `--netlist` reads a netlist in place of the GDS: the kit deck's extraction, the one that `signoff extract` writes, or a CDL schematic, so that a schematic can be checked before its layout exists |
 | `.venv/bin/dimrail lib` | checks every di_ cell in build/gds and writes build/dimrail/lib.json |
 | `.venv/bin/dimrail kit` | checks every sg13g2_stdcell cell and writes build/dimrail/kit.json; the findings are explained in doc/findings_sg13g2_stdcell.rst |
 
-The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, a state with no consistent solution, or ratio data that cannot be read). The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
+The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, a state in which every branch oscillates, or ratio data that cannot be read). A fight that the ratio rule cannot judge (no known type, no margin, or a write that never settles) also gives 2, after the findings of every other rule are printed. The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
 
 The ratio rule reads two data files. `python -m dimrail.unit_currents` rewrites `dimrail/data/unit_currents.csv`, the unit device currents at the bias of each fight, and a test compares the committed table with a fresh run. `python benches/studies/ratio_margin.py --write` reruns the ratio margin study (about 1,500 ngspice runs, five minutes on 8 cores) and rewrites `dimrail/data/margins.toml`. `python benches/studies/vol.py` reruns the pseudo-NMOS output level study of doc/studies/vol.rst (32 ngspice runs, a few seconds).
 
