@@ -19,7 +19,7 @@ The table gives each finding with its failing case, the fix that went into the p
      - Two up-shifters face each other across a shared VSS rail, one in the flipped row below. Their islands at 0.05 to 1.59 um and -1.59 to -0.05 um are 0.10 um apart. The DRC deck takes NWell nets from geometry, so the two islands are different nets and NW.b1 (1.8 um) fails. No island position in the 1.54 um window suits both this case and a kit cell below. All three reviewers found it.
      - High
      - The VDDH Metal3 strap is centred on the VSS rail line (y = 0), which the row flip leaves in place. A facing cell shares the strap, so facing islands are one net and NW.b (0.62 um) applies. The island bottom moves to 0.31 um, and to 0.39 um with finding 14.
-     - Signoff abutment, which places each cell against itself in every flip, so di_lsup_x1 meets its own copy across the shared VSS rail and strap. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 flipped below itself. The routed block holds shift_0 and shift_1 facing across one VSS line (``tests/test_block.py``), and signoff routed finds no DRC violation and a matching LVS on it.
+     - Signoff abutment, which places each cell against itself in every flip, so di_lsup_x1 meets its own copy across the shared VSS rail and strap. ``tests/test_lsup_array.py`` runs the kit DRC decks on di_lsup_x1 flipped below itself, and on 656 facing pairs of di_lsup_x1 that share a VSS or a VDD line at every site offset, in all four pairings of flips, with and without fill in the neighbouring sites (test_facing_drc). Signoff abutment tries a sample of those offsets only, which is a pending row. The routed block holds shift_0 and shift_1 facing across one VSS line (``tests/test_block.py``), and signoff routed finds no DRC violation and a matching LVS on it.
      - Covered.
    * - 2
      - The kit NWell edges vary. The bottom edge reaches down to 1.595 um in sg13g2_dlhq_1, to 1.615 um near a side in sg13g2_mux4_1 and to 1.65 um in sg13g2_dfrbp_2 and sg13g2_sdfrbp_1. Several cells reach 0.30 um beyond a side. An island at 0.05 um leaves 1.645 um to a dlhq_1 in the row below, and a side bound of 2.03 um leaves 1.737 um to an o21ai_1 neighbour.
@@ -97,7 +97,7 @@ The table gives each finding with its failing case, the fix that went into the p
      - Found after the round by a probe layout of the fixes for 1 to 3. A kit cell facing across VSS has its substrate tap 0.15 um (Activ) and 0.18 um (pSD) past the line. An island at 0.31 um breaks NW.f and a ThickGateOx bottom at 0.40 um breaks TGO.b. The hv PMOS pSD (0.40 um around the gate) falls within pSD.b of the tap's pSD.
      - High
      - Island bottom at 0.39 um and ThickGateOx bottom at 0.43 um, which also meets TGO.e to the mirrored copy. The hv PMOS pSD is extended to the VSS line, where it merges with the facing pSD. P+ active runs from 0.70 to 1.28 um and hv NMOS active from 2.08 to 3.08 um.
-     - ``tests/test_island.py`` (the bounds of the installed kit equal those of the fix, and a TGO.b 10 nm wider than the kit's leaves no room). Signoff abutment. ``tests/test_lsup_array.py`` with sg13g2_dlhq_1 facing di_lsup_x1 across VSS.
+     - ``tests/test_island.py`` (the bounds of the installed kit equal those of the fix, and a TGO.b 10 nm wider than the kit's leaves no room). Signoff abutment. ``tests/test_lsup_array.py`` with sg13g2_dlhq_1 facing di_lsup_x1 across VSS, and with di_lsup_x1 facing its own copy at every offset and flip. The substrate tap cut below the island ends on the site grid, so two facing cuts overlap by whole sites or not at all (``tests/test_island.py``, test_tap_cut_on_grid). With the cut at the island ends, off the grid, the main deck finds Act.b in the mirrored pair eight sites apart (test_cut_at_island_edges_is_caught).
      - Covered.
 
 Cases found while drawing di_lsup_x1

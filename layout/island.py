@@ -13,11 +13,13 @@ TABLE_FILE = DRC / "sg13g2_tech_default.json"
 DECK_FILE = DRC / "sg13g2_maximal.drc"
 GRID = 5
 
-# Rules the island needs. The main deck takes its values from the JSON table, and only the
-# maximal deck states the DigiBnd variants, so those are read from its output descriptions.
+# Rules the island and the pin access need. The main deck takes its values from the JSON table,
+# and only the maximal deck states the DigiBnd variants and the Metal2 endcap of Via1, so those are
+# read from its output descriptions.
 TABLE_RULES = ("NW_b", "NW_b1", "NW_c", "NW_f", "TGO_a", "TGO_b", "TGO_e",
-               "pSD_c", "pSD_d1", "pSD_i1", "pSD_j1", "Act_b")
+               "pSD_c", "pSD_d1", "pSD_i1", "pSD_j1", "Act_b", "V1_a", "V1_c", "V1_c1", "Mn_b", "Mn_c")
 DIGIBND_RULES = ("NW.c1.dig", "NW.d1.dig", "NW.e1.dig")
+DECK_RULES = DIGIBND_RULES + ("M2.c1",)
 
 _OUTPUT = re.compile(r'\.output\("([^"]+)",\s*"([^"]*)"\)')
 _VALUE = re.compile(r"=\s*(-?[0-9.]+)\s*$")
@@ -54,7 +56,7 @@ def read_rules(table=None, deck=None, dbu=0.001):
 
     # Read the DigiBnd rules from the maximal deck
     found = dict(_OUTPUT.findall(_read_text(deck_path, "DRC deck")))
-    for name in DIGIBND_RULES:
+    for name in DECK_RULES:
         if name not in found:
             raise KitError(f"{deck_path}: no rule {name}")
         match = _VALUE.search(found[name])
@@ -131,3 +133,22 @@ def island_bounds(kit, rules):
         raise KitError(f"no room for hv N+ above the island ({kit.um(n_bottom)} to {kit.um(n_top)} um)")
     return Island(bottom, top, side, p_bottom, p_top, oxide_bottom, oxide_top, n_bottom, n_top,
                   oxide_edge, dict(rules))
+
+
+def tap_cut(left, right, kit, width, rules):
+    """Cut in the substrate tap under an island, its ends widened out to the site grid.
+
+    A cell in the row below shares the tap across the VSS line, at any site offset and either
+    way round. With both ends on the site grid, two facing cuts overlap by whole sites or not at
+    all, and a cut end meets a facing tap only at a cell edge, so the hole they leave is never
+    narrower than Act.b."""
+    site = kit.site_width
+    if site < rules["Act_b"]:
+        raise KitError(f"a {kit.um(site)} um site is narrower than Act.b ({kit.um(rules['Act_b'])} um), "
+                       f"so no tap cut on the site grid clears it")
+    start = left // site * site
+    end = -(-right // site) * site
+    if start <= 0 or end >= width:
+        raise KitError(f"the tap cut from {kit.um(left)} to {kit.um(right)} um, widened to the site grid, "
+                       f"leaves no tap at a cell edge ({kit.um(start)} to {kit.um(end)} um in {kit.um(width)} um)")
+    return start, end

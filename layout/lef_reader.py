@@ -38,6 +38,7 @@ class _Macro:
     size_line: int = 0
     site: str = ""
     pins: list = field(default_factory=list)
+    obstructions: list = field(default_factory=list)
 
 
 class _LefReader:
@@ -160,7 +161,7 @@ class _LefReader:
                 pin_name, _ = self.take(inside)
                 macro.pins.append(self.read_pin(pin_name, f"PIN {pin_name} of {inside}"))
             elif word == "OBS":
-                self.read_obs(f"OBS of {inside}")
+                macro.obstructions.extend(self.read_port(f"OBS of {inside}"))
             else:
                 self.statement(inside)
 
@@ -211,13 +212,6 @@ class _LefReader:
                     self.fail(line, "RECT before any LAYER")
                 box = tuple(self.number(value, line, "RECT") for value in values)
                 rects.append(_Rect(layer, box, line))
-
-    def read_obs(self, inside):
-        while True:
-            word, _ = self.take(inside)
-            if word == "END":
-                return
-            self.statement(inside)
 
 
 def read_lef(path):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout.island import (  # noqa: E402
-    DECK_FILE, TABLE_FILE, diagonal, island_bounds, read_rules)
+    DECK_FILE, TABLE_FILE, diagonal, island_bounds, read_rules, tap_cut)
 from layout.kit_bounds import KitError, Worst, read_kit  # noqa: E402
 from layout.build import load_recipe  # noqa: E402
 from layout.cell import CellLayout  # noqa: E402
@@ -189,3 +189,38 @@ def test_lsup_side_bound_limit(kit):
     cell = CellLayout("di_lsup_x1", recipe.SITES, shifted(kit, "nwell_side_reach", 200))
     with pytest.raises(recipe.LayoutError, match="island ends at"):
         recipe.floorplan(cell)
+
+
+# Put the substrate tap cut on the site grid
+
+def test_lsup_tap_cut(kit):
+    recipe = load_recipe("di_lsup_x1")
+    plan = recipe.floorplan(CellLayout("di_lsup_x1", recipe.SITES, kit))
+    print(f"  island x {plan['island'][0]}..{plan['island'][2]}, tap cut {plan['tap_cut']}")
+    assert plan["tap_cut"] == (2880, 8160)
+    assert plan["tap_cut"][0] <= plan["island"][0] and plan["tap_cut"][1] >= plan["island"][2]
+
+
+@pytest.mark.parametrize("left, right, cut", [
+    (2880, 8160, (2880, 8160)),
+    (2885, 8155, (2880, 8160)),
+    (2875, 8165, (2400, 8640)),
+])
+def test_tap_cut_on_grid(kit, rules, left, right, cut):
+    print(f"widening a cut from {left} to {right} nm to the site grid")
+    assert tap_cut(left, right, kit, 21 * kit.site_width, rules) == cut
+
+
+@pytest.mark.parametrize("left, right", [(475, 5000), (5000, 9605), (-10, 5000)])
+def test_tap_cut_leaves_no_edge_tap(kit, rules, left, right):
+    print(f"refusing a cut from {left} to {right} nm that reaches a cell edge on the grid")
+    with pytest.raises(KitError, match="leaves no tap at a cell edge"):
+        tap_cut(left, right, kit, 20 * kit.site_width, rules)
+
+
+def test_tap_cut_site_narrower_than_activ_space(kit, rules):
+    narrow = dataclasses.replace(kit, site_width=rules["Act_b"] - 5)
+    print(f"refusing a tap cut on a {narrow.site_width} nm site")
+    with pytest.raises(KitError, match="narrower than Act.b"):
+        tap_cut(2000, 3000, narrow, 40 * narrow.site_width, rules)
+    tap_cut(2000, 3000, dataclasses.replace(kit, site_width=rules["Act_b"]), 40 * rules["Act_b"], rules)

@@ -26,6 +26,7 @@ from layout.wells import WellError, island_spacing  # noqa: E402
 CELL = "di_lsup_x1"
 TOP = "lsup_array"
 BELOW_CELL = "sg13g2_dlhq_1"
+SITES = 21
 BESIDE_CELL = "sg13g2_slgcp_1"
 
 # Sites from the upright di_lsup_x1 to the dlhq_1 under it: its right well end under the
@@ -221,20 +222,90 @@ def build_array(kit, cell_gds, below, beside, path):
     return Array(Path(path), width, islands[0], below, beside, placements, faced)
 
 
+# Build the array of facing pairs
+
+@dataclass(frozen=True)
+class Pair:
+    shared: str
+    upper_mirrored: bool
+    lower_mirrored: bool
+    filled: bool
+    offset: int
+
+    def name(self):
+        flips = "".join("M" if mirrored else "R" for mirrored in (self.upper_mirrored, self.lower_mirrored))
+        return f"{self.shared} {flips} {'filled' if self.filled else 'bare'} {self.offset:+d}"
+
+
+def facing_pairs(sites):
+    """Every pairing of two cells across a shared rail: both orientations of each, every site
+    offset at which they overlap, with fill in the neighbouring sites and without."""
+    return [Pair(shared, upper, lower, filled, offset)
+            for shared in ("VSS", "VDD") for upper in (False, True) for lower in (False, True)
+            for filled in (False, True) for offset in range(1 - sites, sites)]
+
+
+def build_facing_array(kit, cell_gds, fill, path, pairs):
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell(TOP)
+    cells = {CELL: copy_cell(layout, cell_gds, CELL), fill: copy_cell(layout, kit.gds, fill)}
+    width = merged(layout, cells[CELL], layers.PR_BOUNDARY).bbox().width()
+    fill_width = merged(layout, cells[fill], layers.PR_BOUNDARY).bbox().width()
+    height, site = kit.site_height, kit.site_width
+    sites = width // site
+
+    # Give each pair a tile of its own, far enough from the next that nothing interacts
+    margin, gap = 4 * site, 10 * site
+    reach = (sites - 1) * site + margin
+    tile_width = width + 2 * reach + gap
+    columns = 8
+    placed = []
+    for index, pair in enumerate(pairs):
+        x0 = (index % columns) * tile_width + reach
+        y0 = (index // columns) * 5 * height
+        rows = (0, -1) if pair.shared == "VSS" else (1, 0)
+        lower_left = x0 + pair.offset * site
+        members = [(CELL, x0, rows[0], pair.upper_mirrored), (CELL, lower_left, rows[1], pair.lower_mirrored)]
+
+        # Fill every other site of both rows from a few sites before the pair to a few after
+        if pair.filled:
+            start = min(x0, lower_left) - margin
+            end = max(x0, lower_left) + width + margin
+            for row, left in ((rows[0], x0), (rows[1], lower_left)):
+                for x in range(start, end, fill_width):
+                    if not left <= x < left + width:
+                        members.append((fill, x, row, False))
+        for name, left, row, mirrored in members:
+            trans = placement(left, width if name == CELL else fill_width, height, row, mirrored)
+            trans = db.Trans(0, False, 0, y0) * trans
+            top.insert(db.CellInstArray(cells[name].cell_index(), trans))
+        placed.append((pair, x0, y0))
+
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return placed
+
+
 @pytest.fixture(scope="module")
 def kit():
     return read_kit()
 
 
 @pytest.fixture(scope="module")
-def array(kit, tmp_path_factory):
+def cell_gds(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lsup_cell")
+    print(f"\nbuilding {CELL} into {folder}")
+    return build(CELL, folder / "gds", folder / "run", kit)
+
+
+@pytest.fixture(scope="module")
+def array(kit, cell_gds, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lsup_array")
     worst = kit.worst
     below = worst.nwell_bottom.cell
     beside = next(name for name in worst.nwell_side_reach.cells if name != below)
-
-    print(f"\nbuilding {CELL} into {folder}")
-    cell_gds = build(CELL, folder / "gds", folder / "run", kit)
 
     print(f"placing {CELL} between {beside} on each side, {below} below and above")
     made = build_array(kit, cell_gds, below, beside, folder / f"{TOP}.gds")
@@ -323,6 +394,55 @@ def test_planted_fault_is_reported(array, tmp_path):
              for value in report.markers["NW.b1"] if value.startswith("polygon:")]
     print(f"  NW.b1 markers {', '.join(str(span) for span in spans)}")
     assert any(span.bottom <= bottom + 0.001 and span.top >= top_edge - 0.001 for span in spans)
+
+
+# Face two copies across a shared rail at every offset and flip
+
+# The pair that a review found with an Act.b gap of 0.15 um: the upright cell mirrored, the cell
+# in the flipped row below eight sites to its right, every other site filled
+REVIEW_CASE = Pair("VSS", True, False, True, 8)
+FILL = "sg13g2_fill_1"
+UNSNAPPED_CUT = ROOT / "tests" / "cases" / "layout" / "tap_cut_on_island.patch"
+
+
+@pytest.fixture(scope="module")
+def facing(kit, cell_gds, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lsup_facing")
+    pairs = facing_pairs(SITES)
+    print(f"placing {len(pairs)} facing pairs of {CELL}")
+    path = folder / "facing.gds"
+    build_facing_array(kit, cell_gds, FILL, path, pairs)
+    return path
+
+
+def test_facing_pairs_cover_the_review_case():
+    pairs = facing_pairs(SITES)
+    print(f"{len(pairs)} pairings: 2 shared rails, 4 flips, with and without fill, {2 * SITES - 1} offsets")
+    assert len(pairs) == 2 * 4 * 2 * (2 * SITES - 1)
+    assert REVIEW_CASE in pairs
+
+
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_facing_drc(facing, deck, tmp_path):
+    print(f"running the {deck} deck on {facing.name}")
+    report, seconds = run_deck(DECKS[deck], facing, tmp_path)
+    print(f"  {len(report.rules)} rules checked in {seconds:.1f} s, {sum(report.findings.values())} markers")
+    assert report.findings == Counter(), f"{deck} deck reports {listing(report.findings)}"
+
+
+def test_cut_at_island_edges_is_caught(kit, tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "cells" / CELL, copy / "cells" / CELL)
+    print(f"applying {UNSNAPPED_CUT.name} to a copy of the cell")
+    result = subprocess.run(["patch", "-p1", "-i", str(UNSNAPPED_CUT)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = build(CELL, tmp_path / "gds", tmp_path / "run", kit, cells_dir=copy / "cells")
+    path = tmp_path / "facing.gds"
+    build_facing_array(kit, gds, FILL, path, [REVIEW_CASE])
+    print(f"running the main deck on {REVIEW_CASE.name()}")
+    report, _ = run_deck(DECKS["main"], path, tmp_path)
+    print(f"  {listing(report.findings) or 'nothing'}")
+    assert report.findings["Act.b"] >= 1
 
 
 # Measure wells of different nets

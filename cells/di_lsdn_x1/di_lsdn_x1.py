@@ -16,8 +16,12 @@ HV_CONTACT, LV_CONTACT = 415, 255
 IN_N_W, IN_P_W = 500, 1000
 OUT_N_W, OUT_P_W = 740, 1000
 
-# Gate-contact band of the lv inverter
-BAND_Y = (1640, 1990)
+# Gate-contact band of the lv inverter, low enough for the Y stub on the 2.10 um track above it
+BAND_Y = (1550, 1810)
+
+# Pin stubs, each on a Metal2 track row and wide enough for a Via1 at every track phase
+A_STUB = (550, 1550, 1810)
+Y_STUB = (1990, 2210)
 
 
 def draw(cell):
@@ -59,6 +63,7 @@ def draw(cell):
     cell.poly(a_x - 150, 1480, in_gate, 1780)
     cell.poly_contact(a_x, 1630)
     cell.pin("A", "Metal1", a_x - 130, 1455, a_x + 130, 1805)
+    cell.pin("A", "Metal1", A_STUB[0], A_STUB[1], a_x + 130, A_STUB[2])
 
     # hv inverter diffusion
     supply_x, an_x = in_gate - HV_CONTACT, in_gate + HV_CONTACT
@@ -79,9 +84,11 @@ def draw(cell):
 
     # Output inverter diffusion and the Y pin
     out_vss = cell.diff_contacts(out_supply_x, N_TOP - OUT_N_W, N_TOP)
-    out_vdd = cell.diff_contacts(out_supply_x, P_BOTTOM, P_BOTTOM + OUT_P_W)
+    # Keep the VDD contacts above the Y stub
+    out_vdd = cell.diff_contacts(out_supply_x, Y_STUB[1] + 180 - 20, P_BOTTOM + OUT_P_W)
     y_n = cell.diff_contacts(y_x, N_TOP - OUT_N_W, N_TOP)
     y_p = cell.diff_contacts(y_x, P_BOTTOM, P_BOTTOM + OUT_P_W)
     cell.metal1(out_vss[0], vss_top - 10, out_vss[2], out_vss[3])
     cell.metal1(out_vdd[0], out_vdd[1], out_vdd[2], vdd_bottom + 10)
     cell.pin("Y", "Metal1", y_n[0], y_n[1], y_n[2], y_p[3])
+    cell.pin("Y", "Metal1", an_n[2] + 180, Y_STUB[0], y_n[2], Y_STUB[1])

@@ -1,7 +1,7 @@
 # di_lsup_x1 layout
 
 from layout import layers
-from layout.island import diagonal, island_bounds, read_rules
+from layout.island import diagonal, island_bounds, read_rules, tap_cut
 
 SITES = 21
 
@@ -35,6 +35,10 @@ X_CONTACT_Y = 1860
 A_TOP = (2820, 3080)
 A_N_Y = 3030
 VSS_BAR = (3080, 3340)
+
+# Pin stubs on Metal2 track rows, wide enough for a Via1 at every track phase
+A_BOTTOM = 1550
+Y_STUB = (4655, 2410, 2630)
 
 
 def hv(cell, name, kind, w, x, bottom):
@@ -78,6 +82,7 @@ def floorplan(cell):
     plan["ntap"] = (ntap_left, bounds.p_bottom, ntap_left + NTAP_SIZE[0], bounds.p_bottom + NTAP_SIZE[1])
     island_right = plan["ntap"][2] + rules["NW_e1_dig"]
     plan["island"] = (island_left, bounds.bottom, island_right, bounds.top)
+    plan["tap_cut"] = tap_cut(island_left, island_right, kit, cell.width, rules)
 
     # Right pull-down clear of the island
     right_activ = island_right + rules["NW_d1_dig"]
@@ -114,7 +119,7 @@ def draw(cell):
     bounds = plan["bounds"]
     cell.core_well = plan["core_well"]
     island = plan["island"]
-    cell.tap_cuts = [(island[0], island[2])]
+    cell.tap_cuts = [plan["tap_cut"]]
     vss_top = cell.kit.vss_rail[1]
     vdd_bottom = cell.kit.vdd_rail[0]
     left_gate, right_gate = plan["left_gate"], plan["right_gate"]
@@ -153,10 +158,10 @@ def draw(cell):
     # Inverter gate and the A pin
     cell.poly(INV_GATE - LV_GATE, INV_N_TOP + 170, INV_GATE + LV_GATE, INV_P_BOTTOM - 170)
     cell.poly(INV_GATE - LV_GATE, 1665, 870, 1965)
-    cell.poly_contact(720, 1815, metal=(590, 1640, 1360, 1990))
-    cell.metal1(1150, 1640, 1360, A_TOP[1])
+    cell.poly_contact(720, 1815, metal=(590, A_BOTTOM, 1360, 1990))
+    cell.metal1(1150, A_BOTTOM, 1360, A_TOP[1])
     cell.metal1(1150, A_TOP[0], left_gate + 130, A_TOP[1])
-    cell.pin("A", "Metal1", 590, 1640, 1360, 1990)
+    cell.pin("A", "Metal1", 590, A_BOTTOM, 1360, 1990)
 
     # A to the left pull-down over its top end
     cell.poly(left_gate - 150, left[1] + 170, left_gate + 150, 3100)
@@ -227,6 +232,7 @@ def draw(cell):
     # Y: output drains joined by the pin column
     y_n = cell.diff_contacts(c2, *out_n)
     cell.pin("Y", "Metal1", y_p[0], y_p[1], y_p[2], y_n[3])
+    cell.pin("Y", "Metal1", Y_STUB[0], Y_STUB[1], y_p[2], Y_STUB[2])
 
     # Output NMOS source over the top bar to the right pull-down source
     out_vss = cell.diff_contacts(g3 + HV_CONTACT, *out_n)

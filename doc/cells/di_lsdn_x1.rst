@@ -111,8 +111,8 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - area (um^2)
    * - tt
      - di_lsdn_x1
-     - 103.6
-     - 396.2
+     - 107.2
+     - 412.5
      - 54.6
      - 73.8
      - 12.701
@@ -125,8 +125,8 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 7.258
    * - ss
      - di_lsdn_x1
-     - 161.3
-     - 628.0
+     - 166.9
+     - 655.4
      - 281.1
      - 427.9
      - 12.701
@@ -138,7 +138,7 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 569.0
      - 7.258
 
-The falling edge is slow. When A falls, MP_in must raise AN, and its gate swing is only VDD against a thick-oxide threshold, so a 1.00/0.45 um hv PMOS gives little current. The rising edge, where MN_in sees the full 3.3 V on its gate, is faster than sg13g2_buf_1.
+The falling edge is slow. When A falls, MP_in must raise AN, and its gate swing is only VDD against a thick-oxide threshold, so a 1.00/0.45 um hv PMOS gives little current. Y has a bar for its Via1 access on the 2.10 um Metal2 track row, 0.18 um above the AN band (see Pin access), and with it the falling edge at tt is 16 ps slower than the 396.2 ps of the layout before the bar. The rising edge, where MN_in sees the full 3.3 V on its gate, is faster than sg13g2_buf_1.
 
 The kit's own level-down shifter, sg13g2_LevelDown in its I/O library, has the same two inverters with an hv inverter of 2.65/4.65 um and an lv inverter of 2.75/4.75 um, behind the secondary ESD protection of a pad. It is not a row cell. The two study decks drive each cell from 0 V to 3.3 V with a 50 ps edge into 10 fF at tt. di_lsdn_x1 is simulated from its extracted netlist and sg13g2_LevelDown from the kit's schematic netlist, with its protection in place and its I/O supply at 3.3 V. The figures below are from ngspice runs of the two decks.
 
@@ -152,8 +152,8 @@ The kit's own level-down shifter, sg13g2_LevelDown in its I/O library, has the s
      - deck
    * - di_lsdn_x1
      - extracted
-     - 81.4
-     - 363.6
+     - 84.7
+     - 380.1
      - benches/studies/lsdn_switching.sp
    * - sg13g2_LevelDown
      - kit schematic

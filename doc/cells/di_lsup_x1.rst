@@ -130,13 +130,13 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - mean leakage (pW)
      - worst leakage (pW)
    * - tt (1.2 V, 3.3 V, 25 C)
-     - 454.6
-     - 534.9
+     - 455.7
+     - 536.1
      - 39.9
      - 55.1
    * - ss (1.08 V, 3.0 V, 125 C)
-     - 1089.9
-     - 1097.4
+     - 1092.1
+     - 1099.6
      - 324.6
      - 419.7
 
@@ -154,8 +154,8 @@ The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCV
      - deck
    * - di_lsup_x1
      - extracted
-     - 398
-     - 494
+     - 399.6
+     - 495.6
      - benches/studies/lsup_switching.sp
    * - sg13g2_LevelUp
      - kit schematic
@@ -163,6 +163,6 @@ The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCV
      - 628
      - benches/studies/levelup_switching.sp
 
-The rising delay meets the goal of 400 ps and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
+The rising delay meets the goal of 400 ps, by 0.4 ps once the Y pin carries its bar for the Metal2 tracks (see Pin access), and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
 
 The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as the spec row lsup_flip_cold at tt and ss, at -40 C and 3.6 V, and as lsup_flip_cold_mismatch with 20 mismatch samples at tt. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.

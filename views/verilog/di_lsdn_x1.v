@@ -18,7 +18,7 @@ module di_lsdn_x1 (
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.0703, 0.3535);
+    (A +=> Y) = (0.0738, 0.3695);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module di_lsup_x1 (
   assign Y = A;
 
   specify
-    (A +=> Y) = (0.3841, 0.4788);
+    (A +=> Y) = (0.3853, 0.4802);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 | `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, characterises the netlists that `signoff extract` writes into Liberty (build/lib) and Verilog (build/verilog), then runs `dimrail lib` on the built cells. |
 | `make check` | Places and routes the two-domain block if it is not built (`make block`), runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
 
-`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. `python -m layout.tracks views/lef/*.lef` counts, for every signal pin, the Via1 access points on the platform's Metal2 tracks at each of the seven track phases that a placement can give (doc/pin_access.rst). CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Dimrail
 
@@ -40,12 +40,12 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
-| layout/ | row template from the kit, the LEF reader, VDDH island bounds, Magic device generator driver, klayout.db cell builder |
+| layout/ | row template from the kit, the LEF reader, VDDH island bounds, Magic device generator driver, klayout.db cell builder, pin access count |
 | dimrail/ | the QA rules: intent reader, netlist reader, switch graph, state evaluation, rules and command line |
 | char/ | characteriser, LEF, Liberty and Verilog writers, Liberty reader and the signoff cell entries |
 | views/ | committed LEF, Liberty (tt and ss) and Verilog views, each naming its generator |
 | benches/ | SPICE benches that signoff runs, and study decks in benches/studies |
 | block/ | the two-domain block: RTL, constraints, flow configuration, shifter placement and VDDH wiring |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | the rules, cell datasheets, the two-domain block, findings on sg13g2_stdcell and the design review record |
+| doc/ | the rules, cell datasheets, pin access on the routing tracks, the two-domain block, findings on sg13g2_stdcell and the design review record |
 | tests/ | pytest suites; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
