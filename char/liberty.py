@@ -212,7 +212,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write one Liberty library per corner from characterisation")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--char", default="build/char")
-    parser.add_argument("--lef", default="views/lef")
+    # Take each area from the LEF that this build wrote; make views copies it over the committed
+    # one only after the Liberty is written
+    parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
     try:

@@ -45,20 +45,44 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - 2
      - 3
    * - di_iso_lo_x1
-     - A, ISO_N, Y
-     - 0
-     - 0 to 4
+     - A
+     - 3
+     - 7
+   * - di_iso_lo_x1
+     - ISO_N
+     - 1
+     - 2
+   * - di_iso_lo_x1
+     - Y
+     - 1
+     - 7
    * - di_iso_latch_x1
-     - A, ISO_N, Y
-     - 0
-     - 0 to 4
+     - A
+     - 3
+     - 8
+   * - di_iso_latch_x1
+     - ISO_N
+     - 1
+     - 2
+   * - di_iso_latch_x1
+     - Y
+     - 1
+     - 7
    * - sg13g2_inv_1
-     - A, Y
+     - A
      - 0
-     - 1 and 6
+     - 1
+   * - sg13g2_inv_1
+     - Y
+     - 0
+     - 6
    * - sg13g2_buf_1
-     - A, X
+     - A
      - 0
-     - 1 and 3
+     - 1
+   * - sg13g2_buf_1
+     - X
+     - 0
+     - 3
 
-The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The two isolation cells are not served yet. Their Metal1 contact columns cross both track rows of the gate-contact band, and an internal Metal2 line blocks those rows, so no pin has room for a bar. Both cells stand in signoff/pending.
+Every pin of the four di\_ cells is served at every phase. The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The bars cost area in the isolation cells (two sites each, see their datasheets), and the falling edge of di_lsdn_x1 at tt is 16 ps slower with its Y bar than without it.

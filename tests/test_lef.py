@@ -111,8 +111,8 @@ def test_macro_header(built):
     abstract = parse_lef(text)
     print(f"SIZE {abstract.size}, SITE {abstract.site}")
     assert f"MACRO {CELL}" in text.splitlines()
-    assert "  SIZE 3.84 BY 3.78 ;" in text.splitlines()
-    assert abstract.size == (3840, 3780)
+    assert "  SIZE 4.8 BY 3.78 ;" in text.splitlines()
+    assert abstract.size == (4800, 3780)
     assert abstract.site == "CoreSite"
 
 
@@ -137,7 +137,9 @@ def test_metal_covered(built):
     cell = layout.cell(CELL)
     rects = [rect for pin in abstract.pins.values() for rect in pin.rects] + abstract.obstruction
     for name, pair in (("Metal1", layers.METAL1), ("Metal2", layers.METAL2)):
-        metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*pair))).merged()
+        # A layer that the GDS does not hold at all is empty, as Metal2 in a cell wired on Metal1
+        index = layout.find_layer(*pair)
+        metal = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
         lef = rect_region(rects, name)
         print(f"{name}: GDS area {metal.area()}, LEF area {lef.area()}")
         assert (metal - lef).is_empty(), f"{name} in the GDS but not in the LEF: {metal - lef}"

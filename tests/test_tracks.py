@@ -15,10 +15,7 @@ CASES = ROOT / "tests" / "cases" / "tracks"
 VIEWS = sorted((ROOT / "views" / "lef").glob("*.lef"))
 
 # Pins of the drawn cells with no access point at some phase, each a row of signoff/pending
-KNOWN_SHORT = {
-    ("di_iso_latch_x1", "A"), ("di_iso_latch_x1", "ISO_N"), ("di_iso_latch_x1", "Y"),
-    ("di_iso_lo_x1", "A"), ("di_iso_lo_x1", "ISO_N"), ("di_iso_lo_x1", "Y"),
-}
+KNOWN_SHORT = set()
 
 
 def counts(results):

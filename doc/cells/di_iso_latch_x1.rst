@@ -106,7 +106,7 @@ Supply modes
 Layout
 ------
 
-The cell is 12 sites wide, 5.76 um by 3.78 um or 21.773 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``). The left part, with the output inverter, the ISO inverter and the ISO_N and ISO straps, is the same arrangement as in di_iso_lo_x1. To the right, the transmission gate, the keeper and the forward inverter share one diffusion run in each row. The 2.0 um gate of MN_keep sets the width: that NMOS run needs 5.44 um with the clearances to the cell edges, which 11 sites (5.28 um) cannot hold. The two keeper gates have their own poly shapes, joined across the band between the rows and contacted from XB. XB reaches the output gate over a Metal2 jumper, which the LEF lists as an obstruction.
+The cell is 14 sites wide, 6.72 um by 3.78 um or 25.402 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``). The left part, with the ISO inverter, the ISO_N and ISO straps and the bars of ISO_N and A, is the same arrangement as in di_iso_lo_x1. Then the transmission gate, the keeper and the forward inverter share one diffusion run in each row, and the output inverter at the right edge has a run of its own, so that XB reaches its gate on Metal1 in the band. The 2.0 um gate of MN_keep sets the length of the middle run. The two keeper gates have their own poly shapes, joined across the band between the rows and contacted from XB. Each pin has a Metal1 bar on a Metal2 track row for Via1 access at every placement (see the user guide page Pin access), which, as in di_iso_lo_x1, costs two sites over the 12-site layout that had none.
 
 Leakage
 -------
@@ -151,14 +151,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
    * - tt
      - di_iso_latch_x1
      - A to Y
-     - 233.4
-     - 223.2
-     - 21.773
+     - 231.8
+     - 221.5
+     - 25.402
    * - tt
      - di_iso_latch_x1
      - ISO_N to Y
-     - 253.0
-     - 230.7
+     - 250.4
+     - 228.5
      -
    * - tt
      - sg13g2_dlhq_1
@@ -175,14 +175,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
    * - ss
      - di_iso_latch_x1
      - A to Y
-     - 348.4
-     - 332.9
-     - 21.773
+     - 345.5
+     - 329.8
+     - 25.402
    * - ss
      - di_iso_latch_x1
      - ISO_N to Y
-     - 382.3
-     - 347.3
+     - 378.3
+     - 343.7
      -
    * - ss
      - sg13g2_dlhq_1

@@ -57,9 +57,11 @@ An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, M
 Layout
 ------
 
-The cell is 8 sites wide (3.84 um by 3.78 um, 14.515 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The nine transistors need five gate columns in the NMOS row (output inverter, ISO inverter, pass NMOS, clamp and X inverter). At the kit's contacted gate pitch of 0.51 um, with one diffusion break between the two NMOS chains, the diffusion alone spans 3.58 um, which leaves 7 sites (3.36 um) out of reach. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
+The cell is 10 sites wide (4.80 um by 3.78 um, 18.144 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The inputs are at the left and the output at the right. The ISO inverter comes first, then the transmission gate, the clamp and the X inverter on one diffusion run in each row, then the output inverter on a run of its own. XB reaches the output gate on Metal1 in the gate-contact band, so the cell has no Metal2.
 
-The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um. The internal net XB reaches the output inverter's gate over a Metal2 jumper, which is listed as an obstruction in the LEF.
+Each pin has a Metal1 bar on a Metal2 track row, so that a Via1 fits on a track crossing at every placement (see the user guide page Pin access). ISO_N runs from the left edge along the 1.68 um row, A along the 2.94 um row above the PMOS contacts of ISO and X, which keep one contact each, and Y along the 1.68 um row over the output inverter. The ISO_N bar needs about 0.38 um of left margin, and the output inverter needs its own diffusion run, so the cell is two sites wider than the 8-site layout that had no bars. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
+
+The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um.
 
 Leakage
 -------
@@ -110,16 +112,16 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
    * - tt
      - di_iso_lo_x1
      - A to Y
-     - 141.1
-     - 128.0
+     - 141.0
+     - 127.5
      - 162.8
      - 185.4
-     - 14.515
+     - 18.144
    * - tt
      - di_iso_lo_x1
      - ISO_N to Y
-     - 167.9
-     - 166.8
+     - 166.9
+     - 164.9
      -
      -
      -
@@ -134,16 +136,16 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
    * - ss
      - di_iso_lo_x1
      - A to Y
-     - 206.8
-     - 187.6
+     - 206.5
+     - 186.9
      - 885.6
      - 983.1
-     - 14.515
+     - 18.144
    * - ss
      - di_iso_lo_x1
      - ISO_N to Y
-     - 250.3
-     - 252.2
+     - 248.8
+     - 249.5
      -
      -
      -

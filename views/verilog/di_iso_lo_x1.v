@@ -20,8 +20,8 @@ module di_iso_lo_x1 (
   assign Y = A & ISO_N;
 
   specify
-    if (ISO_N == 1'b1) (A +=> Y) = (0.1095, 0.1043);
-    if (A == 1'b1) (ISO_N +=> Y) = (0.1362, 0.1431);
+    if (ISO_N == 1'b1) (A +=> Y) = (0.1092, 0.1038);
+    if (A == 1'b1) (ISO_N +=> Y) = (0.1351, 0.1412);
   endspecify
 endmodule
 `endcelldefine
