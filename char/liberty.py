@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from dimrail.intent import inputs, read_intent
+from dimrail.intent import inputs, read_intent, supply_roles
 from layout.lef_reader import LefError, read_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,10 +94,15 @@ def write_cell(intent, record, area):
         lines += ["    latch (IQ, IQN) {", f'      enable : "{latch["enable"]}";',
                   f'      data_in : "{latch["data"]}";', "    }"]
 
-    # Supply pins
+    # Supply pins, the core one marked as the main rail of a cell with two
+    roles = supply_roles(intent)
+    main = [name for name in power if roles[name] == "VDD"] if len(power) > 1 else []
     for name in power + ground:
         pg_type = "primary_power" if name in power else "primary_ground"
-        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {pg_type};", "    }"]
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {pg_type};"]
+        if name in main:
+            lines.append("      std_cell_main_rail : true;")
+        lines.append("    }")
 
     # Signal pins
     for name, pin in pins.items():

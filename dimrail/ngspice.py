@@ -1,14 +1,32 @@
-# ngspice run folders
+# ngspice runs
 
 import os
+import re
 import shutil
+import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+DECK, LOG, DONE = "deck.sp", "ngspice.log", "finished"
+
+# Figures that a deck prints as name = value, from meas and print
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.MULTILINE)
+
+# A measure that finds no crossing prints an error line too; only the figures asked for matter there
+FAILURE = re.compile(r"(?im)^\s*(error(?!: measure)|fatal)\b|timestep too small|aborted")
 
 
 class SpiceError(Exception):
     pass
+
+
+@dataclass
+class Run:
+    folder: Path
+    text: str
+    figures: dict
+    simulated: bool
 
 
 def spiceinit():
@@ -26,16 +44,59 @@ def spiceinit():
     return text + "\nset num_threads=1\n"
 
 
-def prepare(run_dir, deck_text):
-    """Make an empty run folder with the one-thread .spiceinit and the deck."""
+def environment():
+    return dict(os.environ, PDK="ihp-sg13g2")
+
+
+def prepare(run_dir, deck_text, files=None):
+    """Make an empty run folder with the one-thread .spiceinit, the deck and any files it includes."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text(spiceinit())
-    (run_dir / "deck.sp").write_text(deck_text)
+    (run_dir / DECK).write_text(deck_text)
+    for name, text in (files or {}).items():
+        (run_dir / name).write_text(text)
     return run_dir
 
 
-def environment():
-    return dict(os.environ, PDK="ihp-sg13g2")
+def figures(text):
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def finished(run_dir, deck_text, files):
+    """Whether a folder holds a finished run of exactly this deck and these files."""
+    run_dir = Path(run_dir)
+    if not (run_dir / DONE).is_file() or not (run_dir / LOG).is_file():
+        return False
+    expected = dict(files or {}, **{DECK: deck_text})
+    return all((run_dir / name).is_file() and (run_dir / name).read_text() == text for name, text in expected.items())
+
+
+def run(deck_text, run_dir, wanted=(), files=None, reuse=False):
+    """Run one deck in a folder of its own and read back the figures that it prints.
+
+    A run that ngspice fails, or that prints none of a wanted figure, is an error that names the
+    deck. With reuse, a folder that already holds a finished run of the same deck is read again."""
+    run_dir = Path(run_dir)
+    deck = run_dir / DECK
+    simulated = not (reuse and finished(run_dir, deck_text, files))
+    if simulated:
+        prepare(run_dir, deck_text, files)
+        with open(run_dir / LOG, "w") as log:
+            try:
+                result = subprocess.run(["ngspice", "-b", DECK], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                        stdin=subprocess.DEVNULL, env=environment())
+            except OSError as error:
+                raise SpiceError(f"cannot start ngspice for {deck}: {error}") from error
+        text = (run_dir / LOG).read_text(errors="replace")
+        if result.returncode != 0 or FAILURE.search(text):
+            raise SpiceError(f"ngspice failed on {deck} (exit {result.returncode}), see {run_dir / LOG}")
+        (run_dir / DONE).touch()
+    text = (run_dir / LOG).read_text(errors="replace")
+    values = figures(text)
+    missing = [name for name in wanted if name.lower() not in values]
+    if missing:
+        raise SpiceError(f"{deck} printed no {', '.join(missing)}, see {run_dir / LOG}")
+    return Run(run_dir, text, values, simulated)

@@ -5,13 +5,11 @@ import csv
 import io
 import itertools
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .ngspice import SpiceError, environment, prepare
+from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "dimrail" / "data" / "unit_currents.csv"
@@ -73,16 +71,11 @@ def deck(device, point, gate, drain):
 def run(job):
     device, point, gate, drain, run_dir = job
     try:
-        run_dir = prepare(run_dir, deck(device, point, gate, drain))
-    except SpiceError as error:
-        raise UnitError(str(error)) from error
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
-                            env=environment(), stdin=subprocess.DEVNULL)
-    match = re.search(r"^i\(vd\)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or match is None:
-        raise UnitError(f"ngspice gave no drain current for {device} at {point}, see {run_dir}")
+        current = ngspice.run(deck(device, point, gate, drain), run_dir, wanted=("i(vd)",)).figures["i(vd)"]
+    except ngspice.SpiceError as error:
+        raise UnitError(f"no drain current for {device} at {point}: {error}") from error
     squares = WIDTH_UM / LENGTHS_UM[device]
-    return device, point, gate, drain, abs(float(match.group(1))) / squares
+    return device, point, gate, drain, abs(current) / squares
 
 
 def measure(run_root, workers):

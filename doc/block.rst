@@ -43,6 +43,8 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
      -
      - Metal4 pin at the top edge of the die
 
+The constraints in block/dimrail_block.sdc give clk a 10 ns period and time every port against it. The isolation latch hold_0 is clocked by a second 10 ns clock, iso_n, defined at its own ISO_N pin, so that its data from the bank is timed against the falling edge while the isolation cells keep iso_n as data. OpenSTA on the routed netlist then finds no unclocked latch pin and no unconstrained endpoint (``tests/test_block.py``, test_latch_is_timed).
+
 ``make block`` runs OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with block/config.mk. The flow reads the committed LEF and Liberty views of the di\_ cells and the GDS that ``make`` has just built, so the block always uses the cells as drawn. The results are in build/block.
 
 The flow must not put a kit buffer on a 3.3 V port: its thin gates would sit on VDDH. block/config.mk sets DONT_BUFFER_PORTS, and ``block/place_shifters.tcl`` marks the nets y[3:0] and rst_n_hv don't-touch against timing repair. An earlier run without these put sg13g2_buf_1 cells on the 3.3 V ports. ``tests/test_block.py`` reads the routed DEF and fails when a 3.3 V net reaches any pin but its port and its shifter.

@@ -157,7 +157,7 @@ A later reading of the plan raised three more cases, found without simulation. E
    * - 2
      - One ratio margin cannot serve both the DCVSL pair and the keeper. At sf_cold a 1.9 um pull-down has a ratio of 0.83, and the flip fails between 1.2 and 1.4 um (ratio about 0.52 to 0.61). A mismatch factor of 1.4 therefore gives a margin of at most 0.86, while a keeper write at ratio 0.9 can stop X short of the inverter's trip point and still pass. The write bench runs only at tt and ss, although fs_cold is hardest for writing a 1.
      - Each fight type and write direction has a separate margin, taken from its ngspice failure boundary. The flip and write benches also run at sf_cold and fs_cold.
-     - ``dimrail/data/margins.toml`` holds one margin for each fight type and direction (dcvsl.fall 0.65, keeper.rise 4.44, keeper.fall 1.30, restorer.fall 1.04, latch.fall 0.72), each from its own ngspice boundary and 30 mismatch samples (doc/studies/ratio_margin.rst). The flip bench runs as the spec row lsup_flip_cold at tt and ss, at -40 C and 3.6 V, with 20 mismatch samples.
+     - ``dimrail/data/margins.toml`` holds one margin for each fight type and direction (dcvsl.fall 0.65, keeper.rise 4.44, keeper.fall 1.30, restorer.fall 1.04, latch.fall 0.72), each from its own ngspice boundary and 30 mismatch samples (doc/studies/ratio_margin.rst). The flip bench runs as the spec row lsup_flip_cold at tt and ss, at -40 C with VDD at 1.08 V and VDDH at 3.6 V, with 20 mismatch samples at the same point.
      - Holds for the margins. The cold benches at sf and fs run only in the study, and the keeper write bench comes with di_iso_latch_x1 (unbuilt:study:cold-benches).
    * - 3
      - Isolation-cell leakage drawn through pin A is not counted. With ISO_N = 0 and A = 1, X is clamped to 0 and both off devices of the transmission gate leak from A through the clamp to VSS. A leakage figure taken from the VDD current leaves this out.

@@ -1,6 +1,8 @@
 # Routed block tests
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -144,3 +146,47 @@ def test_high_nets_reach_only_shifters():
     for net, pin in HIGH_NETS.items():
         print(f"  {net}: {connections.get(net)}")
         assert connections.get(net) == sorted([f"PIN {net}", pin]), f"{net} reaches another cell"
+
+
+# Check that the constraints clock the isolation latch
+
+STA_SCRIPT = """read_liberty {kit}
+read_liberty {ours}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+check_setup -verbose
+report_checks -to [get_pins hold_0/A] -path_delay max -format end
+"""
+
+
+def sta_on_block(tmp_path, sdc):
+    netlist = RESULTS / "6_final.v"
+    assert netlist.is_file(), f"{netlist} does not exist; run make block first"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+               "sg13g2_stdcell_typ_1p20V_25C.lib")
+    script = tmp_path / "check.tcl"
+    script.write_text(STA_SCRIPT.format(kit=kit, ours=ROOT / "views" / "lib" / "tt" / "dimrail_tt.lib",
+                                        netlist=netlist, top=TOP, sdc=sdc))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    print(output[-1500:])
+    assert result.returncode == 0 and "Error" not in output, output
+    return output
+
+
+def test_latch_is_timed(tmp_path):
+    print("checking the routed block's constraints with OpenSTA for an unclocked latch or an untimed endpoint")
+    output = sta_on_block(tmp_path, ROOT / "block" / "dimrail_block.sdc")
+    assert "unclocked" not in output and "unconstrained" not in output
+    assert re.search(r"hold_0/A \(di_iso_latch_x1\)\s+\S+\s+\S+\s+\S+ \(MET\)", output)
+
+
+def test_latch_without_its_clock_is_reported(tmp_path):
+    print("checking that OpenSTA reports the latch once the ISO_N clock is left out")
+    sdc = tmp_path / "without.sdc"
+    sdc.write_text("\n".join(line for line in (ROOT / "block" / "dimrail_block.sdc").read_text().splitlines()
+                             if "hold_0/ISO_N" not in line) + "\n")
+    output = sta_on_block(tmp_path, sdc)
+    assert "1 unclocked register/latch pin" in output and "hold_0/ISO_N" in output

@@ -1,8 +1,6 @@
 # Characterisation tests
 
 import json
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,12 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.characterize import (  # noqa: E402
+from char.model import (  # noqa: E402
     CharError, Corner, arcs, evaluate, need, read_corners, run_ngspice, supply_volts)
 from char.liberty import LibertyError, cell_area, write_library  # noqa: E402
 from char.verilog import LOAD_INDEX, SLEW_INDEX  # noqa: E402
 from dimrail.intent import read_intent  # noqa: E402
-from dimrail.ngspice import environment, prepare  # noqa: E402
+from dimrail import ngspice  # noqa: E402
 
 TT = Corner("tt", "tt", 1.2, 25.0, {"vddh": 3.3})
 
@@ -135,11 +133,7 @@ def test_specify_delays_are_the_stated_entry():
 # Compare figures that signoff does not simulate with decks written apart from the characteriser
 
 def second_run(deck, folder):
-    prepare(folder, deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment(), stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+    return ngspice.run(deck, folder).figures
 
 
 def models(process):

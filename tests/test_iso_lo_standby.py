@@ -1,13 +1,15 @@
 # Standby leakage bench arithmetic
 
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dimrail import ngspice  # noqa: E402
+
 BENCH = ROOT / "benches" / "iso_lo_standby.sp"
 VDD = 1.2
 STATES = ("a0_iso0", "a1_iso0", "a0_iso1", "a1_iso1")
@@ -40,21 +42,12 @@ def expected(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
 
 
 def run_bench(tmp_path, resistors):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = tmp_path / "bench.sp"
-    text = BENCH.read_text()
-    title, rest = text.split("\n", 1)
-    deck.write_text(f"{title}\n.include stub.sp\n{rest}")
-    (tmp_path / "stub.sp").write_text(stub(*resistors))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or "rror" in output:
-        raise RuntimeError(f"ngspice failed:\n{output}")
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
-    return figures
+    title, rest = BENCH.read_text().split("\n", 1)
+    try:
+        return ngspice.run(f"{title}\n.include stub.sp\n{rest}", tmp_path / "run",
+                           files={"stub.sp": stub(*resistors)}).figures
+    except ngspice.SpiceError as error:
+        raise RuntimeError(str(error)) from error
 
 
 @pytest.mark.parametrize("resistors, worst", [
@@ -84,10 +77,5 @@ def test_pin_a_share(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     print("bench without any cell must fail")
-    deck = tmp_path / "bench.sp"
-    deck.write_text(BENCH.read_text())
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode != 0 or "rror" in output
-    assert not re.search(r"^leak_worst_pw\s*=", output, re.MULTILINE)
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run(BENCH.read_text(), tmp_path / "run", wanted=("leak_worst_pw",))

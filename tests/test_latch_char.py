@@ -9,9 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.characterize import (  # noqa: E402
-    CONSTRAINT_SLEWS_NS, CharError, Corner, Search, find_boundary, latch_arcs, latch_of, run_ngspice,
-    search_deck, stores)
+from char.decks import search_deck  # noqa: E402
+from char.model import (  # noqa: E402
+    CONSTRAINT_SLEWS_NS, CharError, Corner, Search, latch_arcs, latch_of, run_ngspice)
+from char.search import find_boundary, stores  # noqa: E402
 from char.liberty import write_library  # noqa: E402
 from char.verilog import SLEW_INDEX, write_model  # noqa: E402
 from dimrail.intent import read_intent  # noqa: E402

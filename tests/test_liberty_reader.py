@@ -110,3 +110,16 @@ def test_written_library_reads_back():
         assert slews == record["slews_ns"] and loads == record["loads_pf"]
         for row, expected in zip(rows, record["arcs"][0][key]):
             assert row == pytest.approx(expected, rel=1e-5)
+
+
+def test_main_rail_of_two_rail_cells():
+    library = read_liberty(ROOT / "views" / "lib" / "tt" / "dimrail_tt.lib")
+    print("finding the main rail of every cell with two power pins")
+    for cell in library.each("cell"):
+        rails = {pin.names[0]: pin.attributes for pin in cell.each("pg_pin")}
+        main = sorted(name for name, attributes in rails.items() if attributes.get("std_cell_main_rail") == "true")
+        powers = [name for name, attributes in rails.items() if attributes.get("pg_type") == "primary_power"]
+        print(f"  {cell.names[0]}: power {powers}, main {main}")
+        assert main == (["VDD"] if len(powers) > 1 else [])
+    assert any(len([p for p in cell.each("pg_pin") if p.attributes.get("pg_type") == "primary_power"]) > 1
+               for cell in library.each("cell"))

@@ -1,12 +1,15 @@
 # Down shifter standby bench arithmetic
 
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dimrail import ngspice  # noqa: E402
+
 BENCH = ROOT / "benches" / "lsdn_standby.sp"
 VDD, VDDH = 1.2, 3.3
 
@@ -37,11 +40,8 @@ def expected(r_vdd, r_a, r_vdd_a, gain):
 
 def run(tmp_path, resistors):
     deck = BENCH.read_text().replace(".control", stub(*resistors) + ".control", 1)
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout[-1500:]
-    return {name: float(value) for name, value in re.findall(r"^(leak_\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+    figures = ngspice.run(deck, tmp_path / "run").figures
+    return {name: value for name, value in figures.items() if name.startswith("leak_")}
 
 
 # The worst state is A = 0 in the first stand-in and A = VDDH in the second
@@ -59,7 +59,5 @@ def test_bench_arithmetic(tmp_path, resistors, worst):
 
 def test_bench_without_cell(tmp_path):
     print("running the standby bench with no cell to simulate")
-    (tmp_path / "deck.sp").write_text(BENCH.read_text())
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    assert result.returncode != 0 or "leak_worst_pw" not in result.stdout
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run(BENCH.read_text(), tmp_path / "run", wanted=("leak_worst_pw",))

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dimrail.netlist import read_netlist  # noqa: E402
-from dimrail.ngspice import environment, prepare  # noqa: E402
+from dimrail import ngspice  # noqa: E402
 from dimrail.unit_currents import POINTS, TABLE, read_table  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "di_lsup_x1" / "di_lsup_x1.cdl"
@@ -20,11 +20,7 @@ TOLERANCE = 1.3
 
 
 def kit_run(folder, deck):
-    prepare(folder, deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment(), stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return ngspice.run(deck, folder).text
 
 
 def flip_devices():

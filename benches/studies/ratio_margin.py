@@ -6,7 +6,6 @@ import json
 import math
 import re
 import statistics
-import subprocess
 import sys
 import threading
 import time
@@ -17,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dimrail.ngspice import SpiceError, environment, spiceinit  # noqa: E402
+from dimrail import ngspice  # noqa: E402
 from dimrail.ratio import RatioError, kit_stack as ratio_kit_stack  # noqa: E402
 from dimrail.unit_currents import POINTS, read_table  # noqa: E402
 
@@ -67,13 +66,6 @@ def kit_stack(edge):
 
 
 # Netlist pieces
-
-def one_thread_init():
-    try:
-        return spiceinit()
-    except SpiceError as error:
-        raise StudyError(str(error)) from error
-
 
 def header(title, point, seed, oxides):
     process, temp, vdd, vddh = POINTS[point]
@@ -365,44 +357,28 @@ def rule_ratio(sweep, value):
 class Runner:
     def __init__(self, folder, jobs):
         self.folder = Path(folder)
-        self.init = one_thread_init()
         self.slots = threading.Semaphore(jobs)
         self.lock = threading.Lock()
         self.count = 0
 
     def run(self, name, deck, cell=None, wanted=()):
-        """Run one deck in its own folder and return its figures. A folder that already holds the
-        same deck and a complete log is reused."""
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        log = folder / "run.log"
-        stale = not (folder / "deck.sp").is_file() or (folder / "deck.sp").read_text() != deck \
-            or not log.is_file() or cell is not None and (not (folder / "cell.spice").is_file()
-                                                         or (folder / "cell.spice").read_text() != cell)
-        if stale:
-            log.unlink(missing_ok=True)
-            (folder / ".spiceinit").write_text(self.init)
-            (folder / "deck.sp").write_text(deck)
-            if cell is not None:
-                (folder / "cell.spice").write_text(cell)
-            with self.slots:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                      env=environment(), stdin=subprocess.DEVNULL)
-            text = done.stdout + done.stderr
-            # A measure that finds no crossing is an error line too, and only the wanted ones matter
-            failed = re.search(r"(?im)^\s*(error(?!: measure)|fatal)\b|timestep too small|aborted", text)
-            if done.returncode != 0 or failed:
-                raise StudyError(f"ngspice failed in {folder}:\n{text[-2000:]}")
-            log.write_text(text)
+        """Run one deck in its own folder and return its figures. A folder that already holds a
+        finished run of the same deck and cell is read again."""
+        files = {"cell.spice": cell} if cell is not None else None
+        with self.slots:
+            try:
+                done = ngspice.run(deck, self.folder / name, files=files, reuse=True)
+            except ngspice.SpiceError as error:
+                raise StudyError(str(error)) from error
+        if done.simulated:
             with self.lock:
                 self.count += 1
-        text = log.read_text()
-        values = {name.lower(): float(value) for name, value in
-                  re.findall(r"(?m)^(?:abs\(i\()?(\w+)\)*\s*=\s*([-+0-9.eE]+)", text)}
-        missing = [name for name in wanted if name not in values]
+
+        # The decks print currents as abs(i(source)); take the source's name alone
+        values = {re.sub(r"^abs\(i\((\w+)\)\)$", r"\1", key): value for key, value in done.figures.items()}
+        missing = [key for key in wanted if key not in values]
         if missing:
-            log.unlink()
-            raise StudyError(f"ngspice gave no {', '.join(missing)} in {folder}")
+            raise StudyError(f"ngspice gave no {', '.join(missing)} in {done.folder}")
         return values
 
 

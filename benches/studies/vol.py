@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -13,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dimrail.ngspice import SpiceError, environment, prepare  # noqa: E402
+from dimrail import ngspice  # noqa: E402
 from dimrail.unit_currents import POINTS  # noqa: E402
 
 RUN = ROOT / "build" / "studies" / "vol"
@@ -119,14 +118,10 @@ def load_fingers(ratio):
 
 def simulate(run_dir, deck):
     try:
-        run_dir = prepare(run_dir, deck)
-    except SpiceError as error:
+        done = ngspice.run(deck, run_dir)
+    except ngspice.SpiceError as error:
         raise VolError(str(error)) from error
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
-                            env=environment(), stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise VolError(f"ngspice failed with code {result.returncode}, see {run_dir}")
-    return run_dir, result.stdout
+    return done.folder, done.text
 
 
 def read_columns(text, names, where):

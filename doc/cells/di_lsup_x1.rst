@@ -165,4 +165,4 @@ The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCV
 
 The rising delay meets the goal of 400 ps, by 0.4 ps once the Y pin carries its bar for the Metal2 tracks (see Pin access), and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
 
-The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as the spec row lsup_flip_cold at tt and ss, at -40 C and 3.6 V, and as lsup_flip_cold_mismatch with 20 mismatch samples at tt. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.
+The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as the spec row lsup_flip_cold at tt and ss, at -40 C with VDD at 1.08 V and VDDH at 3.6 V, and as lsup_flip_cold_mismatch with 20 mismatch samples at tt at the same point. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.

@@ -1,0 +1,188 @@
+# Characterisation model
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from dimrail import ngspice
+from dimrail.intent import inputs, outputs
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dimrail.limits.toml"
+
+SLEWS_NS = (0.02, 0.08, 0.2, 0.5, 1.2)
+LOADS_PF = (0.001, 0.005, 0.015, 0.04, 0.1)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+SETTLE_NS = 12.0
+STEP_PS = 10
+BUDGET_CORE_SECONDS = 60
+
+# Latch constraints and the search for them
+CONSTRAINT_SLEWS_NS = (0.02, 0.08, 0.5)
+CONSTRAINTS = ("setup_falling", "hold_falling")
+QUICK_SLEW_NS = 0.05
+SEARCH_COPIES = 8
+SEARCH_ROUNDS = 8
+SEARCH_RESOLUTION_NS = 0.0005
+SEARCH_SETTLE_NS = 2.0
+SEARCH_STEP_PS = 20
+
+# A held output may move this far towards the other rail, short of the half that signoff allows
+HOLD_EXCURSION = 0.4
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    side: tuple
+    positive: bool
+    kind: str = "combinational"
+
+    def when(self):
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+
+@dataclass(frozen=True)
+class Latch:
+    enable: str
+    data: str
+    output: str
+
+
+@dataclass(frozen=True)
+class Search:
+    kind: str
+    edge: int
+    data_slew: float
+    enable_slew: float
+
+
+# Read the corners and the cell's function
+
+def read_corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"cannot read corners from {path}: {error}") from error
+    corners = []
+    for corner in data.get("corner", []):
+        try:
+            corners.append(Corner(corner["name"], corner["process"], float(corner["vdd"]),
+                                  float(corner["temp"]), dict(corner.get("params", {}))))
+        except KeyError as error:
+            raise CharError(f"{path}: corner without {error}") from error
+    if not corners:
+        raise CharError(f"{path}: no corner")
+    return corners
+
+
+def supply_volts(intent, corner):
+    """Each supply of the cell at a corner: VDD is the corner's vdd, VSS 0 V, others a parameter."""
+    volts = {}
+    for name, nominal in intent["supplies"].items():
+        if name == "VDD":
+            volts[name] = corner.vdd
+        elif nominal == 0:
+            volts[name] = 0.0
+        elif name.lower() in corner.params:
+            volts[name] = float(corner.params[name.lower()])
+        else:
+            raise CharError(f"corner {corner.name} gives no {name.lower()} for supply {name}")
+    return volts
+
+
+_TOKENS = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()])")
+
+
+def evaluate(function, levels):
+    """Evaluate a Liberty function of pin names with !, &, | and ^."""
+    text = function.strip()
+    tokens, position = [], 0
+    while position < len(text):
+        match = _TOKENS.match(text, position)
+        if match is None:
+            raise CharError(f"cannot read function {function!r} at {text[position:]!r}")
+        tokens.append(match.group(1))
+        position = match.end()
+    words = []
+    for token in tokens:
+        if token in levels:
+            words.append("True" if levels[token] else "False")
+        elif token in {"!": "not", "&": "and", "|": "or", "^": "!=", "(": "(", ")": ")"}:
+            words.append({"!": "not", "&": "and", "|": "or", "^": "!="}.get(token, token))
+        else:
+            raise CharError(f"function {function!r} names {token}, which is no input")
+    try:
+        return bool(eval(" ".join(words), {"__builtins__": {}}))
+    except SyntaxError as error:
+        raise CharError(f"cannot read function {function!r}") from error
+
+
+def arcs(intent):
+    """Every input-to-output arc with the side states that let it switch the output."""
+    signals = inputs(intent)
+    found = []
+    for output, pin in intent["pins"].items():
+        function = pin.get("function")
+        if pin["direction"] != "output" or not function:
+            continue
+        for name in signals:
+            others = [other for other in signals if other != name]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                low = evaluate(function, dict(side, **{name: 0}))
+                high = evaluate(function, dict(side, **{name: 1}))
+                if low != high:
+                    found.append(Arc(name, output, tuple(sorted(side.items())), high))
+    return found
+
+
+def latch_of(intent):
+    """Enable, data and output of an isolation latch: an isolation cell whose output has no function."""
+    pins = intent["pins"]
+    roles = {pin.get("isolation"): name for name, pin in pins.items()}
+    free = [name for name in outputs(intent) if not pins[name].get("function")]
+    if intent.get("kind") != "isolation" or not free or "enable" not in roles or "data" not in roles:
+        return None
+    return Latch(roles["enable"], roles["data"], free[0])
+
+
+def latch_arcs(latch):
+    """Data to output while the latch is open, and the output taking the data as the enable rises."""
+    return [Arc(latch.data, latch.output, ((latch.enable, 1),), True),
+            Arc(latch.enable, latch.output, (), True, "rising_edge")]
+
+
+def level(intent, volts, pin, bit):
+    return volts[intent["pins"][pin]["domain"]] if bit else 0.0
+
+
+# Run a deck and read its figures
+
+def run_ngspice(deck_text, run_dir):
+    try:
+        return ngspice.run(deck_text, run_dir).figures
+    except ngspice.SpiceError as error:
+        raise CharError(str(error)) from error
+
+
+def need(values, name, where):
+    if name not in values:
+        raise CharError(f"{where}: ngspice printed no {name}")
+    return values[name]

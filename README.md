@@ -10,8 +10,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 
 | command | what it does |
 |---|---|
-| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, characterises the netlists that `signoff extract` writes into Liberty (build/lib) and Verilog (build/verilog), then runs `dimrail lib` on the built cells. |
-| `make check` | Places and routes the two-domain block if it is not built (`make block`), runs the tests, then `signoff run signoff/dimrail.toml` on what was just built. |
+| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, extracts each cell with `signoff extract` into build/extracted, characterises those netlists at both corners into build/char, writes the Liberty (build/lib) and Verilog (build/verilog) views, and runs `dimrail lib` on the built cells (build/dimrail/lib.json). Every output is a file with its real sources as prerequisites, so a second `make` does nothing and a changed recipe rebuilds only its own cell. |
+| `make check` | Makes what `make` makes, places and routes the two-domain block (`make block`, into build/block), runs the tests with their progress printed, then `signoff run signoff/dimrail.toml` on what was just built. |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote. `python -m layout.tracks views/lef/*.lef` counts, for every signal pin, the Via1 access points on the platform's Metal2 tracks at each of the seven track phases that a placement can give (doc/pin_access.rst). CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
@@ -27,7 +27,7 @@ Dimrail extracts a cell with the kit's KLayout LVS deck (`run_lvs.py --net_only`
 
 The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, a state in which every branch oscillates, or ratio data that cannot be read). A fight that the ratio rule cannot judge (no known type, no margin, or a write that never settles) also gives 2, after the findings of every other rule are printed. The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
 
-The ratio rule reads two data files. `python -m dimrail.unit_currents` rewrites `dimrail/data/unit_currents.csv`, the unit device currents at the bias of each fight, and a test compares the committed table with a fresh run. `python benches/studies/ratio_margin.py --write` reruns the ratio margin study (about 1,500 ngspice runs, five minutes on 8 cores) and rewrites `dimrail/data/margins.toml`. `python benches/studies/vol.py` reruns the pseudo-NMOS output level study of doc/studies/vol.rst (32 ngspice runs, a few seconds).
+The ratio rule reads two data files. You rewrite `dimrail/data/unit_currents.csv`, the unit device currents at the bias of each fight, with `python -m dimrail.unit_currents`, and a test compares the committed table with a fresh run. You rerun the ratio margin study (about 1,500 ngspice runs, five minutes on 8 cores) and rewrite `dimrail/data/margins.toml` with `python benches/studies/ratio_margin.py --write`, and the pseudo-NMOS output level study of doc/studies/vol.rst (32 ngspice runs, a few seconds) with `python benches/studies/vol.py`. Every ngspice run of the project goes through `dimrail/ngspice.py`, which gives each run a folder of its own with a one-thread `.spiceinit`, keeps the log there, and refuses a failed run or a missing figure with the name of its deck.
 
 ## Sign-off
 
@@ -41,8 +41,8 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 |---|---|
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout recipe), intent.toml (supplies, pin domains, function, modes) |
 | layout/ | row template from the kit, the LEF reader, VDDH island bounds, Magic device generator driver, klayout.db cell builder, pin access count |
-| dimrail/ | the QA rules: intent reader, netlist reader, switch graph, state evaluation, rules and command line |
-| char/ | characteriser, LEF, Liberty and Verilog writers, Liberty reader and the signoff cell entries |
+| dimrail/ | the QA rules: intent reader, netlist reader, switch graph, state evaluation, rules and command line, and the one ngspice runner that every part uses |
+| char/ | characterisation (corners and arcs, ngspice decks, the setup and hold search, tables and the command line), LEF, Liberty and Verilog writers, Liberty reader and the signoff cell entries |
 | views/ | committed LEF, Liberty (tt and ss) and Verilog views, each naming its generator |
 | benches/ | SPICE benches that signoff runs, and study decks in benches/studies |
 | block/ | the two-domain block: RTL, constraints, flow configuration, shifter placement and VDDH wiring |
