@@ -149,6 +149,20 @@ def test_stored_leakage_second_run(tmp_path):
     assert abs(found[0] - found[1]) > 0.2 * max(found.values())
 
 
+# Compare the keeper study's drawn keeper with the characteriser
+
+def test_keeper_study_matches_the_drawn_cell(tmp_path):
+    deck = (ROOT / "benches" / "studies" / "latch_keeper.sp").read_text()
+    values = second_run(deck, tmp_path / "keeper")
+    study = values["leak_drawn_a0_pw"]
+    table = max(item["total_pw"] for item in record()["leakage"])
+    print(f"worst state of the drawn keeper: study {study:.1f} pW on the schematic, characteriser {table:.1f} pW")
+    print("  worst of each option: " + ", ".join(
+        f"{name} {max(values[f'leak_{name}_{state}_pw'] for state in ('a0', 'a1', 's0', 's1')):.1f} pW"
+        for name in ("drawn", "short", "thick", "clocked")))
+    assert abs(study - table) < 0.03 * table
+
+
 # Check the written views
 
 def test_latch_views():

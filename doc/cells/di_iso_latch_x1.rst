@@ -132,7 +132,40 @@ Leakage in each state is the power from every source, A included where it is dri
      - 221.6
      - 1297.8
 
-**The worst state at tt (635.9 pW) is 5.8 times the 110.3 pW of sg13g2_buf_1, and misses the architecture's budget of twice that figure.** signoff/pending lists it. At tt the two states with X at 0 are the high ones, because the keeper NMOS is then on, and its 0.6 um^2 of thin gate oxide carries gate current. In a schematic probe at tt (ngspice operating point, VDD power only, A = 0, ISO_N = 1) the drawn keeper gave 629 pW, and a 0.15/1.0 um keeper NMOS, with the same W/L and so the same ratio in Dimrail, gave 314 pW. That size lies outside the widths that the Ratio margin study swept, and no write at the cold points has been run for it, so the cell keeps the 0.3/2.0 um keeper for now. The kit's own latch, sg13g2_dlhq_1, leaks 417.2 pW in its worst state at tt.
+**The worst state at tt (635.9 pW) is 5.8 times the 110.3 pW of sg13g2_buf_1, and misses the architecture's budget of twice that figure.** signoff/pending lists it. At tt the two states with X at 0 are the high ones, because the keeper NMOS is then on, and its 0.6 um^2 of thin gate oxide carries gate current. The kit's own latch, sg13g2_dlhq_1, leaks 417.2 pW in its worst state at tt.
+
+The deck ``benches/studies/latch_keeper.sp`` compares four keepers on the schematic at tt, in the same four states and from every source. The drawn keeper's worst state there (640.5 pW) lies 0.7% from the 635.9 pW that the characteriser finds on the extracted netlist.
+
+.. list-table:: Leakage of the keeper options at tt, schematic, all sources (pW)
+   :header-rows: 1
+
+   * - keeper
+     - ISO_N = 1, A = 0
+     - ISO_N = 1, A = 1
+     - stored 0
+     - stored 1
+   * - drawn: 0.3/2.0 um NMOS, 0.6/0.5 um PMOS
+     - 640.5
+     - 270.6
+     - 598.9
+     - 229.3
+   * - 0.15/1.0 um NMOS, the same W/L
+     - 330.1
+     - 243.4
+     - 288.5
+     - 202.1
+   * - thick oxide: 0.3/0.45 um hv NMOS and PMOS
+     - 168.8
+     - 160.4
+     - 127.2
+     - 119.2
+   * - clocked: minimum lv devices, each in series with a device that ISO or ISO_N turns off while the pass gate conducts
+     - 170.7
+     - 162.8
+     - 133.2
+     - 126.4
+
+Only the thick-oxide and the clocked keepers bring every state under 220.6 pW. The thick-oxide keeper still fights each write, at a strength that the Ratio margin study has not swept, and its ThickGateOx must keep TGO.b from the lv diffusions. The clocked keeper has no fight, since it is off while the pass gate writes, at the cost of two more devices. Neither has been drawn or run through the cold write bench yet, so the cell keeps the drawn keeper, and its leakage stays in signoff/pending.
 
 Timing
 ------
