@@ -149,6 +149,50 @@ def test_stored_leakage_second_run(tmp_path):
     assert abs(found[0] - found[1]) > 0.2 * max(found.values())
 
 
+# Sweep the data edge against the closing edge, apart from the characteriser's bisection
+
+def capture_sweep(tmp_path, offsets_ps):
+    """Y after ISO_N has closed, for A rising at each offset (ps) from the closing edge's midpoint.
+
+    Every copy sees ISO_N fall at one time and A rise at its own, both with a 0.08 ns slew."""
+    ramp = 0.08 / 0.6
+    close = 3.0
+    lines = [f"* {CELL} capture sweep", models("tt"), f".include {NETLIST}", ".temp 25",
+             "vdd vdd 0 1.2", "vss vss 0 0",
+             f"viso iso_n 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.2 {close - ramp / 2:.6g}n 1.2 {close + ramp / 2:.6g}n 0)"]
+    for index, offset in enumerate(offsets_ps):
+        middle = close + offset / 1000
+        lines += [f"va{index} a{index} 0 pwl(0 0 {middle - ramp / 2:.6g}n 0 {middle + ramp / 2:.6g}n 1.2)",
+                  f"x{index} a{index} iso_n y{index} vdd vss {CELL}", f"c{index} y{index} 0 1f"]
+    lines += [".control", "tran 1p 6n 0 20p"]
+    lines += [f"meas tran y{index}_end find v(y{index}) at=5.9n" for index in range(len(offsets_ps))]
+    lines += ["quit", ".endc", ".end", ""]
+    values = second_run("\n".join(lines), tmp_path / "sweep")
+    return [values[f"y{index}_end"] for index in range(len(offsets_ps))]
+
+
+def test_capture_point_by_sweep(tmp_path):
+    # With a single capture point, A rising before it is stored and after it is not, with no level
+    # between, and the hold of that edge is minus its setup
+    constraints = {item["type"]: item["rise_constraint"][1][1] * 1000 for item in record()["constraints"]}
+    setup, hold = constraints["setup_falling"], constraints["hold_falling"]
+    offsets = [round(-setup + step * 0.5, 3) for step in range(-12, 13)]
+    print(f"sweeping A's rise from {offsets[0]} ps to {offsets[-1]} ps about the closing edge, "
+          f"against setup {setup:.2f} ps and hold {hold:.2f} ps in the Liberty")
+    levels = capture_sweep(tmp_path, offsets)
+    stored = [level > 0.6 for level in levels]
+    for offset, level in zip(offsets, levels):
+        print(f"  A at {offset:+8.2f} ps: Y {level:.3f} V")
+    assert all(level < 0.12 or level > 1.08 for level in levels)
+    assert stored[0] and not stored[-1]
+    last = max(index for index, kept in enumerate(stored) if kept)
+    assert all(stored[: last + 1]) and not any(stored[last + 1:])
+    capture = (offsets[last] + offsets[last + 1]) / 2
+    print(f"  capture point {capture:+.2f} ps: setup {-capture:.2f} ps, hold {capture:.2f} ps")
+    assert abs(-capture - setup) <= 2.0
+    assert abs(capture - hold) <= 2.0
+
+
 # Compare the keeper study's drawn keeper with the characteriser
 
 def test_keeper_study_matches_the_drawn_cell(tmp_path):

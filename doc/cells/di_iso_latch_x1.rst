@@ -170,7 +170,7 @@ Only the thick-oxide and the clocked keepers bring every state under 220.6 pW. T
 Timing
 ------
 
-The Liberty models the cell as a latch with enable ISO_N and data A (a latch group with is_isolation_cell, isolation_cell_enable_pin ISO_N and isolation_cell_data_pin A). Y has an arc from A while ISO_N is high and a rising_edge arc from ISO_N, where the latch opens and Y takes A. A has setup_falling and hold_falling constraints against ISO_N, on a grid of 3 data slews by 3 enable slews. Each constraint is the boundary that the characteriser finds in ngspice by bisection to 0.5 ps, taken on the side where the cell stores correctly. The setup and hold of one data edge are the same capture point seen from its two sides, so each hold is close to minus its setup. ``signoff`` arcs re-simulates one grid point of each and finds the cell working at it and disturbed 30% short of it. The Verilog model views/verilog/di_iso_latch_x1.v is a behavioural latch whose specify block takes its delays from the tt tables at 0.08 ns and 5 fF, with a $setuphold check at the worse of the two data edges at 0.08 ns.
+The Liberty models the cell as a latch with enable ISO_N and data A (a latch group with is_isolation_cell, isolation_cell_enable_pin ISO_N and isolation_cell_data_pin A). Y has an arc from A while ISO_N is high and a rising_edge arc from ISO_N, where the latch opens and Y takes A. A has setup_falling and hold_falling constraints against ISO_N, on a grid of 3 data slews by 3 enable slews. Each constraint is the boundary that the characteriser finds in ngspice by bisection to 0.5 ps, taken on the side where the cell stores correctly. The setup and hold of one data edge are the same capture point seen from its two sides, so each hold is close to minus its setup. A second method checks this at tt for A rising, with both slews at 0.08 ns: every copy in one deck sees ISO_N close at the same time, and A rises in 0.5 ps steps from 6 ps before to 6 ps after the Liberty's setup point (``tests/test_latch_char.py``, test_capture_point_by_sweep). Y ends at a rail in every step, and the value flips between two neighbouring steps, at 75.2 ps before the closing edge. That gives a setup of 75.2 ps and a hold of -75.2 ps, against 75.9 ps and -75.6 ps in the Liberty, which keeps its own figures. ``signoff`` arcs re-simulates one grid point of each and finds the cell working at it and disturbed 30% short of it. The Verilog model views/verilog/di_iso_latch_x1.v is a behavioural latch whose specify block takes its delays from the tt tables at 0.08 ns and 5 fF, with a $setuphold check at the worse of the two data edges at 0.08 ns.
 
 .. list-table:: At an input slew of 0.08 ns into 15 fF (python -m char.datasheet)
    :header-rows: 1
@@ -239,14 +239,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
      - hold, A rising
      - hold, A falling
    * - tt
-     - 75.7
-     - 117.5
-     - -75.4
-     - -117.2
+     - 75.9
+     - 116.3
+     - -75.6
+     - -116.0
    * - ss
-     - 91.9
-     - 147.5
+     - 92.1
+     - 145.0
      - -91.8
-     - -147.2
+     - -144.7
 
 A loads its driver with 12.6 fF at tt, charge over swing while the latch is open. Most of it is the fight with the keeper, which the driver must win, so a static timing tool sees A as a heavy pin. ISO_N presents 3.0 fF.

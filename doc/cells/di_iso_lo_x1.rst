@@ -158,4 +158,4 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - 854.9
      - 9.072
 
-The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and 60% more area than sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.
+The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.
