@@ -200,13 +200,20 @@ def _load(path, cell_name):
     return netlist, netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
 
 
-def _flatten(netlist, circuit):
-    """Pull every child subcircuit into the circuit, so that a schematic checks as drawn."""
+def _flatten(netlist, circuit, path):
+    """Pull every child subcircuit into the circuit, so that a schematic checks as drawn.
+
+    The reader makes up an empty circuit with numbered pins for a call that nothing defines, and
+    flattening it would drop the child unseen, so such a call is refused."""
     while True:
         children = {instance.circuit_ref().name: instance.circuit_ref() for instance in circuit.each_subcircuit()}
         if not children:
             return
         for child in children.values():
+            pins = [pin.name() for pin in child.each_pin()]
+            empty = not any(True for _ in child.each_device()) and not any(True for _ in child.each_subcircuit())
+            if empty and pins and all(name.isdigit() for name in pins):
+                raise NetlistError(f"{path}: {circuit.name} calls {child.name}, which the netlist does not define")
             netlist.flatten_circuit(child)
 
 
@@ -220,7 +227,7 @@ def read_netlist(path, cell_name, empty_ok=False):
         return Circuit(cell_name, ())
     if circuit is None:
         raise NetlistError(f"{path} holds no subcircuit {cell_name}")
-    _flatten(netlist, circuit)
+    _flatten(netlist, circuit, path)
 
     pins = tuple(pin.name() for pin in circuit.each_pin())
     union = UnionFind()

@@ -445,6 +445,7 @@ BAD_NETLISTS = [
     ("tap_one_net", "tap_one_net", "tap PTAP1 needs two nets before its name in .*tap_one_net.cir, line 5"),
     ("magic_three_terminals", "magic_three_terminals",
      "SG13_LV_NMOS 0 has 3 terminals, not 4 in .*magic_three_terminals.cir, line 3"),
+    ("cdl_undefined_child", "cdl_undefined_child", "calls CDL_ABSENT, which the netlist does not define"),
 ]
 
 
