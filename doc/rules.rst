@@ -85,7 +85,7 @@ Netlists
 
 Pin names are matched in any case, because the SPICE reader writes names in upper case and the kit's libraries spell their pins in either case. The kit's deck names a net after every label on it, those of child cells included (``ngate|o``). Such a net takes the name of the one intent pin among its labels. A pin that no net carries is reported as missing. Two signal pins on one net, or one pin on two nets, stop the check. Two supplies on one net are the domain finding above.
 
-Capacitors never conduct and are left out. Diodes never conduct but keep their nets. A device class that Dimrail does not know, such as a poly resistor or a bipolar transistor, stops the check. A line that cannot be read stops it with the file and line.
+Capacitors never conduct and are left out. Diodes never conduct but keep their nets. A device class that Dimrail does not know, such as a poly resistor or a bipolar transistor, stops the check, and so does a call to a subcircuit that the netlist does not define. A line that cannot be read stops it with the file and line.
 
 Limits
 ------
