@@ -134,6 +134,8 @@ def pin_access(macro, tracks, site, height, shape, dbu=0.001):
     width = to_dbu(macro.size[0], dbu, f"{macro.name} SIZE")
     x_phases = phases(tracks.x_offset, tracks.x_pitch, site, width)
     y_phases = phases(tracks.y_offset, tracks.y_pitch, height, height)
+    obstruction = shapes(macro.obstructions, ROUTE_LAYER, dbu, f"{macro.name} OBS")
+    metal2 = {pin.name: shapes(pin.rects, ROUTE_LAYER, dbu, f"{macro.name} {pin.name}") for pin in macro.pins}
     found = []
     for pin in macro.pins:
         if pin.use.upper() in ("POWER", "GROUND"):
@@ -143,10 +145,10 @@ def pin_access(macro, tracks, site, height, shape, dbu=0.001):
             raise TracksError(f"{macro.name}: pin {pin.name} has no {PIN_LAYER} shape")
 
         # Block the cell's own Metal2 and that of its other pins
-        blocked = shapes(macro.obstructions, ROUTE_LAYER, dbu, f"{macro.name} OBS")
-        for other in macro.pins:
-            if other is not pin:
-                blocked += shapes(other.rects, ROUTE_LAYER, dbu, f"{macro.name} {other.name}")
+        blocked = obstruction.dup()
+        for name, other in metal2.items():
+            if name != pin.name:
+                blocked += other
         counts = {(x, y): len(access_points(region, x, y, tracks, shape, blocked))
                   for x in x_phases for y in y_phases}
         found.append(PinAccess(macro.name, pin.name, counts))
