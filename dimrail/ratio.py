@@ -9,7 +9,7 @@ import numpy as np
 
 from .netlist import NetlistError, read_netlist
 from .switch import EPSILON, MAYBE, OFF, ON
-from .unit_currents import TABLE, UnitError, read_table
+from .unit_currents import TABLE, UnitError, per_square, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 MARGINS = ROOT / "dimrail" / "data" / "margins.toml"
@@ -98,11 +98,11 @@ class RatioModel:
         self.stacks = {edge: kit_stack(edge) for edge in PIN_DRIVERS}
 
     def strength(self, device, point, gate, drain):
-        key = (device.model, point, gate, drain)
-        if key not in self.currents:
-            raise RatioError(f"no unit current for {device.model} at {point} with the gate at {gate} "
-                             f"and the drain at half of {drain}")
-        return device.w / device.l * self.currents[key]
+        try:
+            amps = per_square(self.currents, device.model, point, gate, drain, device.l)
+        except UnitError as error:
+            raise RatioError(f"{device.name}: {error}") from error
+        return device.w / device.l * amps
 
 
 # Find fights on the way from one stored state to the next

@@ -55,7 +55,7 @@ The table gives each finding with its failing case, the fix that went into the p
      - The ratio rule assumed that sg13g2_buf_1 drives an input pin. sg13g2_nor4_1 pulls up through four series PMOS, about a quarter of buf_1, so a real block can write di_iso_latch_x1 more weakly than the cell check assumed.
      - Medium
      - The writer at an input pin is the weakest x1 kit stack for that edge (nor4_1 rising, nand4_1 falling). ``dimrail block`` repeats each fight with the real driver.
-     - ``tests/test_ratio_rule.py`` writes a keeper latch from its pin both ways, with the stacks read from the kit's CDL, and checks the rising write against a hand calculation. ``dimrail check`` on di_iso_latch_x1 judges both keeper writes with these stacks (ratios 5.173 and 1.517 against margins 4.44 and 1.30), and ``benches/iso_latch_write.sp`` drives the cell from sg13g2_nor4_1 and sg13g2_nand4_1 in ngspice at -40 C, at tt and ss and in 20 mismatch samples (spec rows iso_latch_write_cold and iso_latch_write_cold_mismatch). The block check of di_iso_latch_x1 A driven by a NOR-type gate.
+     - ``tests/test_ratio_rule.py`` writes a keeper latch from its pin both ways, with the stacks read from the kit's CDL, and checks the rising write against a hand calculation. ``dimrail check`` on di_iso_latch_x1 judges both keeper writes with these stacks (ratios 2.100 and 12.551 against margins 1.20 and 1.09), and ``benches/iso_latch_write.sp`` drives the cell from sg13g2_nor4_1 and sg13g2_nand4_1 in ngspice at -40 C with VDD at 1.08 V, at tt and ss and in 20 mismatch samples (spec rows iso_latch_write_cold and iso_latch_write_cold_mismatch). The block check of di_iso_latch_x1 A driven by a NOR-type gate.
      - Covered for cells. The block check comes with ``dimrail block``.
    * - 8
      - Signoff drives inputs at vdd unless told otherwise. With EN at 1.2 V the hv EN inverter of di_lsup_en_x1 sits at 2.71 V (ngspice, tt), so the logic check fails. di_lsdn_x1 characterised at 3.3 V but re-simulated at 1.2 V misses the 5% limit by far.
@@ -157,7 +157,7 @@ A later reading of the plan raised three more cases, found without simulation. E
    * - 2
      - One ratio margin cannot serve both the DCVSL pair and the keeper. At sf_cold a 1.9 um pull-down has a ratio of 0.83, and the flip fails between 1.2 and 1.4 um (ratio about 0.52 to 0.61). A mismatch factor of 1.4 therefore gives a margin of at most 0.86, while a keeper write at ratio 0.9 can stop X short of the inverter's trip point and still pass. The write bench runs only at tt and ss, although fs_cold is hardest for writing a 1.
      - Each fight type and write direction has a separate margin, taken from its ngspice failure boundary. The flip and write benches also run at sf_cold and fs_cold.
-     - ``dimrail/data/margins.toml`` holds one margin for each fight type and direction (dcvsl.fall 0.65, keeper.rise 4.44, keeper.fall 1.30, restorer.fall 1.04, latch.fall 0.72), each from its own ngspice boundary and 30 mismatch samples (doc/studies/ratio_margin.rst). The flip bench runs as the spec row lsup_flip_cold at tt and ss, at -40 C with VDD at 1.08 V and VDDH at 3.6 V, with 20 mismatch samples at the same point.
+     - ``dimrail/data/margins.toml`` holds one margin for each fight type and direction (dcvsl.fall 0.65, keeper.rise 1.20, keeper.fall 1.09, restorer.fall 1.00, latch.fall 0.72), each from its own ngspice boundary and 30 mismatch samples (doc/studies/ratio_margin.rst). The flip bench runs as the spec row lsup_flip_cold at tt and ss, at -40 C with VDD at 1.08 V and VDDH at 3.6 V, with 20 mismatch samples at the same point.
      - Holds for the margins. The cold benches at sf and fs run only in the study, and the keeper write bench comes with di_iso_latch_x1 (unbuilt:study:cold-benches).
    * - 3
      - Isolation-cell leakage drawn through pin A is not counted. With ISO_N = 0 and A = 1, X is clamped to 0 and both off devices of the transmission gate leak from A through the clamp to VSS. A leakage figure taken from the VDD current leaves this out.
@@ -166,5 +166,69 @@ A later reading of the plan raised three more cases, found without simulation. E
      - Holds, fixed in the measurement. See below.
 
 Case 3 was run with ``signoff sim signoff/dimrail.toml iso_lo_standby`` on the extracted di_iso_lo_x1. At tt the worst state is A = 1, ISO_N = 0 at 185.4 pW from all sources, of which 27.4% enters through A. The same state counted from VDD alone is 26% lower, and the VDD-only worst state is a different one (A = 0, ISO_N = 0). The row is met against 220 pW (2x the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty).
+
+Review of the thick-oxide keeper and the length classes
+-------------------------------------------------------
+
+Two changes to the plan went to a fresh reviewer, who was given only the specification and the changed plan: the keeper of di_iso_latch_x1 made of hv devices (0.3/0.45 um) on VDD, and a device's strength taken from a current per square at a set of length classes. The reviewer reported eight cases. Each was checked before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 17 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - An hv keeper with its gate at 1.08 V may gain on the lv writer when hot, so the keeper fight could be worst at ss and 125 C, which the rule never judges. The DCVSL margin may not cover an hv device near threshold.
+     - Medium
+     - None needed. The hv keeper has a margin of its own (keeper.rise, set by an hv keeper sweep with 30 mismatch samples), and the fight is weaker hot: the model's ratio is 4.22 at ss and 125 C against 2.10 at fs_cold.
+     - Ratio margin study, sections Mismatch and What was not run. ``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08`` writes in 0.738 ns.
+     - Holds.
+   * - 2
+     - The unit-current table may lack hv currents with the gate at VDD, so the keeper would be taken at a VDDH bias.
+     - Medium
+     - None needed. The table holds hv NMOS with the gate at VDD and hv PMOS with the gate at 0 V and the drain at half VDD, at every length class. A bias that is missing stops the fight's judgement.
+     - ``tests/test_ratio_model.py`` (test_keeper_strength_follows_ngspice) measures both hv keepers at their bias. ``tests/test_ratio_rule.py`` (test_fight_without_margin, test_device_outside_classes_stops_rule) covers a fight that cannot be judged.
+     - Holds.
+   * - 3
+     - The hv keeper sits outside the layout bounds that were probed: its ThickGateOx in the core cell must keep TGO spacing to the lv diffusion and to the neighbours' oxide, and NW.c1 and NW.d1 to the core well.
+     - Medium
+     - The oxide is placed from the kit's TGO.a and TGO.b, and the recipe refuses a layout where it comes within TGO.b of the lv diffusion. It stays 0.76 um from the bottom edge and 0.91 um from the top edge, past half of TGO.e. The cell stays at 14 sites.
+     - The kit's DRC decks and LVS deck on the cell. Signoff drc, abutment and lvs, and the routed block, which holds the cell.
+     - Covered.
+   * - 4
+     - The reason for the change is not shown. If the models carry no gate current, the leakage runs cannot show a benefit.
+     - Low
+     - None needed. The models carry gate current, and the keeper options were compared per state on one deck.
+     - ``benches/studies/latch_keeper.sp`` (640.5 pW for the lv keeper against 168.8 pW for the hv one, worst state at tt), the spec row iso_latch_standby_leakage.
+     - Holds.
+   * - 5
+     - The domain rule could read an hv PMOS in the core well as a VDDH well and fire on the latch.
+     - Low
+     - None needed. The rule decides by the well's net. di_lsdn_x1 already has an hv PMOS on VDD in its core well.
+     - ``make dimrail``: di_iso_latch_x1 and di_lsdn_x1 clean in every mode.
+     - Holds.
+   * - 6
+     - An extracted length may come back as 0.12999999 um, just outside the classes, and stop every check.
+     - Medium
+     - The range test allows a relative tolerance of 1e-9 at both ends, far below a database unit.
+     - ``tests/test_ratio_rule.py`` (test_length_classes at the class ends, test_length_outside_classes just past each end).
+     - Covered.
+   * - 7
+     - A device outside the length classes stops the whole check, even one that takes part in no fight, so ``dimrail kit`` or a block could not run.
+     - Medium
+     - None needed. Only the devices of a fight's writer and holder paths are given a strength, and a device outside the classes makes that one fight unjudged, reported by name with exit status 2 after the other rules.
+     - ``tests/test_ratio_rule.py`` (test_device_outside_classes_stops_rule). ``dimrail kit`` found no fight in any kit cell.
+     - Holds.
+   * - 8
+     - Nothing compares a length between two classes, or a holder's real width, with ngspice.
+     - Low
+     - Six keepers are measured at their own width and bias, three of them at lengths between classes.
+     - ``tests/test_ratio_model.py`` (test_keeper_strength_follows_ngspice: within 5.2 % except the hv PMOS at 12.9 %), and the Model against ngspice tables of the Ratio margin study.
+     - Covered.
 
 When you change the architecture, the change gets the same design review, by a fresh reviewer who sees only the specification and the changed plan.

@@ -3,7 +3,7 @@ Dimrail findings on sg13g2_stdcell
 
 Dimrail was run on every cell of the kit's sg13g2_stdcell library with ``dimrail kit --jobs 6``. The command extracts each cell from the kit's GDS with the kit's KLayout LVS deck and checks it with the kit default intent: VDD at 1.2 V, VSS at 0 V, and every signal pin in the VDD domain with the direction that the kit's LEF gives it. All five rules were run: domain, static path, floating, weak level and ratio.
 
-The run checked 84 cells in 1 min 30 s on 6 workers. No cell made Dimrail stop with an error. It was repeated with ``dimrail kit --jobs 6`` after the netlist reader learned Magic's and the CDL's device calls and the evaluation began to keep fights that a write cannot end, and it gave the same findings in every cell (1 min 57 s on 6 workers, on a machine busy with other runs). 74 cells have no finding, 6 have findings, and 4 have no devices. The ratio rule found no fight in any kit cell. In sg13g2_dlhq_1, whose netlist was read as an example, the storage node is written through a clocked stage while the feedback stage is clocked off, so no write meets a holder that still conducts. The other latches and flip-flops were not read.
+The run checked 84 cells in 1 min 30 s on 6 workers. No cell made Dimrail stop with an error. It was repeated with ``dimrail kit --jobs 6`` after the netlist reader learned Magic's and the CDL's device calls and the evaluation began to keep fights that a write cannot end, and it gave the same findings in every cell (1 min 57 s on 6 workers, on a machine busy with other runs). It was run once more after the ratio rule began to take each device's strength from its length class, and again gave the same findings in every cell (1 min 5 s on 6 workers). 74 cells have no finding, 6 have findings, and 4 have no devices. The ratio rule found no fight in any kit cell. In sg13g2_dlhq_1, whose netlist was read as an example, the storage node is written through a clocked stage while the feedback stage is clocked off, so no write meets a holder that still conducts. The other latches and flip-flops were not read.
 
 Findings
 --------

@@ -51,7 +51,7 @@ The ratio rule judges the fights that the switch level takes as won. From each s
 
 A holder whose feedback matches none of these rows has no type. Its fight is listed with the kind ``unknown`` and the verdict ``NOT JUDGED``, and the error names the net, the state change, the writers and the holders.
 
-The strength of a device is its W/L times the unit current of its class from ``dimrail/data/unit_currents.csv``, taken with the gate at the supply that drives it and the drain at half of the supply that the fight is at. Devices in series add as resistances and devices in parallel as conductances, and the network is solved as such. An input pin that writes is driven through the weakest x1 stack of sg13g2_stdcell for its edge: the four series PMOS of sg13g2_nor4_1 for a rising write and the four series NMOS of sg13g2_nand4_1 for a falling one, with their sizes read from the kit's CDL. The ratio of writer to holder strength is computed at ss_cold, sf_cold and fs_cold (every process at -40 C with VDD at 1.08 V and VDDH at 3.6 V), and the lowest one is judged against the margin of its type and direction in ``dimrail/data/margins.toml``. The report gives every fight with its ratio, cold point and margin, whether it passes or not.
+The strength of a device is its W/L times the current per square of its class and length from ``dimrail/data/unit_currents.csv``, taken with the gate at the supply that drives it and the drain at half of the supply that the fight is at. The table holds each class at a set of lengths (0.13 um to 4 um for lv devices, 0.45 um to 5 um for hv devices), because a long device carries far more per square than a short one, and a length between two of them takes the current between theirs on log scales. A device outside its class's lengths cannot be judged, and the fight is reported by name as one that could not be. Devices in series add as resistances and devices in parallel as conductances, and the network is solved as such. An input pin that writes is driven through the weakest x1 stack of sg13g2_stdcell for its edge: the four series PMOS of sg13g2_nor4_1 for a rising write and the four series NMOS of sg13g2_nand4_1 for a falling one, with their sizes read from the kit's CDL. The ratio of writer to holder strength is computed at ss_cold, sf_cold and fs_cold (every process at -40 C with VDD at 1.08 V and VDDH at 3.6 V), and the lowest one is judged against the margin of its type and direction in ``dimrail/data/margins.toml``. The report gives every fight with its ratio, cold point and margin, whether it passes or not.
 
 You rewrite the unit-current table with ``python -m dimrail.unit_currents``. The margins come from the ratio margin study in doc/studies/ratio_margin.rst.
 

@@ -24,7 +24,7 @@ CASES = {
     "lv_nmos_on_vddh": ("di_lsup_x1", "MN_x X A VSS VSS sg13_lv_nmos w=1.9u l=0.13u", {"domain"}),
     "pseudo_nmos_load": ("di_iso_lo_x1", "MP_load X VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u", {"static path"}),
     "iso_pins_swapped": ("di_iso_lo_x1", "MN_pass X A ISO_N VSS sg13_lv_nmos w=0.5u l=0.13u", {"static path"}),
-    "keeper_removed": ("di_iso_latch_x1", "-MN_keep X XB VSS VSS sg13_lv_nmos w=0.3u l=2.0u", {"floating"}),
+    "keeper_removed": ("di_iso_latch_x1", "-MN_keep X XB VSS VSS sg13_hv_nmos w=0.3u l=0.45u", {"floating"}),
 }
 
 

@@ -146,7 +146,9 @@ def test_stored_leakage_second_run(tmp_path):
               f"Y at {values['out_v']:.3f} V")
         assert abs(values["out_v"] - 1.2 * stored) < 0.05
         assert abs(found[stored] - table) < 0.03 * table
-    assert abs(found[0] - found[1]) > 0.2 * max(found.values())
+
+    # The two stored states must differ by more than the tolerance, so that a swapped state shows
+    assert abs(found[0] - found[1]) > 2 * 0.03 * max(found.values())
 
 
 # Sweep the data edge against the closing edge, apart from the characteriser's bisection
@@ -198,12 +200,13 @@ def test_capture_point_by_sweep(tmp_path):
 def test_keeper_study_matches_the_drawn_cell(tmp_path):
     deck = (ROOT / "benches" / "studies" / "latch_keeper.sp").read_text()
     values = second_run(deck, tmp_path / "keeper")
-    study = values["leak_drawn_a0_pw"]
+    states = ("a0", "a1", "s0", "s1")
+    study = max(values[f"leak_drawn_{state}_pw"] for state in states)
     table = max(item["total_pw"] for item in record()["leakage"])
     print(f"worst state of the drawn keeper: study {study:.1f} pW on the schematic, characteriser {table:.1f} pW")
     print("  worst of each option: " + ", ".join(
-        f"{name} {max(values[f'leak_{name}_{state}_pw'] for state in ('a0', 'a1', 's0', 's1')):.1f} pW"
-        for name in ("drawn", "short", "thick", "clocked")))
+        f"{name} {max(values[f'leak_{name}_{state}_pw'] for state in states):.1f} pW"
+        for name in ("drawn", "first", "short", "clocked")))
     assert abs(study - table) < 0.03 * table
 
 

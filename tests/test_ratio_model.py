@@ -5,12 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dimrail.netlist import read_netlist  # noqa: E402
 from dimrail import ngspice  # noqa: E402
-from dimrail.unit_currents import POINTS, TABLE, read_table  # noqa: E402
+from dimrail.unit_currents import POINTS, TABLE, per_square, read_table  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "di_lsup_x1" / "di_lsup_x1.cdl"
 
@@ -45,8 +47,8 @@ def test_flip_ratio_at_ss_cold(tmp_path):
 
     # Take the model's strengths from the committed table
     table = read_table()
-    writer_model = writer.w / writer.l * table[(writer.model, point, "VDD", "VDDH")]
-    holder_model = holder.w / holder.l * table[(holder.model, point, "VSS", "VDDH")]
+    writer_model = writer.w / writer.l * per_square(table, writer.model, point, "VDD", "VDDH", writer.l)
+    holder_model = holder.w / holder.l * per_square(table, holder.model, point, "VSS", "VDDH", holder.l)
 
     # Bias both devices as at the start of the flip, X at half VDDH
     deck = "\n".join([
@@ -88,3 +90,41 @@ def test_unit_currents_are_current(tmp_path):
     print(f"{len(measured)} lines, {len(changed)} changed")
     assert len(committed) == len(measured), "the table has another number of rows"
     assert not changed, "\n".join(changed[:10])
+
+
+# Keepers of every length class against ngspice
+
+KEEPERS = [("sg13_lv_nmos", 0.3, 0.5, "fs_cold"), ("sg13_lv_nmos", 0.3, 1.5, "fs_cold"),
+           ("sg13_lv_nmos", 0.3, 3.0, "fs_cold"), ("sg13_lv_pmos", 0.6, 0.37, "ss_cold"),
+           ("sg13_hv_nmos", 0.3, 0.45, "fs_cold"), ("sg13_hv_pmos", 0.3, 0.45, "ss_cold")]
+
+# A keeper's strength must follow ngspice within this factor at every length, where W/L times
+# the current at the least length was 4.5 times too strong at 3 um
+KEEPER_TOLERANCE = 1.15
+
+
+@pytest.mark.parametrize("model, width, length, point", KEEPERS)
+def test_keeper_strength_follows_ngspice(tmp_path, model, width, length, point):
+    process, temp, vdd, _ = POINTS[point]
+    oxide = "hv" if "_hv_" in model else "lv"
+    nmos = model.endswith("nmos")
+
+    # Bias the keeper as in a write, its drain at half VDD and its gate on
+    table = read_table()
+    gate = "VDD" if nmos else "VSS"
+    expected = width / length * per_square(table, model, point, gate, "VDD", length)
+    source = 0 if nmos else vdd
+    deck = "\n".join([
+        f"* {model} keeper {width}/{length} um at {point}",
+        f".lib cornerMOS{oxide}.lib mos_{process}",
+        f".temp {temp}",
+        f"vd d 0 {vdd / 2:g}",
+        f"vg g 0 {vdd if nmos else 0:g}",
+        f"vs s 0 {source:g}",
+        f"xkeep d g s s {model} w={width}u l={length}u",
+        ".control", "op", "print i(vd)", ".endc", ".end", ""])
+    output = kit_run(tmp_path, deck)
+    measured = abs(float(re.search(r"(?m)^i\(vd\)\s*=\s*([-+0-9.eE]+)", output)[1]))
+    print(f"{model} {width}/{length} um at {point}: model {expected * 1e6:.3f} uA, "
+          f"ngspice {measured * 1e6:.3f} uA, error {100 * (expected / measured - 1):+.1f} %")
+    assert 1 / KEEPER_TOLERANCE < expected / measured < KEEPER_TOLERANCE

@@ -15,7 +15,7 @@ from dimrail.intent import read_intent  # noqa: E402
 from dimrail.netlist import read_netlist  # noqa: E402
 from dimrail.ratio import RatioError, RatioModel, read_margins  # noqa: E402
 from dimrail.rules import Checker  # noqa: E402
-from dimrail.unit_currents import TABLE, read_table  # noqa: E402
+from dimrail.unit_currents import TABLE, UnitError, per_square, read_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ratio"
 OTHER_CASES = ROOT / "tests" / "cases" / "dimrail"
@@ -75,14 +75,15 @@ def test_static_load_is_no_fight(tmp_path):
 def test_keeper_rise_by_hand(tmp_path):
     # Writer: the four series PMOS of sg13g2_nor4_1 (1.12/0.13 um) in series with the transmission
     # gate (0.5/0.13 um NMOS beside 0.75/0.13 um PMOS). Holder: the keeper NMOS (0.3/0.5 um).
+    # Read the rows of the length classes that these devices sit on
     table = read_table()
     point = "fs_cold"
-    pmos = table[("sg13_lv_pmos", point, "VSS", "VDD")]
-    nmos = table[("sg13_lv_nmos", point, "VDD", "VDD")]
+    pmos = dict(table[("sg13_lv_pmos", point, "VSS", "VDD")])[0.13]
+    nmos = dict(table[("sg13_lv_nmos", point, "VDD", "VDD")])
     stack = 1 / (4 / (1.12 / 0.13 * pmos))
-    gate = 0.5 / 0.13 * nmos + 0.75 / 0.13 * pmos
+    gate = 0.5 / 0.13 * nmos[0.13] + 0.75 / 0.13 * pmos
     writer = 1 / (1 / stack + 1 / gate)
-    holder = 0.3 / 0.5 * nmos
+    holder = 0.3 / 0.5 * nmos[0.5]
     _, fights = check("keeper", model(tmp_path))
     rule = next(fight.ratio for fight in fights if fight.direction == "rise")
     print(f"  by hand {writer / holder:.5f}, rule {rule:.5f}")
@@ -131,7 +132,7 @@ def test_worst_point(tmp_path, weak_point, reverse):
     for row in rows:
         fields = row.split(",")
         if fields[0] == "sg13_hv_nmos" and fields[1] == weak_point:
-            fields[4] = f"{float(fields[4]) * 0.5:.5e}"
+            fields[5] = f"{float(fields[5]) * 0.5:.5e}"
         edited.append(",".join(fields))
     if reverse:
         edited.reverse()
@@ -150,11 +151,18 @@ def test_missing_table(tmp_path):
         RatioModel(tmp_path / "absent.csv", margins_file(tmp_path, {"dcvsl.fall": 0.5}))
 
 
+HEADER = "device,point,gate,drain,length_um,amps_per_square\n"
+
+
 @pytest.mark.parametrize("text, message", [
     ("device,point\nsg13_lv_nmos,tt\n", "header is"),
-    ("device,point,gate,drain,amps_per_square\nsg13_lv_nmos,tt,VDD,VDD,lots\n", "is not a number"),
-    ("device,point,gate,drain,amps_per_square\nsg13_lv_nmos,tt,VDD\n", "has 3 fields"),
-    ("device,point,gate,drain,amps_per_square\nsg13_lv_nmos,tt,VDD,VDD,-1e-5\n", "is not positive"),
+    ("device,point,gate,drain,amps_per_square\nsg13_lv_nmos,tt,VDD,VDD,1e-5\n", "header is"),
+    (HEADER + "sg13_lv_nmos,tt,VDD,VDD,0.13,lots\n", "is not a number"),
+    (HEADER + "sg13_lv_nmos,tt,VDD,VDD,short,1e-5\n", "is not a number"),
+    (HEADER + "sg13_lv_nmos,tt,VDD\n", "has 3 fields"),
+    (HEADER + "sg13_lv_nmos,tt,VDD,VDD,0.13,-1e-5\n", "is not positive"),
+    (HEADER + "sg13_lv_nmos,tt,VDD,VDD,0,1e-5\n", "is not positive"),
+    (HEADER + "sg13_lv_nmos,tt,VDD,VDD,0.13,1e-5\nsg13_lv_nmos,tt,VDD,VDD,0.13,2e-5\n", "repeats L"),
 ])
 def test_garbled_table(tmp_path, text, message):
     path = tmp_path / "units.csv"
@@ -162,6 +170,56 @@ def test_garbled_table(tmp_path, text, message):
     print(f"loading a garbled unit-current table ({message})")
     with pytest.raises(RatioError, match=message):
         RatioModel(path, margins_file(tmp_path, {"dcvsl.fall": 0.5}))
+
+
+# Current per square between length classes
+
+def classes_table(tmp_path, rows):
+    path = tmp_path / "units.csv"
+    path.write_text(HEADER + "".join(f"sg13_lv_nmos,fs_cold,VDD,VDD,{length},{amps}\n" for length, amps in rows))
+    return read_table(path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_length_classes(tmp_path, reverse):
+    # Current per square that goes as L^0.5 between classes is exact on the log scales
+    rows = [(0.25, 1e-5), (1.0, 2e-5), (4.0, 3e-5)]
+    table = classes_table(tmp_path, rows[::-1] if reverse else rows)
+    print(f"interpolating between length classes, rows {'reversed' if reverse else 'in order'}")
+    values = {length: per_square(table, "sg13_lv_nmos", "fs_cold", "VDD", "VDD", length)
+              for length in (0.25, 0.5, 1.0, 2.0, 4.0)}
+    print("  " + ", ".join(f"{length:g} um: {amps:.4e}" for length, amps in values.items()))
+    assert values[0.25] == pytest.approx(1e-5) and values[1.0] == pytest.approx(2e-5)
+    assert values[4.0] == pytest.approx(3e-5)
+    assert values[0.5] == pytest.approx(1e-5 * 2 ** 0.5)
+    assert values[2.0] == pytest.approx((2e-5 * 3e-5) ** 0.5)
+
+    # Lengths read back from a netlist may miss a class end by a rounding error
+    for length, amps in ((0.25 * (1 - 1e-12), 1e-5), (4.0 * (1 + 1e-12), 3e-5)):
+        assert per_square(table, "sg13_lv_nmos", "fs_cold", "VDD", "VDD", length) == pytest.approx(amps)
+
+
+@pytest.mark.parametrize("length", [0.249, 4.01])
+def test_length_outside_classes(tmp_path, length):
+    table = classes_table(tmp_path, [(0.25, 1e-5), (1.0, 2e-5), (4.0, 3e-5)])
+    print(f"asking for L = {length} um, just outside the classes")
+    with pytest.raises(UnitError, match="outside its length classes"):
+        per_square(table, "sg13_lv_nmos", "fs_cold", "VDD", "VDD", length)
+
+
+def test_device_outside_classes_stops_rule(tmp_path):
+    # A keeper longer than the longest class has no strength, so the check cannot judge it
+    print("judging a keeper NMOS longer than the longest length class")
+    text = (CASES / "keeper.cir").read_text()
+    assert text.count("L=0.5u") == 2
+    (tmp_path / "long.cir").write_text(text.replace("L=0.5u", "L=9u").replace("keeper", "long"))
+    intent = (CASES / "keeper.toml").read_text().replace('"keeper"', '"long"')
+    (tmp_path / "long.toml").write_text(intent)
+    circuit = read_netlist(tmp_path / "long.cir", "long")
+    checker = Checker(circuit, read_intent("long", tmp_path / "long.toml"), model(tmp_path))
+    checker.run()
+    print(f"  unjudged: {checker.unjudged}")
+    assert checker.unjudged and all("outside its length classes" in text for text in checker.unjudged)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -222,3 +280,15 @@ def test_weak_pulldown_fires_ratio_only(tmp_path):
     report = json.loads((tmp_path / "report.json").read_text())
     rules = {finding["rule"] for finding in report["cells"][0]["findings"]}
     assert rules == {"ratio"}
+
+
+def test_study_page_states_the_margins():
+    # The margins table of the Ratio margin study must be the file that the rule reads
+    page = (ROOT / "doc" / "studies" / "ratio_margin.rst").read_text()
+    table = page[page.index(".. list-table:: Margins in dimrail/data/margins.toml"):]
+    table = table[:table.index("\n\n", table.index("* - "))]
+    rows = [row.split("\n") for row in table.split("   * - ")[2:]]
+    stated = {row[0].strip(): float(row[3].strip().removeprefix("- ")) for row in rows}
+    committed = {f"{kind}.{direction}": value for (kind, direction), value in read_margins().items()}
+    print(f"study page {stated}, margins file {committed}")
+    assert stated == committed

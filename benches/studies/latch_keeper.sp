@@ -1,16 +1,16 @@
 * di_iso_latch_x1 keeper options, standby leakage at tt from every source
 * Run it with the kit's .spiceinit in the current folder: PDK=ihp-sg13g2 ngspice -b benches/studies/latch_keeper.sp
-* Each option is the schematic of di_iso_latch_x1 with its keeper replaced: drawn (the cell's 0.3/2.0 um
-* NMOS and 0.6/0.5 um PMOS), short (a 0.15/1.0 um NMOS), thick (0.3/0.45 um hv devices) and clocked
-* (minimum lv devices, each in series with a device that ISO or ISO_N turns off while the pass gate
-* conducts). The states are a0 and a1 (ISO_N high, A driven) and s0 and s1 (ISO_N low, A left without a
-* source, X seeded at the stored level).
+* Each option is the schematic of di_iso_latch_x1 with its keeper replaced: drawn (the cell's keeper,
+* 0.3/0.45 um hv devices), first (the lv keeper of the first drawing, a 0.3/2.0 um NMOS and a 0.6/0.5 um
+* PMOS), short (the first with a 0.15/1.0 um NMOS) and clocked (minimum lv devices, each in series with
+* a device that ISO or ISO_N turns off while the pass gate conducts). The states are a0 and a1
+* (ISO_N high, A driven) and s0 and s1 (ISO_N low, A left without a source, X seeded at the stored level).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param vdd=1.2
 
-.subckt latch_drawn A ISO_N Y VDD VSS
+.subckt latch_first A ISO_N Y VDD VSS
 XMN_iso ISO ISO_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_iso ISO ISO_N VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 XMN_pass X ISO_N A VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -36,7 +36,7 @@ XMN_keep X XB VSS VSS sg13_lv_nmos w=0.15u l=1.0u
 XMP_keep X XB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 .ends
 
-.subckt latch_thick A ISO_N Y VDD VSS
+.subckt latch_drawn A ISO_N Y VDD VSS
 XMN_iso ISO ISO_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_iso ISO ISO_N VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 XMN_pass X ISO_N A VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -64,25 +64,25 @@ XMP_keep X XB K2 VDD sg13_lv_pmos w=0.15u l=0.13u
 XMP_kclk K2 ISO_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends
 
-vdd_drawn_a0 vdd_drawn_a0 0 {vdd}
-viso_drawn_a0 iso_drawn_a0 0 {vdd}
-va_drawn_a0 a_drawn_a0 0 0
-x_drawn_a0 a_drawn_a0 iso_drawn_a0 y_drawn_a0 vdd_drawn_a0 0 latch_drawn
+vdd_first_a0 vdd_first_a0 0 {vdd}
+viso_first_a0 iso_first_a0 0 {vdd}
+va_first_a0 a_first_a0 0 0
+x_first_a0 a_first_a0 iso_first_a0 y_first_a0 vdd_first_a0 0 latch_first
 
-vdd_drawn_a1 vdd_drawn_a1 0 {vdd}
-viso_drawn_a1 iso_drawn_a1 0 {vdd}
-va_drawn_a1 a_drawn_a1 0 {vdd}
-x_drawn_a1 a_drawn_a1 iso_drawn_a1 y_drawn_a1 vdd_drawn_a1 0 latch_drawn
+vdd_first_a1 vdd_first_a1 0 {vdd}
+viso_first_a1 iso_first_a1 0 {vdd}
+va_first_a1 a_first_a1 0 {vdd}
+x_first_a1 a_first_a1 iso_first_a1 y_first_a1 vdd_first_a1 0 latch_first
 
-vdd_drawn_s0 vdd_drawn_s0 0 {vdd}
-viso_drawn_s0 iso_drawn_s0 0 0
-x_drawn_s0 a_drawn_s0 iso_drawn_s0 y_drawn_s0 vdd_drawn_s0 0 latch_drawn
-.nodeset v(x_drawn_s0.x)=0
+vdd_first_s0 vdd_first_s0 0 {vdd}
+viso_first_s0 iso_first_s0 0 0
+x_first_s0 a_first_s0 iso_first_s0 y_first_s0 vdd_first_s0 0 latch_first
+.nodeset v(x_first_s0.x)=0
 
-vdd_drawn_s1 vdd_drawn_s1 0 {vdd}
-viso_drawn_s1 iso_drawn_s1 0 0
-x_drawn_s1 a_drawn_s1 iso_drawn_s1 y_drawn_s1 vdd_drawn_s1 0 latch_drawn
-.nodeset v(x_drawn_s1.x)=1.2
+vdd_first_s1 vdd_first_s1 0 {vdd}
+viso_first_s1 iso_first_s1 0 0
+x_first_s1 a_first_s1 iso_first_s1 y_first_s1 vdd_first_s1 0 latch_first
+.nodeset v(x_first_s1.x)=1.2
 
 vdd_short_a0 vdd_short_a0 0 {vdd}
 viso_short_a0 iso_short_a0 0 {vdd}
@@ -104,25 +104,25 @@ viso_short_s1 iso_short_s1 0 0
 x_short_s1 a_short_s1 iso_short_s1 y_short_s1 vdd_short_s1 0 latch_short
 .nodeset v(x_short_s1.x)=1.2
 
-vdd_thick_a0 vdd_thick_a0 0 {vdd}
-viso_thick_a0 iso_thick_a0 0 {vdd}
-va_thick_a0 a_thick_a0 0 0
-x_thick_a0 a_thick_a0 iso_thick_a0 y_thick_a0 vdd_thick_a0 0 latch_thick
+vdd_drawn_a0 vdd_drawn_a0 0 {vdd}
+viso_drawn_a0 iso_drawn_a0 0 {vdd}
+va_drawn_a0 a_drawn_a0 0 0
+x_drawn_a0 a_drawn_a0 iso_drawn_a0 y_drawn_a0 vdd_drawn_a0 0 latch_drawn
 
-vdd_thick_a1 vdd_thick_a1 0 {vdd}
-viso_thick_a1 iso_thick_a1 0 {vdd}
-va_thick_a1 a_thick_a1 0 {vdd}
-x_thick_a1 a_thick_a1 iso_thick_a1 y_thick_a1 vdd_thick_a1 0 latch_thick
+vdd_drawn_a1 vdd_drawn_a1 0 {vdd}
+viso_drawn_a1 iso_drawn_a1 0 {vdd}
+va_drawn_a1 a_drawn_a1 0 {vdd}
+x_drawn_a1 a_drawn_a1 iso_drawn_a1 y_drawn_a1 vdd_drawn_a1 0 latch_drawn
 
-vdd_thick_s0 vdd_thick_s0 0 {vdd}
-viso_thick_s0 iso_thick_s0 0 0
-x_thick_s0 a_thick_s0 iso_thick_s0 y_thick_s0 vdd_thick_s0 0 latch_thick
-.nodeset v(x_thick_s0.x)=0
+vdd_drawn_s0 vdd_drawn_s0 0 {vdd}
+viso_drawn_s0 iso_drawn_s0 0 0
+x_drawn_s0 a_drawn_s0 iso_drawn_s0 y_drawn_s0 vdd_drawn_s0 0 latch_drawn
+.nodeset v(x_drawn_s0.x)=0
 
-vdd_thick_s1 vdd_thick_s1 0 {vdd}
-viso_thick_s1 iso_thick_s1 0 0
-x_thick_s1 a_thick_s1 iso_thick_s1 y_thick_s1 vdd_thick_s1 0 latch_thick
-.nodeset v(x_thick_s1.x)=1.2
+vdd_drawn_s1 vdd_drawn_s1 0 {vdd}
+viso_drawn_s1 iso_drawn_s1 0 0
+x_drawn_s1 a_drawn_s1 iso_drawn_s1 y_drawn_s1 vdd_drawn_s1 0 latch_drawn
+.nodeset v(x_drawn_s1.x)=1.2
 
 vdd_clocked_a0 vdd_clocked_a0 0 {vdd}
 viso_clocked_a0 iso_clocked_a0 0 {vdd}
@@ -146,23 +146,23 @@ x_clocked_s1 a_clocked_s1 iso_clocked_s1 y_clocked_s1 vdd_clocked_s1 0 latch_clo
 
 .control
 op
-let leak_drawn_a0_pw = -(v(vdd_drawn_a0) * i(vdd_drawn_a0) + v(iso_drawn_a0) * i(viso_drawn_a0) + v(a_drawn_a0) * i(va_drawn_a0)) * 1e12
-let leak_drawn_a1_pw = -(v(vdd_drawn_a1) * i(vdd_drawn_a1) + v(iso_drawn_a1) * i(viso_drawn_a1) + v(a_drawn_a1) * i(va_drawn_a1)) * 1e12
-let leak_drawn_s0_pw = -(v(vdd_drawn_s0) * i(vdd_drawn_s0) + v(iso_drawn_s0) * i(viso_drawn_s0)) * 1e12
-let leak_drawn_s1_pw = -(v(vdd_drawn_s1) * i(vdd_drawn_s1) + v(iso_drawn_s1) * i(viso_drawn_s1)) * 1e12
+let leak_first_a0_pw = -(v(vdd_first_a0) * i(vdd_first_a0) + v(iso_first_a0) * i(viso_first_a0) + v(a_first_a0) * i(va_first_a0)) * 1e12
+let leak_first_a1_pw = -(v(vdd_first_a1) * i(vdd_first_a1) + v(iso_first_a1) * i(viso_first_a1) + v(a_first_a1) * i(va_first_a1)) * 1e12
+let leak_first_s0_pw = -(v(vdd_first_s0) * i(vdd_first_s0) + v(iso_first_s0) * i(viso_first_s0)) * 1e12
+let leak_first_s1_pw = -(v(vdd_first_s1) * i(vdd_first_s1) + v(iso_first_s1) * i(viso_first_s1)) * 1e12
 let leak_short_a0_pw = -(v(vdd_short_a0) * i(vdd_short_a0) + v(iso_short_a0) * i(viso_short_a0) + v(a_short_a0) * i(va_short_a0)) * 1e12
 let leak_short_a1_pw = -(v(vdd_short_a1) * i(vdd_short_a1) + v(iso_short_a1) * i(viso_short_a1) + v(a_short_a1) * i(va_short_a1)) * 1e12
 let leak_short_s0_pw = -(v(vdd_short_s0) * i(vdd_short_s0) + v(iso_short_s0) * i(viso_short_s0)) * 1e12
 let leak_short_s1_pw = -(v(vdd_short_s1) * i(vdd_short_s1) + v(iso_short_s1) * i(viso_short_s1)) * 1e12
-let leak_thick_a0_pw = -(v(vdd_thick_a0) * i(vdd_thick_a0) + v(iso_thick_a0) * i(viso_thick_a0) + v(a_thick_a0) * i(va_thick_a0)) * 1e12
-let leak_thick_a1_pw = -(v(vdd_thick_a1) * i(vdd_thick_a1) + v(iso_thick_a1) * i(viso_thick_a1) + v(a_thick_a1) * i(va_thick_a1)) * 1e12
-let leak_thick_s0_pw = -(v(vdd_thick_s0) * i(vdd_thick_s0) + v(iso_thick_s0) * i(viso_thick_s0)) * 1e12
-let leak_thick_s1_pw = -(v(vdd_thick_s1) * i(vdd_thick_s1) + v(iso_thick_s1) * i(viso_thick_s1)) * 1e12
+let leak_drawn_a0_pw = -(v(vdd_drawn_a0) * i(vdd_drawn_a0) + v(iso_drawn_a0) * i(viso_drawn_a0) + v(a_drawn_a0) * i(va_drawn_a0)) * 1e12
+let leak_drawn_a1_pw = -(v(vdd_drawn_a1) * i(vdd_drawn_a1) + v(iso_drawn_a1) * i(viso_drawn_a1) + v(a_drawn_a1) * i(va_drawn_a1)) * 1e12
+let leak_drawn_s0_pw = -(v(vdd_drawn_s0) * i(vdd_drawn_s0) + v(iso_drawn_s0) * i(viso_drawn_s0)) * 1e12
+let leak_drawn_s1_pw = -(v(vdd_drawn_s1) * i(vdd_drawn_s1) + v(iso_drawn_s1) * i(viso_drawn_s1)) * 1e12
 let leak_clocked_a0_pw = -(v(vdd_clocked_a0) * i(vdd_clocked_a0) + v(iso_clocked_a0) * i(viso_clocked_a0) + v(a_clocked_a0) * i(va_clocked_a0)) * 1e12
 let leak_clocked_a1_pw = -(v(vdd_clocked_a1) * i(vdd_clocked_a1) + v(iso_clocked_a1) * i(viso_clocked_a1) + v(a_clocked_a1) * i(va_clocked_a1)) * 1e12
 let leak_clocked_s0_pw = -(v(vdd_clocked_s0) * i(vdd_clocked_s0) + v(iso_clocked_s0) * i(viso_clocked_s0)) * 1e12
 let leak_clocked_s1_pw = -(v(vdd_clocked_s1) * i(vdd_clocked_s1) + v(iso_clocked_s1) * i(viso_clocked_s1)) * 1e12
-print leak_drawn_a0_pw leak_drawn_a1_pw leak_drawn_s0_pw leak_drawn_s1_pw leak_short_a0_pw leak_short_a1_pw leak_short_s0_pw leak_short_s1_pw leak_thick_a0_pw leak_thick_a1_pw leak_thick_s0_pw leak_thick_s1_pw leak_clocked_a0_pw leak_clocked_a1_pw leak_clocked_s0_pw leak_clocked_s1_pw
-print v(x_drawn_s0.x) v(x_drawn_s1.x) v(x_short_s0.x) v(x_short_s1.x) v(x_thick_s0.x) v(x_thick_s1.x) v(x_clocked_s0.x) v(x_clocked_s1.x)
+print leak_first_a0_pw leak_first_a1_pw leak_first_s0_pw leak_first_s1_pw leak_short_a0_pw leak_short_a1_pw leak_short_s0_pw leak_short_s1_pw leak_drawn_a0_pw leak_drawn_a1_pw leak_drawn_s0_pw leak_drawn_s1_pw leak_clocked_a0_pw leak_clocked_a1_pw leak_clocked_s0_pw leak_clocked_s1_pw
+print v(x_first_s0.x) v(x_first_s1.x) v(x_short_s0.x) v(x_short_s1.x) v(x_drawn_s0.x) v(x_drawn_s1.x) v(x_clocked_s0.x) v(x_clocked_s1.x)
 .endc
 .end

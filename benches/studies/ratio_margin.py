@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from dimrail import ngspice  # noqa: E402
 from dimrail.ratio import RatioError, kit_stack as ratio_kit_stack  # noqa: E402
-from dimrail.unit_currents import POINTS, read_table  # noqa: E402
+from dimrail.unit_currents import POINTS, per_square, read_table  # noqa: E402
 
 COMMAND = "python benches/studies/ratio_margin.py"
 EXTRACTED = ROOT / "build" / "extracted" / "di_lsup_x1.spice"
@@ -50,7 +50,7 @@ TABLE = read_table()
 
 
 def strength(model, w, l, point, gate, drain):
-    return w / l * TABLE[(model, point, gate, drain)]
+    return w / l * per_square(TABLE, model, point, gate, drain, l)
 
 
 def series(*strengths):
@@ -199,11 +199,19 @@ class Dcvsl(Sweep):
         return writer, holder
 
 
+@dataclass(frozen=True)
 class Keeper(Sweep):
+    oxide: str = "lv"
+
     rise = property(lambda self: self.direction == "rise")
 
     def sizes(self, value):
-        """Keeper NMOS and PMOS width and length in um. The device that does not hold is 0.3/0.5 um."""
+        """Keeper NMOS and PMOS width and length in um.
+
+        An lv keeper is swept by length and an hv keeper by width at the least hv length. The
+        device that does not hold is 0.3/0.5 um in lv and 0.3/0.45 um in hv."""
+        if self.oxide == "hv":
+            return ((value, 0.45), (0.3, 0.45)) if self.rise else ((0.3, 0.45), (value, 0.45))
         if self.rise:
             return (0.3, value), (0.3, 0.5)
         return (0.3, 0.5), (0.6, value)
@@ -211,22 +219,22 @@ class Keeper(Sweep):
     def circuit(self, point, value, seed, title):
         (wn, ln), (wp, lp) = self.sizes(value)
         driver = "sg13g2_nor4_1" if self.rise else "sg13g2_nand4_1"
-        lines = header(title, point, seed, ("lv",))
+        lines = header(title, point, seed, ("lv", "hv") if self.oxide == "hv" else ("lv",))
         lines += [".include sg13g2_stdcell.spice",
                   f"xdriver d in in in in vdd vss {driver}",
                   "xpass_n x vdd dt vss sg13_lv_nmos w=0.5u l=0.13u",
                   "xpass_p x vss dt vdd sg13_lv_pmos w=0.75u l=0.13u",
                   "xforward_n xb x vss vss sg13_lv_nmos w=0.5u l=0.13u",
                   "xforward_p xb x vdd vdd sg13_lv_pmos w=0.75u l=0.13u",
-                  f"xkeep_n xk xb vss vss sg13_lv_nmos w={wn:.6g}u l={ln:.6g}u",
-                  f"xkeep_p xk xb vdd vdd sg13_lv_pmos w={wp:.6g}u l={lp:.6g}u",
+                  f"xkeep_n xk xb vss vss sg13_{self.oxide}_nmos w={wn:.6g}u l={ln:.6g}u",
+                  f"xkeep_p xk xb vdd vdd sg13_{self.oxide}_pmos w={wp:.6g}u l={lp:.6g}u",
                   "xout_n y xb vss vss sg13_lv_nmos w=0.5u l=0.13u",
                   "xout_p y xb vdd vdd sg13_lv_pmos w=0.75u l=0.13u",
                   "cload y 0 10f"]
         return lines
 
     def deck(self, point, value, seed):
-        label = "NMOS" if self.rise else "PMOS"
+        label = f"{self.oxide} {'NMOS' if self.rise else 'PMOS'}"
         lines = self.circuit(point, value, seed, f"keeper {self.direction} write, keeper {label} {value:.4g} um")
         start, end = ("{vdd}", "0") if self.rise else ("0", "{vdd}")
         lines += ["vwriter d dt 0", "vholder x xk 0",
@@ -257,9 +265,9 @@ class Keeper(Sweep):
         writer = series(*stack, gate)
         (wn, ln), (wp, lp) = self.sizes(value)
         if self.rise:
-            holder = strength("sg13_lv_nmos", wn, ln, point, "VDD", "VDD")
+            holder = strength(f"sg13_{self.oxide}_nmos", wn, ln, point, "VDD", "VDD")
         else:
-            holder = strength("sg13_lv_pmos", wp, lp, point, "VSS", "VDD")
+            holder = strength(f"sg13_{self.oxide}_pmos", wp, lp, point, "VSS", "VDD")
         return writer, holder
 
 
@@ -336,6 +344,10 @@ SWEEPS = [
            (0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0), True),
     Keeper("keeper_fall", "keeper", "fall", "fall", "keeper PMOS length at 0.6 um width",
            (0.13, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6), True),
+    Keeper("keeper_rise_hv", "keeper", "rise", "rise", "hv keeper NMOS width at 0.45 um length",
+           grid(0.3, 1.5, 0.1), False, "hv"),
+    Keeper("keeper_fall_hv", "keeper", "fall", "fall", "hv keeper PMOS width at 0.45 um length",
+           grid(0.5, 12.0, 0.5), False, "hv"),
     Restorer("restorer_set", "restorer", "fall", "set", "MP_rst width at 0.9 um length", grid(0.3, 1.2, 0.1), False),
     Restorer("restorer_reset", "latch", "fall", "reset", "MP_lat width at 0.45 um length",
              grid(0.3, 1.0, 0.1), False),
@@ -490,15 +502,15 @@ def margins_text(results):
              "# failing design, found at point. samples: mismatch samples at that point.", ""]
     tables = {}
     for sweep in SWEEPS:
-        tables.setdefault(sweep.table(), []).append(results[sweep.key])
+        tables.setdefault(sweep.table(), []).append(dict(results[sweep.key], key=sweep.key))
     for table, entries in tables.items():
         binding = max(entries, key=lambda entry: entry["margin"])
         lines += [f"[{table}]", f"margin = {binding['margin']:.2f}", f"boundary = {binding['boundary']:.3f}",
                   f'point = "{binding["point"]}"', f"samples = {binding['samples']}",
                   f'run = "{COMMAND} --write"']
         if len(entries) > 1:
-            others = ", ".join(f"{entry['write']} {entry['margin']:.2f}" for entry in entries)
-            lines.insert(-6, f"# The {binding['write']} write sets the margin ({others}).")
+            others = ", ".join(f"{entry['key']} {entry['margin']:.2f}" for entry in entries)
+            lines.insert(-6, f"# The {binding['key']} sweep sets the margin ({others}).")
         lines.append("")
     return "\n".join(lines)
 
@@ -524,6 +536,45 @@ def summary(sweep, result):
     print(f"  boundary {result['boundary']:.3f} at {result['point']}, margin {result['margin']:.2f}", flush=True)
 
 
+def tables(results):
+    """The study page's tables in reStructuredText, from a results file."""
+    names = {sweep.key: sweep for sweep in SWEEPS}
+    label = {"set": "set", "reset": "reset", "flip": "", "rise": "", "fall": ""}
+    lines = [".. list-table:: Failure boundaries at each cold point", "   :header-rows: 1", "",
+             "   * - Fight", "     - Point", "     - Fails at (um)", "     - Ratio at the point", "     - Rule ratio"]
+    for key, result in results.items():
+        sweep = names[key]
+        title = sweep.table() + (f", {label[sweep.write]}" if label[sweep.write] else "") + \
+            (f" ({sweep.swept})" if isinstance(sweep, Keeper) else "")
+        for point in COLD_POINTS:
+            entry = result["points"][point]
+            worst = " (worst)" if point == result["point"] else ""
+            lines += [f"   * - {title}", f"     - {point}{worst}", f"     - {entry['failing']:.3f}",
+                      f"     - {entry['model']:.3f}", f"     - {entry['rule']:.3f}"]
+    lines += ["", ".. list-table:: Mismatch at the worst point, 30 samples each", "   :header-rows: 1", "",
+              "   * - Fight", "     - Point", "     - Failing sizes (um)", "     - Mean ratio", "     - Sigma",
+              "     - Worst sample", "     - Mean + 3 sigma"]
+    for key, result in results.items():
+        spread = result["mismatch"]
+        lines += [f"   * - {key}", f"     - {spread['point']}",
+                  f"     - {min(spread['failing']):.3f} to {max(spread['failing']):.3f}",
+                  f"     - {spread['mean']:.3f}", f"     - {spread['sigma']:.3f}", f"     - {spread['worst']:.3f}",
+                  f"     - {spread['mean'] + 3 * spread['sigma']:.3f}"]
+    for key, result in results.items():
+        sweep = names[key]
+        lines += ["", f".. csv-table:: {key}, {sweep.swept}",
+                  '   :header: "size (um)", ' + ", ".join(f'"{point[:2]} model", "{point[:2]} ngspice", '
+                                                        f'"{point[:2]} error %"' for point in COLD_POINTS), ""]
+        grids = [result["points"][point]["grid"] for point in COLD_POINTS]
+        for items in zip(*grids):
+            cells = [f"{items[0]['value']:g}"]
+            for item in items:
+                error = 100 * (item["model"] / item["ngspice"] - 1)
+                cells += [f"{item['model']:.3f}", f"{item['ngspice']:.3f}", f"{error:+.0f}"]
+            lines.append("   " + ", ".join(cells))
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Find the ratio rule's margins from ngspice failure boundaries")
     parser.add_argument("--run", default=str(ROOT / "build" / "studies" / "ratio_margin"))
@@ -531,7 +582,16 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--only", nargs="*", default=None, help="sweeps to run, by key")
     parser.add_argument("--write", action="store_true", help=f"write {MARGINS.relative_to(ROOT)}")
+    parser.add_argument("--tables", action="store_true", help="print the study page's tables from the last run")
     args = parser.parse_args(argv)
+    if args.tables:
+        found = Path(args.run) / "results.json"
+        try:
+            print(tables(json.loads(found.read_text())))
+        except (OSError, json.JSONDecodeError, KeyError) as error:
+            print(f"ratio_margin: cannot read {found}: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.samples < 20:
         parser.error("take at least 20 mismatch samples")
     if args.write and args.only:

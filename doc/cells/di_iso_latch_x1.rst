@@ -30,7 +30,7 @@ di_iso_latch_x1 is an isolation latch. While ISO_N is high it is transparent and
 Circuit
 -------
 
-An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, MP_pass gated by ISO) passes A to the storage node X while ISO_N is high. The forward inverter drives XB from X, and a weak keeper inverter drives X back from XB, so X holds its level once the transmission gate turns off. The output inverter drives Y from XB. As in di_iso_lo_x1, A reaches only the diffusion of the transmission gate, never a gate, so a floating A cannot turn any device on.
+An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, MP_pass gated by ISO) passes A to the storage node X while ISO_N is high. The forward inverter drives XB from X, and a weak keeper inverter of thick-oxide devices drives X back from XB, so X holds its level once the transmission gate turns off. The output inverter drives Y from XB. As in di_iso_lo_x1, A reaches only the diffusion of the transmission gate, never a gate, so a floating A cannot turn any device on.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -48,8 +48,8 @@ An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, M
      - sg13_lv_nmos, sg13_lv_pmos
      - 0.50/0.13, 0.75/0.13
    * - MN_keep, MP_keep
-     - sg13_lv_nmos, sg13_lv_pmos
-     - 0.30/2.00, 0.60/0.50
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.30/0.45, 0.30/0.45
    * - MN_out, MP_out
      - sg13_lv_nmos, sg13_lv_pmos
      - 0.74/0.13, 1.00/0.13
@@ -57,7 +57,7 @@ An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, M
 Keeper
 ------
 
-Every write into X is a fight between the driver of A, seen through the transmission gate, and the keeper device that still holds the old level. The weakest x1 drivers of sg13g2_stdcell set the sizes: sg13g2_nor4_1 pulls up through four series PMOS against MN_keep, and sg13g2_nand4_1 pulls down through four series NMOS against MP_keep. The keeper lengths come from the ngspice boundaries of the Ratio margin study, where a 0.3 um keeper NMOS stops a rising write below 1.547 um at fs_cold and a 0.6 um keeper PMOS stops a falling write below 0.371 um at ss_cold. The three-sigma mismatch boundaries there are 1.670 um and 0.427 um. The drawn keepers are longer than both.
+Every write into X is a fight between the driver of A, seen through the transmission gate, and the keeper device that still holds the old level. The weakest x1 drivers of sg13g2_stdcell set the limit: sg13g2_nor4_1 pulls up through four series PMOS against MN_keep, and sg13g2_nand4_1 pulls down through four series NMOS against MP_keep. The keeper is made of hv devices at the least hv size, 0.3/0.45 um. With their gates at VDD, far below the 3.3 V they are built for, they are weak, and their thick oxide carries no gate current in standby (see Leakage for the choice). In the Ratio margin study an hv keeper NMOS at 0.45 um stops a rising write only when it is 0.613 um wide at fs_cold (0.562 um in the weakest of 30 mismatch samples), and an hv keeper PMOS stops a falling write only at 4.477 um at sf_cold. The drawn keepers are 0.3 um wide.
 
 .. list-table:: Keeper writes in ``dimrail check`` (ratio rule)
    :header-rows: 1
@@ -69,34 +69,37 @@ Every write into X is a fight between the driver of A, seen through the transmis
      - margin
    * - rising, from sg13g2_nor4_1
      - MN_keep
-     - 5.173
+     - 2.100
      - fs_cold
-     - 4.44
+     - 1.20
    * - falling, from sg13g2_nand4_1
      - MP_keep
-     - 1.517
+     - 12.551
      - sf_cold
-     - 1.30
+     - 1.09
 
-The same figures come from the extracted layout (``make dimrail``) and from the schematic. The write bench ``benches/iso_latch_write.sp`` drives the cell from the two kit cells themselves, at -40 C, and requires Y to have switched within 20 ns. ``signoff run`` holds it in the spec rows iso_latch_write_cold (tt and ss) and iso_latch_write_cold_mismatch (20 mismatch samples at tt). On the extracted netlist, from ``signoff sim signoff/dimrail.toml iso_latch_write --at temp=-40``:
+The same figures come from the extracted layout (``make dimrail``) and from the schematic. The write bench ``benches/iso_latch_write.sp`` drives the cell from the two kit cells themselves, at -40 C with VDD at 1.08 V, and requires Y to have switched within 20 ns. ``signoff run`` holds it in the spec rows iso_latch_write_cold (tt and ss) and iso_latch_write_cold_mismatch (20 mismatch samples at tt). On the extracted netlist, from ``signoff sim signoff/dimrail.toml iso_latch_write --corner tt`` (and ``--corner ss``), which runs at the rows' -40 C and 1.08 V:
 
-.. list-table:: Write from the kit driver's input to Y at -40 C
+.. list-table:: Write from the kit driver's input to Y at -40 C and 1.08 V
    :header-rows: 1
 
    * - corner
      - rising write (ns)
      - falling write (ns)
-   * - tt (1.2 V)
-     - 0.756
-     - 0.527
-   * - ss (1.08 V)
-     - 1.631
-     - 1.114
+   * - tt
+     - 0.627
+     - 0.428
+   * - ss
+     - 0.800
+     - 0.534
    * - tt, 20 mismatch samples
-     - 0.726 to 0.795
-     - 0.504 to 0.548
+     - 0.586 to 0.654
+     - 0.419 to 0.437
+   * - ss, 20 mismatch samples
+     - 0.749 to 0.842
+     - 0.524 to 0.547
 
-The sf_cold and fs_cold points of the ratio rule are not locked corners of ``signoff``, so the bench does not run there. The ratio rule judges them.
+The sf_cold and fs_cold points of the ratio rule are not locked corners of ``signoff``, so the bench does not run there. The ratio rule judges them, and the same keeper on the schematic writes at all four processes at -40 C and 1.08 V in ngspice (rising 0.53 ns at sf, 0.70 ns at fs). Hot, at 125 C and 1.08 V, the rising write takes 0.566 ns at tt and 0.738 ns at ss (``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08``).
 
 Supply modes
 ------------
@@ -106,7 +109,7 @@ Supply modes
 Layout
 ------
 
-The cell is 14 sites wide, 6.72 um by 3.78 um or 25.402 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``). The left part, with the ISO inverter, the ISO_N and ISO straps and the bars of ISO_N and A, is the same arrangement as in di_iso_lo_x1. Then the transmission gate, the keeper and the forward inverter share one diffusion run in each row, and the output inverter at the right edge has a run of its own, so that XB reaches its gate on Metal1 in the band. The 2.0 um gate of MN_keep sets the length of the middle run. The two keeper gates have their own poly shapes, joined across the band between the rows and contacted from XB. Each pin has a Metal1 bar on a Metal2 track row for Via1 access at every placement (see the user guide page Pin access), which, as in di_iso_lo_x1, costs two sites over the 12-site layout that had none.
+The cell is 14 sites wide, 6.72 um by 3.78 um or 25.402 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``), against 30.845 um^2 for sg13g2_dlhq_1. The left part, with the ISO inverter, the ISO_N and ISO straps and the bars of ISO_N and A, is the same arrangement as in di_iso_lo_x1. Then come the transmission gate, the keeper and the forward inverter, and the output inverter at the right edge has a diffusion run of its own, so that XB reaches its gate on Metal1 in the band. The keeper devices sit on diffusion of their own under one ThickGateOx rectangle, which reaches 0.27 um past their diffusion (TGO.a) and stays 0.27 um from the lv diffusion on either side (TGO.b). Their single gate crosses the band and is contacted from XB. The oxide keeps 0.76 um from the bottom edge and 0.91 um from the top edge, so it stays 0.86 um (TGO.e) from the thick oxide of any di_ cell in the rows above and below. The keeper's supply contacts lie close to the band, so XB to the keeper gate and X to the forward gate run between them. Each pin has a Metal1 bar on a Metal2 track row for Via1 access at every placement (see the user guide page Pin access), which, as in di_iso_lo_x1, costs two sites over the 12-site layout that had none. The kit's DRC decks (main and maximal) and its LVS deck pass on the cell alone.
 
 Leakage
 -------
@@ -120,21 +123,21 @@ Leakage in each state is the power from every source, A included where it is dri
      - tt (1.2 V, 25 C)
      - ss (1.08 V, 125 C)
    * - ISO_N = 1, A = 0
-     - 635.9
-     - 1241.3
+     - 164.6
+     - 989.8
    * - ISO_N = 1, A = 1
-     - 262.8
-     - 1541.2
+     - 154.3
+     - 772.7
    * - ISO_N = 0, stored 0, A floating
-     - 592.6
-     - 964.2
+     - 121.4
+     - 712.7
    * - ISO_N = 0, stored 1, A floating
-     - 221.6
-     - 1297.8
+     - 113.1
+     - 529.3
 
-**The worst state at tt (635.9 pW) is 5.8 times the 110.3 pW of sg13g2_buf_1, and misses the architecture's budget of twice that figure.** signoff/pending lists it. At tt the two states with X at 0 are the high ones, because the keeper NMOS is then on, and its 0.6 um^2 of thin gate oxide carries gate current. The kit's own latch, sg13g2_dlhq_1, leaks 417.2 pW in its worst state at tt.
+The worst state at tt (164.6 pW) is within the budget of twice sg13g2_buf_1 (220.6 pW, 2 x 110.3 pW from the kit's typical Liberty) and is 0.39 times the 417.2 pW of the kit's own latch, sg13g2_dlhq_1. ``signoff run`` holds it in the spec row iso_latch_standby_leakage at tt, from ``benches/iso_latch_standby.sp``, a second method on the same extracted netlist. That bench seeds X, XB and Y at the stored level and takes one operating point with A unconnected, without the characteriser's write, and gives the same four figures to 0.01 pW (``signoff sim signoff/dimrail.toml iso_latch_standby --corner tt``). Its row iso_latch_standby_held checks that each of its cells kept its level.
 
-The deck ``benches/studies/latch_keeper.sp`` compares four keepers on the schematic at tt, in the same four states and from every source. The drawn keeper's worst state there (640.5 pW) lies 0.7% from the 635.9 pW that the characteriser finds on the extracted netlist.
+The keeper was chosen on the deck ``benches/studies/latch_keeper.sp``, which compares four keepers on the schematic at tt, in the same four states and from every source. The first drawing of the cell had an lv keeper, a 0.3/2.0 um NMOS and a 0.6/0.5 um PMOS. Its worst state (640.5 pW on this deck, 635.9 pW in the characteriser at commit 3582603) came from the 0.6 um^2 of thin gate oxide of the keeper NMOS, which is on with VDD across it whenever X is 0.
 
 .. list-table:: Leakage of the keeper options at tt, schematic, all sources (pW)
    :header-rows: 1
@@ -144,17 +147,17 @@ The deck ``benches/studies/latch_keeper.sp`` compares four keepers on the schema
      - ISO_N = 1, A = 1
      - stored 0
      - stored 1
-   * - drawn: 0.3/2.0 um NMOS, 0.6/0.5 um PMOS
+   * - first drawing: 0.3/2.0 um lv NMOS, 0.6/0.5 um lv PMOS
      - 640.5
      - 270.6
      - 598.9
      - 229.3
-   * - 0.15/1.0 um NMOS, the same W/L
+   * - far less gate area: the first with a 0.15/1.0 um NMOS
      - 330.1
      - 243.4
      - 288.5
      - 202.1
-   * - thick oxide: 0.3/0.45 um hv NMOS and PMOS
+   * - drawn: 0.3/0.45 um hv NMOS and PMOS
      - 168.8
      - 160.4
      - 127.2
@@ -165,12 +168,12 @@ The deck ``benches/studies/latch_keeper.sp`` compares four keepers on the schema
      - 133.2
      - 126.4
 
-Only the thick-oxide and the clocked keepers bring every state under 220.6 pW. The thick-oxide keeper still fights each write, at a strength that the Ratio margin study has not swept, and its ThickGateOx must keep TGO.b from the lv diffusions. The clocked keeper has no fight, since it is off while the pass gate writes, at the cost of two more devices. Neither has been drawn or run through the cold write bench yet, so the cell keeps the drawn keeper, and its leakage stays in signoff/pending.
+A keeper NMOS with a quarter of the thin-oxide gate area (0.15/1.0 um) still leaves 330.1 pW in the worst state. Only the thick-oxide and the clocked keepers bring every state under 220.6 pW, and their leakage is the same within 2 %. The thick-oxide keeper was chosen. It is two devices where the clocked keeper needs four, and its single gate column fits the band between the ISO_N and ISO straps at the left and the forward inverter, where the clocked keeper would need ISO in the NMOS row and ISO_N in the PMOS row of a column right of the transmission gate, crossing both straps. Its cost is a fight on every write, which the ratio rule judges (ratio 2.100 against the margin of 1.20) and the write bench shows won at every cold point, and the oxide's spacing, which fits in the cell's 14 sites. The drawn cell's worst state on this deck (168.8 pW) lies 2.5 % from the 164.6 pW that the characteriser finds on the extracted netlist, and ``tests/test_latch_char.py`` (test_keeper_study_matches_the_drawn_cell) holds the two within 3 %.
 
 Timing
 ------
 
-The Liberty models the cell as a latch with enable ISO_N and data A (a latch group with is_isolation_cell, isolation_cell_enable_pin ISO_N and isolation_cell_data_pin A). Y has an arc from A while ISO_N is high and a rising_edge arc from ISO_N, where the latch opens and Y takes A. A has setup_falling and hold_falling constraints against ISO_N, on a grid of 3 data slews by 3 enable slews. Each constraint is the boundary that the characteriser finds in ngspice by bisection to 0.5 ps, taken on the side where the cell stores correctly. The setup and hold of one data edge are the same capture point seen from its two sides, so each hold is close to minus its setup. A second method checks this at tt for A rising, with both slews at 0.08 ns: every copy in one deck sees ISO_N close at the same time, and A rises in 0.5 ps steps from 6 ps before to 6 ps after the Liberty's setup point (``tests/test_latch_char.py``, test_capture_point_by_sweep). Y ends at a rail in every step, and the value flips between two neighbouring steps, at 75.2 ps before the closing edge. That gives a setup of 75.2 ps and a hold of -75.2 ps, against 75.9 ps and -75.6 ps in the Liberty, which keeps its own figures. ``signoff`` arcs re-simulates one grid point of each and finds the cell working at it and disturbed 30% short of it. The Verilog model views/verilog/di_iso_latch_x1.v is a behavioural latch whose specify block takes its delays from the tt tables at 0.08 ns and 5 fF, with a $setuphold check at the worse of the two data edges at 0.08 ns.
+The Liberty models the cell as a latch with enable ISO_N and data A (a latch group with is_isolation_cell, isolation_cell_enable_pin ISO_N and isolation_cell_data_pin A). Y has an arc from A while ISO_N is high and a rising_edge arc from ISO_N, where the latch opens and Y takes A. A has setup_falling and hold_falling constraints against ISO_N, on a grid of 3 data slews by 3 enable slews. Each constraint is the boundary that the characteriser finds in ngspice by bisection to 0.5 ps, taken on the side where the cell stores correctly. The setup and hold of one data edge are the same capture point seen from its two sides, so each hold is close to minus its setup. A second method checks this at tt for A rising, with both slews at 0.08 ns: every copy in one deck sees ISO_N close at the same time, and A rises in 0.5 ps steps from 6 ps before to 6 ps after the Liberty's setup point (``tests/test_latch_char.py``, test_capture_point_by_sweep). Y ends at a rail in every step, and the value flips between two neighbouring steps, at 45.2 ps before the closing edge. That gives a setup of 45.2 ps and a hold of -45.2 ps, against 45.0 ps and -44.7 ps in the Liberty, which keeps its own figures. ``signoff`` arcs re-simulates one grid point of each and finds the cell working at it and disturbed 30% short of it. The Verilog model views/verilog/di_iso_latch_x1.v is a behavioural latch whose specify block takes its delays from the tt tables at 0.08 ns and 5 fF, with a $setuphold check at the worse of the two data edges at 0.08 ns.
 
 .. list-table:: At an input slew of 0.08 ns into 15 fF (python -m char.datasheet)
    :header-rows: 1
@@ -184,14 +187,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
    * - tt
      - di_iso_latch_x1
      - A to Y
-     - 231.8
-     - 221.5
+     - 166.6
+     - 148.7
      - 25.402
    * - tt
      - di_iso_latch_x1
      - ISO_N to Y
-     - 250.4
-     - 228.5
+     - 182.4
+     - 155.9
      -
    * - tt
      - sg13g2_dlhq_1
@@ -208,14 +211,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
    * - ss
      - di_iso_latch_x1
      - A to Y
-     - 345.5
-     - 329.8
+     - 243.6
+     - 220.2
      - 25.402
    * - ss
      - di_iso_latch_x1
      - ISO_N to Y
-     - 378.3
-     - 343.7
+     - 274.3
+     - 234.2
      -
    * - ss
      - sg13g2_dlhq_1
@@ -239,14 +242,14 @@ The Liberty models the cell as a latch with enable ISO_N and data A (a latch gro
      - hold, A rising
      - hold, A falling
    * - tt
-     - 75.9
-     - 116.3
-     - -75.6
-     - -116.0
+     - 45.0
+     - 82.2
+     - -44.7
+     - -81.9
    * - ss
-     - 92.1
-     - 145.0
-     - -91.8
-     - -144.7
+     - 47.2
+     - 96.2
+     - -46.6
+     - -95.4
 
-A loads its driver with 12.6 fF at tt, charge over swing while the latch is open. Most of it is the fight with the keeper, which the driver must win, so a static timing tool sees A as a heavy pin. ISO_N presents 3.0 fF.
+A loads its driver with 7.6 fF at tt, charge over swing while the latch is open, against 12.6 fF with the lv keeper of the first drawing. Part of it is still the fight with the keeper, which the driver must win. ISO_N presents 2.8 fF. Against the first drawing the thick-oxide keeper also shortens the A to Y delay at tt from 231.8 ps to 166.6 ps rising and from 221.5 ps to 148.7 ps falling (same slew and load), and the setup of a rising A from 75.9 ps to 45.0 ps (python -m char.datasheet and the Liberty of the first drawing, at commit 3582603).

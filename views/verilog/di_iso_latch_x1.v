@@ -26,9 +26,9 @@ module di_iso_latch_x1 (
   assign Y = IQ;
 
   specify
-    if (ISO_N == 1'b1) (A +=> Y) = (0.1972, 0.1888);
-    (posedge ISO_N => (Y +: A)) = (0.2158, 0.1958);
-    $setuphold(negedge ISO_N, A, 0.1163, -0.0756);
+    if (ISO_N == 1'b1) (A +=> Y) = (0.1343, 0.1237);
+    (posedge ISO_N => (Y +: A)) = (0.1501, 0.1309);
+    $setuphold(negedge ISO_N, A, 0.0822, -0.0447);
   endspecify
 endmodule
 `endcelldefine
