@@ -33,9 +33,9 @@ foreach {name index} $placements {
 }
 
 # Hold the 3.3 V nets, so that no repair step puts a core buffer on them
-set high_nets [get_nets {y[*] rst_n_hv}]
-if { [llength $high_nets] != 5 } {
-  error "expected the four outputs and the reset input as 3.3 V nets, found [llength $high_nets]"
+set high_nets [get_nets {y[*] rst_n_hv iso_n_hv}]
+if { [llength $high_nets] != 6 } {
+  error "expected the four outputs, the reset and the isolation input as 3.3 V nets, found [llength $high_nets]"
 }
 set_dont_touch $high_nets
 puts "held [llength $high_nets] nets at 3.3 V don't-touch"

@@ -24,7 +24,7 @@ global_connect
 # Find the straps of the placed shifters
 set straps {}
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] != "di_lsup_x1" } {
+  if { [lsearch -exact {di_lsup_x1 di_lsup_x2} [[$inst getMaster] getName]] < 0 } {
     continue
   }
   foreach iterm [$inst getITerms] {
@@ -36,16 +36,17 @@ foreach inst [$block getInsts] {
   }
 }
 if { [llength $straps] == 0 } {
-  error "no di_lsup_x1 VDDH strap to feed"
+  error "no up-shifter VDDH strap to feed"
 }
 
-# Check the column is one x span
+# Check the column has one left edge; an x2 shifter reaches further right than an x1
 set left [lindex $straps 0 0]
 set right [lindex $straps 0 2]
 foreach strap $straps {
-  if { [lindex $strap 0] != $left || [lindex $strap 2] != $right } {
+  if { [lindex $strap 0] != $left } {
     error "shifter straps do not line up in one column: $straps"
   }
+  set right [expr { min($right, [lindex $strap 2]) }]
 }
 
 # Draw the Metal3 stripes on the strap lines and the Metal4 riser
@@ -53,7 +54,13 @@ set swire [odb::dbSWire_create $net ROUTED]
 set lines [lsort -unique -integer [lmap strap $straps {expr { ([lindex $strap 1] + [lindex $strap 3]) / 2 }}]]
 set half_strap [expr { ([lindex $straps 0 3] - [lindex $straps 0 1]) / 2 }]
 foreach y $lines {
-  odb::dbSBox_create $swire $metal3 $left [expr { $y - $half_strap }] $right [expr { $y + $half_strap }] STRIPE
+  set line_right $right
+  foreach strap $straps {
+    if { ([lindex $strap 1] + [lindex $strap 3]) / 2 == $y } {
+      set line_right [expr { max($line_right, [lindex $strap 2]) }]
+    }
+  }
+  odb::dbSBox_create $swire $metal3 $left [expr { $y - $half_strap }] $line_right [expr { $y + $half_strap }] STRIPE
 }
 set centre [expr { ($left + $right) / 2 }]
 set riser_half 500

@@ -12,19 +12,19 @@ SLEW_NS, LOAD_PF = 0.08, 0.015
 
 # Each of our cells beside the kit cell that it is compared with
 COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None,
-            "di_iso_latch_x1": "sg13g2_dlhq_1"}
+            "di_iso_latch_x1": "sg13g2_dlhq_1", "di_lsup_x2": "sg13g2_buf_2", "di_lsdn_x2": None}
 LEAKAGE_REFERENCE = "sg13g2_buf_1"
 
 
-def delays(cell, where):
+def delays(cell, where, load):
     found = []
     for pin in cell.each("pin"):
         for timing in pin.each("timing"):
             if timing.attributes.get("timing_type", "combinational").startswith(("setup", "hold", "min_pulse")):
                 continue
             related = timing.attributes["related_pin"]
-            rise = lookup(timing.find("cell_rise"), SLEW_NS, LOAD_PF, where)
-            fall = lookup(timing.find("cell_fall"), SLEW_NS, LOAD_PF, where)
+            rise = lookup(timing.find("cell_rise"), SLEW_NS, load, where)
+            fall = lookup(timing.find("cell_fall"), SLEW_NS, load, where)
             found.append((f"{related}->{pin.names[0]}", rise * 1000, fall * 1000))
     return found
 
@@ -37,9 +37,10 @@ def leakage(cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the datasheet figures from the Liberty files")
     parser.add_argument("--lib", default="views/lib")
+    parser.add_argument("--load", type=float, default=LOAD_PF, help="output load in pF")
     args = parser.parse_args(argv)
     kit_dir = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
-    print(f"delays at an input slew of {SLEW_NS} ns into {LOAD_PF} pF, leakage in pW from every source")
+    print(f"delays at an input slew of {SLEW_NS} ns into {args.load} pF, leakage in pW from every source")
     print(f"{'corner':<7}{'cell':<16}{'arc':<11}{'rise ps':>9}{'fall ps':>9}{'mean pW':>10}{'worst pW':>10}{'area um2':>10}")
     try:
         for corner, kit_name in KIT_LIBS.items():
@@ -54,7 +55,7 @@ def main(argv=None):
             for cell in rows:
                 mean, worst = leakage(cell)
                 area = float(cell.attributes["area"])
-                for index, (arc, rise, fall) in enumerate(delays(cell, cell.names[0])):
+                for index, (arc, rise, fall) in enumerate(delays(cell, cell.names[0], args.load)):
                     figures = f"{mean:>10.1f}{worst:>10.1f}{area:>10.3f}" if index == 0 else ""
                     print(f"{corner:<7}{cell.names[0]:<16}{arc:<11}{rise:>9.1f}{fall:>9.1f}{figures}")
     except LibertyError as error:

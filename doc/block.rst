@@ -1,7 +1,7 @@
 Two-domain block
 ================
 
-dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through four di_lsup_x1 up shifters to 3.3 V output ports. The bank's reset comes from a 3.3 V input port through one di_lsdn_x1 down shifter, and ISO_N from a 1.2 V input port. One di_iso_latch_x1 keeps the last valid bit 0 of the bank on a 1.2 V output port while isolation is asserted. The block uses every row cell that the library has so far.
+dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through up shifters to 3.3 V output ports: three di_lsup_x1 and, on y[3], which carries a 40 fF load, one di_lsup_x2. The bank's reset comes from a 3.3 V input port through one di_lsdn_x2 down shifter, which drives the four reset pins, and ISO_N from a second 3.3 V input port through one di_lsdn_x1. One di_iso_latch_x1 keeps the last valid bit 0 of the bank on a 1.2 V output port while isolation is asserted. The block uses every row cell that the library has so far.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -17,23 +17,23 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
    * - rst_n_hv
      - input
      - VDDH
-     - asynchronous reset of the bank at 3.3 V, through di_lsdn_x1
+     - asynchronous reset of the bank at 3.3 V, through di_lsdn_x2
    * - d[3:0]
      - input
      - VDD
      - data into the bank
-   * - iso_n
+   * - iso_n_hv
      - input
-     - VDD
-     - isolation enable, asserted low
+     - VDDH
+     - isolation enable at 3.3 V, asserted low, through di_lsdn_x1
    * - y[3:0]
      - output
      - VDDH
-     - the bank's outputs at 3.3 V
+     - the bank's outputs at 3.3 V, y[3] with a 40 fF load through di_lsup_x2
    * - kept
      - output
      - VDD
-     - bit 0 of the bank, held by di_iso_latch_x1 while iso_n is low
+     - bit 0 of the bank, held by di_iso_latch_x1 while iso_n_hv is low
    * - VDD, VSS
      - supply
      -
@@ -43,11 +43,11 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
      -
      - Metal4 pin at the top edge of the die
 
-The constraints in block/dimrail_block.sdc give clk a 10 ns period and time every port against it. The isolation latch hold_0 is clocked by a second 10 ns clock, iso_n, defined at its own ISO_N pin, so that its data from the bank is timed against the falling edge while the isolation cells keep iso_n as data. OpenSTA on the routed netlist then finds no unclocked latch pin and no unconstrained endpoint (``tests/test_block.py``, test_latch_is_timed).
+The constraints in block/dimrail_block.sdc give clk a 10 ns period and time every port against it. The isolation latch hold_0 is clocked by a second 10 ns clock, iso_n, defined at its own ISO_N pin, so that its data from the bank is timed against the falling edge while the isolation cells keep ISO_N as data. y[3] carries a set_load of 40 fF, four times that of the other outputs. OpenSTA on the routed netlist then finds no unclocked latch pin and no unconstrained endpoint (``tests/test_block.py``, test_latch_is_timed).
 
 ``make block`` runs OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform with block/config.mk. The flow reads the committed LEF and Liberty views of the di\_ cells and the GDS that ``make`` has just built, so the block always uses the cells as drawn. The results are in build/block.
 
-The flow must not put a kit buffer on a 3.3 V port: its thin gates would sit on VDDH. block/config.mk sets DONT_BUFFER_PORTS, and ``block/place_shifters.tcl`` marks the nets y[3:0] and rst_n_hv don't-touch against timing repair. An earlier run without these put sg13g2_buf_1 cells on the 3.3 V ports. ``tests/test_block.py`` reads the routed DEF and fails when a 3.3 V net reaches any pin but its port and its shifter.
+The flow must not put a kit buffer on a 3.3 V port: its thin gates would sit on VDDH. block/config.mk sets DONT_BUFFER_PORTS, and ``block/place_shifters.tcl`` marks the nets y[3:0], rst_n_hv and iso_n_hv don't-touch against timing repair. An earlier run without these put sg13g2_buf_1 cells on the 3.3 V ports. ``tests/test_block.py`` reads the routed DEF and fails when a 3.3 V net reaches any pin but its port and its shifter.
 
 Floorplan
 ---------
@@ -77,17 +77,17 @@ The die is 130 um square with the core from (20.16, 22.68) to (109.92, 109.62) u
      - ROW_12
      - upright
      - bank_0
-   * - shift_3
+   * - shift_3 (di_lsup_x2)
      - ROW_16
      - upright
      - whatever the placer puts below it
 
-The placer places the remaining cells. These placements are what the design review asked the block to show: two shifters facing each other across VSS, and a shifter facing a kit flip-flop.
+The column's left edge is at 60.48 um. di_lsup_x1 ends 10.08 um to its right and di_lsup_x2 15.36 um, past the kit's VDD stripe at 71.56 um, which drops no stack on a VSS line. The placer places the remaining cells. These placements are what the design review asked the block to show: two shifters facing each other across VSS, and a shifter facing a kit flip-flop.
 
 VDDH supply
 -----------
 
-``block/vddh.tcl`` runs after the kit's power grid and writes the VDDH grid as special wires through OpenDB. A Metal3 stripe covers each VSS line that carries a shifter strap, over the width of the column. A Metal4 riser, 1 um wide, runs up the middle of the column, joins each stripe with two Via3 cuts and leaves the die at its top edge as the VDDH pin. The stripes stay inside the column because no VSS via stack from Metal1 to TopMetal1 can pass a strap. The kit's grid drops VSS stacks only where its VSS stripes on TopMetal1 (at x = 33.76 um and 109.36 um in this block) cross a VSS line, both outside the column. Its VDD stripe at x = 71.56 um runs along the column's right edge but drops its stacks on VDD lines only, which carry no strap.
+``block/vddh.tcl`` runs after the kit's power grid and writes the VDDH grid as special wires through OpenDB. A Metal3 stripe covers each VSS line that carries a shifter strap, from the column's left edge to the right end of the longest strap on that line, since di_lsup_x2 is wider than di_lsup_x1. A Metal4 riser, 1 um wide, runs up the middle of the span that every strap covers, joins each stripe with two Via3 cuts and leaves the die at its top edge as the VDDH pin. The stripes stay inside the column because no VSS via stack from Metal1 to TopMetal1 can pass a strap. The kit's grid drops VSS stacks only where its VSS stripes on TopMetal1 (at x = 33.76 um and 109.36 um in this block) cross a VSS line, both outside the column. Its VDD stripe at x = 71.56 um runs along the column's right edge but drops its stacks on VDD lines only, which carry no strap.
 
 Results
 -------
@@ -100,18 +100,18 @@ The figures come from ``make block`` and ``signoff run signoff/dimrail.toml --on
    * - check
      - result
    * - signoff routed, uses
-     - di_iso_latch_x1, di_iso_lo_x1, di_lsdn_x1 and di_lsup_x1 are used as now drawn
+     - di_iso_latch_x1, di_iso_lo_x1, di_lsdn_x1, di_lsdn_x2, di_lsup_x1 and di_lsup_x2 are used as now drawn
    * - signoff routed, DRC
      - no violation in the kit's KLayout deck
    * - signoff routed, LVS
-     - 234 devices match
+     - 279 devices match
    * - VDDH islands against other wells
-     - 4 islands, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
+     - 4 islands of di_lsup_x1 and di_lsup_x2, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
    * - kit LVS deck, deep extraction
-     - every cell stays a subcircuit: 4 di_lsup_x1, 4 di_iso_lo_x1, 1 di_lsdn_x1, 1 di_iso_latch_x1, 4 sg13g2_dfrbp_1 and 3 sg13g2_buf_4 (``tests/test_block.py``)
+     - every cell stays a subcircuit: 3 di_lsup_x1, 1 di_lsup_x2, 4 di_iso_lo_x1, 1 di_lsdn_x1, 1 di_lsdn_x2, 1 di_iso_latch_x1, 4 sg13g2_dfrbp_1, 9 sg13g2_buf_4 and 1 sg13g2_buf_1 (``tests/test_block.py``)
    * - 3.3 V nets
-     - y[3:0] and rst_n_hv each join their port to one shifter pin and nothing else (``tests/test_block.py``)
+     - y[3:0], rst_n_hv and iso_n_hv each join their port to one shifter pin and nothing else (``tests/test_block.py``)
 
-The routed check took 15 seconds. Signoff notes that the block's timing, antennas and density are not checked by its routed check. The kit's DRC deck cannot see the 1.8 um between a VDDH island and a VDD well (see the design review), which is why the test measures it.
+The routed check took 14 seconds. Signoff notes that the block's timing, antennas and density are not checked by its routed check. The kit's DRC deck cannot see the 1.8 um between a VDDH island and a VDD well (see the design review), which is why the test measures it.
 
 Dimrail on the merged GDS waits for ``dimrail block``, which is listed in signoff/pending.

@@ -231,4 +231,62 @@ Two changes to the plan went to a fresh reviewer, who was given only the specifi
      - ``tests/test_ratio_model.py`` (test_keeper_strength_follows_ngspice: within 5.2 % except the hv PMOS at 12.9 %), and the Model against ngspice tables of the Ratio margin study.
      - Covered.
 
+Review of the x2 cells
+----------------------
+
+The plan first had di_lsup_x2 and di_lsdn_x2 as x1 with twice the output inverter. Drawn that way, neither was faster than its x1 into 60 fF, so the rows were changed: di_lsup_x2 doubles every device of x1 and di_lsdn_x2 doubles both inverters. The change went to a fresh reviewer with only the specification and the changed plan, who reported seven cases. Each was checked before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 17 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - Every leaking device is doubled, so an x2 cell would fail the budget of twice sg13g2_buf_1 wherever its x1 uses more than half of it.
+     - Medium
+     - None needed. The x2 cells are held to twice sg13g2_buf_2 (181.5 pW), the nearest kit buffer, as their issue states.
+     - Spec rows lsup_x2_standby_leakage (110.1 pW) and lsdn_x2_standby_leakage (147.6 pW) at tt.
+     - Holds.
+   * - 2
+     - Nothing checks that an x2 cell is faster than its x1 into a heavy load, which is the reason for the change, so a later resize could lose it.
+     - Low
+     - A spec row for each x2 cell holds its delay into 60 fF to at most that of its x1 into the same load, at the worse edge.
+     - ``benches/drive_x2.sp``, spec rows lsup_x2_gain (0.79) and lsdn_x2_gain (0.77) at tt, and ``tests/test_x2_benches.py`` for the bench's worse-edge pick in both orders.
+     - Covered.
+   * - 3
+     - Doubling each device as a second finger of the same total width would draw diffusion outside the island's bounds.
+     - Low
+     - None needed. Each finger has the width of the x1 device (1.9 um pull-downs, 0.3 um pair PMOS), so the finger widths and the ratio are those of x1.
+     - Kit DRC on the cells and their arrays (``tests/test_lsup_array.py`` for di_lsup_x2), ``make dimrail`` (ratio 0.896, as x1).
+     - Holds.
+   * - 4
+     - The plan gives no area figure for the larger x2 island, so the column width in the block is not planned.
+     - Low
+     - Area goals of x1 plus two sites are set for both cells, and both are open with their reasons. The block's VDDH stripes follow the longest strap on each line.
+     - Goal rows in ``signoff run``, signoff/pending, signoff routed on the block with di_lsup_x2 in the column.
+     - Open (goals).
+   * - 5
+     - The input capacitance doubles, which the driver of A sees.
+     - Low
+     - None needed. The Liberty carries it, and each datasheet gives it beside x1 (13.1 fF against 6.9 fF for di_lsup_x2, 5.3 fF against 2.7 fF for di_lsdn_x2).
+     - The Liberty views and the datasheets.
+     - Holds.
+   * - 6
+     - The flip of di_lsup_x2 is its own ratioed fight on its own layout, which x1's flip bench does not cover.
+     - Low
+     - The flip bench holds di_lsup_x2 beside di_lsup_x1 in the same rows.
+     - Spec rows lsup_flip_cold (tt and ss) and lsup_flip_cold_mismatch (20 samples) with flip_ok of both cells.
+     - Covered.
+   * - 7
+     - The longer island cuts a longer stretch of the substrate tap, which may break the kit's latch-up spacing in facing copies.
+     - Low
+     - None needed. The kit's maximal deck holds the latch-up rules (LU.a to LU.d1) and is clean on facing copies of di_lsup_x2 at every offset and flip.
+     - ``tests/test_lsup_array.py`` (test_facing_drc for di_lsup_x2).
+     - Holds.
+
 When you change the architecture, the change gets the same design review, by a fresh reviewer who sees only the specification and the changed plan.

@@ -36,6 +36,14 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - Y
      - 1
      - 3
+   * - di_lsup_x2
+     - A
+     - 1
+     - 2
+   * - di_lsup_x2
+     - Y
+     - 1
+     - 4
    * - di_lsdn_x1
      - A
      - 1
@@ -44,6 +52,14 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - Y
      - 2
      - 3
+   * - di_lsdn_x2
+     - A
+     - 1
+     - 1
+   * - di_lsdn_x2
+     - Y
+     - 2
+     - 8
    * - di_iso_lo_x1
      - A
      - 3
@@ -58,8 +74,8 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - 7
    * - di_iso_latch_x1
      - A
-     - 3
-     - 8
+     - 5
+     - 10
    * - di_iso_latch_x1
      - ISO_N
      - 1
@@ -85,4 +101,4 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - 0
      - 3
 
-Every pin of the four di\_ cells is served at every phase. The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The bars cost area in the isolation cells (two sites each, see their datasheets), and the falling edge of di_lsdn_x1 at tt is 16 ps slower with its Y bar than without it.
+Every pin of the six di\_ cells is served at every phase. The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The bars cost area in the isolation cells (two sites each, see their datasheets), and the falling edge of di_lsdn_x1 at tt is 16 ps slower with its Y bar than without it.

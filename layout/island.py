@@ -13,11 +13,12 @@ TABLE_FILE = DRC / "sg13g2_tech_default.json"
 DECK_FILE = DRC / "sg13g2_maximal.drc"
 GRID = 5
 
-# Rules the island and the pin access need. The main deck takes its values from the JSON table,
-# and only the maximal deck states the DigiBnd variants and the Metal2 endcap of Via1, so those are
-# read from its output descriptions.
+# Rules the island, its tap and the pin access need. The main deck takes its values from the JSON
+# table, and only the maximal deck states the DigiBnd variants and the Metal2 endcap of Via1, so those
+# are read from its output descriptions.
 TABLE_RULES = ("NW_b", "NW_b1", "NW_c", "NW_f", "TGO_a", "TGO_b", "TGO_e",
-               "pSD_c", "pSD_d1", "pSD_i1", "pSD_j1", "Act_b", "V1_a", "V1_c", "V1_c1", "Mn_b", "Mn_c")
+               "pSD_c", "pSD_d1", "pSD_f", "pSD_i1", "pSD_j1", "Cnt_g1", "Act_b", "V1_a", "V1_c", "V1_c1",
+               "Mn_b", "Mn_c")
 DIGIBND_RULES = ("NW.c1.dig", "NW.d1.dig", "NW.e1.dig")
 DECK_RULES = DIGIBND_RULES + ("M2.c1",)
 

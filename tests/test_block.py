@@ -70,7 +70,15 @@ def test_shifter_faces_flip_flop(placed):
 def test_every_row_cell_is_used(placed):
     masters = {master for master, *_ in placed.values()}
     print(f"finding the di_ cells among {len(placed)} components")
-    assert {"di_lsup_x1", "di_iso_lo_x1"} <= masters
+    assert {"di_lsup_x1", "di_iso_lo_x1", "di_lsdn_x1", "di_iso_latch_x1", "di_lsup_x2", "di_lsdn_x2"} <= masters
+
+
+def test_x2_cells_drive_the_heavy_nets(placed):
+    print("checking that the x2 shifters drive the loaded output and the reset fan-out")
+    assert placed["shift_3"][0] == "di_lsup_x2"
+    assert placed["reset_shift"][0] == "di_lsdn_x2"
+    sdc = (ROOT / "block" / "dimrail_block.sdc").read_text()
+    assert "set_load 0.04 [get_ports {y[3]}]" in sdc
 
 
 def test_garbled_def_gives_nothing(tmp_path):
@@ -88,11 +96,12 @@ def test_islands_keep_their_spacing(kit):
     layout = db.Layout()
     layout.read(str(RESULTS / "6_final.gds"))
     top = layout.cell(TOP)
-    islands = placed_islands(layout, top, "di_lsup_x1", kit.template.nwell_bottom)
+    islands = (placed_islands(layout, top, "di_lsup_x1", kit.template.nwell_bottom)
+               + placed_islands(layout, top, "di_lsup_x2", kit.template.nwell_bottom)).merged()
     spacing = read_rules(dbu=layout.dbu)["NW_b1"]
     print(f"measuring {islands.count()} islands of the routed block for {spacing} nm")
     found = island_spacing(layout, top, islands, spacing)
-    assert islands.count() >= 3
+    assert islands.count() >= 4
     assert found.is_empty(), f"first pair {next(found.each())}"
 
 
@@ -111,8 +120,9 @@ def test_deep_extraction_keeps_cells(tmp_path):
     netlist = extract(RESULTS / "6_final.gds", TOP, tmp_path / "run", deep=True)
     counts = block_cells(netlist, TOP)
     print(f"  subcircuits {counts}")
-    assert counts["di_lsup_x1"] == 4 and counts["di_iso_lo_x1"] == 4 and counts["sg13g2_dfrbp_1"] == 4
-    assert counts["di_lsdn_x1"] == 1 and counts["di_iso_latch_x1"] == 1
+    assert counts["di_lsup_x1"] == 3 and counts["di_iso_lo_x1"] == 4 and counts["sg13g2_dfrbp_1"] == 4
+    assert counts["di_lsup_x2"] == 1 and counts["di_lsdn_x2"] == 1 and counts["di_lsdn_x1"] == 1
+    assert counts["di_iso_latch_x1"] == 1
 
 
 def test_flat_netlist_is_refused():
@@ -125,7 +135,7 @@ def test_flat_netlist_is_refused():
 
 _NET = re.compile(r"^\s*-\s+(\S+)((?:\s+\(\s*\S+\s+\S+\s*\))+)")
 HIGH_NETS = {"y[0]": "shift_0 Y", "y[1]": "shift_1 Y", "y[2]": "shift_2 Y", "y[3]": "shift_3 Y",
-             "rst_n_hv": "reset_shift A"}
+             "rst_n_hv": "reset_shift A", "iso_n_hv": "iso_shift A"}
 
 
 def nets(path):

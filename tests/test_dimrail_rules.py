@@ -93,6 +93,14 @@ EXPECTED = [
     ("iso_lo_pass_from_xb", None, {STATIC}),
     ("iso_lo_pass_from_x", None, {WEAK}),
 
+    # Mistakes planted in copies of the x2 schematics: a missing pull-down finger weakens the flip, a
+    # pair finger gated by its own drain is a load that no write turns off, an lv output finger
+    # gated by the 3.3 V input, and an input finger drained onto Y
+    ("lsup_x2_finger_missing", None, {RATIO}),
+    ("lsup_x2_pair_diode", None, {STATIC}),
+    ("lsdn_x2_out_gate_a", None, {DOMAIN, STATIC}),
+    ("lsdn_x2_in_drain_y", None, {STATIC}),
+
     # Netlists as the kit's deck, Magic and the kit's CDL write them
     ("tap_no_value", None, set()),
     ("magic_inverter", None, set()),
@@ -127,8 +135,15 @@ class Miss:
     reason: str
 
 
+# Planted cases that every rule must be able to judge, so that the check ends with 0 or 1
+JUDGED = ["lsup_x2_finger_missing", "lsup_x2_pair_diode", "lsdn_x2_out_gate_a", "lsdn_x2_in_drain_y"]
+
 # Cases that Dimrail gets wrong today, with what it reports instead
 KNOWN_MISSES = [
+    Miss("lsup_x2_pair_diode judged", False,
+         "The pair PMOS gated by its own drain X is taken as a holder of X, and the ratio rule asks for "
+         "its strength with the gate at VDDH, a bias that the unit currents do not hold, so the check "
+         "ends with exit status 2 after the static path is reported."),
     Miss("shared_well all modes", {DOMAIN, STATIC},
          "The core PMOS in the VDDH well is taken to conduct with A = 1 because its gate (1.2 V) is below "
          "its body (3.3 V), although its gate is at the level of its source (VDD)."),
@@ -178,9 +193,20 @@ def test_worst_figure(case, rule, figure):
     judge(f"{case} figure", figures, [figure])
 
 
+@pytest.mark.parametrize("case", JUDGED)
+def test_planted_case_is_judged(case):
+    print(f"checking that every fight of {case} can be judged")
+    found = checker(case)
+    found.run()
+    for text in found.unjudged:
+        print(f"  unjudged: {text}")
+    judge(f"{case} judged", not found.unjudged, True)
+
+
 def test_known_misses_are_listed_cases():
     keys = {f"{case} {mode or 'all modes'}" for case, mode, _ in EXPECTED}
     keys |= {f"{case} figure" for case, _, _ in FIGURES}
+    keys |= {f"{case} judged" for case in JUDGED}
     print(f"matching {len(KNOWN_MISSES)} known misses against the case tables")
     assert [miss.key for miss in KNOWN_MISSES if miss.key not in keys] == []
 

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dimrail.netlist import read_netlist  # noqa: E402
-from layout.build import build  # noqa: E402
 
 FAULTS = ROOT / "tests" / "cases" / "faults"
 DIMRAIL = Path(sys.executable).parent / "dimrail"
@@ -29,13 +28,15 @@ CASES = {
 
 
 def copy_cell(cell, project):
+    # Copy the layout builders too, since a fault may sit in the code that a cell shares
     shutil.copytree(ROOT / "cells" / cell, project / "cells" / cell)
+    shutil.copytree(ROOT / "layout", project / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     return project
 
 
 def apply(name, project):
     patch = FAULTS / f"{name}.patch"
-    print(f"applying {patch.name} to a copy of the cell")
+    print(f"applying {patch.name} to a copy of the cell and the layout builders")
     result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
@@ -43,7 +44,11 @@ def apply(name, project):
 def check(cell, project, work):
     """Build the copy, run dimrail check on it and return the exit status and the findings."""
     print(f"building {cell} from {project.name}")
-    gds = build(cell, work / "gds", work / "magic", cells_dir=project / "cells")
+    result = subprocess.run([sys.executable, "-m", "layout.build", cell, "--out", str(work / "gds"),
+                             "--run", str(work / "magic")], cwd=project, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = work / "gds" / f"{cell}.gds"
     command = [str(DIMRAIL), "check", str(gds), "--cell", cell,
                "--intent", str(project / "cells" / cell / "intent.toml"),
                "--run", str(work / "run"), "--json", str(work / "report.json")]

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from layout.island import (  # noqa: E402
     DECK_FILE, TABLE_FILE, diagonal, island_bounds, read_rules, tap_cut)
 from layout.kit_bounds import KitError, Worst, read_kit  # noqa: E402
+from layout import lsup  # noqa: E402
 from layout.build import load_recipe  # noqa: E402
 from layout.cell import CellLayout  # noqa: E402
 
@@ -173,7 +174,7 @@ def test_deck_value_garbled(rule_files):
 
 def test_lsup_fits_installed_kit(kit):
     recipe = load_recipe("di_lsup_x1")
-    plan = recipe.floorplan(CellLayout("di_lsup_x1", recipe.SITES, kit))
+    plan = lsup.floorplan(CellLayout("di_lsup_x1", recipe.SITES, kit), recipe.SIZES)
     island = plan["island"]
     print(f"  island x {island[0]}..{island[2]}, oxide x {plan['oxide'][0]}..{plan['oxide'][2]}")
     assert island[1:4:2] == (390, 1590)
@@ -184,18 +185,18 @@ def test_lsup_side_bound_limit(kit):
     # Neighbour wells 195 nm further in still fit on the right, 200 nm do not
     recipe = load_recipe("di_lsup_x1")
     print("planning di_lsup_x1 with neighbour wells 195 nm further in")
-    recipe.floorplan(CellLayout("di_lsup_x1", recipe.SITES, shifted(kit, "nwell_side_reach", 195)))
+    lsup.floorplan(CellLayout("di_lsup_x1", recipe.SITES, shifted(kit, "nwell_side_reach", 195)), recipe.SIZES)
     print("planning di_lsup_x1 with neighbour wells 200 nm further in")
     cell = CellLayout("di_lsup_x1", recipe.SITES, shifted(kit, "nwell_side_reach", 200))
-    with pytest.raises(recipe.LayoutError, match="island ends at"):
-        recipe.floorplan(cell)
+    with pytest.raises(lsup.LayoutError, match="island ends at"):
+        lsup.floorplan(cell, recipe.SIZES)
 
 
 # Put the substrate tap cut on the site grid
 
 def test_lsup_tap_cut(kit):
     recipe = load_recipe("di_lsup_x1")
-    plan = recipe.floorplan(CellLayout("di_lsup_x1", recipe.SITES, kit))
+    plan = lsup.floorplan(CellLayout("di_lsup_x1", recipe.SITES, kit), recipe.SIZES)
     print(f"  island x {plan['island'][0]}..{plan['island'][2]}, tap cut {plan['tap_cut']}")
     assert plan["tap_cut"] == (2880, 8160)
     assert plan["tap_cut"][0] <= plan["island"][0] and plan["tap_cut"][1] >= plan["island"][2]

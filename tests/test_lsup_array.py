@@ -1,4 +1,4 @@
-# di_lsup_x1 array DRC
+# Up shifter array DRC
 
 import os
 import re
@@ -18,20 +18,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import layers  # noqa: E402
-from layout.build import build  # noqa: E402
+from layout.build import build, load_recipe  # noqa: E402
 from layout.island import read_rules  # noqa: E402
 from layout.kit_bounds import read_kit  # noqa: E402
 from layout.wells import WellError, island_spacing  # noqa: E402
 
 CELL = "di_lsup_x1"
+CELLS = ("di_lsup_x1", "di_lsup_x2")
 TOP = "lsup_array"
 BELOW_CELL = "sg13g2_dlhq_1"
 SITES = 21
 BESIDE_CELL = "sg13g2_slgcp_1"
 
-# Sites from the upright di_lsup_x1 to the dlhq_1 under it: its right well end under the
-# island, its left well end under the island, and its well across the whole island
-BELOW_SITES = (-2, 8, 4)
+# Sites from each upright shifter to the dlhq_1 under it: its right well end under the island,
+# its well across the whole island, and its left well end under the island
+BELOW_SITES = {"di_lsup_x1": (-2, 8, 4), "di_lsup_x2": (-2, 8, 10)}
 
 PLANT_GAP = 1000
 PLANT_SIZE = 700
@@ -146,6 +147,7 @@ def run_deck(deck, gds, out_dir, top=TOP):
 
 @dataclass
 class Array:
+    cell: str
     path: Path
     width: int
     island: db.Box
@@ -177,49 +179,49 @@ def placement(left, width, height, row, mirrored=False):
     return db.Trans(code, left + width if mirrored else left, 2 * height if row == 1 else 0)
 
 
-def build_array(kit, cell_gds, below, beside, path):
+def build_array(kit, cell_gds, below, beside, path, shifter=CELL):
     layout = db.Layout()
     layout.dbu = kit.dbu
     top = layout.create_cell(TOP)
-    cells = {CELL: copy_cell(layout, cell_gds, CELL)}
+    cells = {shifter: copy_cell(layout, cell_gds, shifter)}
     for name in (below, beside):
         cells[name] = copy_cell(layout, kit.gds, name)
     widths = {name: merged(layout, cell, layers.PR_BOUNDARY).bbox().width() for name, cell in cells.items()}
-    width, height, site = widths[CELL], kit.site_height, kit.site_width
+    width, height, site = widths[shifter], kit.site_height, kit.site_width
 
     # Find the VDDH island, the one NWell of the cell clear of the core well
-    wells = merged(layout, cells[CELL], layers.NWELL)
+    wells = merged(layout, cells[shifter], layers.NWELL)
     islands = [polygon.bbox() for polygon in wells.each() if polygon.bbox().top < kit.template.nwell_bottom]
-    assert len(islands) == 1, f"{CELL} has {len(islands)} NWell islands below the core well"
+    assert len(islands) == 1, f"{shifter} has {len(islands)} NWell islands below the core well"
 
     # Lay out the upright row
     uprights = [width + widths[beside] + index * width for index in range(4)]
-    rows = [(beside, -widths[beside], 0, False), (CELL, 0, 0, False), (beside, width, 0, False),
-            (CELL, uprights[0], 0, False), (CELL, uprights[1], 0, False),
-            (CELL, uprights[2], 0, True), (CELL, uprights[3], 0, False)]
+    rows = [(beside, -widths[beside], 0, False), (shifter, 0, 0, False), (beside, width, 0, False),
+            (shifter, uprights[0], 0, False), (shifter, uprights[1], 0, False),
+            (shifter, uprights[2], 0, True), (shifter, uprights[3], 0, False)]
 
-    # Put the worst well cell under three upright cells, then di_lsup_x1 under itself
+    # Put the worst well cell under three upright cells, then the shifter under itself
     faced = []
-    for left, sites in zip((0, uprights[0], uprights[1]), BELOW_SITES):
+    for left, sites in zip((0, uprights[0], uprights[1]), BELOW_SITES[shifter]):
         rows.append((below, left + sites * site, -1, False))
         faced.append((islands[0].moved(left, 0), left + sites * site))
-    rows.append((CELL, uprights[2], -1, True))
-    rows.append((CELL, uprights[3], -1, False))
+    rows.append((shifter, uprights[2], -1, True))
+    rows.append((shifter, uprights[3], -1, False))
 
     # Fill the flipped row above
     for left in range(-widths[beside], uprights[3] + width, widths[below]):
         rows.append((below, left, 1, False))
 
     placements = []
-    for name, left, row, mirrored in rows:
-        trans = placement(left, widths[name], height, row, mirrored)
-        top.insert(db.CellInstArray(cells[name].cell_index(), trans))
-        placements.append((name, trans))
+    for placed, left, row, mirrored in rows:
+        trans = placement(left, widths[placed], height, row, mirrored)
+        top.insert(db.CellInstArray(cells[placed].cell_index(), trans))
+        placements.append((placed, trans))
 
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
-    return Array(Path(path), width, islands[0], below, beside, placements, faced)
+    return Array(shifter, Path(path), width, islands[0], below, beside, placements, faced)
 
 
 # Build the array of facing pairs
@@ -245,12 +247,12 @@ def facing_pairs(sites):
             for filled in (False, True) for offset in range(1 - sites, sites)]
 
 
-def build_facing_array(kit, cell_gds, fill, path, pairs):
+def build_facing_array(kit, cell_gds, fill, path, pairs, shifter=CELL):
     layout = db.Layout()
     layout.dbu = kit.dbu
     top = layout.create_cell(TOP)
-    cells = {CELL: copy_cell(layout, cell_gds, CELL), fill: copy_cell(layout, kit.gds, fill)}
-    width = merged(layout, cells[CELL], layers.PR_BOUNDARY).bbox().width()
+    cells = {shifter: copy_cell(layout, cell_gds, shifter), fill: copy_cell(layout, kit.gds, fill)}
+    width = merged(layout, cells[shifter], layers.PR_BOUNDARY).bbox().width()
     fill_width = merged(layout, cells[fill], layers.PR_BOUNDARY).bbox().width()
     height, site = kit.site_height, kit.site_width
     sites = width // site
@@ -266,7 +268,7 @@ def build_facing_array(kit, cell_gds, fill, path, pairs):
         y0 = (index // columns) * 5 * height
         rows = (0, -1) if pair.shared == "VSS" else (1, 0)
         lower_left = x0 + pair.offset * site
-        members = [(CELL, x0, rows[0], pair.upper_mirrored), (CELL, lower_left, rows[1], pair.lower_mirrored)]
+        members = [(shifter, x0, rows[0], pair.upper_mirrored), (shifter, lower_left, rows[1], pair.lower_mirrored)]
 
         # Fill every other site of both rows from a few sites before the pair to a few after
         if pair.filled:
@@ -276,10 +278,10 @@ def build_facing_array(kit, cell_gds, fill, path, pairs):
                 for x in range(start, end, fill_width):
                     if not left <= x < left + width:
                         members.append((fill, x, row, False))
-        for name, left, row, mirrored in members:
-            trans = placement(left, width if name == CELL else fill_width, height, row, mirrored)
+        for member, left, row, mirrored in members:
+            trans = placement(left, width if member == shifter else fill_width, height, row, mirrored)
             trans = db.Trans(0, False, 0, y0) * trans
-            top.insert(db.CellInstArray(cells[name].cell_index(), trans))
+            top.insert(db.CellInstArray(cells[member].cell_index(), trans))
         placed.append((pair, x0, y0))
 
     options = db.SaveLayoutOptions()
@@ -293,22 +295,27 @@ def kit():
     return read_kit()
 
 
+@pytest.fixture(scope="module", params=CELLS)
+def cell_name(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def cell_gds(kit, tmp_path_factory):
+def cell_gds(kit, cell_name, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lsup_cell")
-    print(f"\nbuilding {CELL} into {folder}")
-    return build(CELL, folder / "gds", folder / "run", kit)
+    print(f"\nbuilding {cell_name} into {folder}")
+    return build(cell_name, folder / "gds", folder / "run", kit)
 
 
 @pytest.fixture(scope="module")
-def array(kit, cell_gds, tmp_path_factory):
+def array(kit, cell_name, cell_gds, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lsup_array")
     worst = kit.worst
     below = worst.nwell_bottom.cell
     beside = next(name for name in worst.nwell_side_reach.cells if name != below)
 
-    print(f"placing {CELL} between {beside} on each side, {below} below and above")
-    made = build_array(kit, cell_gds, below, beside, folder / f"{TOP}.gds")
+    print(f"placing {cell_name} between {beside} on each side, {below} below and above")
+    made = build_array(kit, cell_gds, below, beside, folder / f"{TOP}.gds", cell_name)
     counts = Counter(name for name, _ in made.placements)
     print(f"  {TOP}.gds: {', '.join(f'{count} {name}' for name, count in sorted(counts.items()))}")
     return made
@@ -338,7 +345,7 @@ def test_worst_case_neighbours(kit):
 def test_array_placement(kit, array):
     height = kit.site_height
 
-    print(f"checking that {array.beside} abuts {CELL} on both sides")
+    print(f"checking that {array.beside} abuts {array.cell} on both sides")
     left, right = sorted((box for _, box, _ in instances(array, array.beside)), key=lambda box: box.left)
     assert (left.right, right.left) == (0, array.width)
     assert all((box.bottom, box.top) == (0, height) for box in (left, right))
@@ -406,12 +413,12 @@ UNSNAPPED_CUT = ROOT / "tests" / "cases" / "layout" / "tap_cut_on_island.patch"
 
 
 @pytest.fixture(scope="module")
-def facing(kit, cell_gds, tmp_path_factory):
+def facing(kit, cell_name, cell_gds, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lsup_facing")
-    pairs = facing_pairs(SITES)
-    print(f"placing {len(pairs)} facing pairs of {CELL}")
+    pairs = facing_pairs(load_recipe(cell_name).SITES)
+    print(f"placing {len(pairs)} facing pairs of {cell_name}")
     path = folder / "facing.gds"
-    build_facing_array(kit, cell_gds, FILL, path, pairs)
+    build_facing_array(kit, cell_gds, FILL, path, pairs, cell_name)
     return path
 
 
@@ -450,7 +457,7 @@ def test_cut_at_island_edges_is_caught(kit, tmp_path):
 def island_region(array):
     region = db.Region()
     for name, trans in array.placements:
-        if name == CELL:
+        if name == array.cell:
             region.insert(array.island.transformed(trans))
     return region.merged()
 

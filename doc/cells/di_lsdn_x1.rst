@@ -1,7 +1,7 @@
 di_lsdn_x1
 ==========
 
-di_lsdn_x1 is a high-to-low level shifter. It takes A at the 3.3 V level of VDDH and drives Y at the 1.2 V level of VDD. It has no VDDH pin: VDDH only names the level of A, so the cell sits in any core row beside sg13g2_stdcell cells.
+di_lsdn_x1 is a high-to-low level shifter. It takes A at the 3.3 V level of VDDH and drives Y at the 1.2 V level of VDD. It has no VDDH pin: VDDH only names the level of A, so the cell sits in any core row beside sg13g2_stdcell cells. For a core net with a larger fan-out, di_lsdn_x2 is its second drive.
 
 .. list-table:: Pins
    :header-rows: 1

@@ -1,7 +1,7 @@
 di_lsup_x1
 ==========
 
-di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH). It is a row cell of sg13g2_stdcell height and abuts the kit's cells on both sides and across both rails. VDDH reaches the cell on its own Metal3 strap over the VSS rail, so the cell needs no third rail.
+di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH). It is a row cell of sg13g2_stdcell height and abuts the kit's cells on both sides and across both rails. VDDH reaches the cell on its own Metal3 strap over the VSS rail, so the cell needs no third rail. For a 3.3 V net with a heavy load, di_lsup_x2 is its second drive.
 
 .. list-table:: Pins
    :header-rows: 1

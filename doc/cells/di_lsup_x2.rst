@@ -1,0 +1,159 @@
+di_lsup_x2
+==========
+
+di_lsup_x2 is the second drive of di_lsup_x1. It shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH) and is meant for 3.3 V nets with a heavy load, such as a port or a long wire. It abuts the kit's cells and the other di\_ cells as di_lsup_x1 does, and takes VDDH on the same Metal3 strap over the VSS rail.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - A
+     - input
+     - VDD
+     - data from the core
+   * - Y
+     - output
+     - VDDH
+     - Y = A
+   * - VDD, VSS
+     - supply
+     -
+     - 1.2 V core supply and ground, Metal1 rails
+   * - VDDH
+     - supply
+     -
+     - 3.3 V supply, Metal3 strap centred on the VSS rail line
+
+Circuit
+-------
+
+The circuit is that of di_lsup_x1 with every device doubled as a second finger. The core inverter makes A_N, the hv pull-downs MN_x0 and MN_x1 (gate A) and MN_xb0 and MN_xb1 (gate A_N) write the cross-coupled hv PMOS pairs on VDDH, and the hv output inverter drives Y from X.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - W/L (um), per finger
+   * - MN_inv0, MN_inv1 and MP_inv0, MP_inv1
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.50/0.13, 0.75/0.13
+   * - MN_x0, MN_x1 and MN_xb0, MN_xb1
+     - sg13_hv_nmos
+     - 1.90/0.45
+   * - MP_x0, MP_x1 and MP_xb0, MP_xb1
+     - sg13_hv_pmos
+     - 0.30/0.45
+   * - MP_out0 to MP_out3 and MN_out0, MN_out1
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 0.58/0.45, 1.00/0.45
+
+The pull-downs and the cross-coupled PMOS keep the ratio of di_lsup_x1, so the flip is the same ratioed fight. ``make dimrail`` judges it at a ratio of 0.896 at sf_cold against the dcvsl.fall margin of 0.65, as for x1. The flip bench ``benches/lsup_flip.sp`` holds di_lsup_x2 beside di_lsup_x1, with 20 fF on its Y, in the spec rows lsup_flip_cold (tt and ss at -40 C, VDD 1.08 V, VDDH 3.6 V) and lsup_flip_cold_mismatch (20 samples at tt). At those points it flips in 0.709 ns rising and 0.649 ns falling at tt, and 1.055 ns and 0.962 ns at ss (``signoff sim signoff/dimrail.toml lsup_flip --corner tt`` and ``--corner ss``).
+
+A first drawing doubled only the output inverter, as the plan then had it (25 sites). Its cross-coupled PMOS had to charge twice the gate load on X, and into 60 fF it rose in 689 ps and fell in 733 ps at tt, no faster than di_lsup_x1 into the same load, from the drive bench below. Doubling the whole circuit brought that to 518 ps and 550 ps, at the cost of seven more sites. Like x1, the cell is not specified with VDD off.
+
+Drive
+-----
+
+The drive target is that di_lsup_x2 into four times the load of di_lsup_x1 (60 fF against 15 fF) switches no slower than di_lsup_x1 does into its own. ``benches/drive_x2.sp`` drives both cells from one 80 ps edge and times A at half VDD to Y at half VDDH, on the extracted netlists, in the spec row lsup_x2_drive at tt. From ``signoff sim signoff/dimrail.toml drive_x2 --corner tt``:
+
+.. list-table:: Drive at tt, extracted netlists
+   :header-rows: 1
+
+   * - cell
+     - load (fF)
+     - rise (ps)
+     - fall (ps)
+   * - di_lsup_x1
+     - 15
+     - 440.9
+     - 526.0
+   * - di_lsup_x2
+     - 60
+     - 518.3
+     - 550.0
+   * - di_lsup_x1
+     - 60
+     - 729.6
+     - 695.1
+
+**The target is not met.** The worse edge is the rise, 1.18 times the x1 figure, and the row stands in signoff/pending. Into the same 60 fF, di_lsup_x2 is faster than di_lsup_x1 on both edges, by 0.79 times on the worse one (falling), and the spec row lsup_x2_gain holds it to at most 1. Most of the delay is in the DCVSL core, whose 0.3 um PMOS must charge X and the output inverter's gate whichever the drive. In schematic probes at tt, a four-times output inverter on a two-times core and a two-stage output taken from XB came no closer to it.
+
+Layout
+------
+
+The floorplan is that of di_lsup_x1, drawn by the same builder (``layout/lsup.py``) with finger counts: the core inverter at the left edge in its own VDD well, the pull-downs on either side of the VDDH island, and the PMOS strip of the island holding two cross-coupled fingers at each end and the four output fingers between them. The island's bounds come from the kit's worst-case wells as in x1. The strip ends on a VDDH source, so the island's N+ tap abuts that source instead of standing beside it, which saves 0.13 um and keeps the cell at 32 sites. The VDDH strap runs across the whole cell on the VSS line, with its Via2 stacks on site centres.
+
+The cell is 32 sites wide, 15.36 um by 3.78 um or 58.061 um^2 (figure di_lsup_x2.area_um2 of ``signoff run``). The goal of di_lsup_x1 plus two sites (23 sites, 41.731 um^2) is not met and stands in signoff/pending. Every width across the cell is set by a rule: the island edge by NW.b1 to the core well and NW.c1.dig, the strip by the contacted hv gate pitch of its eight gates, and the right pull-down and the oxide by NW.d1.dig, TGO.a and the 0.43 um that the oxide keeps from the cell edge. The kit's DRC decks, main and maximal, are clean on the cell alone, and on arrays of the cell between sg13g2_slgcp_1 cells over sg13g2_dlhq_1 at every offset and flip, and facing a copy of itself across VSS and VDD at every site offset and flip, with and without fill (``tests/test_lsup_array.py``). Copies facing di_lsup_x1 at every offset were run once with the same decks and were clean.
+
+Timing and leakage
+------------------
+
+The Liberty and Verilog views come from the project's ngspice runs on the netlist that ``signoff extract`` writes, as for di_lsup_x1, with the same level-shifter attributes. A loads its driver with 13.1 fF at tt, twice the 6.9 fF of x1.
+
+.. list-table:: At an input slew of 0.08 ns (python -m char.datasheet, and with --load 0.06)
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - into 15 fF, rise (ps)
+     - fall (ps)
+     - into 60 fF, rise (ps)
+     - fall (ps)
+     - worst leakage (pW)
+     - area (um^2)
+   * - tt
+     - di_lsup_x2
+     - 390.3
+     - 458.9
+     - 534.8
+     - 557.2
+     - 110.1
+     - 58.061
+   * - tt
+     - di_lsup_x1
+     - 455.7
+     - 536.1
+     - 745.5
+     - 702.9
+     - 55.1
+     - 38.102
+   * - tt
+     - sg13g2_buf_2
+     - 107.2
+     - 108.7
+     - 175.0
+     - 167.0
+     - 202.6
+     - 9.072
+   * - ss
+     - di_lsup_x2
+     - 949.2
+     - 943.9
+     - 1180.0
+     - 1092.8
+     - 838.3
+     - 58.061
+   * - ss
+     - di_lsup_x1
+     - 1092.1
+     - 1099.6
+     - 1544.9
+     - 1348.3
+     - 419.7
+     - 38.102
+   * - ss
+     - sg13g2_buf_2
+     - 152.5
+     - 153.3
+     - 257.4
+     - 247.5
+     - 1067.1
+     - 9.072
+
+The figures into 60 fF are read from the Liberty tables between their 40 fF and 100 fF points. sg13g2_buf_2 is a 1.2 V buffer and cannot drive a 3.3 V net; it is listed as the kit's cell of the same drive.
+
+Leakage in each state is the power from every source, VDDH and A included. ``benches/lsup_standby.sp`` gives 49.6 pW with A = 0 and 110.1 pW with A = 1 at tt on the extracted netlist (``signoff sim signoff/dimrail.toml lsup_standby --corner tt``), the same as the Liberty, and the spec row lsup_x2_standby_leakage holds the worst state at tt to twice the 181.5 pW of sg13g2_buf_2 in the kit's typical Liberty. Both states leak twice what x1 leaks, as every device is doubled.
