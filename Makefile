@@ -3,7 +3,7 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1 di_lsup_x2 di_lsdn_x2
+CELLS := di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1 di_lsup_x2 di_lsdn_x2 di_iso_hi_x1
 CORNERS := tt ss
 
 export PDK_ROOT ?= /opt/pdk

@@ -10,12 +10,14 @@ export SDC_FILE = $(BLOCK_DIR)/dimrail_block.sdc
 # di_ views beside the kit's
 export ADDITIONAL_LEFS = $(PROJECT_DIR)/views/lef/di_iso_lo_x1.lef $(PROJECT_DIR)/views/lef/di_lsup_x1.lef \
 	$(PROJECT_DIR)/views/lef/di_lsdn_x1.lef $(PROJECT_DIR)/views/lef/di_iso_latch_x1.lef \
-	$(PROJECT_DIR)/views/lef/di_lsup_x2.lef $(PROJECT_DIR)/views/lef/di_lsdn_x2.lef
+	$(PROJECT_DIR)/views/lef/di_lsup_x2.lef $(PROJECT_DIR)/views/lef/di_lsdn_x2.lef \
+	$(PROJECT_DIR)/views/lef/di_iso_hi_x1.lef
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/views/lib/tt/dimrail_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/views/lib/ss/dimrail_ss.lib
 export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/di_iso_lo_x1.gds $(PROJECT_DIR)/build/gds/di_lsup_x1.gds \
 	$(PROJECT_DIR)/build/gds/di_lsdn_x1.gds $(PROJECT_DIR)/build/gds/di_iso_latch_x1.gds \
-	$(PROJECT_DIR)/build/gds/di_lsup_x2.gds $(PROJECT_DIR)/build/gds/di_lsdn_x2.gds
+	$(PROJECT_DIR)/build/gds/di_lsup_x2.gds $(PROJECT_DIR)/build/gds/di_lsdn_x2.gds \
+	$(PROJECT_DIR)/build/gds/di_iso_hi_x1.gds
 
 export DIE_AREA = 0 0 130 130
 export CORE_AREA = 20.16 22.68 109.92 109.62

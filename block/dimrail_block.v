@@ -27,7 +27,8 @@ module dimrail_block (clk, rst_n_hv, iso_n_hv, d, y, kept);
   di_iso_lo_x1 iso_0 (.A(q[0]), .ISO_N(iso_n), .Y(held[0]));
   di_iso_lo_x1 iso_1 (.A(q[1]), .ISO_N(iso_n), .Y(held[1]));
   di_iso_lo_x1 iso_2 (.A(q[2]), .ISO_N(iso_n), .Y(held[2]));
-  di_iso_lo_x1 iso_3 (.A(q[3]), .ISO_N(iso_n), .Y(held[3]));
+  // Bit 3 feeds an active-low output, so its safe value is 1
+  di_iso_hi_x1 iso_3 (.A(q[3]), .ISO_N(iso_n), .Y(held[3]));
 
   // Last valid bit 0 for the core side while isolation is asserted
   di_iso_latch_x1 hold_0 (.A(q[0]), .ISO_N(iso_n), .Y(kept));

@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from dimrail.intent import inputs, read_intent
+from dimrail.intent import inputs, modes, read_intent
 from .decks import arc_deck, edge_points, enable_deck, header, instance, leakage_deck, pwl
 from .model import (BUDGET_CORE_SECONDS, CONSTRAINT_SLEWS_NS, CONSTRAINTS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS, STEP_PS,
                     CharError, Search, arcs, latch_arcs, latch_of, level, read_corners, run_ngspice, supply_volts)
@@ -55,6 +55,28 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
         ".control", "op"] + [f"print i(v{name.lower()})" for name in [*volts, latch.enable]] + [
         f"print v({latch.output.lower()})", f"print v({latch.data.lower()})", "quit", ".endc", ".end", ""]
     return run_ngspice("\n".join(hold), Path(run_dir) / "hold"), volts
+
+
+def floating_states(intent, signals, states):
+    """Input states with the floating pins of each mode left without a source.
+
+    Where a mode at the nominal supplies holds some inputs and lets others float, as an
+    isolation cell's isolated mode does, the states with the held levels leave the floating
+    pins undriven, and each appears once."""
+    nominal = {name: float(volts) for name, volts in intent.get("supplies", {}).items()}
+    found = list(states)
+    for mode in modes(intent):
+        if not mode.floating or not mode.held or mode.supplies != nominal:
+            continue
+        kept = [state for state in found if not all(dict(state).get(pin) == level for pin, level in mode.held.items())]
+        free = [name for name in signals if name not in mode.held and name not in mode.floating]
+        for bits in itertools.product((0, 1), repeat=len(free)):
+            state = tuple((name, mode.held[name] if name in mode.held else dict(zip(free, bits))[name])
+                          for name in signals if name not in mode.floating)
+            if state not in kept:
+                kept.append(state)
+        found = kept
+    return found
 
 
 # Jobs for the process pool
@@ -104,6 +126,8 @@ def characterize(cell, corner, netlist, run_root, workers):
     states = [tuple(zip(signals, bits)) for bits in itertools.product((0, 1), repeat=len(signals))]
     if latch:
         states = [state for state in states if dict(state)[latch.enable]]
+    else:
+        states = floating_states(intent, signals, states)
     for index, state in enumerate(states):
         jobs.append(("leak", cell, corner, netlist, run_root / f"leak{index:02d}", state))
     if latch:

@@ -12,7 +12,8 @@ SLEW_NS, LOAD_PF = 0.08, 0.015
 
 # Each of our cells beside the kit cell that it is compared with
 COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None,
-            "di_iso_latch_x1": "sg13g2_dlhq_1", "di_lsup_x2": "sg13g2_buf_2", "di_lsdn_x2": None}
+            "di_iso_latch_x1": "sg13g2_dlhq_1", "di_lsup_x2": "sg13g2_buf_2", "di_lsdn_x2": None,
+            "di_iso_hi_x1": "sg13g2_or2_1"}
 LEAKAGE_REFERENCE = "sg13g2_buf_1"
 
 

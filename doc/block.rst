@@ -1,7 +1,7 @@
 Two-domain block
 ================
 
-dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four di_iso_lo_x1 isolation cells, whose outputs go through up shifters to 3.3 V output ports: three di_lsup_x1 and, on y[3], which carries a 40 fF load, one di_lsup_x2. The bank's reset comes from a 3.3 V input port through one di_lsdn_x2 down shifter, which drives the four reset pins, and ISO_N from a second 3.3 V input port through one di_lsdn_x1. One di_iso_latch_x1 keeps the last valid bit 0 of the bank on a 1.2 V output port while isolation is asserted. The block uses every row cell that the library has so far.
+dimrail_block is a small block that proves the row cells in a real place-and-route run. A 1.2 V bank of four sg13g2_dfrbp_1 flip-flops drives four isolation cells, three di_iso_lo_x1 and, on bit 3, which feeds an active-low output whose safe value is 1, one di_iso_hi_x1. Their outputs go through up shifters to 3.3 V output ports: three di_lsup_x1 and, on y[3], which carries a 40 fF load, one di_lsup_x2. The bank's reset comes from a 3.3 V input port through one di_lsdn_x2 down shifter, which drives the four reset pins, and ISO_N from a second 3.3 V input port through one di_lsdn_x1. One di_iso_latch_x1 keeps the last valid bit 0 of the bank on a 1.2 V output port while isolation is asserted. The block uses every row cell that the library has so far.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,7 +29,7 @@ dimrail_block is a small block that proves the row cells in a real place-and-rou
    * - y[3:0]
      - output
      - VDDH
-     - the bank's outputs at 3.3 V, y[3] with a 40 fF load through di_lsup_x2
+     - the bank's outputs at 3.3 V, y[3] active low, held at 1 by di_iso_hi_x1 while isolated, with a 40 fF load through di_lsup_x2
    * - kept
      - output
      - VDD
@@ -100,15 +100,15 @@ The figures come from ``make block`` and ``signoff run signoff/dimrail.toml --on
    * - check
      - result
    * - signoff routed, uses
-     - di_iso_latch_x1, di_iso_lo_x1, di_lsdn_x1, di_lsdn_x2, di_lsup_x1 and di_lsup_x2 are used as now drawn
+     - di_iso_hi_x1, di_iso_latch_x1, di_iso_lo_x1, di_lsdn_x1, di_lsdn_x2, di_lsup_x1 and di_lsup_x2 are used as now drawn
    * - signoff routed, DRC
      - no violation in the kit's KLayout deck
    * - signoff routed, LVS
-     - 279 devices match
+     - 283 devices match
    * - VDDH islands against other wells
      - 4 islands of di_lsup_x1 and di_lsup_x2, none closer than NW.b1 (1.8 um) to another well (``tests/test_block.py``)
    * - kit LVS deck, deep extraction
-     - every cell stays a subcircuit: 3 di_lsup_x1, 1 di_lsup_x2, 4 di_iso_lo_x1, 1 di_lsdn_x1, 1 di_lsdn_x2, 1 di_iso_latch_x1, 4 sg13g2_dfrbp_1, 9 sg13g2_buf_4 and 1 sg13g2_buf_1 (``tests/test_block.py``)
+     - every cell stays a subcircuit: 3 di_lsup_x1, 1 di_lsup_x2, 3 di_iso_lo_x1, 1 di_iso_hi_x1, 1 di_lsdn_x1, 1 di_lsdn_x2, 1 di_iso_latch_x1, 4 sg13g2_dfrbp_1 and the buffers that the flow inserts (``tests/test_block.py``)
    * - 3.3 V nets
      - y[3:0], rst_n_hv and iso_n_hv each join their port to one shifter pin and nothing else (``tests/test_block.py``)
 

@@ -162,7 +162,7 @@ A later reading of the plan raised three more cases, found without simulation. E
    * - 3
      - Isolation-cell leakage drawn through pin A is not counted. With ISO_N = 0 and A = 1, X is clamped to 0 and both off devices of the transmission gate leak from A through the clamp to VSS. A leakage figure taken from the VDD current leaves this out.
      - Leakage in a state is the net power delivered by all sources, input pins included.
-     - The bench ``benches/iso_lo_standby.sp`` and the signoff spec row iso_lo_standby_leakage, which hold the all-sources leakage of every input state of di_iso_lo_x1 at tt to at most 2x sg13g2_buf_1.
+     - The bench ``benches/iso_lo_standby.sp`` and the signoff spec rows iso_lo_standby_leakage and iso_hi_standby_leakage, which hold the all-sources leakage of every driven input state of di_iso_lo_x1 and di_iso_hi_x1 at tt to at most 2x sg13g2_buf_1. The Liberty gives each isolation cell's isolated state once, with A left without a source, and for di_iso_hi_x1 the bench runs that state too and agrees with the characteriser to 0.01 pW.
      - Holds, fixed in the measurement. See below.
 
 Case 3 was run with ``signoff sim signoff/dimrail.toml iso_lo_standby`` on the extracted di_iso_lo_x1. At tt the worst state is A = 1, ISO_N = 0 at 185.4 pW from all sources, of which 27.4% enters through A. The same state counted from VDD alone is 26% lower, and the VDD-only worst state is a different one (A = 0, ISO_N = 0). The row is met against 220 pW (2x the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty).

@@ -84,6 +84,18 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - Y
      - 1
      - 7
+   * - di_iso_hi_x1
+     - A
+     - 2
+     - 7
+   * - di_iso_hi_x1
+     - ISO_N
+     - 1
+     - 2
+   * - di_iso_hi_x1
+     - Y
+     - 1
+     - 7
    * - sg13g2_inv_1
      - A
      - 0
@@ -101,4 +113,4 @@ The counts below are from ``python -m layout.tracks views/lef/*.lef`` on the com
      - 0
      - 3
 
-Every pin of the six di\_ cells is served at every phase. The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The bars cost area in the isolation cells (two sites each, see their datasheets), and the falling edge of di_lsdn_x1 at tt is 16 ps slower with its Y bar than without it.
+Every pin of the seven di\_ cells is served at every phase. The kit's own cells serve their pins at two or three phases of seven, and the router reaches them at the others off the track crossings. The bars cost area in the isolation cells (two sites each, see their datasheets), and the falling edge of di_lsdn_x1 at tt is 16 ps slower with its Y bar than without it.

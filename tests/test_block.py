@@ -70,7 +70,8 @@ def test_shifter_faces_flip_flop(placed):
 def test_every_row_cell_is_used(placed):
     masters = {master for master, *_ in placed.values()}
     print(f"finding the di_ cells among {len(placed)} components")
-    assert {"di_lsup_x1", "di_iso_lo_x1", "di_lsdn_x1", "di_iso_latch_x1", "di_lsup_x2", "di_lsdn_x2"} <= masters
+    assert {"di_lsup_x1", "di_iso_lo_x1", "di_lsdn_x1", "di_iso_latch_x1", "di_lsup_x2", "di_lsdn_x2",
+            "di_iso_hi_x1"} <= masters
 
 
 def test_x2_cells_drive_the_heavy_nets(placed):
@@ -79,6 +80,14 @@ def test_x2_cells_drive_the_heavy_nets(placed):
     assert placed["reset_shift"][0] == "di_lsdn_x2"
     sdc = (ROOT / "block" / "dimrail_block.sdc").read_text()
     assert "set_load 0.04 [get_ports {y[3]}]" in sdc
+
+
+def test_iso_hi_holds_the_active_low_bit(placed):
+    print("checking that the isolation cell of bit 3, whose safe value is 1, holds 1")
+    assert placed["iso_3"][0] == "di_iso_hi_x1"
+    assert all(placed[f"iso_{bit}"][0] == "di_iso_lo_x1" for bit in range(3))
+    netlist = (ROOT / "block" / "dimrail_block.v").read_text()
+    assert "di_iso_hi_x1 iso_3 (.A(q[3]), .ISO_N(iso_n), .Y(held[3]));" in netlist
 
 
 def test_garbled_def_gives_nothing(tmp_path):
@@ -120,7 +129,8 @@ def test_deep_extraction_keeps_cells(tmp_path):
     netlist = extract(RESULTS / "6_final.gds", TOP, tmp_path / "run", deep=True)
     counts = block_cells(netlist, TOP)
     print(f"  subcircuits {counts}")
-    assert counts["di_lsup_x1"] == 3 and counts["di_iso_lo_x1"] == 4 and counts["sg13g2_dfrbp_1"] == 4
+    assert counts["di_lsup_x1"] == 3 and counts["di_iso_lo_x1"] == 3 and counts["sg13g2_dfrbp_1"] == 4
+    assert counts["di_iso_hi_x1"] == 1
     assert counts["di_lsup_x2"] == 1 and counts["di_lsdn_x2"] == 1 and counts["di_lsdn_x1"] == 1
     assert counts["di_iso_latch_x1"] == 1
 

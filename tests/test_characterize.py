@@ -192,3 +192,33 @@ def test_rise_energy_of_isolation_cell(tmp_path):
     print(f"  rise_power {rise:.5f} pJ and fall_power {fall:.5f} pJ in the table, rising edge {second:.5f} pJ")
     assert abs(second - rise) < 0.05 * rise
     assert abs(second - fall) > 0.5 * fall
+
+
+# Leakage states with floating pins
+
+def synthetic_intent(modes):
+    return {"cell": "probe", "supplies": {"VDD": 1.2, "VSS": 0.0},
+            "pins": {"A": {"direction": "input", "domain": "VDD"}, "ISO_N": {"direction": "input", "domain": "VDD"},
+                     "Y": {"direction": "output", "domain": "VDD"},
+                     "VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"}},
+            "mode": modes}
+
+
+ALL_DRIVEN = [(("A", 0), ("ISO_N", 0)), (("A", 0), ("ISO_N", 1)), (("A", 1), ("ISO_N", 0)), (("A", 1), ("ISO_N", 1))]
+NORMAL = {"name": "normal", "supplies": {"VDD": 1.2, "VSS": 0.0}}
+
+
+@pytest.mark.parametrize("extra, expected", [
+    ({"name": "isolated", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 0}, "floating": ["A"]},
+     [(("A", 0), ("ISO_N", 1)), (("A", 1), ("ISO_N", 1)), (("ISO_N", 0),)]),
+    ({"name": "isolated", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 1}, "floating": ["A"]},
+     [(("A", 0), ("ISO_N", 0)), (("A", 1), ("ISO_N", 0)), (("ISO_N", 1),)]),
+    ({"name": "core_off", "supplies": {"VDD": 0.0, "VSS": 0.0}, "held": {"ISO_N": 0}, "floating": ["A"]}, ALL_DRIVEN),
+    ({"name": "held_only", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 0}}, ALL_DRIVEN),
+])
+def test_floating_states(extra, expected):
+    from char.characterize import floating_states
+    intent = synthetic_intent([NORMAL, extra])
+    found = floating_states(intent, ["A", "ISO_N"], list(ALL_DRIVEN))
+    print(f"mode {extra['name']} holding {extra.get('held')}: {found}")
+    assert found == expected

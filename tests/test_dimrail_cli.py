@@ -230,7 +230,8 @@ def judged(report):
     return cell["status"], findings, fights
 
 
-@pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1", "di_lsdn_x1", "di_iso_latch_x1"])
+@pytest.mark.parametrize("cell", ["di_iso_lo_x1", "di_lsup_x1", "di_lsdn_x1", "di_iso_latch_x1", "di_lsup_x2",
+                                  "di_lsdn_x2", "di_iso_hi_x1"])
 def test_built_cell(tmp_path, cell):
     print(f"building {cell} into {tmp_path}")
     gds = build(cell, tmp_path / "gds", tmp_path / "magic")

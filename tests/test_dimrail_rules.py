@@ -101,6 +101,13 @@ EXPECTED = [
     ("lsdn_x2_out_gate_a", None, {DOMAIN, STATIC}),
     ("lsdn_x2_in_drain_y", None, {STATIC}),
 
+    # di_iso_hi_x1 with A and ISO_N exchanged inside a copy, and with an NMOS clamp to VSS in place
+    # of its PMOS clamp, which fights a high A while transparent and leaves X floating while isolated
+    ("iso_hi_pins_swapped", "normal", set()),
+    ("iso_hi_pins_swapped", "isolated", {STATIC}),
+    ("iso_hi_nmos_clamp", "normal", {STATIC, FLOATING}),
+    ("iso_hi_nmos_clamp", "isolated", {FLOATING}),
+
     # Netlists as the kit's deck, Magic and the kit's CDL write them
     ("tap_no_value", None, set()),
     ("magic_inverter", None, set()),
@@ -433,7 +440,8 @@ def test_diodes_and_taps():
 # Check the di_ schematics
 
 @pytest.mark.parametrize("cell, transistors", [("di_iso_lo_x1", 9), ("di_lsup_x1", 9), ("di_lsdn_x1", 4),
-                                               ("di_iso_latch_x1", 10)])
+                                               ("di_iso_latch_x1", 10), ("di_lsup_x2", 18), ("di_lsdn_x2", 8),
+                                               ("di_iso_hi_x1", 9)])
 def test_di_schematic_clean(cell, transistors):
     path = ROOT / "cells" / cell / f"{cell}.cdl"
     print(f"reading {path.relative_to(ROOT)}")

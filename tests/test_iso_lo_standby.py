@@ -15,10 +15,10 @@ VDD = 1.2
 STATES = ("a0_iso0", "a1_iso0", "a0_iso1", "a1_iso1")
 
 
-def stub(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
-    """Resistor stand-in for the cell, so every state's power is V^2/R."""
+def stub(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso, cell="di_iso_lo_x1"):
+    """Resistor stand-in for a cell, so every state's power is V^2/R."""
     return f"""* resistor stand-in
-.subckt di_iso_lo_x1 A ISO_N Y VDD VSS
+.subckt {cell} A ISO_N Y VDD VSS
 r_vdd VDD VSS {r_vdd}
 r_a A VSS {r_a}
 r_iso ISO_N VSS {r_iso}
@@ -41,11 +41,17 @@ def expected(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
     return power
 
 
-def run_bench(tmp_path, resistors):
+def floating(r_vdd, r_a, r_iso, r_vdd_a, r_vdd_iso):
+    """Power with ISO_N at 0 V and A left to the divider of r_vdd_a and r_a."""
+    return (VDD ** 2 / r_vdd + VDD ** 2 / (r_vdd_a + r_a) + VDD ** 2 / r_vdd_iso) * 1e12
+
+
+def run_bench(tmp_path, resistors, others=None):
     title, rest = BENCH.read_text().split("\n", 1)
+    stubs = stub(*resistors) + stub(*(others or resistors), cell="di_iso_hi_x1")
     try:
         return ngspice.run(f"{title}\n.include stub.sp\n{rest}", tmp_path / "run",
-                           files={"stub.sp": stub(*resistors)}).figures
+                           files={"stub.sp": stubs}).figures
     except ngspice.SpiceError as error:
         raise RuntimeError(str(error)) from error
 
@@ -64,6 +70,40 @@ def test_worst_state(tmp_path, resistors, worst):
         assert figures[f"leak_{state}_pw"] == pytest.approx(power[state], rel=1e-3)
     assert figures["leak_worst_pw"] == pytest.approx(power[worst], rel=1e-3)
     assert max(power, key=power.get) == worst
+
+
+# The iso_hi stand-in takes the next case's resistors, so its worst state is another one
+@pytest.mark.parametrize("index", range(4))
+def test_worst_state_of_each_cell(tmp_path, index):
+    cases = [((1e10, 1e9, 2e9, 1e12, 1e12), "a1_iso1"), ((1e10, 1e12, 1e12, 1e9, 2e9), "a0_iso0"),
+             ((1e10, 1e9, 1e12, 1e12, 1e9), "a1_iso0"), ((1e10, 1e12, 1e9, 1e9, 1e12), "a0_iso1")]
+    (lo, lo_worst), (hi, hi_worst) = cases[index], cases[(index + 1) % 4]
+    print(f"iso_lo stand-in {lo} worst {lo_worst}, iso_hi stand-in {hi} worst {hi_worst}")
+    figures = run_bench(tmp_path, lo, hi)
+    power_lo, power_hi = expected(*lo), expected(*hi)
+    for state in STATES:
+        assert figures[f"leak_{state}_hi_pw"] == pytest.approx(power_hi[state], rel=1e-3)
+    assert figures["leak_float_hi_pw"] == pytest.approx(floating(*hi), rel=1e-3)
+    assert figures["leak_worst_pw"] == pytest.approx(power_lo[lo_worst], rel=1e-3)
+    assert figures["leak_worst_hi_pw"] == pytest.approx(max(power_hi[hi_worst], floating(*hi)), rel=1e-3)
+
+
+def test_floating_state_can_be_worst(tmp_path):
+    # A current from VDD that grows as A leaves the rails, as a gate would draw, makes the
+    # floating state the worst; without it a driven state is
+    hi = (1e12, 1e11, 1e12, 1e11, 1e12)
+    title, rest = BENCH.read_text().split("\n", 1)
+    crowbar = stub(*hi, cell="di_iso_hi_x1").replace(
+        "r_y Y VSS 1e12", f"r_y Y VSS 1e12\nb_mid VDD VSS i=1e-9*v(A)*({VDD}-v(A))")
+    figures = ngspice.run(f"{title}\n.include stub.sp\n{rest}", tmp_path / "run",
+                          files={"stub.sp": stub(1e10, 1e9, 2e9, 1e12, 1e12) + crowbar}).figures
+    extra = 1e-9 * (VDD / 2) ** 2 * VDD * 1e12
+    print(f"floating state {figures['leak_float_hi_pw']:.2f} pW, by hand {floating(*hi) + extra:.2f} pW, "
+          f"driven states {expected(*hi)}")
+    assert figures["leak_float_hi_pw"] == pytest.approx(floating(*hi) + extra, rel=1e-3)
+    assert floating(*hi) + extra > max(expected(*hi).values())
+    assert figures["leak_worst_hi_pw"] == pytest.approx(figures["leak_float_hi_pw"], rel=1e-9)
+    assert figures["leak_worst_hi_pin_a_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_pin_a_share(tmp_path):

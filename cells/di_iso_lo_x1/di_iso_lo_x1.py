@@ -1,108 +1,26 @@
 # di_iso_lo_x1 layout
 
-from layout.cell import N_TOP, P_BOTTOM
+from layout import iso
+from layout.iso import GATE, HIGH_Y, N_GATE_TOP, PASS_GATE
 
 SITES = 10
 
-L = 130
-GATE = L // 2
+# Gate columns right of the transmission gate, the output inverter at the right edge
+CLAMP_GATE, BUF_GATE, OUT_GATE = 2555, 3140, 4265
 
-# Gate columns, inputs at the left and the output inverter at the right. The left margin leaves
-# the ISO_N bar room for a Via1 at every Metal2 track phase.
-ISO_GATE, PASS_GATE, CLAMP_GATE, BUF_GATE, OUT_GATE = 955, 2045, 2555, 3140, 4265
-
-# Diffusion contact columns
-VSS1, ISO_COLUMN, A_COLUMN, X_COLUMN, VSS2, XB_COLUMN, VSS3, Y_COLUMN = 700, 1210, 1790, 2300, 2845, 3395, 4010, 4520
-VDD1, VDD2, VDD3 = 700, 2885, 4010
-
-# Gate contacts in the band, and the Metal1 bars of the pins on the Metal2 track rows
-LOW_Y, HIGH_Y = 1550, 2080
-LOW_BAR = (1570, 1790)
-TOP_BAR = (2830, 3050)
-CONTACT_TOP = 2600
-
-# Half the Metal1 space, kept from the cell edge
-EDGE = 90
+# Diffusion contact columns. The clamp shares the VSS column of the X inverter.
+VSS2, VDD2, XB_COLUMN, OUT_SUPPLY, Y_COLUMN = 2845, 2885, 3395, 4010, 4520
 
 
 def draw(cell):
-    iso_n = cell.nmos("MN_iso", 500, ISO_GATE)
-    iso_p = cell.pmos("MP_iso", 750, ISO_GATE)
+    # Inputs, with the A bar short of the VDD column of the X inverter
+    x_n = iso.draw_inputs(cell, a_stop=VDD2)
 
-    # Pass gate, clamp and X inverter
-    pass_n = cell.nmos("MN_pass", 500, PASS_GATE)
-    pass_p = cell.pmos("MP_pass", 750, PASS_GATE)
+    # Clamp from X to VSS, gated by ISO from the strap over the band
     cell.nmos("MN_clamp", 500, CLAMP_GATE)
-    buf_n = cell.nmos("MN_buf", 500, BUF_GATE)
-    buf_p = cell.pmos("MP_buf", 750, BUF_GATE)
+    cell.poly(PASS_GATE + GATE, HIGH_Y - 150, CLAMP_GATE + GATE, HIGH_Y - 20)
+    cell.poly(CLAMP_GATE - GATE, N_GATE_TOP - 10, CLAMP_GATE + GATE, HIGH_Y - 20)
 
-    # Output inverter at the right edge
-    out_n = cell.nmos("MN_out", 740, OUT_GATE)
-    out_p = cell.pmos("MP_out", 1000, OUT_GATE)
-
-    # Gate poly through the band
-    endcap = 180
-    n_gate_top = N_TOP + endcap
-    p_gate_bottom = P_BOTTOM - endcap
-    for x in (ISO_GATE, BUF_GATE, OUT_GATE):
-        cell.poly(x - GATE, n_gate_top - 10, x + GATE, p_gate_bottom + 10)
-
-    # ISO_N strap from the ISO inverter gate to the pass NMOS, contacted under the ISO_N bar
-    cell.poly(ISO_GATE - GATE, LOW_Y - 150, PASS_GATE + GATE, LOW_Y - 20)
-    cell.poly(PASS_GATE - GATE, n_gate_top - 10, PASS_GATE + GATE, LOW_Y - 20)
-    iso_n_right = ISO_COLUMN - 130 - 180
-    cell.poly_contact(iso_n_right - 130, (LOW_BAR[0] + LOW_BAR[1]) // 2,
-                      metal=(EDGE, LOW_BAR[0], iso_n_right, LOW_BAR[1]))
-    cell.pin("ISO_N", "Metal1", EDGE, LOW_BAR[0], iso_n_right, LOW_BAR[1])
-
-    # ISO strap to the pass PMOS and the clamp
-    cell.poly_contact(ISO_COLUMN + 140, HIGH_Y, metal=(ISO_COLUMN - 130, 1950, ISO_COLUMN + 270, 2210))
-    cell.poly(ISO_COLUMN - 10, HIGH_Y - 150, CLAMP_GATE + GATE, HIGH_Y - 20)
-    cell.poly(PASS_GATE - GATE, HIGH_Y - 150, PASS_GATE + GATE, p_gate_bottom + 10)
-    cell.poly(CLAMP_GATE - GATE, n_gate_top - 10, CLAMP_GATE + GATE, HIGH_Y - 20)
-
-    # Gate contacts of the two buffer inverters, each over the supply column to its left
-    cell.poly_contact(BUF_GATE - 185, HIGH_Y, metal=(BUF_GATE - 315, 1950, BUF_GATE - 55, 2210))
-    out_contact = OUT_GATE - 185
-    cell.poly_contact(out_contact, HIGH_Y, metal=(out_contact - 130, LOW_BAR[1] + 180, out_contact + 130, 2300))
-
-    # Diffusion contacts, with the PMOS contacts of ISO and X kept under the top bar of A
-    vss1 = cell.diff_contacts(VSS1, iso_n[0], 1260)
-    vdd1 = cell.diff_contacts(VDD1, 2600, iso_p[1])
-    iso_n_box = cell.diff_contacts(ISO_COLUMN, *iso_n)
-    iso_p_box = cell.diff_contacts(ISO_COLUMN, iso_p[0], CONTACT_TOP)
-    a_n = cell.diff_contacts(A_COLUMN, *pass_n)
-    a_p = cell.diff_contacts(A_COLUMN, *pass_p)
-    x_n = cell.diff_contacts(X_COLUMN, *pass_n)
-    x_p = cell.diff_contacts(X_COLUMN, pass_p[0], CONTACT_TOP)
-    vss2 = cell.diff_contacts(VSS2, *buf_n)
-    vdd2 = cell.diff_contacts(VDD2, 2600, buf_p[1])
-    xb_n = cell.diff_contacts(XB_COLUMN, *buf_n)
-    xb_p = cell.diff_contacts(XB_COLUMN, *buf_p)
-    vss3 = cell.diff_contacts(VSS3, out_n[0], 1260)
-    vdd3 = cell.diff_contacts(VDD3, 2600, out_p[1])
-    y_n = cell.diff_contacts(Y_COLUMN, *out_n)
-    y_p = cell.diff_contacts(Y_COLUMN, *out_p)
-
-    # Rail stubs
-    vss_top = cell.kit.vss_rail[1]
-    vdd_bottom = cell.kit.vdd_rail[0]
-    for box in (vss1, vss2, vss3):
-        cell.metal1(box[0], vss_top - 10, box[2], box[3])
-    for box in (vdd1, vdd2, vdd3):
-        cell.metal1(box[0], box[1], box[2], vdd_bottom + 10)
-
-    # Vertical straps joining NMOS and PMOS drains
-    cell.metal1(iso_n_box[0], iso_n_box[1], iso_n_box[2], iso_p_box[3])
-    cell.metal1(x_n[0], x_n[1], x_n[2], x_p[3])
-    cell.metal1(xb_n[0], xb_n[1], xb_n[2], xb_p[3])
-
-    # X to the buffer gate, XB to the output gate, both in the band
-    cell.metal1(x_n[2] - 10, 1950, BUF_GATE - 55, 2210)
-    cell.metal1(xb_n[2] - 10, LOW_BAR[1] + 180, out_contact + 130, 2240)
-
-    # Pins, each with a bar on a Metal2 track row
-    cell.pin("A", "Metal1", a_n[0], a_n[1], a_n[2], TOP_BAR[1])
-    cell.pin("A", "Metal1", vdd1[2] + 180, TOP_BAR[0], vdd2[0] - 180, TOP_BAR[1])
-    cell.pin("Y", "Metal1", y_n[0], y_n[1], y_n[2], y_p[3])
-    cell.pin("Y", "Metal1", xb_n[2] + 180, LOW_BAR[0], y_n[2], LOW_BAR[1])
+    # X and output inverters
+    xb_n = iso.draw_buffer(cell, "buf", BUF_GATE, BUF_GATE - 185, VSS2, VDD2, XB_COLUMN, x_n)
+    iso.draw_output(cell, OUT_GATE, OUT_SUPPLY, Y_COLUMN, xb_n)

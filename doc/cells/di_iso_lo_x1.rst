@@ -57,7 +57,7 @@ An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, M
 Layout
 ------
 
-The cell is 10 sites wide (4.80 um by 3.78 um, 18.144 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The inputs are at the left and the output at the right. The ISO inverter comes first, then the transmission gate, the clamp and the X inverter on one diffusion run in each row, then the output inverter on a run of its own. XB reaches the output gate on Metal1 in the gate-contact band, so the cell has no Metal2.
+The cell is 10 sites wide (4.80 um by 3.78 um, 18.144 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The inputs are at the left and the output at the right. The ISO inverter comes first, then the transmission gate, the clamp and the X inverter on one diffusion run in each row, then the output inverter on a run of its own. XB reaches the output gate on Metal1 in the gate-contact band, so the cell has no Metal2. The isolation cells' shared builder (``layout/iso.py``) draws these parts for di_iso_lo_x1, di_iso_hi_x1 and di_iso_latch_x1 alike.
 
 Each pin has a Metal1 bar on a Metal2 track row, so that a Via1 fits on a track crossing at every placement (see the user guide page Pin access). ISO_N runs from the left edge along the 1.68 um row, A along the 2.94 um row above the PMOS contacts of ISO and X, which keep one contact each, and Y along the 1.68 um row over the output inverter. The ISO_N bar needs about 0.38 um of left margin, and the output inverter needs its own diffusion run, so the cell is two sites wider than the 8-site layout that had no bars. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
 
@@ -114,8 +114,8 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - A to Y
      - 141.0
      - 127.5
-     - 162.8
-     - 185.4
+     - 155.2
+     - 165.9
      - 18.144
    * - tt
      - di_iso_lo_x1
@@ -138,7 +138,7 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - A to Y
      - 206.5
      - 186.9
-     - 885.6
+     - 845.4
      - 983.1
      - 18.144
    * - ss
@@ -158,4 +158,4 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - 854.9
      - 9.072
 
-The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.
+The Liberty gives the isolated state once, with A left without a source as a switched-off domain leaves it (when "!ISO_N", 135.3 pW at tt), and the two transparent states with A driven. The bench above also runs the isolated states with A driven, which the Liberty cannot tell apart from the floating one. The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 13% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.

@@ -1,0 +1,13 @@
+* di_iso_hi_x1 with A and ISO_N exchanged inside the cell
+.SUBCKT iso_hi_pins_swapped A ISO_N Y VDD VSS
+*.PININFO A:I ISO_N:I Y:O VDD:B VSS:B
+MN_iso ISO A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP_iso ISO A VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+MN_pass X A ISO_N VSS sg13_lv_nmos w=0.5u l=0.13u
+MP_pass X ISO ISO_N VDD sg13_lv_pmos w=0.75u l=0.13u
+MP_clamp X A VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+MN_buf XB X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP_buf XB X VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+MN_out Y XB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP_out Y XB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+.ENDS iso_hi_pins_swapped

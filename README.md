@@ -13,7 +13,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 | `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, extracts each cell with `signoff extract` into build/extracted, characterises those netlists at both corners into build/char, writes the Liberty (build/lib) and Verilog (build/verilog) views, and runs `dimrail lib` on the built cells (build/dimrail/lib.json). Every output is a file with its real sources as prerequisites, so a second `make` does nothing and a changed recipe rebuilds only its own cell. |
 | `make check` | Makes what `make` makes, places and routes the two-domain block (`make block`, into build/block), runs the tests with their progress printed, then `signoff run signoff/dimrail.toml` on what was just built. |
 
-`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1 di_lsup_x2 di_lsdn_x2` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote, into 15 fF or into the load that `--load` gives in pF. `python -m layout.tracks views/lef/*.lef` counts, for every signal pin, the Via1 access points on the platform's Metal2 tracks at each of the seven track phases that a placement can give (doc/pin_access.rst). CI runs `.ci/run`, which installs what it needs and calls `make check`.
+`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1 di_lsup_x2 di_lsdn_x2 di_iso_hi_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote, into 15 fF or into the load that `--load` gives in pF. `python -m layout.tracks views/lef/*.lef` counts, for every signal pin, the Via1 access points on the platform's Metal2 tracks at each of the seven track phases that a placement can give (doc/pin_access.rst). CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Dimrail
 
