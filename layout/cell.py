@@ -25,7 +25,16 @@ VIA2_SIDE = 5
 
 # Core rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
 N_TOP, P_BOTTOM = 1330, 2300
-LV_L = 130
+
+# Device geometry of the generators. A contact column stands LV_CONTACT or HV_CONTACT from its
+# gate, and the diffusion ends ACTIV_PAST_GATE beyond the gate edge in both oxides.
+LV_N, LV_P = "sg13_lv_nmos", "sg13_lv_pmos"
+HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
+LV_L, HV_L = 130, 450
+LV_GATE, HV_GATE = LV_L // 2, HV_L // 2
+LV_CONTACT, HV_CONTACT = 255, 415
+ACTIV_PAST_GATE = 340
+METAL1_SPACE = 180
 
 
 @dataclass
@@ -67,12 +76,12 @@ class CellLayout:
 
     def nmos(self, name, w, x, l=LV_L):
         """An lv NMOS hanging from the top of the NMOS row; returns its bottom and top."""
-        self.device(name, "sg13_lv_nmos", w, l, x, N_TOP - w // 2)
+        self.device(name, LV_N, w, l, x, N_TOP - w // 2)
         return N_TOP - w, N_TOP
 
     def pmos(self, name, w, x, l=LV_L):
         """An lv PMOS standing on the bottom of the PMOS row; returns its bottom and top."""
-        self.device(name, "sg13_lv_pmos", w, l, x, P_BOTTOM + w // 2)
+        self.device(name, LV_P, w, l, x, P_BOTTOM + w // 2)
         return P_BOTTOM, P_BOTTOM + w
 
     def rect(self, layer, x0, y0, x1, y1):

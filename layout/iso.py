@@ -1,10 +1,8 @@
 # Isolation cell layout
 
-from .cell import CONTACT, METAL1_END, N_TOP, P_BOTTOM
+from .cell import CONTACT, LV_GATE, METAL1_END, METAL1_SPACE, N_TOP, P_BOTTOM
 
-L = 130
-GATE = L // 2
-METAL1_SPACE = 180
+GATE = LV_GATE
 
 # Gate columns of the ISO inverter and the transmission gate. The left margin leaves the ISO_N
 # bar room for a Via1 at every Metal2 track phase.

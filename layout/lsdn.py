@@ -1,14 +1,9 @@
 # Down shifter layout
 
 from . import layers
-from .cell import CONTACT, METAL1_END, N_TOP, P_BOTTOM
+from .cell import (ACTIV_PAST_GATE, CONTACT, HV_CONTACT, HV_GATE, HV_L, HV_N, HV_P, LV_CONTACT, LV_GATE,
+                   METAL1_END, N_TOP, P_BOTTOM)
 from .island import read_rules
-
-HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
-LV_L, HV_L = 130, 450
-LV_GATE, HV_GATE = LV_L // 2, HV_L // 2
-ACTIV_PAST_GATE = 340
-HV_CONTACT, LV_CONTACT = 415, 255
 
 # Gate-contact band of the lv inverter, low enough for the Y stub on the 2.10 um track above it
 BAND_Y = (1550, 1810)

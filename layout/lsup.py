@@ -3,18 +3,11 @@
 from dataclasses import dataclass
 
 from . import layers
-from .cell import CONTACT, CONTACT_IN_ACTIV, METAL1_END
+from .cell import (ACTIV_PAST_GATE, CONTACT, CONTACT_IN_ACTIV, HV_CONTACT, HV_GATE, HV_L, HV_N, HV_P,
+                   LV_CONTACT, LV_GATE, LV_L, LV_N, LV_P, METAL1_END, METAL1_SPACE)
 from .island import diagonal, island_bounds, read_rules, tap_cut
 
-LV_N, LV_P = "sg13_lv_nmos", "sg13_lv_pmos"
-HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
-LV_L, HV_L = 130, 450
-LV_GATE, HV_GATE = LV_L // 2, HV_L // 2
-HV_CONTACT = 415
-LV_CONTACT = 255
-
-# Device geometry of the generators
-ACTIV_PAST_GATE = 340
+# Pitches of the generators' devices
 CONTACTED_PITCH = 2 * HV_CONTACT
 LV_CONTACTED_PITCH = 2 * LV_CONTACT
 WIDTH_STEP_PITCH = 860
@@ -37,7 +30,6 @@ Y_BAR = (1700, 1900)
 A_TOP = (2820, 3080)
 A_N_Y = 3030
 VSS_BAR = (3080, 3340)
-METAL1_SPACE = 180
 
 # Pin stubs on Metal2 track rows, wide enough for a Via1 at every track phase
 A_BOTTOM = 1550

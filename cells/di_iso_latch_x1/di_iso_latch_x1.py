@@ -1,16 +1,14 @@
 # di_iso_latch_x1 layout
 
 from layout import iso, layers
-from layout.cell import N_TOP, P_BOTTOM
+from layout.cell import CONTACT, CONTACT_IN_ACTIV, HV_CONTACT, HV_L, HV_N, HV_P, N_TOP, P_BOTTOM
 from layout.iso import X_COLUMN
 from layout.island import read_rules
 
 SITES = 14
 
-HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
-KEEP_W, KEEP_L = 300, 450
-HV_CONTACT = 415
-ACTIV_PAST_CONTACT = 150
+KEEP_W, KEEP_L = 300, HV_L
+ACTIV_PAST_CONTACT = CONTACT // 2 + CONTACT_IN_ACTIV
 
 # Gate columns right of the transmission gate, the output inverter at the right edge
 FWD_GATE, OUT_GATE = 5065, 6120
