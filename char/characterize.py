@@ -71,8 +71,8 @@ def floating_states(intent, signals, states):
         kept = [state for state in found if not all(dict(state).get(pin) == level for pin, level in mode.held.items())]
         free = [name for name in signals if name not in mode.held and name not in mode.floating]
         for bits in itertools.product((0, 1), repeat=len(free)):
-            state = tuple((name, mode.held[name] if name in mode.held else dict(zip(free, bits))[name])
-                          for name in signals if name not in mode.floating)
+            levels = {**mode.held, **dict(zip(free, bits))}
+            state = tuple((name, levels[name]) for name in signals if name in levels)
             if state not in kept:
                 kept.append(state)
         found = kept
