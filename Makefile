@@ -69,7 +69,7 @@ $(MODELS) &: $(RECORDS) $(INTENTS) char/verilog.py
 	$(BIN)/python -m char.verilog $(CELLS)
 
 # Run the package of this tree, so that a copy of the project checks its own cells
-$(REPORT): $(GDS) $(INTENTS) $(DIMRAIL_CODE) | $(VENV)/.installed
+$(REPORT): $(GDS) $(INTENTS) $(DIMRAIL_CODE) signoff/dimrail.toml | $(VENV)/.installed
 	$(BIN)/python -m dimrail.cli lib
 
 # Place and route the two-domain block with the committed views and the built GDS. The flow's

@@ -20,12 +20,12 @@ from .tables import tabulate
 
 # Measure a stored state
 
-def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
-    """Currents with the enable low and the data pin left without a source, holding a written value.
+def stored_leakage(intent, corner, netlist, latch, stored, run_dir, data=None):
+    """Currents with the enable low, holding a written value, and the data pin at a level or undriven.
 
     A transient writes the value with the enable high and then lowers it; its node voltages seed the
-    operating point, in which the data pin has no source and settles where the pass gate's own
-    leakage puts it.
+    operating point. With data None the data pin has no source and settles where the pass gate's
+    own leakage puts it.
     """
     cell = intent["cell"]
     volts = supply_volts(intent, corner)
@@ -49,33 +49,36 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir):
     if not seeds:
         raise CharError(f"{cell} {corner.name}: the write left no inner node voltage in {nodes}")
 
-    # Hold with the data pin undriven
+    # Hold with the data pin driven or undriven
+    sources = [*volts, latch.enable]
+    driven = []
+    if data is not None:
+        sources.append(latch.data)
+        driven.append(f"v{latch.data.lower()} {latch.data.lower()} 0 {level(intent, volts, latch.data, data):g}")
     hold = header(cell, corner, netlist, volts) + [
-        f"v{latch.enable.lower()} {latch.enable.lower()} 0 0", instance(intent, nets), *seeds,
-        ".control", "op"] + [f"print i(v{name.lower()})" for name in [*volts, latch.enable]] + [
+        f"v{latch.enable.lower()} {latch.enable.lower()} 0 0", *driven, instance(intent, nets), *seeds,
+        ".control", "op"] + [f"print i(v{name.lower()})" for name in sources] + [
         f"print v({latch.output.lower()})", f"print v({latch.data.lower()})", "quit", ".endc", ".end", ""]
     return run_ngspice("\n".join(hold), Path(run_dir) / "hold"), volts
 
 
 def floating_states(intent, signals, states):
-    """Input states with the floating pins of each mode left without a source.
+    """Input states with the floating pins of each mode left without a source, after the driven ones.
 
     Where a mode at the nominal supplies holds some inputs and lets others float, as an
-    isolation cell's isolated mode does, the states with the held levels leave the floating
-    pins undriven, and each appears once."""
+    isolation cell's isolated mode does, the held levels are added once more with the floating
+    pins undriven. The driven states stay, because a block may still drive those pins."""
     nominal = {name: float(volts) for name, volts in intent.get("supplies", {}).items()}
     found = list(states)
     for mode in modes(intent):
         if not mode.floating or not mode.held or mode.supplies != nominal:
             continue
-        kept = [state for state in found if not all(dict(state).get(pin) == level for pin, level in mode.held.items())]
         free = [name for name in signals if name not in mode.held and name not in mode.floating]
         for bits in itertools.product((0, 1), repeat=len(free)):
             levels = {**mode.held, **dict(zip(free, bits))}
             state = tuple((name, levels[name]) for name in signals if name in levels)
-            if state not in kept:
-                kept.append(state)
-        found = kept
+            if state not in found:
+                found.append(state)
     return found
 
 
@@ -90,7 +93,9 @@ def _job(job):
         values = {"boundary": search_constraint(intent, corner, netlist, latch, details, run_dir)}
         return kind, details, values, None, None, time.perf_counter() - started
     if kind == "stored":
-        values, volts = stored_leakage(intent, corner, netlist, latch, dict(details)[latch.output], run_dir)
+        held = dict(details)
+        values, volts = stored_leakage(intent, corner, netlist, latch, held[latch.output], run_dir,
+                                       held.get(latch.data))
         return kind, details, values, volts, None, time.perf_counter() - started
     if kind == "arc" and details[0].kind == "rising_edge":
         text, volts, window = enable_deck(intent, corner, netlist, *details, latch)
@@ -121,7 +126,8 @@ def characterize(cell, corner, netlist, run_root, workers):
     for index, details in enumerate(itertools.product(found, SLEWS_NS, LOADS_PF)):
         jobs.append(("arc", cell, corner, netlist, run_root / f"arc{index:03d}", details))
 
-    # Leakage with every input driven, or for a latch only while it is open, then with each value stored
+    # Leakage with every input driven, or for a latch only while it is open, then with each value
+    # stored and the data pin undriven, driven to that value and driven against it
     signals = inputs(intent)
     states = [tuple(zip(signals, bits)) for bits in itertools.product((0, 1), repeat=len(signals))]
     if latch:
@@ -131,9 +137,12 @@ def characterize(cell, corner, netlist, run_root, workers):
     for index, state in enumerate(states):
         jobs.append(("leak", cell, corner, netlist, run_root / f"leak{index:02d}", state))
     if latch:
-        for stored in (0, 1):
-            jobs.append(("stored", cell, corner, netlist, run_root / f"stored{stored}",
-                         ((latch.enable, 0), (latch.output, stored))))
+        for stored, data in itertools.product((0, 1), (None, 0, 1)):
+            held = ((latch.enable, 0), (latch.output, stored))
+            if data is not None:
+                held += ((latch.data, data),)
+            name = f"stored{stored}" + ("" if data is None else f"_data{data}")
+            jobs.append(("stored", cell, corner, netlist, run_root / name, held))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_job, jobs))
     record = tabulate(intent, corner, found, results)

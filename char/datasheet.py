@@ -31,8 +31,11 @@ def delays(cell, where, load):
 
 
 def leakage(cell):
-    states = [float(group.attributes["value"]) for group in cell.each("leakage_power")]
-    return float(cell.attributes["cell_leakage_power"]), max(states)
+    """The cell's mean leakage, and its worst state's value and when."""
+    states = [(float(group.attributes["value"]), group.attributes.get("when", "")) for group in cell.each("leakage_power")]
+    if not states:
+        raise LibertyError(f"cell {cell.names[0]} has no leakage_power state")
+    return (float(cell.attributes["cell_leakage_power"]), *max(states))
 
 
 def main(argv=None):
@@ -42,7 +45,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     kit_dir = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
     print(f"delays at an input slew of {SLEW_NS} ns into {args.load} pF, leakage in pW from every source")
-    print(f"{'corner':<7}{'cell':<16}{'arc':<11}{'rise ps':>9}{'fall ps':>9}{'mean pW':>10}{'worst pW':>10}{'area um2':>10}")
+    print(f"{'corner':<7}{'cell':<16}{'arc':<11}{'rise ps':>9}{'fall ps':>9}{'mean pW':>10}{'worst pW':>10}"
+          f"{'area um2':>10}  worst state")
     try:
         for corner, kit_name in KIT_LIBS.items():
             own = read_liberty(Path(args.lib) / corner / f"dimrail_{corner}.lib")
@@ -54,10 +58,10 @@ def main(argv=None):
                     rows.append(kit.find("cell", other))
             rows.append(kit.find("cell", LEAKAGE_REFERENCE))
             for cell in rows:
-                mean, worst = leakage(cell)
+                mean, worst, state = leakage(cell)
                 area = float(cell.attributes["area"])
                 for index, (arc, rise, fall) in enumerate(delays(cell, cell.names[0], args.load)):
-                    figures = f"{mean:>10.1f}{worst:>10.1f}{area:>10.3f}" if index == 0 else ""
+                    figures = f"{mean:>10.1f}{worst:>10.1f}{area:>10.3f}  {state}" if index == 0 else ""
                     print(f"{corner:<7}{cell.names[0]:<16}{arc:<11}{rise:>9.1f}{fall:>9.1f}{figures}")
     except LibertyError as error:
         print(f"datasheet: {error}", file=sys.stderr)

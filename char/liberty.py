@@ -1,6 +1,7 @@
 # Liberty writer
 
 import argparse
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -51,6 +52,25 @@ def cell_area(cell, lef_path):
     return width * height
 
 
+def when_of(state):
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def state_weights(cell, states):
+    """Chance of each state's levels with every pin at 0 or 1 alike; the states must cover every
+    combination of those pins exactly once."""
+    names = sorted({name for state in states for name in state})
+    if not states:
+        raise LibertyError(f"{cell}: no driven leakage state")
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        levels = dict(zip(names, bits))
+        matched = [state for state in states if all(levels[name] == level for name, level in state.items())]
+        if len(matched) != 1:
+            shown = "&".join(name if level else f"!{name}" for name, level in levels.items())
+            raise LibertyError(f"{cell}: {len(matched)} leakage states match {shown}, where one must")
+    return [0.5 ** len(state) for state in states]
+
+
 def supplies_of(intent):
     """Supply pins of the cell; a supply with no pin, such as VDDH of a down shifter, has none."""
     pins = intent["pins"]
@@ -80,17 +100,29 @@ def write_cell(intent, record, area):
     if kind == "isolation":
         lines.append("    is_isolation_cell : true;")
 
-    # Leakage in every input state, from every supply and input pin
-    leakage = record["leakage"]
-    lines.append(f"    cell_leakage_power : {number(sum(item['total_pw'] for item in leakage) / len(leakage))};")
-    for item in leakage:
-        when = "&".join(name if level else f"!{name}" for name, level in item["state"].items())
+    # Leakage in every driven state, from every supply and input pin
+    driven = [item for item in record["leakage"] if not item.get("floating")]
+    weights = state_weights(cell, [item["state"] for item in driven])
+    average = sum(weight * item["total_pw"] for weight, item in zip(weights, driven))
+    lines += ["    /* cell_leakage_power weights each state below by the chance of its when, every pin",
+              "       in it being 0 or 1 alike */",
+              f"    cell_leakage_power : {number(average)};"]
+    for item in driven:
         lines += ["    leakage_power () {", f"      value : {number(item['total_pw'])};",
-                  f'      when : "{when}";', "    }"]
+                  f'      when : "{when_of(item["state"])}";', "    }"]
+
+    # Give the states with an undriven pin as comments, because a when cannot name such a pin and
+    # a second when over the same levels would count that leakage twice
+    for item in record["leakage"]:
+        if item.get("floating"):
+            floating = " and ".join(item["floating"])
+            lines.append(f'    /* {floating} floating, "{when_of(item["state"])}" : {number(item["total_pw"])} */')
 
     # Storage of a latch
     latch = record.get("latch")
     if latch:
+        if not record.get("constraints"):
+            raise LibertyError(f"{cell}: the latch has no setup and hold constraints in its record")
         lines += ["    latch (IQ, IQN) {", f'      enable : "{latch["enable"]}";',
                   f'      data_in : "{latch["data"]}";', "    }"]
 

@@ -1,5 +1,7 @@
 # Characterisation tables
 
+from dimrail.intent import inputs
+
 from .model import (CONSTRAINT_SLEWS_NS, CONSTRAINTS, LOADS_PF, SLEWS_NS, CharError, Search, latch_of, level, need,
                     supply_volts)
 
@@ -71,7 +73,8 @@ def tabulate(intent, corner, found, results):
         pin["rise_capacitance"] = max(pin["rise_capacitance"], -point["pin_charge"]["in_rise"] / in_volts)
         pin["fall_capacitance"] = max(pin["fall_capacitance"], point["pin_charge"]["in_fall"] / in_volts)
 
-    # Leakage from every supply and input pin, in pW
+    # Leakage from every supply and driven input pin, in pW; inputs that a state leaves out float
+    signals = inputs(intent)
     for kind, details, values, source_volts, _, _ in results:
         if kind != "leak":
             continue
@@ -81,9 +84,11 @@ def tabulate(intent, corner, found, results):
             current = need(values, f"i(v{name.lower()})", f"{intent['cell']} {corner.name} leakage {state}")
             value = source_volts[name] if name in source_volts else level(intent, volts, name, state[name])
             powers[name] = -value * current * 1e12
-        record["leakage"].append({"state": state, "powers_pw": powers, "total_pw": sum(powers.values())})
+        record["leakage"].append({"state": state, "floating": [name for name in signals if name not in state],
+                                  "powers_pw": powers, "total_pw": sum(powers.values())})
 
-    # Stored states, from the supplies and the low enable, with the output checked against the value
+    # Stored states, from the supplies, the low enable and a driven data pin, with the output
+    # checked against the value
     latch = latch_of(intent)
     for kind, details, values, source_volts, _, _ in results:
         if kind != "stored":
@@ -95,8 +100,11 @@ def tabulate(intent, corner, found, results):
         if not (shown >= 0.9 if state[latch.output] else shown <= 0.1):
             raise CharError(f"{where}: the output is at {shown * out_volts:.3g} V, so the value was lost")
         sources = dict(source_volts, **{latch.enable: 0.0})
+        if latch.data in state:
+            sources[latch.data] = level(intent, volts, latch.data, state[latch.data])
         powers = {name: -value * need(values, f"i(v{name.lower()})", where) * 1e12 for name, value in sources.items()}
-        record["leakage"].append({"state": state, "powers_pw": powers, "total_pw": sum(powers.values()),
+        record["leakage"].append({"state": state, "floating": [] if latch.data in state else [latch.data],
+                                  "powers_pw": powers, "total_pw": sum(powers.values()),
                                   "data_volts": need(values, f"v({latch.data.lower()})", where)})
 
     # Setup and hold tables, indexed by data slew then enable slew

@@ -10,6 +10,10 @@ from dimrail.intent import read_intent
 
 GENERATOR = "char/verilog.py"
 
+
+class VerilogError(Exception):
+    pass
+
 # Specify delays are the typical corner's table entry at this input slew and load index
 SLEW_INDEX, LOAD_INDEX = 1, 1
 
@@ -38,6 +42,8 @@ def write_model(intent, record):
         lines.append(f"  {pins[name]['direction']} {name};")
     lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(supplies)};", "`endif", ""]
     latch = record.get("latch")
+    if latch and not record.get("constraints"):
+        raise VerilogError(f"{cell}: the latch has no setup and hold constraints in its record")
     if latch:
         lines += ["  reg IQ;", "", f"  always @({latch['data']} or {latch['enable']})",
                   f"    if ({latch['enable']})", f"      IQ = {latch['data']};", "",
@@ -88,7 +94,11 @@ def main(argv=None):
         if not path.is_file():
             print(f"verilog: no characterisation {path}", file=sys.stderr)
             return 1
-        text = write_model(read_intent(cell), json.loads(path.read_text()))
+        try:
+            text = write_model(read_intent(cell), json.loads(path.read_text()))
+        except VerilogError as error:
+            print(f"verilog: {error}", file=sys.stderr)
+            return 1
         (out / f"{cell}.v").write_text(text)
         print(f"wrote {out / f'{cell}.v'}", flush=True)
     return 0

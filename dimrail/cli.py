@@ -5,6 +5,7 @@ import json
 import os
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
@@ -16,6 +17,7 @@ from .rules import CheckError, Checker
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+CONFIG = ROOT / "signoff" / "dimrail.toml"
 HEADER = ("cell", "rule", "mode", "state", "nets", "devices", "figure")
 CLEAN, FIRED, FAILED = 0, 1, 2
 
@@ -138,6 +140,24 @@ def built_cells():
     return cells
 
 
+def library_layouts(config):
+    """The layout of every cell in the [library] table of a sign-off configuration, by cell."""
+    try:
+        library = tomllib.loads(Path(config).read_bytes().decode("utf-8")).get("library")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read {config}: {error}") from None
+    if not isinstance(library, dict):
+        raise CheckError(f"{config} has no [library] table")
+    cells, layout = library.get("cells"), library.get("layout")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise CheckError(f"{config}: [library] cells must list the cells by name")
+    if not isinstance(layout, str) or "{cell}" not in layout:
+        raise CheckError(f"{config}: [library] layout must be a path that holds {{cell}}")
+
+    # Relative layouts are read from the project, wherever the command runs
+    return {cell: ROOT / layout.replace("{cell}", cell) for cell in cells}
+
+
 def _kit_job(job):
     cell, gds, run_root = job
     return check_cell(cell, gds=gds, run_root=run_root)
@@ -154,7 +174,8 @@ def main(argv=None):
     check.add_argument("--mode", action="append")
     check.add_argument("--json")
     check.add_argument("--run", default="build/dimrail")
-    library = commands.add_parser("lib", help="check every di_ cell that is built")
+    library = commands.add_parser("lib", help="check every cell that the sign-off configuration lists")
+    library.add_argument("--config", default=str(CONFIG), help="the sign-off configuration whose [library] to check")
     library.add_argument("--json", default="build/dimrail/lib.json")
     kit = commands.add_parser("kit", help="check every sg13g2_stdcell cell")
     kit.add_argument("--json", default="build/dimrail/kit.json")
@@ -169,15 +190,25 @@ def main(argv=None):
         return finish([result], args.json)
 
     if args.command == "lib":
-        cells = built_cells()
-        if not cells:
-            print("no di_ cell is built; run make first", file=sys.stderr)
+        try:
+            layouts = library_layouts(args.config)
+        except CheckError as error:
+            print(f"dimrail: {error}", file=sys.stderr)
             return FAILED
-        results = []
-        for cell in cells:
+
+        # Check the built cells first and name the missing ones after the table
+        results, missing = [], []
+        for cell, gds in layouts.items():
+            if not gds.is_file():
+                missing.append(cell)
+                results.append(Result(cell, error=f"{gds} does not exist; run make first"))
+                continue
             print(f"checking {cell}", flush=True)
-            results.append(check_cell(cell, gds=ROOT / "build" / "gds" / f"{cell}.gds"))
-        return finish(results, args.json)
+            results.append(check_cell(cell, gds=gds))
+        status = finish(results, args.json)
+        for cell in missing:
+            print(f"dimrail: {cell} is listed in {args.config} but has no layout {layouts[cell]}", file=sys.stderr)
+        return status
 
     # Extract the kit cells in parallel, one run folder each
     try:

@@ -74,12 +74,14 @@ def test_every_row_cell_is_used(placed):
             "di_iso_hi_x1"} <= masters
 
 
-def test_x2_cells_drive_the_heavy_nets(placed):
+def test_x2_cells_drive_the_heavy_nets(placed, tmp_path):
     print("checking that the x2 shifters drive the loaded output and the reset fan-out")
     assert placed["shift_3"][0] == "di_lsup_x2"
     assert placed["reset_shift"][0] == "di_lsdn_x2"
-    sdc = (ROOT / "block" / "dimrail_block.sdc").read_text()
-    assert "set_load 0.04 [get_ports {y[3]}]" in sdc
+    loads = output_loads(sta_on_block(tmp_path, ROOT / "block" / "dimrail_block.sdc", REPORT_LOADS))
+    print(f"  output loads in pF {loads}")
+    assert loads["y[3]"] == pytest.approx(0.04)
+    assert all(loads[f"y[{bit}]"] < loads["y[3]"] / 2 for bit in range(3))
 
 
 def test_iso_hi_holds_the_active_low_bit(placed):
@@ -178,16 +180,26 @@ read_sdc {sdc}
 check_setup -verbose
 report_checks -to [get_pins hold_0/A] -path_delay max -format end
 """
+REPORT_LOADS = "report_units\n" + "".join(f"report_net -digits 4 {{y[{bit}]}}\n" for bit in range(4))
 
 
-def sta_on_block(tmp_path, sdc):
+def output_loads(output):
+    """Load that OpenSTA gives each output port y[n] from the constraints, in pF."""
+    assert re.search(r"^\s*capacitance 1pF$", output, re.MULTILINE), "OpenSTA reports capacitance in another unit"
+    loads = {port: float(value) for port, value in re.findall(r"^\s*(y\[\d\]) output port pin (\S+)$", output,
+                                                               re.MULTILINE)}
+    assert sorted(loads) == [f"y[{bit}]" for bit in range(4)], f"OpenSTA reports loads for {sorted(loads)} only"
+    return loads
+
+
+def sta_on_block(tmp_path, sdc, commands=""):
     netlist = RESULTS / "6_final.v"
     assert netlist.is_file(), f"{netlist} does not exist; run make block first"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                "sg13g2_stdcell_typ_1p20V_25C.lib")
     script = tmp_path / "check.tcl"
     script.write_text(STA_SCRIPT.format(kit=kit, ours=ROOT / "views" / "lib" / "tt" / "dimrail_tt.lib",
-                                        netlist=netlist, top=TOP, sdc=sdc))
+                                        netlist=netlist, top=TOP, sdc=sdc) + commands)
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
@@ -201,6 +213,18 @@ def test_latch_is_timed(tmp_path):
     output = sta_on_block(tmp_path, ROOT / "block" / "dimrail_block.sdc")
     assert "unclocked" not in output and "unconstrained" not in output
     assert re.search(r"hold_0/A \(di_iso_latch_x1\)\s+\S+\s+\S+\s+\S+ \(MET\)", output)
+
+
+def test_load_follows_the_constraints(tmp_path):
+    print("checking that OpenSTA gives y[3] the load of every output once its own set_load is left out")
+    sdc = tmp_path / "without.sdc"
+    sdc.write_text("\n".join(line for line in (ROOT / "block" / "dimrail_block.sdc").read_text().splitlines()
+                             if "{y[3]}" not in line) + "\n")
+    loads = output_loads(sta_on_block(tmp_path, sdc, REPORT_LOADS))
+    print(f"  output loads in pF {loads}")
+    assert loads == pytest.approx({f"y[{bit}]": 0.01 for bit in range(4)})
+    with pytest.raises(AssertionError, match="loads for"):
+        output_loads("capacitance 1pF\n y[3] output port pin 0.0400\n")
 
 
 def test_latch_without_its_clock_is_reported(tmp_path):

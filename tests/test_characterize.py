@@ -210,9 +210,9 @@ NORMAL = {"name": "normal", "supplies": {"VDD": 1.2, "VSS": 0.0}}
 
 @pytest.mark.parametrize("extra, expected", [
     ({"name": "isolated", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 0}, "floating": ["A"]},
-     [(("A", 0), ("ISO_N", 1)), (("A", 1), ("ISO_N", 1)), (("ISO_N", 0),)]),
+     ALL_DRIVEN + [(("ISO_N", 0),)]),
     ({"name": "isolated", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 1}, "floating": ["A"]},
-     [(("A", 0), ("ISO_N", 0)), (("A", 1), ("ISO_N", 0)), (("ISO_N", 1),)]),
+     ALL_DRIVEN + [(("ISO_N", 1),)]),
     ({"name": "core_off", "supplies": {"VDD": 0.0, "VSS": 0.0}, "held": {"ISO_N": 0}, "floating": ["A"]}, ALL_DRIVEN),
     ({"name": "held_only", "supplies": {"VDD": 1.2, "VSS": 0.0}, "held": {"ISO_N": 0}}, ALL_DRIVEN),
 ])

@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dimrail.cli import intent_for  # noqa: E402
+from dimrail.cli import CONFIG, intent_for, library_layouts  # noqa: E402
 from dimrail.netlist import extract, read_netlist  # noqa: E402
 from dimrail.rules import Checker  # noqa: E402
 from layout.build import build  # noqa: E402
@@ -26,8 +27,8 @@ KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_antennanp")
 CLEAN, FIRED, FAILED = 0, 1, 2
 
 
-def dimrail(*arguments, cwd, env=None):
-    command = [str(DIMRAIL), "check", *map(str, arguments)]
+def dimrail(*arguments, cwd, env=None, command="check"):
+    command = [str(DIMRAIL), command, *map(str, arguments)]
     print("  " + " ".join(command[1:]))
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=env)
     for line in (result.stdout + result.stderr).splitlines():
@@ -201,22 +202,79 @@ def kit_netlists(tmp_path_factory):
         return dict(zip(KIT_CELLS, paths))
 
 
-@pytest.mark.parametrize("cell, codes", [
-    ("sg13g2_tiehi", {CLEAN}),
-    ("sg13g2_tielo", {CLEAN}),
-    ("sg13g2_antennanp", {CLEAN, FIRED}),
-], ids=KIT_CELLS)
-def test_kit_cell(kit_netlists, tmp_path, cell, codes):
+@pytest.mark.parametrize("cell", KIT_CELLS)
+def test_kit_cell(kit_netlists, tmp_path, cell):
+    """Each of these kit cells is clean.
+
+    sg13g2_antennanp holds nothing but its two antenna diodes, from VSS to A and from A to VDD.
+    The netlist reader keeps a diode's nets, so pin A is found, but the switch graph is built from
+    transistors alone, because a diode that is never forward biased conducts nothing. With no
+    transistor there is no path, gate, output or fight to report, and A is driven in every state,
+    so a finding on this cell would be a fault in Dimrail."""
     netlist = kit_netlists[cell]
     circuit = read_netlist(netlist, cell)
     print(f"checking {cell}: {len(circuit.transistors)} transistors, {len(circuit.diodes)} diodes")
-    findings = Checker(circuit, intent_for(cell)).run()
-    if codes == {CLEAN}:
-        assert findings == []
+    if cell == "sg13g2_antennanp":
+        assert (len(circuit.transistors), len(circuit.diodes)) == (0, 2)
+    assert Checker(circuit, intent_for(cell)).run() == []
 
     # Run the same netlist through the command line
     result = dimrail("--netlist", netlist, "--cell", cell, cwd=tmp_path)
-    assert result.returncode in codes
+    assert result.returncode == CLEAN
+    assert result.stdout.splitlines()[-1] == SUMMARY[CLEAN]
+
+
+# Check the library that the sign-off configuration lists
+
+def library_config(tmp_path, cells, layout):
+    config = tmp_path / "dimrail.toml"
+    config.write_text("[library]\ncells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]\n"
+                      f'layout = "{layout}"\n')
+    return config
+
+
+def test_library_cell_without_layout(tmp_path):
+    cells = list(library_layouts(CONFIG))
+    missing = cells[len(cells) // 2]
+    print(f"copying the built layouts of {len(cells)} listed cells, all but {missing}")
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    for cell in cells:
+        built = ROOT / "build" / "gds" / f"{cell}.gds"
+        assert built.is_file(), f"{built} is missing; run make first"
+        if cell != missing:
+            shutil.copy(built, folder)
+
+    # Check the copy, which must stop at the missing cell only after the others
+    config = library_config(tmp_path, cells, f"{folder}/{{cell}}.gds")
+    report = tmp_path / "lib.json"
+    result = dimrail("--config", config, "--json", report, command="lib", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert f"dimrail: {missing} is listed in {config} but has no layout {folder / missing}.gds" in result.stderr
+    summary = result.stdout.splitlines()[-1]
+    assert summary.startswith(f"{len(cells)} cells: ") and summary.endswith(", 1 not checked")
+    statuses = {cell["cell"]: (cell["status"], cell["error"]) for cell in json.loads(report.read_text())["cells"]}
+    assert list(statuses) == cells
+    assert statuses[missing] == ("error", f"{folder / missing}.gds does not exist; run make first")
+    assert all(status != "error" for cell, (status, _) in statuses.items() if cell != missing)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("[library\ncells = [\"di_lsup_x1\"]\n", "cannot read"),
+    ('[library]\ncells = []\nlayout = "{cell}.gds"\n', "[library] cells must list the cells by name"),
+    ('[library]\ncells = ["di_lsup_x1"]\n', "[library] layout must be a path that holds {cell}"),
+    ('[routed]\ngds = "block.gds"\n', "has no [library] table"),
+], ids=["missing", "garbled", "no_cells", "no_layout", "no_library"])
+def test_library_config_refused(tmp_path, text, message):
+    config = tmp_path / "dimrail.toml"
+    if text is not None:
+        config.write_text(text)
+    print(f"checking the library of a configuration that {'does not exist' if text is None else 'is wrong'}")
+    result = dimrail("--config", config, "--json", tmp_path / "lib.json", command="lib", cwd=tmp_path)
+    assert result.returncode == FAILED
+    assert message in result.stderr
+    assert not (tmp_path / "lib.json").exists()
 
 
 # Check freshly built di_ cells, from the kit deck's extraction, signoff's extraction and the CDL
@@ -283,3 +341,12 @@ def test_child_labels_in_gds(tmp_path):
     assert results["lsdn_parent"].returncode == CLEAN
     assert results["lsdn_parent_missing"].returncode == FAILED
     assert "pins OUT of the intent are not in the netlist" in results["lsdn_parent_missing"].stdout
+
+
+def test_makefile_cells_are_the_library():
+    # The Makefile builds its own list of cells, which must be the library that dimrail lib checks
+    text = (ROOT / "Makefile").read_text()
+    listed = re.search(r"^CELLS := (.*)$", text, re.MULTILINE)
+    assert listed, "no CELLS line in the Makefile"
+    print(f"Makefile cells: {listed.group(1)}")
+    assert listed.group(1).split() == list(library_layouts(CONFIG))

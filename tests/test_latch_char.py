@@ -128,27 +128,36 @@ def test_stated_limit_both_ways(tmp_path, kind, edge):
 # Compare the stored states' leakage with a deck written apart from the characteriser
 
 def test_stored_leakage_second_run(tmp_path):
-    items = {item["state"]["Y"]: item for item in record()["leakage"] if item["state"].get("ISO_N") == 0}
-    assert set(items) == {0, 1}
+    items = {(item["state"]["Y"], item["state"].get("A")): item for item in record()["leakage"]
+             if item["state"].get("ISO_N") == 0}
+    assert set(items) == {(stored, data) for stored in (0, 1) for data in (None, 0, 1)}
     found = {}
-    for stored in (0, 1):
-        # Set the loop with nodesets on its own nets, and leave A with no source at all
+    for stored, data in ((0, None), (1, None), (0, 1), (1, 0)):
+        # Set the loop with nodesets on its own nets, and leave A with no source or drive it
+        # through the supply's ammeter to the other level
         high, low = ("1.2", "0") if stored else ("0", "1.2")
-        deck = (f"* {CELL} stored {stored} through an ammeter\n{models('tt')}.include {NETLIST}\n.temp 25\n"
-                "vsupply supply 0 1.2\nvm_vdd supply vdd 0\nvss vss 0 0\nviso iso_n 0 0\n"
+        if data is None:
+            source, watts = "", "1.2 * i(vm_vdd)"
+        elif data:
+            source, watts = "vm_a supply a 0\n", "1.2 * (i(vm_vdd) + i(vm_a))"
+        else:
+            source, watts = "va a 0 0\n", "1.2 * i(vm_vdd)"
+        deck = (f"* {CELL} stored {stored} with A {data} through an ammeter\n{models('tt')}.include {NETLIST}\n"
+                f".temp 25\nvsupply supply 0 1.2\nvm_vdd supply vdd 0\nvss vss 0 0\nviso iso_n 0 0\n{source}"
                 f"xcell a iso_n y vdd vss {CELL}\n.nodeset v(xcell.x)={high} v(xcell.xb)={low}\n"
-                ".control\nop\nlet watts = 1.2 * i(vm_vdd)\necho leak_pw = $&watts\n"
+                f".control\nop\nlet watts = {watts}\necho leak_pw = $&watts\n"
                 "let out = v(y)\necho out_v = $&out\nquit\n.endc\n.end\n")
-        values = second_run(deck, tmp_path / f"stored{stored}")
-        found[stored] = values["leak_pw"] * 1e12
-        table = items[stored]["total_pw"]
-        print(f"  stored {stored}: table {table:.2f} pW, ammeter deck {found[stored]:.2f} pW, "
+        values = second_run(deck, tmp_path / f"stored{stored}_{data}")
+        found[stored, data] = values["leak_pw"] * 1e12
+        table = items[stored, data]["total_pw"]
+        print(f"  stored {stored}, A {data}: table {table:.2f} pW, ammeter deck {found[stored, data]:.2f} pW, "
               f"Y at {values['out_v']:.3f} V")
         assert abs(values["out_v"] - 1.2 * stored) < 0.05
-        assert abs(found[stored] - table) < 0.03 * table
+        assert abs(found[stored, data] - table) < 0.03 * table
 
-    # The two stored states must differ by more than the tolerance, so that a swapped state shows
-    assert abs(found[0] - found[1]) > 2 * 0.03 * max(found.values())
+    # The compared states must differ by more than the tolerance, so that a swapped state shows
+    for first, second in (((0, None), (1, None)), ((0, 1), (0, None))):
+        assert abs(found[first] - found[second]) > 2 * 0.03 * max(found[first], found[second])
 
 
 # Sweep the data edge against the closing edge, apart from the characteriser's bisection
@@ -202,7 +211,8 @@ def test_keeper_study_matches_the_drawn_cell(tmp_path):
     values = second_run(deck, tmp_path / "keeper")
     states = ("a0", "a1", "s0", "s1")
     study = max(values[f"leak_drawn_{state}_pw"] for state in states)
-    table = max(item["total_pw"] for item in record()["leakage"])
+    # The study's stored states leave A without a source, as the characteriser's floating ones do
+    table = max(item["total_pw"] for item in record()["leakage"] if item["floating"] or item["state"]["ISO_N"])
     print(f"worst state of the drawn keeper: study {study:.1f} pW on the schematic, characteriser {table:.1f} pW")
     print("  worst of each option: " + ", ".join(
         f"{name} {max(values[f'leak_{name}_{state}_pw'] for state in states):.1f} pW"
@@ -220,8 +230,9 @@ def test_latch_views():
     for line in ('latch (IQ, IQN) {', 'enable : "ISO_N";', 'data_in : "A";', 'function : "IQ";',
                  "timing_type : rising_edge;", "timing_type : setup_falling;", "timing_type : hold_falling;",
                  "variable_1 : constrained_pin_transition;", "isolation_cell_enable_pin : true;",
-                 "isolation_cell_data_pin : true;", 'when : "!ISO_N&Y";', 'when : "!ISO_N&!Y";',
-                 'when : "A&ISO_N";', 'when : "!A&ISO_N";'):
+                 "isolation_cell_data_pin : true;", 'when : "!ISO_N&Y&A";', 'when : "!ISO_N&Y&!A";',
+                 'when : "!ISO_N&!Y&A";', 'when : "!ISO_N&!Y&!A";', 'when : "A&ISO_N";', 'when : "!A&ISO_N";',
+                 '/* A floating, "!ISO_N&Y" : ', '/* A floating, "!ISO_N&!Y" : '):
         assert line in text, line
     model = write_model(intent, latch_record)
     for line in ("always @(A or ISO_N)", "assign Y = IQ;", "(posedge ISO_N => (Y +: A))",

@@ -239,28 +239,36 @@ class Pair:
         return f"{self.shared} {flips} {'filled' if self.filled else 'bare'} {self.offset:+d}"
 
 
-def facing_pairs(sites):
+def facing_pairs(sites, lower_sites=None):
     """Every pairing of two cells across a shared rail: both orientations of each, every site
     offset at which they overlap, with fill in the neighbouring sites and without."""
+    lower_sites = lower_sites or sites
     return [Pair(shared, upper, lower, filled, offset)
             for shared in ("VSS", "VDD") for upper in (False, True) for lower in (False, True)
-            for filled in (False, True) for offset in range(1 - sites, sites)]
+            for filled in (False, True) for offset in range(1 - lower_sites, sites)]
 
 
-def build_facing_array(kit, cell_gds, fill, path, pairs, shifter=CELL):
+def mirrored_pair(pair, sites, lower_sites):
+    """The pair that is the mirror image of this one about a vertical line."""
+    return Pair(pair.shared, not pair.upper_mirrored, not pair.lower_mirrored, pair.filled,
+                sites - lower_sites - pair.offset)
+
+
+def build_facing_array(kit, cell_gds, fill, path, pairs, shifter=CELL, lower=None, lower_gds=None):
     layout = db.Layout()
     layout.dbu = kit.dbu
     top = layout.create_cell(TOP)
+    lower = lower or shifter
     cells = {shifter: copy_cell(layout, cell_gds, shifter), fill: copy_cell(layout, kit.gds, fill)}
-    width = merged(layout, cells[shifter], layers.PR_BOUNDARY).bbox().width()
-    fill_width = merged(layout, cells[fill], layers.PR_BOUNDARY).bbox().width()
+    if lower != shifter:
+        cells[lower] = copy_cell(layout, lower_gds, lower)
+    widths = {name: merged(layout, cell, layers.PR_BOUNDARY).bbox().width() for name, cell in cells.items()}
     height, site = kit.site_height, kit.site_width
-    sites = width // site
 
     # Give each pair a tile of its own, far enough from the next that nothing interacts
     margin, gap = 4 * site, 10 * site
-    reach = (sites - 1) * site + margin
-    tile_width = width + 2 * reach + gap
+    reach = widths[lower] - site + margin
+    tile_width = reach + widths[shifter] - site + widths[lower] + margin + gap
     columns = 8
     placed = []
     for index, pair in enumerate(pairs):
@@ -268,18 +276,18 @@ def build_facing_array(kit, cell_gds, fill, path, pairs, shifter=CELL):
         y0 = (index // columns) * 5 * height
         rows = (0, -1) if pair.shared == "VSS" else (1, 0)
         lower_left = x0 + pair.offset * site
-        members = [(shifter, x0, rows[0], pair.upper_mirrored), (shifter, lower_left, rows[1], pair.lower_mirrored)]
+        members = [(shifter, x0, rows[0], pair.upper_mirrored), (lower, lower_left, rows[1], pair.lower_mirrored)]
 
         # Fill every other site of both rows from a few sites before the pair to a few after
         if pair.filled:
             start = min(x0, lower_left) - margin
-            end = max(x0, lower_left) + width + margin
-            for row, left in ((rows[0], x0), (rows[1], lower_left)):
-                for x in range(start, end, fill_width):
-                    if not left <= x < left + width:
+            end = max(x0 + widths[shifter], lower_left + widths[lower]) + margin
+            for row, left, name in ((rows[0], x0, shifter), (rows[1], lower_left, lower)):
+                for x in range(start, end, widths[fill]):
+                    if not left <= x < left + widths[name]:
                         members.append((fill, x, row, False))
         for member, left, row, mirrored in members:
-            trans = placement(left, width if member == shifter else fill_width, height, row, mirrored)
+            trans = placement(left, widths[member], height, row, mirrored)
             trans = db.Trans(0, False, 0, y0) * trans
             top.insert(db.CellInstArray(cells[member].cell_index(), trans))
         placed.append((pair, x0, y0))
@@ -301,10 +309,22 @@ def cell_name(request):
 
 
 @pytest.fixture(scope="module")
-def cell_gds(kit, cell_name, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lsup_cell")
-    print(f"\nbuilding {cell_name} into {folder}")
-    return build(cell_name, folder / "gds", folder / "run", kit)
+def built(kit, tmp_path_factory):
+    # Build each cell once for the whole module, so the mixed pairs reuse the cells' own builds
+    found = {}
+
+    def gds(cell_name):
+        if cell_name not in found:
+            folder = tmp_path_factory.mktemp("lsup_cell")
+            print(f"\nbuilding {cell_name} into {folder}")
+            found[cell_name] = build(cell_name, folder / "gds", folder / "run", kit)
+        return found[cell_name]
+    return gds
+
+
+@pytest.fixture(scope="module")
+def cell_gds(built, cell_name):
+    return built(cell_name)
 
 
 @pytest.fixture(scope="module")
@@ -437,7 +457,9 @@ def test_facing_drc(facing, deck, tmp_path):
     assert report.findings == Counter(), f"{deck} deck reports {listing(report.findings)}"
 
 
-def test_cut_at_island_edges_is_caught(kit, tmp_path):
+# The mirrored case shows the decks finding the same fault in a mirror image
+@pytest.mark.parametrize("case", [REVIEW_CASE, mirrored_pair(REVIEW_CASE, SITES, SITES)], ids=["review", "mirrored"])
+def test_cut_at_island_edges_is_caught(kit, tmp_path, case):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "cells" / CELL, copy / "cells" / CELL)
     print(f"applying {UNSNAPPED_CUT.name} to a copy of the cell")
@@ -445,11 +467,109 @@ def test_cut_at_island_edges_is_caught(kit, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     gds = build(CELL, tmp_path / "gds", tmp_path / "run", kit, cells_dir=copy / "cells")
     path = tmp_path / "facing.gds"
-    build_facing_array(kit, gds, FILL, path, [REVIEW_CASE])
-    print(f"running the main deck on {REVIEW_CASE.name()}")
+    build_facing_array(kit, gds, FILL, path, [case])
+    print(f"running the main deck on {case.name()}")
     report, _ = run_deck(DECKS["main"], path, tmp_path)
     print(f"  {listing(report.findings) or 'nothing'}")
     assert report.findings["Act.b"] >= 1
+
+
+# Face the two up shifters across a shared rail at every offset and flip
+
+# Place di_lsup_x2 above di_lsup_x1 only, and of each pair and its mirror image about a vertical
+# line only one. The other order is the mirror image of a kept pair about the shared line, and
+# the mirror about a vertical line swaps both flips and takes the offset to the other side.
+# The decks judge a mirror image alike, and the fill cell is its own mirror image (checked
+# below), so this halves the run without losing a placement.
+MIXED = ("di_lsup_x2", "di_lsup_x1")
+
+
+def one_of_each_mirror(pairs, sites, lower_sites):
+    def key(pair):
+        return (pair.offset, pair.upper_mirrored, pair.lower_mirrored)
+    return [pair for pair in pairs if key(pair) < key(mirrored_pair(pair, sites, lower_sites))]
+
+
+def mixed_pairs():
+    sites, lower_sites = (load_recipe(name).SITES for name in MIXED)
+    return one_of_each_mirror(facing_pairs(sites, lower_sites), sites, lower_sites)
+
+
+@pytest.fixture(scope="module")
+def mixed_facing(kit, built, tmp_path_factory):
+    upper, lower = MIXED
+    pairs = mixed_pairs()
+    print(f"placing {len(pairs)} facing pairs of {upper} over {lower}")
+    path = tmp_path_factory.mktemp("lsup_mixed") / "mixed.gds"
+    build_facing_array(kit, built(upper), FILL, path, pairs, upper, lower, built(lower))
+    return path
+
+
+def test_mixed_pairs_cover_every_overlap():
+    sites, lower_sites = (load_recipe(name).SITES for name in MIXED)
+    every = facing_pairs(sites, lower_sites)
+    offsets = sorted({pair.offset for pair in every})
+    kept = mixed_pairs()
+    print(f"{len(every)} pairings of {MIXED[0]} over {MIXED[1]}, offsets {offsets[0]} to {offsets[-1]} sites, "
+          f"{len(kept)} placed")
+    assert len(every) == 2 * 4 * 2 * (sites + lower_sites - 1)
+    assert (offsets[0], offsets[-1]) == (1 - lower_sites, sites - 1)
+
+    # Check that each pairing is placed or mirrors a placed one, never both
+    mirrors = {mirrored_pair(pair, sites, lower_sites) for pair in kept}
+    assert len(kept) == len(every) // 2
+    assert set(kept) | mirrors == set(every) and not set(kept) & mirrors
+
+
+def test_fill_is_its_own_mirror_image(kit):
+    layout = db.Layout()
+    layout.read(str(kit.gds))
+    cell = layout.cell(FILL)
+    width = merged(layout, cell, layers.PR_BOUNDARY).bbox().width()
+    print(f"mirroring {FILL} about its centre line")
+    for index in layout.layer_indexes():
+        shapes = db.Region(cell.begin_shapes_rec(index)).merged()
+        flipped = shapes.transformed(db.Trans(db.Trans.M90, width, 0))
+        assert (shapes ^ flipped).is_empty(), f"{FILL} is not symmetric on {layout.get_info(index)}"
+
+
+def test_mixed_pairs_placed(kit, mixed_facing):
+    layout = db.Layout()
+    layout.read(str(mixed_facing))
+    site = kit.site_width
+
+    # Find each placed cell's boundary
+    print(f"checking the cells of {mixed_facing.name}")
+    outlines, boxes = {}, {}
+    for instance in layout.cell(TOP).each_inst():
+        cell = instance.cell
+        if cell.name not in outlines:
+            outlines[cell.name] = merged(layout, cell, layers.PR_BOUNDARY).bbox()
+        boxes.setdefault(cell.name, []).append(outlines[cell.name].transformed(instance.trans))
+
+    # Check that each upper cell faces exactly one lower cell, at each placed offset
+    upper, lower = (boxes[name] for name in MIXED)
+    pairs = mixed_pairs()
+    assert len(upper) == len(lower) == len(pairs)
+    offsets = Counter()
+    for above in upper:
+        below = [box for box in lower if box.top == above.bottom and box.left < above.right and box.right > above.left]
+        assert len(below) == 1, f"{MIXED[0]} at {above} faces {len(below)} copies of {MIXED[1]}"
+        offsets[(below[0].left - above.left) // site] += 1
+    assert offsets == Counter(pair.offset for pair in pairs)
+
+    # Check that no two cells overlap
+    every = [box for found in boxes.values() for box in found]
+    print(f"  {len(upper)} pairs, {len(every) - 2 * len(upper)} fill cells")
+    assert db.Region(every).merged().area() == sum(box.area() for box in every)
+
+
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_mixed_facing_drc(mixed_facing, deck, tmp_path):
+    print(f"running the {deck} deck on {mixed_facing.name}")
+    report, seconds = run_deck(DECKS[deck], mixed_facing, tmp_path)
+    print(f"  {len(report.rules)} rules checked in {seconds:.1f} s, {sum(report.findings.values())} markers")
+    assert report.findings == Counter(), f"{deck} deck reports {listing(report.findings)}"
 
 
 # Measure wells of different nets

@@ -79,26 +79,38 @@ def test_drive_bench_without_cells(tmp_path):
 
 # Up-shifter standby bench
 
-def leaky(cell, r_vdd, r_vddh, r_a):
-    """Stand-in: resistors from VDD, VDDH and A to VSS, so every source's power shows."""
+R_OFF = 1e15
+
+
+def leaky(cell, r_vdd, r_vddh, r_a, r_low):
+    """Stand-in: resistors from VDD, VDDH and A to VSS, so every source's power shows, and a
+    switch from VDDH to VSS that closes through r_low while A is low."""
     return f"""* stand-in
 .subckt {cell} A Y VDD VDDH VSS
 r_vdd VDD VSS {r_vdd}
 r_vddh VDDH VSS {r_vddh}
 r_a A VSS {r_a}
 r_y Y VSS 1e12
+s_low VDDH VSS VSS A while_low
+.model while_low sw vt={-VDD / 2} vh=0 ron={r_low} roff={R_OFF}
 .ends
 """
 
 
-def standby_power(r_vdd, r_vddh, r_a):
-    return {state: (VDD ** 2 / r_vdd + VDDH ** 2 / r_vddh + a ** 2 / r_a) * 1e12
-            for state, a in (("a0", 0.0), ("a1", VDD))}
+def standby_power(r_vdd, r_vddh, r_a, r_low):
+    shared = VDD ** 2 / r_vdd + VDDH ** 2 / r_vddh
+    return {"a0": (shared + VDDH ** 2 / r_low) * 1e12,
+            "a1": (shared + VDD ** 2 / r_a + VDDH ** 2 / R_OFF) * 1e12}
 
 
-def test_lsup_standby_arithmetic(tmp_path):
-    # Only A's own power differs between states, so a driven A is the worse one
-    x1, x2 = (1e11, 1e12, 1e11), (2e11, 5e11, 1e12)
+# The x1 stand-in is worst with A low and the x2 stand-in with A high, then the other way round
+WORST_A0 = (1e11, 1e12, 1e11, 2e11)
+WORST_A1 = (2e11, 5e11, 2e10, 1e12)
+
+
+@pytest.mark.parametrize("x1, x2, worst", [(WORST_A0, WORST_A1, ("a0", "a1")), (WORST_A1, WORST_A0, ("a1", "a0"))],
+                         ids=["x1_a0", "x1_a1"])
+def test_lsup_standby_arithmetic(tmp_path, x1, x2, worst):
     print(f"running the up-shifter standby bench on stand-ins {x1} and {x2}")
     deck = STANDBY.read_text().replace(".control", leaky("di_lsup_x1", *x1) + leaky("di_lsup_x2", *x2)
                                        + ".control", 1)
@@ -108,5 +120,10 @@ def test_lsup_standby_arithmetic(tmp_path):
     for state in ("a0", "a1"):
         assert figures[f"leak_{state}_pw"] == pytest.approx(power[state], rel=1e-6)
         assert figures[f"leak_x2_{state}_pw"] == pytest.approx(power_x2[state], rel=1e-6)
-    assert figures["leak_worst_pw"] == pytest.approx(max(power.values()), rel=1e-6)
-    assert figures["leak_worst_x2_pw"] == pytest.approx(max(power_x2.values()), rel=1e-6)
+
+    # Check that the stand-ins order the states as meant, far apart, before the bench's pick
+    for states, expected in ((power, worst[0]), (power_x2, worst[1])):
+        other = "a1" if expected == "a0" else "a0"
+        assert states[expected] > 1.5 * states[other]
+    assert figures["leak_worst_pw"] == pytest.approx(power[worst[0]], rel=1e-6)
+    assert figures["leak_worst_x2_pw"] == pytest.approx(power_x2[worst[1]], rel=1e-6)

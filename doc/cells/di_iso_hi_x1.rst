@@ -67,7 +67,7 @@ The layout comes from the isolation cells' shared builder (``layout/iso.py``), w
 Leakage
 -------
 
-Leakage in an input state is the net power delivered by every source, the input pins included. The bench ``benches/iso_lo_standby.sp`` holds di_iso_hi_x1 beside di_iso_lo_x1, on the extracted netlists at tt (1.2 V, 25 C), in the four driven states and in the isolated state with A left without a source. From ``signoff sim signoff/dimrail.toml iso_lo_standby --corner tt``:
+Leakage in an input state is the net power delivered by every source, the input pins included. The bench ``benches/iso_standby.sp`` holds di_iso_hi_x1 beside di_iso_lo_x1, on the extracted netlists at tt (1.2 V, 25 C), in the four driven states and in the isolated state with A left without a source. From ``signoff sim signoff/dimrail.toml iso_standby --corner tt``:
 
 .. list-table:: Leakage at tt, all sources
    :header-rows: 1
@@ -91,7 +91,7 @@ Leakage in an input state is the net power delivered by every source, the input 
      - 1
      - 154.3
 
-The worst state (A = 0, ISO_N = 1, 204.3 pW) is 1.85 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_hi_standby_leakage holds. With A floating, the transmission gate's own leakage brings A to the clamped level of X, so the state leaks as A = 1 does. The characteriser measures the same floating state in its own operating-point run and writes it to the Liberty as when "!ISO_N" (124.8 pW at tt, 530.7 pW at ss), so the two methods agree to 0.01 pW.
+The worst state (A = 0, ISO_N = 1, 204.3 pW) is 1.85 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_hi_standby_leakage holds. With A floating, the transmission gate's own leakage brings A to the clamped level of X, so the state leaks as A = 1 does. The characteriser measures the same five states in its own operating-point runs, and the two methods agree to 0.01 pW. The Liberty gives the four driven states with a when each and the floating one as a comment beside them (124.8 pW at tt, 530.7 pW at ss), because no when can name an undriven pin and a second when over the same levels would count that leakage twice in a power analysis. ``tests/test_leakage_views.py`` holds the Liberty's worst state to the bench's within 1 %.
 
 Timing
 ------
@@ -108,14 +108,16 @@ The Liberty files come from the project's ngspice runs on the netlist that ``sig
      - fall (ps)
      - mean leakage (pW)
      - worst leakage (pW)
+     - worst state
      - area (um^2)
    * - tt
      - di_iso_hi_x1
      - A to Y
      - 140.9
      - 127.6
-     - 161.1
+     - 164.6
      - 204.3
+     - !A&ISO_N
      - 18.144
    * - tt
      - di_iso_hi_x1
@@ -125,13 +127,15 @@ The Liberty files come from the project's ngspice runs on the netlist that ``sig
      -
      -
      -
+     -
    * - tt
      - di_iso_lo_x1
      - A to Y
      - 141.0
      - 127.5
-     - 155.2
-     - 165.9
+     - 162.8
+     - 185.4
+     - A&!ISO_N
      - 18.144
    * - tt
      - sg13g2_or2_1
@@ -140,14 +144,16 @@ The Liberty files come from the project's ngspice runs on the netlist that ``sig
      - 156.6
      - 114.9
      - 145.6
+     - !A&!B
      - 9.072
    * - ss
      - di_iso_hi_x1
      - A to Y
      - 206.3
      - 187.1
-     - 866.6
+     - 879.7
      - 1298.4
+     - !A&ISO_N
      - 18.144
    * - ss
      - di_iso_hi_x1
@@ -157,13 +163,15 @@ The Liberty files come from the project's ngspice runs on the netlist that ``sig
      -
      -
      -
+     -
    * - ss
      - di_iso_lo_x1
      - A to Y
      - 206.5
      - 186.9
-     - 845.4
+     - 885.6
      - 983.1
+     - !A&ISO_N
      - 18.144
    * - ss
      - sg13g2_or2_1
@@ -172,6 +180,7 @@ The Liberty files come from the project's ngspice runs on the netlist that ``sig
      - 233.5
      - 522.7
      - 660.0
+     - !A&!B
      - 9.072
 
-Against sg13g2_or2_1, which performs the same function, the cell is 11% slower rising from A at tt but 19% faster falling, leaks 40% more on average and takes twice the area. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed.
+Against sg13g2_or2_1, which performs the same function, the cell is 11% slower rising from A at tt but 19% faster falling, leaks 43% more on average and takes twice the area. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed.

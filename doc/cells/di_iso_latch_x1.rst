@@ -99,7 +99,28 @@ The same figures come from the extracted layout (``make dimrail``) and from the 
      - 0.749 to 0.842
      - 0.524 to 0.547
 
-The sf_cold and fs_cold points of the ratio rule are not locked corners of ``signoff``, so the bench does not run there. The ratio rule judges them, and the same keeper on the schematic writes at all four processes at -40 C and 1.08 V in ngspice (rising 0.53 ns at sf, 0.70 ns at fs). Hot, at 125 C and 1.08 V, the rising write takes 0.566 ns at tt and 0.738 ns at ss (``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08``).
+The sf_cold and fs_cold points of the ratio rule are not locked corners of ``signoff``, so the bench does not run there, and the ratio rule judges them. The study deck ``benches/studies/latch_write_processes.sp`` runs the same writes on the cell's schematic at -40 C and 1.08 V, once for each process, and every write completes:
+
+.. list-table:: Write from the kit driver's input to Y on the schematic at -40 C and 1.08 V
+   :header-rows: 1
+
+   * - process
+     - rising write (ns)
+     - falling write (ns)
+   * - tt
+     - 0.601
+     - 0.421
+   * - ss
+     - 0.758
+     - 0.521
+   * - sf
+     - 0.526
+     - 0.445
+   * - fs
+     - 0.698
+     - 0.398
+
+At tt and ss the deck gives the figures of ``signoff sim signoff/dimrail.toml iso_latch_write --schematic --corner tt,ss --at temp=-40 --at vdd=1.08``, which runs the write bench on the same schematic. The schematic carries no wiring capacitance, and its writes at tt and ss are 2 to 5 % faster than the extracted ones above. Hot, at 125 C and 1.08 V, the rising write takes 0.566 ns at tt and 0.738 ns at ss (``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08``).
 
 Supply modes
 ------------
@@ -109,33 +130,56 @@ Supply modes
 Layout
 ------
 
-The cell is 14 sites wide, 6.72 um by 3.78 um or 25.402 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``), against 30.845 um^2 for sg13g2_dlhq_1. The left part, with the ISO inverter, the ISO_N and ISO straps and the bars of ISO_N and A, is the same arrangement as in di_iso_lo_x1. Then come the transmission gate, the keeper and the forward inverter, and the output inverter at the right edge has a diffusion run of its own, so that XB reaches its gate on Metal1 in the band. The keeper devices sit on diffusion of their own under one ThickGateOx rectangle, which reaches 0.27 um past their diffusion (TGO.a) and stays 0.27 um from the lv diffusion on either side (TGO.b). Their single gate crosses the band and is contacted from XB. The oxide keeps 0.76 um from the bottom edge and 0.91 um from the top edge, so it stays 0.86 um (TGO.e) from the thick oxide of any di_ cell in the rows above and below. The keeper's supply contacts lie close to the band, so XB to the keeper gate and X to the forward gate run between them. Each pin has a Metal1 bar on a Metal2 track row for Via1 access at every placement (see the user guide page Pin access), which, as in di_iso_lo_x1, costs two sites over the 12-site layout that had none. The kit's DRC decks (main and maximal) and its LVS deck pass on the cell alone.
+The cell is 14 sites wide, 6.72 um by 3.78 um or 25.402 um^2 (figure di_iso_latch_x1.area_um2 of ``signoff run``), against 30.845 um^2 for sg13g2_dlhq_1. The left part, with the ISO inverter, the ISO_N and ISO straps and the bars of ISO_N and A, is the same arrangement as in di_iso_lo_x1. Then come the transmission gate, the keeper and the forward inverter, and the output inverter at the right edge has a diffusion run of its own, so that XB reaches its gate on Metal1 in the band. The keeper devices sit on diffusion of their own under one ThickGateOx rectangle, which reaches 0.27 um past their diffusion (TGO.a) and stays 0.27 um from the lv diffusion on either side (TGO.b). Their single gate crosses the band and is contacted from XB. The oxide keeps 0.76 um from the bottom edge and 0.91 um from the top edge, so it stays 0.86 um (TGO.e) from the thick oxide of any ``di_`` cell in the rows above and below. The keeper's supply contacts lie close to the band, so XB to the keeper gate and X to the forward gate run between them. Each pin has a Metal1 bar on a Metal2 track row for Via1 access at every placement (see the user guide page Pin access), which, as in di_iso_lo_x1, costs two sites over the 12-site layout that had none. The kit's DRC decks (main and maximal) and its LVS deck pass on the cell alone.
 
 Leakage
 -------
 
-Leakage in each state is the power from every source, A included where it is driven, from the characteriser's operating points on the extracted netlist. For a stored state the characteriser first writes the value with ISO_N high, then lets ISO_N fall, and takes the operating point with A left without a source, so that A settles where the leakage of the transmission gate puts it.
+Leakage in each state is the power from every source, A included where it is driven, from the characteriser's operating points on the extracted netlist. For a stored state the characteriser first writes the value with ISO_N high, then lets ISO_N fall, and takes the operating point with A left without a source, so that A settles where the leakage of the transmission gate puts it, and again with A driven to the stored value and to the other one. A block that switches the driving domain off leaves A floating, and one that keeps it on drives A to either level.
 
 .. list-table:: Leakage per state in the Liberty (pW)
    :header-rows: 1
 
    * - state
+     - Liberty when
      - tt (1.2 V, 25 C)
      - ss (1.08 V, 125 C)
    * - ISO_N = 1, A = 0
+     - !A&ISO_N
      - 164.6
      - 989.8
    * - ISO_N = 1, A = 1
+     - A&ISO_N
      - 154.3
      - 772.7
    * - ISO_N = 0, stored 0, A floating
+     - a comment
      - 121.4
      - 712.7
+   * - ISO_N = 0, stored 0, A = 0
+     - !ISO_N&!Y&!A
+     - 121.4
+     - 747.6
+   * - ISO_N = 0, stored 0, A = 1
+     - !ISO_N&!Y&A
+     - 171.5
+     - 975.8
    * - ISO_N = 0, stored 1, A floating
+     - a comment
+     - 113.1
+     - 529.3
+   * - ISO_N = 0, stored 1, A = 0
+     - !ISO_N&Y&!A
+     - 163.5
+     - 917.5
+   * - ISO_N = 0, stored 1, A = 1
+     - !ISO_N&Y&A
      - 113.1
      - 529.3
 
-The worst state at tt (164.6 pW) is within the budget of twice sg13g2_buf_1 (220.6 pW, 2 x 110.3 pW from the kit's typical Liberty) and is 0.39 times the 417.2 pW of the kit's own latch, sg13g2_dlhq_1. ``signoff run`` holds it in the spec row iso_latch_standby_leakage at tt, from ``benches/iso_latch_standby.sp``, a second method on the same extracted netlist. That bench seeds X, XB and Y at the stored level and takes one operating point with A unconnected, without the characteriser's write, and gives the same four figures to 0.01 pW (``signoff sim signoff/dimrail.toml iso_latch_standby --corner tt``). Its row iso_latch_standby_held checks that each of its cells kept its level.
+The floating states stand as comments beside the driven ones, because no when can name an undriven pin and a second when over the same levels would count that leakage twice in a power analysis. cell_leakage_power (150.9 pW at tt) weights each state by the chance of its when with every pin at 0 or 1 alike, so the two transparent states count a quarter each and the six held ones an eighth.
+
+The worst state at tt holds a 0 while A is driven high (!ISO_N&!Y&A, 171.5 pW). The transmission gate is off, and its two devices leak from A into X, which the keeper NMOS holds at VSS. The state is within the budget of twice sg13g2_buf_1 (220.6 pW, 2 x 110.3 pW from the kit's typical Liberty) and is 0.41 times the 417.2 pW of the kit's own latch, sg13g2_dlhq_1. ``signoff run`` holds it in the spec row iso_latch_standby_leakage at tt, from ``benches/iso_latch_standby.sp``, a second method on the same extracted netlist. That bench seeds X, XB and Y at the stored level and takes one operating point in each of the eight states, without the characteriser's write, and gives the same eight figures to 0.01 pW (``signoff sim signoff/dimrail.toml iso_latch_standby --corner tt``). Its row iso_latch_standby_held checks that each of its cells kept its level, and ``tests/test_leakage_views.py`` holds the Liberty's worst state to the bench's within 1 %.
 
 The keeper was chosen on the deck ``benches/studies/latch_keeper.sp``, which compares four keepers on the schematic at tt, in the same four states and from every source. The first drawing of the cell had an lv keeper, a 0.3/2.0 um NMOS and a 0.6/0.5 um PMOS. Its worst state (640.5 pW on this deck, 635.9 pW in the characteriser at commit 3582603) came from the 0.6 um^2 of thin gate oxide of the keeper NMOS, which is on with VDD across it whenever X is 0.
 
@@ -168,7 +212,7 @@ The keeper was chosen on the deck ``benches/studies/latch_keeper.sp``, which com
      - 133.2
      - 126.4
 
-A keeper NMOS with a quarter of the thin-oxide gate area (0.15/1.0 um) still leaves 330.1 pW in the worst state. Only the thick-oxide and the clocked keepers bring every state under 220.6 pW, and their leakage is the same within 2 %. The thick-oxide keeper was chosen. It is two devices where the clocked keeper needs four, and its single gate column fits the band between the ISO_N and ISO straps at the left and the forward inverter, where the clocked keeper would need ISO in the NMOS row and ISO_N in the PMOS row of a column right of the transmission gate, crossing both straps. Its cost is a fight on every write, which the ratio rule judges (ratio 2.100 against the margin of 1.20) and the write bench shows won at every cold point, and the oxide's spacing, which fits in the cell's 14 sites. The drawn cell's worst state on this deck (168.8 pW) lies 2.5 % from the 164.6 pW that the characteriser finds on the extracted netlist, and ``tests/test_latch_char.py`` (test_keeper_study_matches_the_drawn_cell) holds the two within 3 %.
+A keeper NMOS with a quarter of the thin-oxide gate area (0.15/1.0 um) still leaves 330.1 pW in the worst state. Only the thick-oxide and the clocked keepers bring every state under 220.6 pW, and their leakage is the same within 2 %. The thick-oxide keeper was chosen. It is two devices where the clocked keeper needs four, and its single gate column fits the band between the ISO_N and ISO straps at the left and the forward inverter, where the clocked keeper would need ISO in the NMOS row and ISO_N in the PMOS row of a column right of the transmission gate, crossing both straps. Its cost is a fight on every write, which the ratio rule judges (ratio 2.100 against the margin of 1.20) and the write bench shows won at every cold point, and the oxide's spacing, which fits in the cell's 14 sites. The drawn cell's worst state on this deck (168.8 pW) lies 2.5 % from the 164.6 pW that the characteriser finds on the extracted netlist in the same four states (the transparent ones and the stored ones with A floating), and ``tests/test_latch_char.py`` (test_keeper_study_matches_the_drawn_cell) holds the two within 3 %.
 
 Timing
 ------

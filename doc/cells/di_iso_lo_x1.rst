@@ -66,7 +66,7 @@ The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1
 Leakage
 -------
 
-Leakage in an input state is the net power delivered by every source, the input pins included. With ISO_N low and A high, X is clamped to VSS and the two off devices of the transmission gate leak from A through the clamp, so a figure taken from the VDD current alone would leave out about a quarter of the total. The table gives the figures of the bench ``benches/iso_lo_standby.sp`` on the extracted netlist at tt (1.2 V, 25 C), from ``signoff sim signoff/dimrail.toml iso_lo_standby --corner tt``.
+Leakage in an input state is the net power delivered by every source, the input pins included. With ISO_N low and A high, X is clamped to VSS and the two off devices of the transmission gate leak from A through the clamp, so a figure taken from the VDD current alone would leave out about a quarter of the total. The table gives the figures of the bench ``benches/iso_standby.sp`` on the extracted netlist at tt (1.2 V, 25 C), from ``signoff sim signoff/dimrail.toml iso_standby --corner tt``, with the isolated state once more with A left without a source, as a switched-off domain leaves it.
 
 .. list-table:: Leakage at tt, all sources
    :header-rows: 1
@@ -86,8 +86,11 @@ Leakage in an input state is the net power delivered by every source, the input 
    * - 1
      - 1
      - 165.9
+   * - floating
+     - 0
+     - 135.3
 
-The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_lo_standby_leakage holds. In that state 27.4% of the power enters through A. At ss (1.08 V, 125 C) the worst state is A = 0, ISO_N = 1 at 983 pW. The limit is stated at tt only.
+The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_lo_standby_leakage holds. The Liberty holds the same five figures, the floating one as a comment beside the four driven states, and ``tests/test_leakage_views.py`` holds its worst state to the bench's within 1 %. In that state 27.4% of the power enters through A. At ss (1.08 V, 125 C) the worst state is A = 0, ISO_N = 1 at 983 pW. The limit is stated at tt only.
 
 The bench's sum was compared once with the source currents of the same state: 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.
 
@@ -108,20 +111,23 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - fall (ps)
      - mean leakage (pW)
      - worst leakage (pW)
+     - worst state
      - area (um^2)
    * - tt
      - di_iso_lo_x1
      - A to Y
      - 141.0
      - 127.5
-     - 155.2
-     - 165.9
+     - 162.8
+     - 185.4
+     - A&!ISO_N
      - 18.144
    * - tt
      - di_iso_lo_x1
      - ISO_N to Y
      - 166.9
      - 164.9
+     -
      -
      -
      -
@@ -132,20 +138,23 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - 118.4
      - 137.6
      - 177.2
+     - A&B
      - 9.072
    * - ss
      - di_iso_lo_x1
      - A to Y
      - 206.5
      - 186.9
-     - 845.4
+     - 885.6
      - 983.1
+     - !A&ISO_N
      - 18.144
    * - ss
      - di_iso_lo_x1
      - ISO_N to Y
      - 248.8
      - 249.5
+     -
      -
      -
      -
@@ -156,6 +165,7 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - 172.4
      - 635.4
      - 854.9
+     - A&B
      - 9.072
 
-The Liberty gives the isolated state once, with A left without a source as a switched-off domain leaves it (when "!ISO_N", 135.3 pW at tt), and the two transparent states with A driven. The bench above also runs the isolated states with A driven, which the Liberty cannot tell apart from the floating one. The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 13% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.
+The Liberty gives the four driven states with a when each and the isolated state with A floating as a comment, because no when can name an undriven pin and a second when over the same levels would count that leakage twice in a power analysis. Its cell_leakage_power (162.8 pW at tt) weights the four driven states alike. The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.

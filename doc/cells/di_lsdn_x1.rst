@@ -51,7 +51,7 @@ The cell is specified with VDD on and A at 0 V or at VDDH. ``dimrail check`` is 
 Layout
 ------
 
-The hv inverter sits under one ThickGateOx rectangle at the left of the cell, with its PMOS in the core well and its NMOS clear of it. The lv inverter has the rows of the other core cells. The template, the VDD and VSS rails, the taps and the DigiBnd are those of the other di_ cells, and the ``signoff`` abutment check places the cell beside each di_ cell in every pair and flip. No test places it beside sg13g2_stdcell cells yet; the block places it among them, and ``signoff`` routed runs DRC on the merged block.
+The hv inverter sits under one ThickGateOx rectangle at the left of the cell, with its PMOS in the core well and its NMOS clear of it. The lv inverter has the rows of the other core cells. The template, the VDD and VSS rails, the taps and the DigiBnd are those of the other ``di_`` cells, and the ``signoff`` abutment check places the cell beside each ``di_`` cell in every pair and flip. No test places it beside sg13g2_stdcell cells yet; the block places it among them, and ``signoff`` routed runs DRC on the merged block.
 
 .. list-table:: Across the cell, from the left edge (um)
    :header-rows: 1
@@ -108,6 +108,7 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - fall (ps)
      - mean leakage (pW)
      - worst leakage (pW)
+     - worst state
      - area (um^2)
    * - tt
      - di_lsdn_x1
@@ -115,6 +116,7 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 412.5
      - 54.6
      - 73.8
+     - !A
      - 12.701
    * - tt
      - sg13g2_buf_1
@@ -122,6 +124,7 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 113.7
      - 110.3
      - 114.0
+     - !A&!X
      - 7.258
    * - ss
      - di_lsdn_x1
@@ -129,6 +132,7 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 655.4
      - 281.1
      - 427.9
+     - !A
      - 12.701
    * - ss
      - sg13g2_buf_1
@@ -136,9 +140,10 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 165.6
      - 531.7
      - 569.0
+     - !A&!X
      - 7.258
 
-The falling edge is slow. When A falls, MP_in must raise AN, and its gate swing is only VDD against a thick-oxide threshold, so a 1.00/0.45 um hv PMOS gives little current. Y has a bar for its Via1 access on the 2.10 um Metal2 track row, 0.18 um above the AN band (see Pin access), and with it the falling edge at tt is 16 ps slower than the 396.2 ps of the layout before the bar. The rising edge, where MN_in sees the full 3.3 V on its gate, is faster than sg13g2_buf_1.
+The falling edge is slow. When A falls, MP_in must raise AN, and its gate swing is only VDD against a thick-oxide threshold, so a 1.00/0.45 um hv PMOS gives little current. Y has a bar for its Via1 access on the 2.10 um Metal2 track row, 0.18 um above the AN band (see Pin access). The change that added it (commit 6219a9e, which also lowered the gate band and shortened the output PMOS contact column to make room) slowed the falling edge at tt by 16 ps. Run in a checkout of each commit, ``python -m char.datasheet`` gives 396.2 ps from the Liberty of commit 0f7e398, characterised on the layout before the bar, and 412.5 ps from that of commit 6219a9e. The rising edge, where MN_in sees the full 3.3 V on its gate, is faster than sg13g2_buf_1.
 
 The kit's own level-down shifter, sg13g2_LevelDown in its I/O library, has the same two inverters with an hv inverter of 2.65/4.65 um and an lv inverter of 2.75/4.75 um, behind the secondary ESD protection of a pad. It is not a row cell. The two study decks drive each cell from 0 V to 3.3 V with a 50 ps edge into 10 fF at tt. di_lsdn_x1 is simulated from its extracted netlist and sg13g2_LevelDown from the kit's schematic netlist, with its protection in place and its I/O supply at 3.3 V. The figures below are from ngspice runs of the two decks.
 

@@ -41,12 +41,12 @@ An hv inverter on VDD takes A on its thick gates and makes AN at the VDD level, 
      - sg13_lv_nmos, sg13_lv_pmos
      - 0.74/0.13, 1.00/0.13
 
-The falling edge of Y is the slow one, because MP_in raises AN with a gate swing of only VDD against a thick-oxide threshold. A first drawing doubled only the lv output inverter, as the plan then had it (8 sites, 14.515 um^2). Its MP_in then had twice the gate load on AN, and into 60 fF it fell in 602 ps at tt against 400 ps for di_lsdn_x1 into 15 fF, from the drive bench below. Doubling the hv inverter as well brings the fall to 402 ps, at the cost of two sites. ``dimrail check`` is clean on the cell, and its vddh_off mode, not specified, reports the same static path as x1.
+The falling edge of Y is the slow one, because MP_in raises AN with a gate swing of only VDD against a thick-oxide threshold. The plan first doubled only the lv output inverter. MP_in must then charge twice the gate load on AN, and on the schematic the fall of that option into 60 fF takes 1.60 times as long as that of di_lsdn_x1 into 15 fF (see Drive). Doubling the hv inverter as well brings the fall of the extracted cell into 60 fF to 401.9 ps, against 400.2 ps for x1 into 15 fF. No layout of the first option is kept in the repository, so its area is not given here. ``dimrail check`` is clean on the cell, and its vddh_off mode, not specified, reports the same static path as x1.
 
 Drive
 -----
 
-The drive target is that di_lsdn_x2 into four times the load of di_lsdn_x1 (60 fF against 15 fF) switches no slower than di_lsdn_x1 does into its own. ``benches/drive_x2.sp`` drives both cells from one 80 ps edge of A from 0 V to VDDH and times A at half VDDH to Y at half VDD, on the extracted netlists, in the spec row lsdn_x2_drive at tt. From ``signoff sim signoff/dimrail.toml drive_x2 --corner tt``:
+The drive target is that di_lsdn_x2 into four times the load of di_lsdn_x1 (60 fF against 15 fF) switches no slower than di_lsdn_x1 does into its own. ``benches/drive_x2.sp`` drives A of both cells from one ideal voltage source, with no driving cell, and times A at half VDDH to Y at half VDD on the extracted netlists, in the spec row lsdn_x2_drive at tt. Each edge of A is a linear ramp between 0 V and VDDH that takes 80 ps from end to end, rising at 1 ns and falling at 11.08 ns. Its slew from 20 % to 80 %, the measure of the Liberty files, is 48 ps, so it is faster than the 0.08 ns slew of the tables under Timing and leakage. From ``signoff sim signoff/dimrail.toml drive_x2 --corner tt``:
 
 .. list-table:: Drive at tt, extracted netlists
    :header-rows: 1
@@ -68,7 +68,61 @@ The drive target is that di_lsdn_x2 into four times the load of di_lsdn_x1 (60 f
      - 243.8
      - 521.2
 
-**The target is not met.** The falling edge is within 0.5 % of the x1 figure, and the rising edge, which the lv output inverter sets, is 1.39 times it. The row stands in signoff/pending. Into the same 60 fF, di_lsdn_x2 is faster than di_lsdn_x1 on both edges, by 0.77 times on the worse one (falling), and the spec row lsdn_x2_gain holds it to at most 1. In schematic probes at tt, only both inverters at four fingers came near the target on both edges (105 ps rising and 431 ps falling into 60 fF, against 105 ps and 422 ps for x1 into 15 fF), and that cell would not fit the area goal.
+**The target is not met.** The falling edge is within 0.5 % of the x1 figure, and the rising edge, which the lv output inverter sets, is 1.39 times it. The row stands in signoff/pending. Into the same 60 fF, di_lsdn_x2 is faster than di_lsdn_x1 on both edges, by 0.77 times on the worse one (falling), and the spec row lsdn_x2_gain holds it to at most 1.
+
+Other finger counts were compared on the schematic at tt with the same edge and loads, in the study deck ``benches/studies/lsdn_x2_outputs.sp``. The last column is the worse edge over the same edge of di_lsdn_x1 into 15 fF, as in the spec row. The deck's di_lsdn_x1 and di_lsdn_x2 are the cells' schematics, whose delays differ from the extracted ones above, and their rows equal those of ``signoff sim signoff/dimrail.toml drive_x2 --schematic --corner tt``. Only four fingers of both inverters meet the target, and exactly, because the whole circuit and its load are then scaled by four from an ideal source. Two fingers of each already miss the area goal (see Layout), so that cell would miss it by more.
+
+.. list-table:: Finger counts at tt, schematic
+   :header-rows: 1
+
+   * - hv fingers
+     - lv fingers
+     - load (fF)
+     - rise (ps)
+     - fall (ps)
+     - worse edge over x1
+   * - 1 (di_lsdn_x1)
+     - 1
+     - 15
+     - 105.0
+     - 421.7
+     - 1.00
+   * - 1 (di_lsdn_x1)
+     - 1
+     - 60
+     - 244.7
+     - 544.4
+     - 2.33
+   * - 1
+     - 2
+     - 60
+     - 171.3
+     - 675.7
+     - 1.63
+   * - 2 (di_lsdn_x2)
+     - 2
+     - 60
+     - 152.0
+     - 468.6
+     - 1.45
+   * - 2
+     - 4
+     - 60
+     - 123.3
+     - 617.0
+     - 1.46
+   * - 4
+     - 2
+     - 60
+     - 142.0
+     - 357.0
+     - 1.35
+   * - 4
+     - 4
+     - 60
+     - 105.0
+     - 421.7
+     - 1.00
 
 Layout
 ------
@@ -90,6 +144,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - into 60 fF, rise (ps)
      - fall (ps)
      - worst leakage (pW)
+     - worst state
      - area (um^2)
    * - tt
      - di_lsdn_x2
@@ -98,6 +153,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 146.6
      - 413.0
      - 147.6
+     - !A
      - 18.144
    * - tt
      - di_lsdn_x1
@@ -106,6 +162,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 247.1
      - 531.7
      - 73.8
+     - !A
      - 12.701
    * - tt
      - sg13g2_buf_2
@@ -114,6 +171,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 175.0
      - 167.0
      - 202.6
+     - !A&!X
      - 9.072
    * - ss
      - di_lsdn_x2
@@ -122,6 +180,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 229.0
      - 650.4
      - 855.8
+     - !A
      - 18.144
    * - ss
      - di_lsdn_x1
@@ -130,6 +189,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 385.7
      - 852.5
      - 427.9
+     - !A
      - 12.701
    * - ss
      - sg13g2_buf_2
@@ -138,6 +198,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 257.4
      - 247.5
      - 1067.1
+     - !A&!X
      - 9.072
 
 The figures into 60 fF are read from the Liberty tables between their 40 fF and 100 fF points.

@@ -129,16 +129,19 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - fall (ps)
      - mean leakage (pW)
      - worst leakage (pW)
+     - worst state
    * - tt (1.2 V, 3.3 V, 25 C)
      - 455.7
      - 536.1
      - 39.9
      - 55.1
+     - A
    * - ss (1.08 V, 3.0 V, 125 C)
      - 1092.1
      - 1099.6
      - 324.6
      - 419.7
+     - A
 
 The worst state at tt (A = 1, 55.1 pW) is half of the 110.3 pW that the kit's typical Liberty gives sg13g2_buf_1. Of the A = 0 state (24.8 pW), 6.5% comes from VDDH. ``tests/test_characterize.py`` compares that share with a separate ngspice deck.
 

@@ -53,12 +53,12 @@ The circuit is that of di_lsup_x1 with every device doubled as a second finger. 
 
 The pull-downs and the cross-coupled PMOS keep the ratio of di_lsup_x1, so the flip is the same ratioed fight. ``make dimrail`` judges it at a ratio of 0.896 at sf_cold against the dcvsl.fall margin of 0.65, as for x1. The flip bench ``benches/lsup_flip.sp`` holds di_lsup_x2 beside di_lsup_x1, with 20 fF on its Y, in the spec rows lsup_flip_cold (tt and ss at -40 C, VDD 1.08 V, VDDH 3.6 V) and lsup_flip_cold_mismatch (20 samples at tt). At those points it flips in 0.709 ns rising and 0.649 ns falling at tt, and 1.055 ns and 0.962 ns at ss (``signoff sim signoff/dimrail.toml lsup_flip --corner tt`` and ``--corner ss``).
 
-A first drawing doubled only the output inverter, as the plan then had it (25 sites). Its cross-coupled PMOS had to charge twice the gate load on X, and into 60 fF it rose in 689 ps and fell in 733 ps at tt, no faster than di_lsup_x1 into the same load, from the drive bench below. Doubling the whole circuit brought that to 518 ps and 550 ps, at the cost of seven more sites. Like x1, the cell is not specified with VDD off.
+The plan first doubled only the output inverter. The cross-coupled PMOS of x1 must then charge twice the gate load on X, and on the schematic that option is slower than di_lsup_x1 into 60 fF on the falling edge (see Drive). Doubling the whole circuit makes the cell faster than x1 into that load on both edges. No layout of the first option is kept in the repository, so its area is not given here. Like x1, the cell is not specified with VDD off.
 
 Drive
 -----
 
-The drive target is that di_lsup_x2 into four times the load of di_lsup_x1 (60 fF against 15 fF) switches no slower than di_lsup_x1 does into its own. ``benches/drive_x2.sp`` drives both cells from one 80 ps edge and times A at half VDD to Y at half VDDH, on the extracted netlists, in the spec row lsup_x2_drive at tt. From ``signoff sim signoff/dimrail.toml drive_x2 --corner tt``:
+The drive target is that di_lsup_x2 into four times the load of di_lsup_x1 (60 fF against 15 fF) switches no slower than di_lsup_x1 does into its own. ``benches/drive_x2.sp`` drives A of both cells from one ideal voltage source, with no driving cell, and times A at half VDD to Y at half VDDH on the extracted netlists, in the spec row lsup_x2_drive at tt. Each edge of A is a linear ramp between 0 V and VDD that takes 80 ps from end to end, rising at 1 ns and falling at 11.08 ns. Its slew from 20 % to 80 %, the measure of the Liberty files, is 48 ps, so it is faster than the 0.08 ns slew of the tables under Timing and leakage. From ``signoff sim signoff/dimrail.toml drive_x2 --corner tt``:
 
 .. list-table:: Drive at tt, extracted netlists
    :header-rows: 1
@@ -80,14 +80,55 @@ The drive target is that di_lsup_x2 into four times the load of di_lsup_x1 (60 f
      - 729.6
      - 695.1
 
-**The target is not met.** The worse edge is the rise, 1.18 times the x1 figure, and the row stands in signoff/pending. Into the same 60 fF, di_lsup_x2 is faster than di_lsup_x1 on both edges, by 0.79 times on the worse one (falling), and the spec row lsup_x2_gain holds it to at most 1. Most of the delay is in the DCVSL core, whose 0.3 um PMOS must charge X and the output inverter's gate whichever the drive. In schematic probes at tt, a four-times output inverter on a two-times core and a two-stage output taken from XB came no closer to it.
+**The target is not met.** The worse edge is the rise, 1.18 times the x1 figure, and the row stands in signoff/pending. Into the same 60 fF, di_lsup_x2 is faster than di_lsup_x1 on both edges, by 0.79 times on the worse one (falling), and the spec row lsup_x2_gain holds it to at most 1. Most of the delay is in the DCVSL core, whose 0.3 um PMOS must charge X and the output inverter's gate whichever the drive.
+
+Other output stages were compared on the schematic at tt with the same edge and loads, in the study deck ``benches/studies/lsup_x2_outputs.sp``. The last column is the worse edge over the same edge of di_lsup_x1 into 15 fF, as in the spec row. The deck's di_lsup_x1 and di_lsup_x2 are the cells' schematics, whose delays differ from the extracted ones above, and their rows equal those of ``signoff sim signoff/dimrail.toml drive_x2 --schematic --corner tt``. None of the options meets the target, and di_lsup_x2 comes closest.
+
+.. list-table:: Output options at tt, schematic
+   :header-rows: 1
+
+   * - option
+     - load (fF)
+     - rise (ps)
+     - fall (ps)
+     - worse edge over x1
+   * - di_lsup_x1
+     - 15
+     - 437.7
+     - 499.4
+     - 1.00
+   * - di_lsup_x1
+     - 60
+     - 726.4
+     - 668.3
+     - 1.66
+   * - di_lsup_x1 with twice its output inverter
+     - 60
+     - 684.4
+     - 708.7
+     - 1.56
+   * - di_lsup_x2
+     - 60
+     - 532.1
+     - 563.0
+     - 1.22
+   * - x2 core, four times the x1 output inverter
+     - 60
+     - 591.5
+     - 633.4
+     - 1.35
+   * - x2 core, X unloaded, output from XB through an x1 output inverter into four times that
+     - 60
+     - 547.1
+     - 541.3
+     - 1.25
 
 Layout
 ------
 
 The floorplan is that of di_lsup_x1, drawn by the same builder (``layout/lsup.py``) with finger counts: the core inverter at the left edge in its own VDD well, the pull-downs on either side of the VDDH island, and the PMOS strip of the island holding two cross-coupled fingers at each end and the four output fingers between them. The island's bounds come from the kit's worst-case wells as in x1. The strip ends on a VDDH source, so the island's N+ tap abuts that source instead of standing beside it, which saves 0.13 um and keeps the cell at 32 sites. The VDDH strap runs across the whole cell on the VSS line, with its Via2 stacks on site centres.
 
-The cell is 32 sites wide, 15.36 um by 3.78 um or 58.061 um^2 (figure di_lsup_x2.area_um2 of ``signoff run``). The goal of di_lsup_x1 plus two sites (23 sites, 41.731 um^2) is not met and stands in signoff/pending. Every width across the cell is set by a rule: the island edge by NW.b1 to the core well and NW.c1.dig, the strip by the contacted hv gate pitch of its eight gates, and the right pull-down and the oxide by NW.d1.dig, TGO.a and the 0.43 um that the oxide keeps from the cell edge. The kit's DRC decks, main and maximal, are clean on the cell alone, and on arrays of the cell between sg13g2_slgcp_1 cells over sg13g2_dlhq_1 at every offset and flip, and facing a copy of itself across VSS and VDD at every site offset and flip, with and without fill (``tests/test_lsup_array.py``). Copies facing di_lsup_x1 at every offset were run once with the same decks and were clean.
+The cell is 32 sites wide, 15.36 um by 3.78 um or 58.061 um^2 (figure di_lsup_x2.area_um2 of ``signoff run``). The goal of di_lsup_x1 plus two sites (23 sites, 41.731 um^2) is not met and stands in signoff/pending. Every width across the cell is set by a rule: the island edge by NW.b1 to the core well and NW.c1.dig, the strip by the contacted hv gate pitch of its eight gates, and the right pull-down and the oxide by NW.d1.dig, TGO.a and the 0.43 um that the oxide keeps from the cell edge. The kit's DRC decks, main and maximal, are clean on the cell alone, and on arrays of the cell between sg13g2_slgcp_1 cells over sg13g2_dlhq_1 at every offset and flip, and facing a copy of itself across VSS and VDD at every site offset and flip, with and without fill (``tests/test_lsup_array.py``). The same decks are clean on the cell facing di_lsup_x1 across VSS and VDD at every site offset and flip, with and without fill (test_mixed_facing_drc in the same file). Of two pairs that are mirror images of each other, that test places one.
 
 Timing and leakage
 ------------------
@@ -104,6 +145,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - into 60 fF, rise (ps)
      - fall (ps)
      - worst leakage (pW)
+     - worst state
      - area (um^2)
    * - tt
      - di_lsup_x2
@@ -112,6 +154,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 534.8
      - 557.2
      - 110.1
+     - A
      - 58.061
    * - tt
      - di_lsup_x1
@@ -120,6 +163,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 745.5
      - 702.9
      - 55.1
+     - A
      - 38.102
    * - tt
      - sg13g2_buf_2
@@ -128,6 +172,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 175.0
      - 167.0
      - 202.6
+     - !A&!X
      - 9.072
    * - ss
      - di_lsup_x2
@@ -136,6 +181,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 1180.0
      - 1092.8
      - 838.3
+     - A
      - 58.061
    * - ss
      - di_lsup_x1
@@ -144,6 +190,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 1544.9
      - 1348.3
      - 419.7
+     - A
      - 38.102
    * - ss
      - sg13g2_buf_2
@@ -152,6 +199,7 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
      - 257.4
      - 247.5
      - 1067.1
+     - !A&!X
      - 9.072
 
 The figures into 60 fF are read from the Liberty tables between their 40 fF and 100 fF points. sg13g2_buf_2 is a 1.2 V buffer and cannot drive a 3.3 V net; it is listed as the kit's cell of the same drive.

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from dimrail import ngspice  # noqa: E402
 
-BENCH = ROOT / "benches" / "iso_lo_standby.sp"
+BENCH = ROOT / "benches" / "iso_standby.sp"
 VDD = 1.2
 STATES = ("a0_iso0", "a1_iso0", "a0_iso1", "a1_iso1")
 
@@ -56,54 +56,43 @@ def run_bench(tmp_path, resistors, others=None):
         raise RuntimeError(str(error)) from error
 
 
-@pytest.mark.parametrize("resistors, worst", [
-    ((1e10, 1e9, 2e9, 1e12, 1e12), "a1_iso1"),
-    ((1e10, 1e12, 1e12, 1e9, 2e9), "a0_iso0"),
-    ((1e10, 1e9, 1e12, 1e12, 1e9), "a1_iso0"),
-    ((1e10, 1e12, 1e9, 1e9, 1e12), "a0_iso1"),
-])
-def test_worst_state(tmp_path, resistors, worst):
-    print(f"stand-in {resistors}: worst state should be {worst}")
-    figures = run_bench(tmp_path, resistors)
-    power = expected(*resistors)
-    for state in STATES:
-        assert figures[f"leak_{state}_pw"] == pytest.approx(power[state], rel=1e-3)
-    assert figures["leak_worst_pw"] == pytest.approx(power[worst], rel=1e-3)
-    assert max(power, key=power.get) == worst
+CASES = [((1e10, 1e9, 2e9, 1e12, 1e12), "a1_iso1"), ((1e10, 1e12, 1e12, 1e9, 2e9), "a0_iso0"),
+         ((1e10, 1e9, 1e12, 1e12, 1e9), "a1_iso0"), ((1e10, 1e12, 1e9, 1e9, 1e12), "a0_iso1")]
 
 
 # The iso_hi stand-in takes the next case's resistors, so its worst state is another one
 @pytest.mark.parametrize("index", range(4))
 def test_worst_state_of_each_cell(tmp_path, index):
-    cases = [((1e10, 1e9, 2e9, 1e12, 1e12), "a1_iso1"), ((1e10, 1e12, 1e12, 1e9, 2e9), "a0_iso0"),
-             ((1e10, 1e9, 1e12, 1e12, 1e9), "a1_iso0"), ((1e10, 1e12, 1e9, 1e9, 1e12), "a0_iso1")]
-    (lo, lo_worst), (hi, hi_worst) = cases[index], cases[(index + 1) % 4]
+    (lo, lo_worst), (hi, hi_worst) = CASES[index], CASES[(index + 1) % 4]
     print(f"iso_lo stand-in {lo} worst {lo_worst}, iso_hi stand-in {hi} worst {hi_worst}")
     figures = run_bench(tmp_path, lo, hi)
-    power_lo, power_hi = expected(*lo), expected(*hi)
-    for state in STATES:
-        assert figures[f"leak_{state}_hi_pw"] == pytest.approx(power_hi[state], rel=1e-3)
-    assert figures["leak_float_hi_pw"] == pytest.approx(floating(*hi), rel=1e-3)
-    assert figures["leak_worst_pw"] == pytest.approx(power_lo[lo_worst], rel=1e-3)
-    assert figures["leak_worst_hi_pw"] == pytest.approx(max(power_hi[hi_worst], floating(*hi)), rel=1e-3)
+    for suffix, resistors, worst in (("lo", lo, lo_worst), ("hi", hi, hi_worst)):
+        power = expected(*resistors)
+        assert max(power, key=power.get) == worst
+        for state in STATES:
+            assert figures[f"leak_{state}_{suffix}_pw"] == pytest.approx(power[state], rel=1e-3)
+        assert figures[f"leak_float_{suffix}_pw"] == pytest.approx(floating(*resistors), rel=1e-3)
+        assert figures[f"leak_worst_{suffix}_pw"] == pytest.approx(max(power[worst], floating(*resistors)), rel=1e-3)
 
 
-def test_floating_state_can_be_worst(tmp_path):
+@pytest.mark.parametrize("cell, suffix", [("di_iso_lo_x1", "lo"), ("di_iso_hi_x1", "hi")])
+def test_floating_state_can_be_worst(tmp_path, cell, suffix):
     # A current from VDD that grows as A leaves the rails, as a gate would draw, makes the
     # floating state the worst; without it a driven state is
-    hi = (1e12, 1e11, 1e12, 1e11, 1e12)
+    resistors = (1e12, 1e11, 1e12, 1e11, 1e12)
     title, rest = BENCH.read_text().split("\n", 1)
-    crowbar = stub(*hi, cell="di_iso_hi_x1").replace(
+    crowbar = stub(*resistors, cell=cell).replace(
         "r_y Y VSS 1e12", f"r_y Y VSS 1e12\nb_mid VDD VSS i=1e-9*v(A)*({VDD}-v(A))")
+    other = "di_iso_hi_x1" if suffix == "lo" else "di_iso_lo_x1"
     figures = ngspice.run(f"{title}\n.include stub.sp\n{rest}", tmp_path / "run",
-                          files={"stub.sp": stub(1e10, 1e9, 2e9, 1e12, 1e12) + crowbar}).figures
+                          files={"stub.sp": stub(1e10, 1e9, 2e9, 1e12, 1e12, cell=other) + crowbar}).figures
     extra = 1e-9 * (VDD / 2) ** 2 * VDD * 1e12
-    print(f"floating state {figures['leak_float_hi_pw']:.2f} pW, by hand {floating(*hi) + extra:.2f} pW, "
-          f"driven states {expected(*hi)}")
-    assert figures["leak_float_hi_pw"] == pytest.approx(floating(*hi) + extra, rel=1e-3)
-    assert floating(*hi) + extra > max(expected(*hi).values())
-    assert figures["leak_worst_hi_pw"] == pytest.approx(figures["leak_float_hi_pw"], rel=1e-9)
-    assert figures["leak_worst_hi_pin_a_pct"] == pytest.approx(0, abs=1e-9)
+    print(f"{cell} floating state {figures[f'leak_float_{suffix}_pw']:.2f} pW, by hand "
+          f"{floating(*resistors) + extra:.2f} pW, driven states {expected(*resistors)}")
+    assert figures[f"leak_float_{suffix}_pw"] == pytest.approx(floating(*resistors) + extra, rel=1e-3)
+    assert floating(*resistors) + extra > max(expected(*resistors).values())
+    assert figures[f"leak_worst_{suffix}_pw"] == pytest.approx(figures[f"leak_float_{suffix}_pw"], rel=1e-9)
+    assert figures[f"leak_worst_{suffix}_pin_a_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_pin_a_share(tmp_path):
@@ -112,10 +101,10 @@ def test_pin_a_share(tmp_path):
     figures = run_bench(tmp_path, resistors)
     power = expected(*resistors)
     share = 100 * (VDD ** 2 / 1e9 * 1e12) / power["a1_iso0"]
-    assert figures["leak_worst_pin_a_pct"] == pytest.approx(share, rel=1e-3)
+    assert figures["leak_worst_lo_pin_a_pct"] == pytest.approx(share, rel=1e-3)
 
 
 def test_missing_cell_fails(tmp_path):
     print("bench without any cell must fail")
     with pytest.raises(ngspice.SpiceError):
-        ngspice.run(BENCH.read_text(), tmp_path / "run", wanted=("leak_worst_pw",))
+        ngspice.run(BENCH.read_text(), tmp_path / "run", wanted=("leak_worst_lo_pw",))

@@ -10,7 +10,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic, KLayo
 
 | command | what it does |
 |---|---|
-| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, extracts each cell with `signoff extract` into build/extracted, characterises those netlists at both corners into build/char, writes the Liberty (build/lib) and Verilog (build/verilog) views, and runs `dimrail lib` on the built cells (build/dimrail/lib.json). Every output is a file with its real sources as prerequisites, so a second `make` does nothing and a changed recipe rebuilds only its own cell. |
+| `make` | Builds every cell's GDS into build/gds and its LEF into build/lef, extracts each cell with `signoff extract` into build/extracted, characterises those netlists at both corners into build/char, writes the Liberty (build/lib) and Verilog (build/verilog) views, and runs `dimrail lib` on the library's cells (build/dimrail/lib.json). Every output is a file with its real sources as prerequisites, so a second `make` does nothing and a changed recipe rebuilds only its own cell. |
 | `make check` | Makes what `make` makes, places and routes the two-domain block (`make block`, into build/block), runs the tests with their progress printed, then `signoff run signoff/dimrail.toml` on what was just built. |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in views/ after a deliberate change. `make bench` times Dimrail on the di_ cells and ten kit cells, and the characterisation of each cell and corner. `python -m char.signoff_cells di_iso_lo_x1 di_lsup_x1 di_lsdn_x1 di_iso_latch_x1 di_lsup_x2 di_lsdn_x2 di_iso_hi_x1` rewrites signoff/cells.toml, the supply and level entries that signoff needs for pins outside the VDD domain, from the intents. `python -m char.datasheet` prints the delay, leakage and area figures that the datasheets quote, into 15 fF or into the load that `--load` gives in pF. `python -m layout.tracks views/lef/*.lef` counts, for every signal pin, the Via1 access points on the platform's Metal2 tracks at each of the seven track phases that a placement can give (doc/pin_access.rst). CI runs `.ci/run`, which installs what it needs and calls `make check`.
@@ -22,7 +22,7 @@ Dimrail extracts a cell with the kit's KLayout LVS deck (`run_lvs.py --net_only`
 | command | what it does |
 |---|---|
 | `.venv/bin/dimrail check CELL.gds` | checks one cell; `--cell`, `--intent`, `--mode` and `--json` narrow or record it, and `--netlist` reads a netlist in place of the GDS: the kit deck's extraction, the one that `signoff extract` writes, or a CDL schematic, so that a schematic can be checked before its layout exists |
-| `.venv/bin/dimrail lib` | checks every di_ cell in build/gds and writes build/dimrail/lib.json |
+| `.venv/bin/dimrail lib` | checks every cell that the `[library]` table of signoff/dimrail.toml lists, from the layout that it names there, and writes build/dimrail/lib.json (a listed cell without a GDS is named on stderr after the other cells are reported, and gives exit 2) |
 | `.venv/bin/dimrail kit` | checks every sg13g2_stdcell cell and writes build/dimrail/kit.json; the findings are explained in doc/findings_sg13g2_stdcell.rst |
 
 The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, a state in which every branch oscillates, or ratio data that cannot be read). A fight that the ratio rule cannot judge (no known type, no margin, or a write that never settles) also gives 2, after the findings of every other rule are printed. The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
