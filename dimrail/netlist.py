@@ -1,5 +1,7 @@
 # Extracted netlist reader
 
+import functools
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +14,11 @@ from layout.kit_bounds import KitError, kit_file, read_gds
 from .unionfind import UnionFind
 
 LVS_RUNNER = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
+MODEL_FILES = {"lv": MODELS / "sg13g2_moslv_parm.lib", "hv": MODELS / "sg13g2_moshv_parm.lib"}
+
+# Text layers that the kit deck connects to a conductor, so that their labels name nets
+LABEL_LAYERS = ((8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25), (31, 25), (27, 25))
 
 MOS_CLASSES = {
     "sg13_lv_nmos": ("n", "lv"),
@@ -23,13 +30,19 @@ DIODE_CLASSES = ("dantenna", "dpantenna", "schottky_nbl1", "isolbox", "diodevss_
                  "diodevdd_2kv", "diodevdd_4kv", "idiodevss_2kv", "idiodevss_4kv", "idiodevdd_2kv",
                  "idiodevdd_4kv", "nmoscl_2", "nmoscl_4")
 TAP_CLASSES = ("ntap1", "ptap1")
+POLY_RESISTORS = ("rsil", "rppd", "rhigh")
+# Net breakers: Magic and CDL write lvsres, the kit deck a metal resistor of a few milliohms
+WIRE_RESISTORS = ("lvsres", "res_metal1", "res_metal2", "res_metal3", "res_metal4", "res_metal5",
+                  "res_topmetal1", "res_topmetal2")
 CAPACITOR_CLASSES = ("cap", "cap_cmim", "rfcmim", "sg13_hv_svaricap")
 
 # SPICE element of each kit device, for netlists that write devices as subcircuit calls (Magic, CDL)
 ELEMENTS = dict({model: "M" for model in MOS_CLASSES}, **{model: "D" for model in DIODE_CLASSES},
-                **{model: "R" for model in TAP_CLASSES + ("rsil", "rppd", "rhigh", "lvsres")},
+                **{model: "R" for model in TAP_CLASSES + POLY_RESISTORS + WIRE_RESISTORS},
                 **{model: "C" for model in CAPACITOR_CLASSES[1:]},
                 **{model: "Q" for model in ("npn13g2", "npn13g2l", "npn13g2v", "pnpmpa")})
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -61,6 +74,13 @@ class Diode:
     cathode: str
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    nets: tuple
+
+
 @dataclass
 class Circuit:
     name: str
@@ -68,6 +88,8 @@ class Circuit:
     transistors: list = field(default_factory=list)
     diodes: list = field(default_factory=list)
     aliases: dict = field(default_factory=dict)
+    capacitors: list = field(default_factory=list)
+    top_labels: frozenset = None
 
     def nets(self):
         found = set(self.pins)
@@ -75,6 +97,8 @@ class Circuit:
             found.update((device.drain, device.gate, device.source, device.bulk))
         for diode in self.diodes:
             found.update((diode.anode, diode.cathode))
+        for capacitor in self.capacitors:
+            found.update(capacitor.nets)
         return found
 
     def gate_nets(self):
@@ -90,7 +114,91 @@ class Circuit:
                         for device in self.transistors],
                        [replace(diode, anode=name(diode.anode), cathode=name(diode.cathode))
                         for diode in self.diodes],
-                       {alias: name(net) for alias, net in self.aliases.items()})
+                       {alias: name(net) for alias, net in self.aliases.items()},
+                       [replace(capacitor, nets=tuple(name(net) for net in capacitor.nets))
+                        for capacitor in self.capacitors], self.top_labels)
+
+
+# Read the size range of each MOS class from the kit's models
+
+@dataclass(frozen=True)
+class Limits:
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+    source: str
+
+
+RANGE = re.compile(r"([LW])\s*=\s*\(\s*(\S+)\s*-\s*(\S+)\s*\)\s*um\s*(nmos|pmos)?", re.IGNORECASE)
+MODEL_CARD = re.compile(r"\.model\s+sg13g2_(lv|hv)_(nmos|pmos)_psp\s", re.IGNORECASE)
+
+
+def model_limits():
+    """The W and L range of every MOS class, in um, as the kit's model files state it."""
+    limits = {}
+    for oxide, relative in MODEL_FILES.items():
+        path = kit_path(relative)
+        found = read_model_limits(str(path))
+        missing = [model for model, (_, of) in MOS_CLASSES.items() if of == oxide and model not in found]
+        if missing:
+            raise NetlistError(f"model file {path} states no valid range for {', '.join(missing)}")
+        limits.update(found)
+    return limits
+
+
+@functools.lru_cache(maxsize=None)
+def read_model_limits(path):
+    """Read the valid ranges stated above each PSP model card of one model file.
+
+    The model cards hold no lmin, lmax, wmin or wmax, so the comment block above each card,
+    which gives the valid range for the model, is the only statement of it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read model file {path}: {error}") from None
+    limits = {}
+    stated, header, open_block = [], None, False
+    for number, line in enumerate(lines, 1):
+        comment = line[1:].strip() if line.startswith("*") else None
+        if comment is not None and comment.lower().startswith("valid range for model"):
+            stated, header, open_block = [], number, True
+            comment = comment.split(":", 1)[-1].strip()
+        elif comment is None or not comment or not open_block:
+            open_block = False
+            match = MODEL_CARD.match(line)
+            if match:
+                kind = match[2].lower()
+                limits[f"sg13_{match[1].lower()}_{kind}"] = _card_limits(path, number, header, stated, kind)
+            continue
+
+        # Take one L or W range of the open block
+        if comment[:1].upper() not in ("L", "W"):
+            open_block = False
+            continue
+        match = RANGE.fullmatch(comment)
+        try:
+            low, high = float(match[2]), float(match[3])
+        except (TypeError, ValueError):
+            raise NetlistError(f"{path}, line {number}: cannot read the valid range in '{line.strip()}'") from None
+        if not 0 < low < high:
+            raise NetlistError(f"{path}, line {number}: the valid range {low:g} to {high:g} um is empty")
+        stated.append((match[1].upper(), (match[4] or "").lower(), low, high))
+    return limits
+
+
+def _card_limits(path, number, header, stated, kind):
+    """The L and W range that the last stated block gives a model card of one type."""
+    if header is None:
+        raise NetlistError(f"{path}, line {number}: no valid range is stated above this model card")
+    ranges = {}
+    for name in ("L", "W"):
+        found = [(low, high) for stated_name, tag, low, high in stated if stated_name == name and tag in ("", kind)]
+        if len(found) != 1:
+            raise NetlistError(f"{path}, line {header}: the valid range stated here gives {len(found)} "
+                               f"{name} ranges for {kind}, not one")
+        ranges[name] = found[0]
+    return Limits(*ranges["L"], *ranges["W"], f"{Path(path).name}, line {header}")
 
 
 # Run the kit's LVS deck in extract-only mode
@@ -116,10 +224,39 @@ def load_gds(gds):
         raise NetlistError(str(error)) from error
 
 
+def _labels(layout, cell):
+    """The label texts of one cell on the layers that name nets, by layer index."""
+    found = {}
+    for layer, datatype in LABEL_LAYERS:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        if texts:
+            found[index] = texts
+    return found
+
+
+def _child_labels_on_top_names(layout, top):
+    """Labels of child cells that spell a label of the top cell itself.
+
+    The kit deck names a net after every label on it, a child's included, in flat mode. A child
+    label that repeats a top pin name on another net would make that pin seem joined to the other
+    net, so the top cell's own labels must win."""
+    names = {shape.text_string.casefold() for texts in _labels(layout, top).values() for shape in texts}
+    clashes = []
+    for index in top.called_cells():
+        for texts in _labels(layout, layout.cell(index)).values():
+            clashes += [shape for shape in texts if shape.text_string.casefold() in names]
+    return clashes
+
+
 def extract(gds, cell_name, run_dir, deep=False):
     """Extract a cell from a GDS with the kit's LVS deck and return the netlist path."""
     gds = Path(gds)
-    if load_gds(gds).cell(cell_name) is None:
+    layout = load_gds(gds)
+    top = layout.cell(cell_name)
+    if top is None:
         raise NetlistError(f"{gds} holds no cell {cell_name}")
 
     python = sys.executable
@@ -127,6 +264,17 @@ def extract(gds, cell_name, run_dir, deep=False):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+
+    # Extract a copy without the child labels that reuse a top pin name. In deep mode every
+    # child stays a subcircuit and its labels name only its own nets.
+    clashes = [] if deep else _child_labels_on_top_names(layout, top)
+    if clashes:
+        for shape in clashes:
+            shape.delete()
+        options = db.SaveLayoutOptions()
+        options.select_cell(top.cell_index())
+        gds = run_dir / gds.name
+        layout.write(str(gds), options)
     command = [python, str(lvs_runner()), f"--layout={gds.resolve()}", f"--topcell={cell_name}",
                "--net_only", f"--run_dir={run_dir.resolve()}", f"--run_mode={'deep' if deep else 'flat'}"]
     log = run_dir / "extract.log"
@@ -137,7 +285,16 @@ def extract(gds, cell_name, run_dir, deep=False):
     netlist = run_dir / f"{gds.stem}_extracted.cir"
     if result.returncode != 0 or not netlist.is_file():
         raise NetlistError(f"kit LVS extraction of {cell_name} failed (exit {result.returncode}), see {log}")
+
+    # List the top cell's own labels beside a flat netlist, whose pin names are then exact
+    if not deep:
+        names = sorted({shape.text_string for texts in _labels(layout, top).values() for shape in texts})
+        top_labels_file(netlist).write_text("".join(f"{name}\n" for name in names))
     return netlist
+
+
+def top_labels_file(netlist):
+    return netlist.with_name(f"{netlist.stem}_top_labels.txt")
 
 
 # Read a netlist into switch-level devices
@@ -150,6 +307,10 @@ def _terminal(device, name):
     raise NetlistError(f"device {device.expanded_name()} has no terminal {name}")
 
 
+def _terminals(device):
+    return [_terminal(device, terminal.name) for terminal in device.device_class().terminal_definitions()]
+
+
 def _parameter(device, name):
     for parameter in device.device_class().parameter_definitions():
         if parameter.name == name:
@@ -157,34 +318,106 @@ def _parameter(device, name):
     raise NetlistError(f"device {device.expanded_name()} has no parameter {name}")
 
 
+def _resistor_model(word):
+    """The kit class of a resistor model word ($rhigh, res_rppd, lvsres), or None."""
+    model = word.lower().lstrip("$")
+    if model.startswith("res_") and model[4:] in POLY_RESISTORS:
+        model = model[4:]
+    return model if model in TAP_CLASSES + POLY_RESISTORS + WIRE_RESISTORS else None
+
+
 class KitReader(db.NetlistSpiceReaderDelegate):
     """Reads the device lines of the kit's LVS deck, of Magic's extraction and of CDL.
 
     Magic and CDL write devices as subcircuit calls (X0 d g s b sg13_lv_nmos), which become devices
-    here. CDL puts a lone slash before the subcircuit name. The kit's deck writes its tap resistors
-    with no value (R$1 VSS $2 ptap1 A=1p P=4u), which the plain reader refuses."""
+    here. CDL puts a lone slash before the subcircuit name and writes a model as $[rppd]. The kit's
+    deck writes its tap resistors with no value (R$1 VSS $2 ptap1 A=1p P=4u), which the plain reader
+    refuses, as it refuses a CDL resistor whose substrate is a parameter ($SUB=sub!)."""
+
+    def __init__(self):
+        super().__init__()
+        self.failure = None
+        self.sized = True
+        self.limits = None
 
     def wants_subcircuit(self, name):
         return name.lower() in ELEMENTS
 
     def parse_element(self, text, element):
-        text = " ".join(token for token in text.split() if token != "/")
+        words = [re.sub(r"^\$\[(.+)\]$", r"\1", word) for word in text.split() if word != "/"]
         if element == "R":
-            parts = self.parse_element_components(text)
-            taps = [index for index, word in enumerate(parts.strings) if word.lower() in TAP_CLASSES]
-            if taps and taps[0] != 2:
-                self.error(f"tap {parts.strings[taps[0]]} needs two nets before its name")
-            if taps and "R" not in parts.parameters:
-                text += " R=0"
-        return db.NetlistSpiceReaderDelegate.parse_element(self, text, element)
+            words = self.resistor(words)
+
+        # The plain reader gives a MOS with no W or L a size of 100 um, so note what the line gives
+        self.sized = {word.split("=", 1)[0].upper() for word in words if "=" in word} >= {"W", "L"}
+        return db.NetlistSpiceReaderDelegate.parse_element(self, " ".join(words), element)
+
+    def resistor(self, words):
+        """Rewrite a resistor line of a kit model as its nets, model and R=value."""
+        found = [index for index, word in enumerate(words) if "=" not in word and _resistor_model(word)]
+        if not found:
+            return words
+        at = found[0]
+        model = _resistor_model(words[at])
+        before = [word for word in words[:at] if "=" not in word]
+        after = [word for word in words[at + 1:] if "=" not in word]
+        settings = [word for word in words if "=" in word]
+        substrate = [word.split("=", 1)[1] for word in settings if word.split("=", 1)[0].upper() in ("$SUB", "SUB")]
+        settings = [word for word in settings if not word.startswith("$") and word.split("=", 1)[0].upper() != "SUB"]
+
+        # A number before the model is its value, as in SPICE
+        values = after
+        if model in TAP_CLASSES:
+            if len(before) != 2:
+                self.error(f"tap {model.upper()} needs two nets before its name")
+        elif len(before) == 3 and NUMBER.fullmatch(before[2]):
+            values = [before.pop()] + after
+        wanted = (2, 3) if model in POLY_RESISTORS and not substrate else (2,)
+        if len(before) not in wanted or len(substrate) > 1:
+            self.error(f"resistor {model} has {len(before)} net{'s' * (len(before) != 1)} before its name, "
+                       f"not {' or '.join(map(str, wanted))}")
+        nets = before + substrate
+        if len(values) > 1 or (values and not NUMBER.fullmatch(values[0])):
+            self.error(f"resistor {model} has {' '.join(values)} where one value can stand")
+        if not any(word.split("=", 1)[0].upper() == "R" for word in settings):
+            settings.append(f"R={values[0] if values else 0}")
+        return nets + [model] + settings
 
     def element(self, circuit, element, name, model, value, nets, parameters):
         if element == "X" and model.lower() in ELEMENTS:
             element = ELEMENTS[model.lower()]
             if element == "M" and len(nets) != 4:
                 self.error(f"{model} {name} has {len(nets)} terminals, not 4")
+        if element == "M" and model.lower() in MOS_CLASSES:
+            self.check_size(model.lower(), name, parameters)
         return db.NetlistSpiceReaderDelegate.element(self, circuit, element, name, model, value, nets,
                                                      parameters)
+
+    def check_size(self, model, name, parameters):
+        """Refuse a MOS outside the length and width range of its model class."""
+        if not self.sized:
+            self.error(f"{model} {name} gives no W or L")
+        sizes = {key.upper(): value for key, value in parameters.items()}
+        if self.limits is None:
+            try:
+                self.limits = model_limits()
+            except NetlistError as error:
+                self.failure = error
+                raise
+        limits = self.limits[model]
+        width, length = sizes["W"] * 1e6, sizes["L"] * 1e6
+        fingers = sizes.get("NG")
+
+        # The kit deck writes parallel fingers as one device with their summed width and no ng,
+        # so the upper width limit is judged only where ng gives the finger width
+        finger = width / fingers if fingers else width
+        inside = (limits.lmin <= round(length, 6) <= limits.lmax and round(finger, 6) >= limits.wmin
+                  and (not fingers or round(finger, 6) <= limits.wmax))
+        if not inside:
+            split = f" in {fingers:g} fingers of {finger:g} um" if fingers and fingers != 1 else ""
+            self.error(f"{model} {name} with W = {width:g} um{split} and L = {length:g} um lies outside "
+                       f"the range of {model}, W {limits.wmin:g} to {limits.wmax:g} um and "
+                       f"L {limits.lmin:g} to {limits.lmax:g} um ({limits.source})")
 
 
 def _load(path, cell_name):
@@ -193,11 +426,27 @@ def _load(path, cell_name):
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
     netlist = db.Netlist()
+    reader = KitReader()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(KitReader()))
+        netlist.read(str(path), db.NetlistSpiceReader(reader))
     except RuntimeError as error:
+        if reader.failure:
+            raise reader.failure from None
         raise NetlistError(f"cannot read netlist {path}: {error}") from error
     return netlist, netlist.circuit_by_name(cell_name.upper()) or netlist.circuit_by_name(cell_name)
+
+
+def _global_nets(path):
+    """Net names that a netlist declares global, in upper case as the reader writes them.
+
+    CDL writes the declaration as a comment (*.GLOBAL sub!), which the SPICE reader skips."""
+    shared = set()
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = re.match(r"\*?\.global\s+(.*)", line.strip(), re.IGNORECASE)
+            if match:
+                shared.update(name.upper() for name in match[1].split())
+    return shared
 
 
 def _flatten(netlist, circuit, path):
@@ -234,6 +483,13 @@ def read_netlist(path, cell_name, empty_ok=False):
     keep = set(pins)
     raw = []
 
+    # Join the copies of a CDL global net (*.GLOBAL sub!) that flattening leaves in each child
+    shared = _global_nets(path)
+    for net in circuit.each_net():
+        name = net.expanded_name()
+        if "." in name and name.rsplit(".", 1)[1].upper() in shared:
+            union.join(name.rsplit(".", 1)[1], name, keep)
+
     # Sort devices into switches, diodes, capacitors and taps
     for device in circuit.each_device():
         model = device.device_class().name.lower()
@@ -248,17 +504,18 @@ def read_netlist(path, cell_name, empty_ok=False):
             terminals = [_terminal(device, key) for key in ("A", "C")]
             raw.append(("diode", model, name, terminals))
         elif model in CAPACITOR_CLASSES:
-            continue
-        elif model in TAP_CLASSES:
-            nets = [net for net in (_terminal(device, key) for key in
-                                    [t.name for t in device.device_class().terminal_definitions()])
-                    if net is not None]
+            raw.append(("capacitor", model, name, tuple(net for net in _terminals(device) if net is not None)))
+        elif model in TAP_CLASSES or model in WIRE_RESISTORS:
+            nets = [net for net in _terminals(device)[:2] if net is not None]
             for net in nets[1:]:
                 union.join(nets[0], net, keep)
         else:
-            raise NetlistError(f"{cell_name}: device {name} is of class {model}, which Dimrail does not know")
+            nets = ", ".join(net for net in _terminals(device) if net is not None)
+            why = " (a resistor conducts in every state and is no switch)" if model in POLY_RESISTORS else ""
+            raise NetlistError(f"{cell_name}: device {name} on {nets} is of class {model}, "
+                               f"which Dimrail does not know{why}")
 
-    # Rename nets joined by taps
+    # Rename nets joined by taps, net breakers and global names
     result = Circuit(cell_name, pins)
     for item in raw:
         if item[0] == "mos":
@@ -267,10 +524,18 @@ def read_netlist(path, cell_name, empty_ok=False):
             drain, gate, source, bulk = (union.find(net) for net in (drain, gate, source, bulk))
             result.transistors.append(Transistor(name, kind, oxide, model, drain, gate, source, bulk,
                                                  round(width, 6), round(length, 6)))
+        elif item[0] == "capacitor":
+            _, model, name, nets = item
+            result.capacitors.append(Capacitor(name, model, tuple(union.find(net) for net in nets)))
         else:
             _, model, name, (anode, cathode) = item
             result.diodes.append(Diode(name, model, union.find(anode), union.find(cathode)))
     result.aliases = {net: union.find(net) for net in union.parent if union.find(net) != net}
+
+    # Take the top cell's labels that extraction listed beside the netlist
+    listed = top_labels_file(Path(path))
+    if listed.is_file():
+        result.top_labels = frozenset(line for line in listed.read_text().splitlines() if line)
     return result
 
 

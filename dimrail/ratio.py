@@ -205,15 +205,17 @@ class FightFinder:
         body = sources.get(device.bulk, values.get(device.bulk))
         if not isinstance(body, float):
             return MAYBE
-        return ON if gate < body - EPSILON else OFF
+        return ON if gate < self.graph.pmos_source(device, body, sources) - EPSILON else OFF
 
     def judge(self, mode, change, members, touching, edges, old, sources, values):
         devices = [device for device, state in edges.items() if state == ON
                    and (device.drain in members or device.source in members)]
 
-        # Holders stay on from the stored state and are gated by a stored net
+        # Holders stay on from the stored state and are gated by a stored net. A device gated by its
+        # own drain is a load, not a holder, whose fight the static-path rule reports.
         persisting = [device for device in devices if old.edges.get(device) == ON]
-        stored = [device for device in persisting if device.gate in self.graph.loop_nets]
+        stored = [device for device in persisting
+                  if device.gate in self.graph.loop_nets and device.gate not in device.diffusion()]
         if not stored:
             return None
         changed = {net for net in sources if abs(sources[net] - old.sources.get(net, sources[net])) > EPSILON}
@@ -298,6 +300,12 @@ class FightFinder:
         edges = []
         for device in devices:
             if not ({device.drain, device.source} <= set(nodes)):
+                continue
+
+            # Leave out a device gated by the fought net from its own terminal, because at the
+            # start of the write its gate and drain sit together at the held level, so it carries
+            # no current
+            if device.gate in members and device.gate in device.diffusion():
                 continue
             gate = sources.get(device.gate, values.get(device.gate))
             gate_supply = supply_role(gate, self.supplies, self.roles) if isinstance(gate, float) else None

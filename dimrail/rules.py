@@ -58,7 +58,7 @@ class Checker:
         if self.joined:
             return
         try:
-            self.graph = SwitchGraph(circuit, self.supplies, set(self.inputs))
+            self.graph = SwitchGraph(circuit, self.supplies, {pin: self.pins[pin]["domain"] for pin in self.inputs})
         except Undecided as error:
             raise CheckError(str(error)) from error
 
@@ -68,11 +68,33 @@ class Checker:
         Netlists differ in case from the intent (the SPICE reader writes names in upper case). The
         kit's deck names a net after every label on it, the labels of child cells included, as in
         ngate|o, so a net takes the name of the one intent pin among its labels. Two supplies on one
-        net keep both names (VDD|VDDH), which the domain rule reports; two signal pins are a short."""
+        net keep both names (VDD|VDDH), which the domain rule reports; two signal pins are a short.
+
+        The deck tells apart two nets of the same name by a suffix (Y and Y$1), which is dropped
+        here, so that a pin on two nets is found.
+
+        A child label can repeat a top pin name on another net, as in A|Y beside Y. Extraction from a
+        GDS removes such child labels before the deck runs and lists the top cell's own labels, so
+        every pin name of its netlist is exact. In a netlist given alone, where a net carries several
+        pin names and one of them is the only pin name of another net, that name is taken as a
+        child's label, and the pin stays on the other net."""
         spelled = {name.casefold(): name for name in self.pins}
-        names = {}
+        found = {}
         for net in sorted(set(circuit.pins) | circuit.nets()):
-            labels = [spelled[label.casefold()] for label in net.split("|") if label.casefold() in spelled]
+            base, dollar, count = net.rpartition("$")
+            named = base if dollar and base and count.isdigit() else net
+            labels = list(dict.fromkeys(spelled[label.casefold()] for label in named.split("|")
+                                        if label.casefold() in spelled))
+            if labels:
+                found[net] = labels
+        alone = set()
+        if getattr(circuit, "top_labels", None) is None:
+            alone = {labels[0] for labels in found.values() if len(labels) == 1}
+
+        names = {}
+        for net, labels in found.items():
+            if len(labels) > 1:
+                labels = [label for label in labels if label not in alone]
             if not labels:
                 continue
             if len(labels) > 1 and not set(labels) <= set(self.supplies):

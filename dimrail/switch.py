@@ -48,9 +48,11 @@ class SwitchGraph:
     """Nets as nodes and transistors as source-drain edges, with the cell's loop nets found."""
 
     def __init__(self, circuit, supplies, inputs):
+        """inputs maps each input pin to the supply of its domain."""
         self.circuit = circuit
         self.nominal = dict(supplies)
         self.supplies = set(supplies)
+        self.domains = dict(inputs)
         self.devices = list(circuit.transistors)
         self.nets = sorted(circuit.nets())
         self.graph = nx.MultiGraph()
@@ -61,6 +63,7 @@ class SwitchGraph:
         self.groups = self.channel_groups()
         self.group_supplies = self._group_supplies()
         self.loop_nets, self.seed_nets = self._loops()
+        self._tops = {}
 
     def channel_groups(self):
         """Channel-connected groups of nets, cut at supplies and input pins."""
@@ -142,6 +145,29 @@ class SwitchGraph:
                             found.add(sources[other])
         return sorted(found)
 
+    def top(self, net, sources):
+        """Highest voltage a net can take in any state of the mode that the sources belong to.
+
+        A supply holds its level and an input may be at its domain's level. Any other net can keep
+        charge from any state, so it reaches every such level that its channel group touches."""
+        if net in self.supplies or net in self.domains:
+            return self._high(net, sources)
+        key = (net, tuple(sorted(sources.items())))
+        if key not in self._tops:
+            group = self.groups.get(net, {net})
+            found = [0.0]
+            for device in self.devices:
+                if group & set(device.diffusion()):
+                    found += [self._high(other, sources) for other in device.diffusion()
+                              if other in self.supplies or other in self.domains]
+            self._tops[key] = max(found)
+        return self._tops[key]
+
+    def _high(self, net, sources):
+        if net in self.domains:
+            return sources.get(self.domains[net], self.nominal.get(self.domains[net], 0.0))
+        return sources.get(net, self.nominal[net])
+
     # Evaluate one assignment to a fixed point
 
     def settle(self, sources, mids, seeds, guesses):
@@ -180,7 +206,13 @@ class SwitchGraph:
         body = self._gate(device.bulk, sources, values, seeds, guesses)
         if not isinstance(body, float):
             return MAYBE
-        return ON if gate < body - EPSILON else OFF
+
+        return ON if gate < self.pmos_source(device, body, sources) - EPSILON else OFF
+
+    def pmos_source(self, device, body, sources):
+        """Level that a PMOS gate must fall below: the body, or the highest level that either
+        terminal can reach where that is lower, as for a core PMOS drawn in a VDDH well."""
+        return min(body, max(self.top(net, sources) for net in device.diffusion()))
 
     def conducting_groups(self, devices, sources):
         """Join nets through the given devices, cut at sources, which hold their own level.
@@ -212,6 +244,14 @@ class SwitchGraph:
         level = sources.get(other, values.get(other))
         if level == MID:
             return ON
+
+        # Hold off a device gated by its own rail, unless the other terminal can pass that rail
+        if device.gate in self.supplies and device.gate in sources:
+            rail = sources[device.gate]
+            if device.kind == "n" and rail < EPSILON:
+                return OFF
+            if device.kind == "p" and self.top(other, sources) < rail + EPSILON:
+                return OFF
         if not isinstance(level, float):
             return MAYBE
         if device.kind == "n":

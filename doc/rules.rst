@@ -1,7 +1,7 @@
 Dimrail rules
 =============
 
-Dimrail checks a cell at switch level in every input state of every supply mode that its intent declares. It reads the netlist that the kit's KLayout LVS deck extracts from the layout, so it sees the cell as drawn. Each transistor is a switch between its source and drain. An NMOS conducts when its gate is above 0 V, and a PMOS when its gate is below the voltage of its body. The sources are the supplies at the mode's voltages and the input pins, each driven at 0 V or at the voltage of its own domain supply.
+Dimrail checks a cell at switch level in every input state of every supply mode that its intent declares. It reads the netlist that the kit's KLayout LVS deck extracts from the layout, so it sees the cell as drawn. Each transistor is a switch between its source and drain. An NMOS conducts when its gate is above 0 V, and a PMOS when its gate is below the voltage of its body, or below the highest level that its drain or source can reach where that is lower. A device whose gate sits on the rail at one of its own terminals (a PMOS gated by its VDD source, an NMOS gated by VSS) is off in every state. The sources are the supplies at the mode's voltages and the input pins, each driven at 0 V or at the voltage of its own domain supply.
 
 Nets are evaluated to a fixed point. A net joined through conducting switches to sources at one voltage takes that voltage. Joined to sources at different voltages it is a fight, and joined to none it floats. An off switch is no path to a rail. Only where every switch of a net, on or off, leads to supplies at one voltage and one of them is switched off in the mode is the net held there by leakage, which is how a core inverter behaves with VDD and VSS both at 0 V. A MOS with its gate on one of its own diffusion terminals, as in the kit's tie cells, conducts one way only.
 
@@ -83,15 +83,35 @@ Netlists
      - hand-written schematic, or the kit's CDL
      - child subcircuits are flattened into the cell, with the CDL slash and the multiplier m
 
-Pin names are matched in any case, because the SPICE reader writes names in upper case and the kit's libraries spell their pins in either case. The kit's deck names a net after every label on it, those of child cells included (``ngate|o``). Such a net takes the name of the one intent pin among its labels. A pin that no net carries is reported as missing. Two signal pins on one net, or one pin on two nets, stop the check. Two supplies on one net are the domain finding above.
+Pin names are matched in any case, because the SPICE reader writes names in upper case and the kit's libraries spell their pins in either case. The kit's deck names a net after every label on it, those of child cells included (``ngate|o``). Such a net takes the name of the one intent pin among its labels. The top cell's own labels win: before the deck runs on a GDS, a child's label that repeats a label of the top cell is removed, so a child pin named Y on the top's A net names nothing. A netlist read without its GDS shows only the joined names, so there a pin name that stands alone on another net is taken as that net's pin. A pin that no net carries is reported as missing. Two signal pins on one net, or one pin on two nets, stop the check. Two supplies on one net are the domain finding above.
 
-Capacitors never conduct and are left out. Diodes never conduct but keep their nets. A device class that Dimrail does not know, such as a poly resistor or a bipolar transistor, stops the check, and so does a call to a subcircuit that the netlist does not define. A line that cannot be read stops it with the file and line.
+Capacitors and diodes never conduct but keep their nets. Taps, lvsres net breakers and metal resistors are wires. A poly resistor (rsil, rppd, rhigh) or a bipolar transistor is read and then stops the check, because it conducts in every state and the switch graph has no edge for it. So does a device class that Dimrail does not know, and a call to a subcircuit that the netlist does not define. A line that cannot be read stops it with the file and line.
+
+A MOS whose W or L lies outside the range that the kit's model files state for its class stops the check, naming the device and the range, because no switch-level judgement of it means anything. The ranges are read from the comment blocks headed "Valid range for model" in sg13g2_moslv_parm.lib and sg13g2_moshv_parm.lib of the kit's ngspice models:
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - L (um)
+     - W (um)
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - 0.13 to 10
+     - 0.15 to 10
+   * - sg13_hv_nmos
+     - 0.45 to 10
+     - 0.30 to 10
+   * - sg13_hv_pmos
+     - 0.40 to 10
+     - 0.30 to 10
+
+The kit's deck writes parallel fingers as one device with their summed width, so on its netlists the width is judged on that sum. Only a CDL line with ng judges each finger.
 
 Limits
 ------
 
-The body of a PMOS bounds the level of its gate at which it conducts. A PMOS whose well sits above its own source supply is therefore taken as conducting with its gate at its source's level. This only arises in a cell that already breaks the domain rule, where it adds a false static path. The case stands in ``tests/test_dimrail_rules.py`` as a listed miss and in signoff/pending.
+A core PMOS drawn in a VDDH well is judged from the levels that its drain and source can reach, not from its well, so it is off with its gate at VDD. The well itself is the domain finding.
 
-A 1 below a PMOS's source also turns that PMOS on at switch level, so the static-path rule usually reports the same state. The weak-level rule names the gate that causes it. A diode-connected device, as in a tie cell, is not taken as gated by its own diffusion net. It stops a threshold short of the level on its far side, so the weak-level rule never counts it as a strong path.
+A 1 below a PMOS's source also turns that PMOS on at switch level, so the static-path rule usually reports the same state. The weak-level rule names the gate that causes it. A diode-connected device, as in a tie cell, is not taken as gated by its own diffusion net. It stops a threshold short of the level on its far side, so the weak-level rule never counts it as a strong path. The ratio rule takes such a device as a load, never as a holder, and leaves it out of a fight on its own gate net, because at the start of the write its gate and drain sit together at the held level. The static path that it makes once the write has won is reported by the static-path rule.
 
 Switch levels know no threshold or strength. A core inverter at 0.1 V still switches, and a ratioed write is taken to win. Strength is the ratio rule's task.

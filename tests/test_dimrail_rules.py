@@ -1,5 +1,9 @@
 # Dimrail rule tests
 
+import os
+import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dimrail.intent import IntentError, read_intent  # noqa: E402
-from dimrail.netlist import NetlistError, read_netlist  # noqa: E402
+from dimrail.netlist import NetlistError, model_limits, read_netlist  # noqa: E402
 from dimrail.rules import CheckError, Checker  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "dimrail"
@@ -87,6 +91,12 @@ EXPECTED = [
     ("lsup_extracted", None, set()),
     ("lsup_pullup_removed", None, {FLOATING}),
     ("lsdn_pullup_removed", None, {FLOATING}),
+
+    # An output device gated by the rail that turns it off is off in every state, however its
+    # drain moves, so the output floats where that device should drive it
+    ("lsdn_pullup_off", None, {FLOATING}),
+    ("lsdn_pulldown_off", None, {FLOATING}),
+    ("lsup_pullup_off", None, {FLOATING}),
     ("lsup_pair_nmos", None, {STATIC, FLOATING}),
     ("lsup_pair_gate_a", None, {STATIC, WEAK}),
     ("iso_lo_pass_from_y", None, {WEAK}),
@@ -115,6 +125,19 @@ EXPECTED = [
     ("lowercase_pins", None, set()),
     ("child_labels", None, {FLOATING}),
     ("renamed_supplies", None, set()),
+
+    # A child's label that reuses a top pin name, the device lines of the kit's CDL and SPICE
+    # views, and every MOS class at each limit of its model's range
+    ("child_label_reuses_pin", None, set()),
+    ("child_label_reuses_pin_reversed", None, set()),
+    ("cdl_mos_forms", None, set()),
+    ("cdl_global_substrate", None, set()),
+    ("cdl_lvsres", None, set()),
+    ("cdl_metal_resistor", None, set()),
+    ("cdl_diodes", None, set()),
+    ("cdl_capacitors", None, set()),
+    ("spice_device_calls", None, set()),
+    ("mos_at_limits", None, set()),
 ]
 
 # Figure that each case gives for the rule
@@ -143,18 +166,11 @@ class Miss:
 
 
 # Planted cases that every rule must be able to judge, so that the check ends with 0 or 1
-JUDGED = ["lsup_x2_finger_missing", "lsup_x2_pair_diode", "lsdn_x2_out_gate_a", "lsdn_x2_in_drain_y"]
+JUDGED = ["lsup_x2_finger_missing", "lsup_x2_pair_diode", "lsdn_x2_out_gate_a", "lsdn_x2_in_drain_y",
+          "lsdn_pullup_off", "lsdn_pulldown_off", "lsup_pullup_off"]
 
 # Cases that Dimrail gets wrong today, with what it reports instead
-KNOWN_MISSES = [
-    Miss("lsup_x2_pair_diode judged", False,
-         "The pair PMOS gated by its own drain X is taken as a holder of X, and the ratio rule asks for "
-         "its strength with the gate at VDDH, a bias that the unit currents do not hold, so the check "
-         "ends with exit status 2 after the static path is reported."),
-    Miss("shared_well all modes", {DOMAIN, STATIC},
-         "The core PMOS in the VDDH well is taken to conduct with A = 1 because its gate (1.2 V) is below "
-         "its body (3.3 V), although its gate is at the level of its source (VDD)."),
-]
+KNOWN_MISSES = []
 
 
 def judge(key, observed, expected):
@@ -323,6 +339,14 @@ def test_output_pullup_removed(case):
     findings = check(case)
     assert [(finding.state, finding.nets, finding.figure) for finding in findings] == [
         ("A=1", ("Y",), "output pin")]
+
+
+@pytest.mark.parametrize("case, state", [("lsdn_pullup_off", "A=1"), ("lsdn_pulldown_off", "A=0"),
+                                         ("lsup_pullup_off", "A=1")])
+def test_output_device_held_off(case, state):
+    print(f"checking that Y of {case} floats with {state}, where the held-off device should drive it")
+    findings = check(case)
+    assert [(finding.state, finding.nets, finding.figure) for finding in findings] == [(state, ("Y",), "output pin")]
 
 
 def test_pair_device_made_nmos():
@@ -534,3 +558,327 @@ def test_undecided_ring():
     checker = Checker(circuit, read_intent("ring_oscillator", CASES / "ring_oscillator.toml"))
     with pytest.raises(CheckError, match="ring_oscillator"):
         checker.run()
+
+
+
+
+
+# Check child labels that reuse a pin name of the top cell
+
+@pytest.mark.parametrize("case", ["child_label_reuses_pin", "child_label_reuses_pin_reversed"])
+def test_child_label_reuses_pin(case):
+    print(f"checking that the top cell's pins of {case} stay on their own nets")
+    rules = checker(case)
+    assert sorted(rules.circuit.pins) == ["A", "VDD", "VSS", "Y"]
+    assert {device.gate for device in rules.circuit.transistors} == {"A"}
+    assert all("Y" in device.diffusion() for device in rules.circuit.transistors)
+    assert rules.run() == []
+
+
+def test_pin_on_two_nets_by_suffix():
+    print("checking a pin label that the deck writes on two nets as Y and Y$1")
+    with pytest.raises(CheckError, match=r"pin Y is on 2 nets \(Y, Y\$1\)"):
+        checker("pin_two_nets_suffix")
+
+
+def draw_child_label_cell(path, top_label_on_gate):
+    """An NMOS from Y to VSS gated by A, with a child cell whose label Y sits on the A metal.
+
+    With top_label_on_gate the top cell itself labels Y a second time on the A metal, a short that
+    must still be refused."""
+    import klayout.db as db
+    from layout.layers import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("child_label_gds")
+    child = layout.create_cell("child_label_piece")
+
+    def box(cell, layer, left, bottom, right, top_edge):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top_edge))
+
+    def label(cell, name, x, y):
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    # Draw the NMOS and its three wires
+    box(top, ACTIV, 0.0, 0.0, 1.2, 0.5)
+    box(top, GATPOLY, 0.535, -0.5, 0.665, 0.9)
+    box(top, GATPOLY, 0.45, 0.55, 0.75, 0.9)
+    for left, bottom in ((0.17, 0.17), (0.87, 0.17), (0.52, 0.62)):
+        box(top, CONT, left, bottom, left + 0.16, bottom + 0.16)
+    box(top, METAL1, 0.1, -1.5, 0.4, 0.4)
+    box(top, METAL1, 0.8, 0.1, 1.1, 2.5)
+    box(top, METAL1, 0.45, 0.57, 0.75, 2.5)
+    label(top, "VSS", 0.25, -1.2)
+    label(top, "Y", 0.95, 2.2)
+    label(top, "A", 0.6, 2.2)
+    if top_label_on_gate:
+        label(top, "Y", 0.6, 1.2)
+
+    # Place a child whose own label Y lands on the A metal
+    box(child, METAL1, 0.0, 0.0, 0.3, 0.6)
+    label(child, "Y", 0.15, 0.3)
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(0.45, 1.5))))
+    layout.write(str(path))
+
+
+CHILD_LABEL_INTENT = """cell = "child_label_gds"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"
+"""
+
+
+def test_child_label_in_gds(tmp_path):
+    from dimrail.netlist import extract
+
+    intent_path = tmp_path / "child_label_gds.toml"
+    intent_path.write_text(CHILD_LABEL_INTENT)
+    intent = read_intent("child_label_gds", intent_path)
+    for shorted in (False, True):
+        gds = tmp_path / f"child_label_{'shorted' if shorted else 'clean'}.gds"
+        draw_child_label_cell(gds, shorted)
+        print(f"extracting {gds.name} flat with the kit deck")
+        netlist = extract(gds, "child_label_gds", tmp_path / gds.stem)
+        subcircuit = next(line for line in netlist.read_text().splitlines() if line.startswith(".SUBCKT"))
+        print(f"  {subcircuit}")
+        circuit = read_netlist(netlist, "child_label_gds")
+        assert circuit.top_labels == {"A", "VSS", "Y"}
+        if shorted:
+            # The top cell's own labels name A|Y, which a netlist read alone would take for a child label
+            assert "A|Y" in subcircuit.split()
+            with pytest.raises(CheckError, match="pins A, Y are one net"):
+                Checker(circuit, intent)
+            continue
+
+        # The child's Y names nothing, so A is the gate and only the pull-up is missing
+        assert sorted(subcircuit.split()[2:]) == ["A", "VSS", "Y"]
+        rules = Checker(circuit, intent)
+        assert [(finding.rule, finding.state, finding.nets) for finding in rules.run()] == [
+            (FLOATING, "A=0", ("Y",))]
+
+
+# Check the device lines of the kit's CDL and SPICE views
+
+def test_cdl_mos_forms():
+    print("reading CDL MOS lines with m=, ng=, nrd= and nrs= under CDL option lines")
+    rules = checker("cdl_mos_forms")
+    assert sorted((device.name, device.drain, device.gate, device.bulk, device.w, device.l)
+                  for device in rules.circuit.transistors) == [
+        ("N0<0>", "NET1", "a", "vss", 0.5, 0.13), ("N1", "y", "NET1", "vss", 1.48, 0.13),
+        ("P0<0>", "NET1", "a", "vdd", 0.75, 0.13), ("P1", "y", "NET1", "vdd", 2.0, 0.13)]
+    assert rules.run() == []
+
+
+def test_cdl_global_substrate():
+    print("joining the global sub! of two CDL instances to the parent's tap")
+    circuit = read_netlist(CASES / "cdl_global_substrate.cir", "cdl_global_substrate")
+    assert {device.name: device.bulk for device in circuit.transistors if device.kind == "n"} == {
+        "I0.N0": "VSS", "I1.N0": "VSS"}
+    assert checker("cdl_global_substrate").run() == []
+
+
+@pytest.mark.parametrize("case", ["cdl_lvsres", "cdl_metal_resistor"])
+def test_net_breaker_is_a_wire(case):
+    print(f"reading the net breaker of {case} as a wire")
+    circuit = read_netlist(CASES / f"{case}.cir", case)
+    assert circuit.aliases == {"NET1": "Y"}
+    assert {device.drain for device in circuit.transistors} == {"Y"}
+    assert checker(case).run() == []
+
+
+def test_cdl_diodes():
+    print("reading CDL antenna diodes with m=, w= and l=")
+    circuit = read_netlist(CASES / "cdl_diodes.cir", "cdl_diodes")
+    assert sorted((diode.model, diode.anode, diode.cathode) for diode in circuit.diodes) == [
+        ("dantenna", "VSS", "A"), ("dpantenna", "A", "VDD")]
+    assert checker("cdl_diodes").run() == []
+
+
+def test_cdl_capacitors():
+    print("reading MIM capacitors, which keep their nets and conduct nothing")
+    circuit = read_netlist(CASES / "cdl_capacitors.cir", "cdl_capacitors")
+    assert sorted((capacitor.model, capacitor.nets) for capacitor in circuit.capacitors) == [
+        ("cap_cmim", ("Y", "VDD")), ("cap_cmim", ("Y", "VSS")), ("rfcmim", ("Y", "MID", "SUB!"))]
+    assert {"MID", "SUB!"} <= circuit.nets()
+    assert checker("cdl_capacitors").run() == []
+
+
+def test_spice_device_calls():
+    print("reading the device calls of the kit's SPICE views, sizes in um")
+    circuit = read_netlist(CASES / "spice_device_calls.cir", "spice_device_calls")
+    assert sorted((device.model, device.w, device.l) for device in circuit.transistors) == [
+        ("sg13_lv_nmos", 0.5, 0.13), ("sg13_lv_pmos", 0.75, 0.13)]
+    assert len(circuit.diodes) == 2
+    assert checker("spice_device_calls").run() == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cdl_rppd_sub", "device R0 on PAD, CORE, SUB! is of class rppd, which Dimrail does not know"),
+    ("cdl_rhigh_sub", "device R1 on PAD, CORE, VSS is of class rhigh, which Dimrail does not know"),
+    ("cdl_rsil_three_nets", "device S1 on PAD, CORE, VSS is of class rsil, which Dimrail does not know"),
+    ("spice_rppd_call", "device R on PAD, CORE, VSS is of class rppd, which Dimrail does not know"),
+    ("cdl_npn", "device 0 on VDD, NET1, Y, SUB! is of class npn13g2, which Dimrail does not know"),
+])
+def test_conducting_device_refused(case, message):
+    print(f"reading {case}, whose resistor or bipolar device no switch-level rule can judge")
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        read_netlist(CASES / f"{case}.cir", case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cdl_resistor_one_net", "resistor rppd has 1 net before its name, not 2 in .*cdl_resistor_one_net.cir, line 5"),
+    ("cdl_resistor_two_values", "resistor lvsres has 0.1 0.2 where one value can stand in "
+                                ".*cdl_resistor_two_values.cir, line 5"),
+    ("mos_no_size", "sg13_lv_nmos N gives no W or L in .*mos_no_size.cir, line 3"),
+])
+def test_garbled_device_line(case, message):
+    print(f"reading {case}, whose device line is garbled")
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(CASES / f"{case}.cir", case)
+
+
+def kit_views():
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref"
+    return sorted(root.glob("*/cdl/*.cdl")) + sorted(root.glob("*/spice/*.sp*"))
+
+
+def test_kit_views_read():
+    # Every line of a file is read whichever cell is asked for, so one cell a file reads them all
+    views = kit_views()
+    print(f"reading {len(views)} CDL and SPICE views of the kit")
+    assert len(views) > 3
+    for path in views:
+        first = next(line.split()[1] for line in path.read_text(errors="replace").splitlines()
+                     if line.upper().startswith(".SUBCKT "))
+        try:
+            read_netlist(path, first)
+        except NetlistError as error:
+            assert "is of class rppd, which Dimrail does not know" in str(error), str(error)
+        print(f"  {path.name}: read")
+
+
+def test_kit_view_cells():
+    # Only cells that hold a poly resistor may be refused, and no standard cell holds one
+    views = [path for path in kit_views() if path.parent.parent.name in ("sg13g2_stdcell", "sg13g2_io")]
+    assert len(views) == 4
+    for path in views:
+        names = [line.split()[1] for line in path.read_text(errors="replace").splitlines()
+                 if line.upper().startswith(".SUBCKT ")]
+        print(f"reading each of the {len(names)} cells of {path.name}")
+        refused = []
+        for name in names:
+            try:
+                read_netlist(path, name)
+            except NetlistError as error:
+                assert "is of class rppd, which Dimrail does not know" in str(error), str(error)
+                refused.append(name)
+        print(f"  refused for their rppd resistors: {', '.join(refused) or 'none'}")
+        if "stdcell" in path.name:
+            assert refused == []
+
+
+# Check the model range of each MOS class
+
+def test_model_limits():
+    print("reading the valid W and L range of each MOS class from the kit's model files")
+    limits = {model: (found.lmin, found.lmax, found.wmin, found.wmax) for model, found in model_limits().items()}
+    print(f"  {limits}")
+    assert limits == {"sg13_lv_nmos": (0.13, 10.0, 0.15, 10.0), "sg13_lv_pmos": (0.13, 10.0, 0.15, 10.0),
+                      "sg13_hv_nmos": (0.45, 10.0, 0.3, 10.0), "sg13_hv_pmos": (0.4, 10.0, 0.3, 10.0)}
+
+
+def test_mos_at_limits():
+    print("reading devices at the least and greatest size of every MOS class")
+    rules = checker("mos_at_limits")
+    assert len(rules.circuit.transistors) == 8
+    assert rules.run() == []
+
+
+def test_hv_nmos_short():
+    print("reading an hv NMOS drawn at L = 0.13 um")
+    message = (r"sg13_hv_nmos N_H with W = 1 um and L = 0.13 um lies outside the range of sg13_hv_nmos, "
+               r"W 0.3 to 10 um and L 0.45 to 10 um \(sg13g2_moshv_parm.lib, line \d+\) in .*hv_nmos_short.cir, line 3")
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(CASES / "hv_nmos_short.cir", "hv_nmos_short")
+
+
+def test_hv_nmos_short_exit_status(tmp_path):
+    print("checking hv_nmos_short on the command line")
+    result = subprocess.run([sys.executable, "-m", "dimrail.cli", "check", "--netlist", CASES / "hv_nmos_short.cir",
+                             "--cell", "hv_nmos_short", "--intent", CASES / "hv_nmos_short.toml"],
+                            cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 2
+    assert "sg13_hv_nmos N_H with W = 1 um and L = 0.13 um lies outside the range" in result.stdout
+
+
+@pytest.mark.parametrize("case, device", [
+    ("lv_nmos_l_0u12", "sg13_lv_nmos N with W = 0.5 um and L = 0.12 um"),
+    ("lv_nmos_l_10u01", "sg13_lv_nmos N with W = 0.5 um and L = 10.01 um"),
+    ("lv_pmos_w_0u14", "sg13_lv_pmos P with W = 0.14 um and L = 0.13 um"),
+    ("lv_nmos_finger_10u01", "sg13_lv_nmos N0 with W = 20.02 um in 2 fingers of 10.01 um and L = 0.13 um"),
+    ("hv_nmos_l_0u44", "sg13_hv_nmos N_H with W = 1 um and L = 0.44 um"),
+    ("hv_pmos_l_0u39", "sg13_hv_pmos P_H with W = 1 um and L = 0.39 um"),
+    ("hv_pmos_l_10u01", "sg13_hv_pmos P_H with W = 1 um and L = 10.01 um"),
+    ("hv_nmos_w_0u29", "sg13_hv_nmos N_H with W = 0.29 um and L = 0.45 um"),
+    ("hv_pmos_finger_10u01", "sg13_hv_pmos P0 with W = 30.03 um in 3 fingers of 10.01 um and L = 0.45 um"),
+])
+def test_mos_past_limit(case, device):
+    print(f"reading {case}, a device just past the range of its class")
+    with pytest.raises(NetlistError, match=re.escape(device) + f" lies outside the range of .* in .*{case}.cir, line [34]"):
+        read_netlist(CASES / f"{case}.cir", case)
+
+
+def kit_with_models(root, hv_models):
+    """A kit folder whose models hold the kit's own lv file and the given hv file, if any."""
+    models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    kit_models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    shutil.copy(kit_models / "sg13g2_moslv_parm.lib", models)
+    if hv_models:
+        shutil.copy(CASES / hv_models, models / "sg13g2_moshv_parm.lib")
+    return root
+
+
+@pytest.mark.parametrize("hv_models, message", [
+    ("models_range_garbled.lib", r"sg13g2_moshv_parm.lib, line 3: cannot read the valid range"),
+    ("models_no_range.lib", r"sg13g2_moshv_parm.lib, line 3: the valid range stated here gives 0 L ranges for pmos"),
+    (None, r"cannot read model file .*sg13g2_moshv_parm.lib"),
+], ids=["garbled", "no_range", "missing"])
+def test_model_file_refused(tmp_path, monkeypatch, hv_models, message):
+    print(f"reading an hv inverter against {hv_models or 'no hv model file'}")
+    kit = kit_with_models(tmp_path / "nokit", hv_models)
+    result = subprocess.run([sys.executable, "-m", "dimrail.cli", "check", "--netlist", CASES / "hv_inverter_a3v30.cir",
+                             "--cell", "hv_inverter_a3v30", "--intent", CASES / "hv_inverter_a3v30.toml"],
+                            cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(kit)),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 2
+    assert re.search(message, result.stdout)
+
+    # Refuse it in this process too, where the cache may already hold the kit's own model files
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(CASES / "hv_inverter_a3v30.cir", "hv_inverter_a3v30")
+
+
+def test_model_range_without_kit(monkeypatch):
+    print("reading a MOS netlist with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
+        read_netlist(CASES / "inverter.cir", "inverter")

@@ -1,0 +1,22 @@
+# Core inverter with an lv NMOS at L = 0.12 um
+cell = "lv_nmos_l_0u12"
+
+[supplies]
+VDD = 1.2
+VSS = 0.0
+
+[pins.A]
+direction = "input"
+domain = "VDD"
+
+[pins.Y]
+direction = "output"
+domain = "VDD"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"

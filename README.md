@@ -25,7 +25,7 @@ Dimrail extracts a cell with the kit's KLayout LVS deck (`run_lvs.py --net_only`
 | `.venv/bin/dimrail lib` | checks every cell that the `[library]` table of signoff/dimrail.toml lists, from the layout that it names there, and writes build/dimrail/lib.json (a listed cell without a GDS is named on stderr after the other cells are reported, and gives exit 2) |
 | `.venv/bin/dimrail kit` | checks every sg13g2_stdcell cell and writes build/dimrail/kit.json; the findings are explained in doc/findings_sg13g2_stdcell.rst |
 
-The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, an intent pin missing from the netlist, a state in which every branch oscillates, or ratio data that cannot be read). A fight that the ratio rule cannot judge (no known type, no margin, or a write that never settles) also gives 2, after the findings of every other rule are printed. The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
+The exit status is 0 when no rule fires, 1 when one does, and 2 when a cell could not be checked (an unreadable GDS or netlist, a failed extraction, an unknown device class, a poly resistor or bipolar device, a MOS outside the range of its model, an intent pin missing from the netlist, a state in which every branch oscillates, or ratio data that cannot be read). A fight that the ratio rule cannot judge (no known type, no margin, or a write that never settles) also gives 2, after the findings of every other rule are printed. The five rules (domain, static path, floating, weak level and ratio) are described in doc/rules.rst. `dimrail block` is listed in signoff/pending.
 
 The ratio rule reads two data files. You rewrite `dimrail/data/unit_currents.csv`, the current per square of each device class at a set of lengths and at the bias of each fight, with `python -m dimrail.unit_currents`, and a test compares the committed table with a fresh run. You rerun the ratio margin study (about 1,600 ngspice runs, seven minutes on 8 cores) and rewrite `dimrail/data/margins.toml` with `python benches/studies/ratio_margin.py --write`, and the pseudo-NMOS output level study of doc/studies/vol.rst (32 ngspice runs, a few seconds) with `python benches/studies/vol.py`. Every ngspice run of the project goes through `dimrail/ngspice.py`, which gives each run a folder of its own with a one-thread `.spiceinit`, keeps the log there, and refuses a failed run or a missing figure with the name of its deck.
 
