@@ -21,24 +21,24 @@ from .tables import tabulate
 # Measure a stored state
 
 def stored_leakage(intent, corner, netlist, latch, stored, run_dir, data=None):
-    """Currents with the enable low, holding a written value, and the data pin at a level or undriven.
-
-    A transient writes the value with the enable high and then lowers it; its node voltages seed the
-    operating point. With data None the data pin has no source and settles where the pass gate's
-    own leakage puts it.
+    """Return the figures of an operating point that holds a written value with the enable low, and
+    the supply voltages. With data None the data pin has no source and settles where the pass
+    gate's own leakage puts it.
     """
     cell = intent["cell"]
     volts = supply_volts(intent, corner)
     high = level(intent, volts, latch.enable, 1)
     nets = {name: name.lower() for name in intent["pins"]}
 
-    # Write the value and keep the node voltages
+    # Write the value
     write = header(cell, corner, netlist, volts) + [
         f"v{latch.enable.lower()} {latch.enable.lower()} 0 {pwl(edge_points((2.0,), 1, high, (QUICK_SLEW_NS,)))}",
         f"v{latch.data.lower()} {latch.data.lower()} 0 {high if stored else 0:g}",
         instance(intent, nets), ".control", f"tran {STEP_PS}p 5n 0 {10 * STEP_PS}p", "wrnodev nodes.txt",
         "quit", ".endc", ".end", ""]
     run_ngspice("\n".join(write), Path(run_dir) / "write")
+
+    # Seed the inner nodes
     nodes = Path(run_dir) / "write" / "nodes.txt"
     try:
         found = re.findall(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", nodes.read_text(), re.MULTILINE)
@@ -49,7 +49,7 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir, data=None):
     if not seeds:
         raise CharError(f"{cell} {corner.name}: the write left no inner node voltage in {nodes}")
 
-    # Hold with the data pin driven or undriven
+    # Hold the value
     sources = [*volts, latch.enable]
     driven = []
     if data is not None:
@@ -63,13 +63,16 @@ def stored_leakage(intent, corner, netlist, latch, stored, run_dir, data=None):
 
 
 def floating_states(intent, signals, states):
-    """Input states with the floating pins of each mode left without a source, after the driven ones.
+    """Return the driven input states, followed by states that leave the floating pins of a mode
+    without a source.
 
     Where a mode at the nominal supplies holds some inputs and lets others float, as an
     isolation cell's isolated mode does, the held levels are added once more with the floating
     pins undriven. The driven states stay, because a block may still drive those pins."""
     nominal = {name: float(volts) for name, volts in intent.get("supplies", {}).items()}
     found = list(states)
+
+    # Add each floating mode's states
     for mode in modes(intent):
         if not mode.floating or not mode.held or mode.supplies != nominal:
             continue
@@ -82,21 +85,27 @@ def floating_states(intent, signals, states):
     return found
 
 
-# Jobs for the process pool
+# Run one pool job
 
 def _job(job):
     kind, cell, corner, netlist, run_dir, details = job
     intent = read_intent(cell)
     started = time.perf_counter()
     latch = latch_of(intent)
+
+    # Search a constraint
     if kind == "search":
         values = {"boundary": search_constraint(intent, corner, netlist, latch, details, run_dir)}
         return kind, details, values, None, None, time.perf_counter() - started
+
+    # Hold a stored value
     if kind == "stored":
         held = dict(details)
         values, volts = stored_leakage(intent, corner, netlist, latch, held[latch.output], run_dir,
                                        held.get(latch.data))
         return kind, details, values, volts, None, time.perf_counter() - started
+
+    # Run arc and leakage decks
     if kind == "arc" and details[0].kind == "rising_edge":
         text, volts, window = enable_deck(intent, corner, netlist, *details, latch)
     elif kind == "arc":
@@ -108,6 +117,7 @@ def _job(job):
 
 
 def characterize(cell, corner, netlist, run_root, workers):
+    # Find the arcs
     intent = read_intent(cell)
     latch = latch_of(intent)
     found = latch_arcs(latch) if latch else arcs(intent)
@@ -117,17 +127,19 @@ def characterize(cell, corner, netlist, run_root, workers):
     run_root = Path(run_root) / cell / corner.name
     netlist = str(Path(netlist).resolve())
 
-    # Searches go first, because each runs several decks in turn
+    # Queue the searches first, because each runs several decks in turn
     if latch:
         searches = [Search(*details) for details in itertools.product(CONSTRAINTS, (1, 0), CONSTRAINT_SLEWS_NS,
                                                                        CONSTRAINT_SLEWS_NS)]
         for index, search in enumerate(searches):
             jobs.append(("search", cell, corner, netlist, run_root / f"search{index:02d}", search))
+
+    # Queue the arc points
     for index, details in enumerate(itertools.product(found, SLEWS_NS, LOADS_PF)):
         jobs.append(("arc", cell, corner, netlist, run_root / f"arc{index:03d}", details))
 
-    # Leakage with every input driven, or for a latch only while it is open, then with each value
-    # stored and the data pin undriven, driven to that value and driven against it
+    # Queue leakage with every input driven. A latch is driven only while it is open, because its
+    # closed states are measured below with a value stored.
     signals = inputs(intent)
     states = [tuple(zip(signals, bits)) for bits in itertools.product((0, 1), repeat=len(signals))]
     if latch:
@@ -136,6 +148,8 @@ def characterize(cell, corner, netlist, run_root, workers):
         states = floating_states(intent, signals, states)
     for index, state in enumerate(states):
         jobs.append(("leak", cell, corner, netlist, run_root / f"leak{index:02d}", state))
+
+    # Queue the stored values
     if latch:
         for stored, data in itertools.product((0, 1), (None, 0, 1)):
             held = ((latch.enable, 0), (latch.output, stored))
@@ -143,6 +157,8 @@ def characterize(cell, corner, netlist, run_root, workers):
                 held += ((latch.data, data),)
             name = f"stored{stored}" + ("" if data is None else f"_data{data}")
             jobs.append(("stored", cell, corner, netlist, run_root / name, held))
+
+    # Run the jobs and tabulate
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_job, jobs))
     record = tabulate(intent, corner, found, results)
@@ -158,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
+
+    # Characterise every corner
     try:
         corners = read_corners()
         for cell in args.cells:
@@ -167,6 +185,8 @@ def main(argv=None):
             for corner in corners:
                 started = time.perf_counter()
                 record = characterize(cell, corner, netlist, args.run, args.jobs)
+
+                # Write the record
                 out = Path(args.out) / f"{cell}.{corner.name}.json"
                 out.parent.mkdir(parents=True, exist_ok=True)
                 out.write_text(json.dumps(record, indent=1) + "\n")

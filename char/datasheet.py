@@ -10,7 +10,7 @@ from .liberty_reader import LibertyError, lookup, read_liberty
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 SLEW_NS, LOAD_PF = 0.08, 0.015
 
-# Each of our cells beside the kit cell that it is compared with
+# Pick kit cells to compare
 COMPARED = {"di_lsup_x1": None, "di_iso_lo_x1": "sg13g2_and2_1", "di_lsdn_x1": None,
             "di_iso_latch_x1": "sg13g2_dlhq_1", "di_lsup_x2": "sg13g2_buf_2", "di_lsdn_x2": None,
             "di_iso_hi_x1": "sg13g2_or2_1"}
@@ -18,6 +18,7 @@ LEAKAGE_REFERENCE = "sg13g2_buf_1"
 
 
 def delays(cell, where, load):
+    # Look up each delay arc
     found = []
     for pin in cell.each("pin"):
         for timing in pin.each("timing"):
@@ -31,7 +32,7 @@ def delays(cell, where, load):
 
 
 def leakage(cell):
-    """The cell's mean leakage, and its worst state's value and when."""
+    """Return the cell's mean leakage, its worst state's leakage and that state's when."""
     states = [(float(group.attributes["value"]), group.attributes.get("when", "")) for group in cell.each("leakage_power")]
     if not states:
         raise LibertyError(f"cell {cell.names[0]} has no leakage_power state")
@@ -43,10 +44,14 @@ def main(argv=None):
     parser.add_argument("--lib", default="views/lib")
     parser.add_argument("--load", type=float, default=LOAD_PF, help="output load in pF")
     args = parser.parse_args(argv)
+
+    # Print the header
     kit_dir = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
     print(f"delays at an input slew of {SLEW_NS} ns into {args.load} pF, leakage in pW from every source")
     print(f"{'corner':<7}{'cell':<16}{'arc':<11}{'rise ps':>9}{'fall ps':>9}{'mean pW':>10}{'worst pW':>10}"
           f"{'area um2':>10}  worst state")
+
+    # Print every compared cell
     try:
         for corner, kit_name in KIT_LIBS.items():
             own = read_liberty(Path(args.lib) / corner / f"dimrail_{corner}.lib")

@@ -57,11 +57,13 @@ def when_of(state):
 
 
 def state_weights(cell, states):
-    """Chance of each state's levels with every pin at 0 or 1 alike; the states must cover every
-    combination of those pins exactly once."""
+    """Return the chance of each state's levels, with every pin at 0 or 1 alike. The states must
+    match every combination of their pins exactly once, and any other set is refused."""
     names = sorted({name for state in states for name in state})
     if not states:
         raise LibertyError(f"{cell}: no driven leakage state")
+
+    # Refuse gaps and overlaps
     for bits in itertools.product((0, 1), repeat=len(names)):
         levels = dict(zip(names, bits))
         matched = [state for state in states if all(levels[name] == level for name, level in state.items())]
@@ -72,7 +74,8 @@ def state_weights(cell, states):
 
 
 def supplies_of(intent):
-    """Supply pins of the cell; a supply with no pin, such as VDDH of a down shifter, has none."""
+    """Return the power and ground pins of the cell. A supply with no pin, such as VDDH of a down
+    shifter, is left out."""
     pins = intent["pins"]
     power = [name for name, volts in intent["supplies"].items() if volts > 0 and name in pins]
     ground = [name for name, volts in intent["supplies"].items() if volts == 0 and name in pins]
@@ -80,16 +83,17 @@ def supplies_of(intent):
 
 
 def write_cell(intent, record, area):
+    # Start the cell group
     cell = intent["cell"]
     pins = intent["pins"]
     power, ground = supplies_of(intent)
     several = len([name for name, volts in intent["supplies"].items() if volts > 0]) > 1
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
 
-    # Mark level shifters and isolation cells
+    # Mark the cell kind
     kind = intent.get("kind")
     if kind == "level_shifter":
-        # Give the ranges around the nominal supplies, the same at every corner
+        # Give ranges of 10 % around the nominal supplies, the same at every corner
         nominal = intent["supplies"]
         source = pins[inputs(intent)[0]]["domain"]
         target = next(pin["domain"] for pin in pins.values() if pin["direction"] == "output")
@@ -100,7 +104,7 @@ def write_cell(intent, record, area):
     if kind == "isolation":
         lines.append("    is_isolation_cell : true;")
 
-    # Leakage in every driven state, from every supply and input pin
+    # Write the driven leakage
     driven = [item for item in record["leakage"] if not item.get("floating")]
     weights = state_weights(cell, [item["state"] for item in driven])
     average = sum(weight * item["total_pw"] for weight, item in zip(weights, driven))
@@ -111,14 +115,14 @@ def write_cell(intent, record, area):
         lines += ["    leakage_power () {", f"      value : {number(item['total_pw'])};",
                   f'      when : "{when_of(item["state"])}";', "    }"]
 
-    # Give the states with an undriven pin as comments, because a when cannot name such a pin and
-    # a second when over the same levels would count that leakage twice
+    # Give the states with an undriven pin as comments only. A when cannot name such a pin, and a
+    # second when over the same levels would count that leakage twice.
     for item in record["leakage"]:
         if item.get("floating"):
             floating = " and ".join(item["floating"])
             lines.append(f'    /* {floating} floating, "{when_of(item["state"])}" : {number(item["total_pw"])} */')
 
-    # Storage of a latch
+    # Describe the latch storage
     latch = record.get("latch")
     if latch:
         if not record.get("constraints"):
@@ -126,7 +130,7 @@ def write_cell(intent, record, area):
         lines += ["    latch (IQ, IQN) {", f'      enable : "{latch["enable"]}";',
                   f'      data_in : "{latch["data"]}";', "    }"]
 
-    # Supply pins, the core one marked as the main rail of a cell with two
+    # Write the supply pins
     roles = supply_roles(intent)
     main = [name for name in power if roles[name] == "VDD"] if len(power) > 1 else []
     for name in power + ground:
@@ -136,7 +140,7 @@ def write_cell(intent, record, area):
             lines.append("      std_cell_main_rail : true;")
         lines.append("    }")
 
-    # Signal pins
+    # Write the signal pins
     for name, pin in pins.items():
         if "use" in pin:
             continue
@@ -157,6 +161,8 @@ def write_cell(intent, record, area):
                 lines.append("      isolation_cell_enable_pin : true;")
             if pin.get("isolation") == "data":
                 lines.append("      isolation_cell_data_pin : true;")
+
+            # Add setup and hold
             for constraint in record.get("constraints", []):
                 if constraint["pin"] != name:
                     continue
@@ -172,6 +178,8 @@ def write_cell(intent, record, area):
                       f"      max_capacitance : {number(record['loads_pf'][-1])};"]
             if several:
                 lines.append(f"      output_signal_level : {domain};")
+
+            # Add the timing arcs
             for arc in record["arcs"]:
                 if arc["output"] != name:
                     continue
@@ -194,6 +202,7 @@ def write_cell(intent, record, area):
 
 
 def write_library(name, records, intents, areas):
+    # Write the library header
     first = records[0]
     corner = first["corner"]
     voltages = {}
@@ -221,8 +230,12 @@ def write_library(name, records, intents, areas):
              "  nom_process : 1;",
              f"  nom_temperature : {number(corner['temp'])};",
              f"  nom_voltage : {number(corner['vdd'])};"]
+
+    # Map each supply voltage
     for supply, value in sorted(voltages.items()):
         lines.append(f"  voltage_map ({supply}, {number(value)});")
+
+    # Add conditions and templates
     lines += [f"  operating_conditions ({name}) {{", "    process : 1;",
               f"    temperature : {number(corner['temp'])};", f"    voltage : {number(corner['vdd'])};", "  }",
               f"  default_operating_conditions : {name};"]
@@ -232,13 +245,15 @@ def write_library(name, records, intents, areas):
                   "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({row(first['slews_ns'])});", f"    index_2 ({row(first['loads_pf'])});", "  }"]
 
-    # Setup and hold over the data pin's slew, then the enable's
+    # Add the constraint template
     constrained = next((record for record in records if record.get("constraints")), None)
     if constrained:
         lines += ["  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
                   "    variable_2 : related_pin_transition;",
                   f"    index_1 ({row(constrained['constraint_slews_ns'])});",
                   f"    index_2 ({row(constrained['constraint_slews_ns'])});", "  }"]
+
+    # Write each cell
     for record in records:
         lines += write_cell(intents[record["cell"]], record, areas[record["cell"]])
     lines += ["}", ""]
@@ -249,17 +264,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write one Liberty library per corner from characterisation")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--char", default="build/char")
-    # Take each area from the LEF that this build wrote; make views copies it over the committed
-    # one only after the Liberty is written
+    # Take each area from the LEF of this build, because make views copies that LEF over the
+    # committed one only after the Liberty is written
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
+
+    # Read the intents and areas
     try:
         intents = {cell: read_intent(cell) for cell in args.cells}
         areas = {cell: cell_area(cell, Path(args.lef) / f"{cell}.lef") for cell in args.cells}
+
+        # Find the characterised corners
         corners = sorted({path.name.split(".")[1] for path in Path(args.char).glob("*.json")})
         if not corners:
             raise LibertyError(f"no characterisation records in {args.char}")
+
+        # Write one library per corner
         for corner in corners:
             records = []
             for cell in args.cells:

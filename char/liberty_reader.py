@@ -40,6 +40,8 @@ def _tokens(text, path):
                 raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
             return
         position = match.end()
+
+        # Skip comments and line joins
         comment, string, _, mark, word = match.groups()
         if comment is not None or (string is None and mark is None and word is None):
             continue
@@ -47,7 +49,9 @@ def _tokens(text, path):
 
 
 def read_liberty(path):
-    """Read a Liberty file into nested groups of attributes."""
+    """Return the library group of a Liberty file, with its attributes and nested groups. A file
+    that cannot be read or parsed is refused with LibertyError."""
+    # Split the file into tokens
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -56,10 +60,11 @@ def read_liberty(path):
     tokens = list(_tokens(text, path))
     position = 0
 
-    # Tokens carry their offset, turned into a line number only for a message
+    # Give an offset's line number
     def where(offset):
         return f"{path}:{text.count(chr(10), 0, offset) + 1}"
 
+    # Take the next token
     def take():
         nonlocal position
         if position >= len(tokens):
@@ -68,6 +73,7 @@ def read_liberty(path):
         position += 1
         return token
 
+    # Read an argument list
     def arguments():
         values = []
         while True:
@@ -77,6 +83,7 @@ def read_liberty(path):
             if token != ",":
                 values.append(token)
 
+    # Read a group body
     def body(group):
         while True:
             token, line = take()
@@ -85,12 +92,14 @@ def read_liberty(path):
             name = token
             mark, line = take()
             if mark == ":":
+                # Read a simple attribute
                 value, _ = take()
                 end, line = take()
                 if end != ";":
                     raise LibertyError(f"{where(line)}: attribute {name} does not end with ;")
                 group.attributes[name] = value
             elif mark == "(":
+                # Read groups and complex attributes
                 values = arguments()
                 after, line = take()
                 if after == "{":
@@ -102,6 +111,7 @@ def read_liberty(path):
             else:
                 raise LibertyError(f"{where(line)}: cannot read {name} {mark}")
 
+    # Read the library group
     kind, _ = take()
     if kind != "library" or take()[0] != "(":
         raise LibertyError(f"{path}: does not start with library (...)")
@@ -122,7 +132,7 @@ def numbers(values, where):
 
 
 def table(group, where):
-    """Index lists and value rows of a table group."""
+    """Return the two index lists and the value rows of a table group."""
     first = numbers(group.complex.get("index_1", []), where)
     second = numbers(group.complex.get("index_2", []), where)
     flat = numbers(group.complex.get("values", []), where)
@@ -139,7 +149,8 @@ def _bracket(axis, value):
 
 
 def lookup(group, first_value, second_value, where):
-    """Bilinear lookup, extrapolating linearly past the table's edges."""
+    """Return the bilinear lookup of a table at two index values, extrapolated linearly past the
+    table's edges."""
     first, second, rows = table(group, where)
     row, along_first = _bracket(first, first_value)
     column, along_second = _bracket(second, second_value)

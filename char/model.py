@@ -12,6 +12,7 @@ from dimrail.intent import inputs, outputs
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dimrail.limits.toml"
 
+# Set the grid and budget
 SLEWS_NS = (0.02, 0.08, 0.2, 0.5, 1.2)
 LOADS_PF = (0.001, 0.005, 0.015, 0.04, 0.1)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -19,7 +20,7 @@ SETTLE_NS = 12.0
 STEP_PS = 10
 BUDGET_CORE_SECONDS = 60
 
-# Latch constraints and the search for them
+# Set the latch constraint search
 CONSTRAINT_SLEWS_NS = (0.02, 0.08, 0.5)
 CONSTRAINTS = ("setup_falling", "hold_falling")
 QUICK_SLEW_NS = 0.05
@@ -73,13 +74,16 @@ class Search:
     enable_slew: float
 
 
-# Read the corners and the cell's function
+# Read corners and cell function
 
 def read_corners(path=LIMITS):
+    # Parse the limits file
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"cannot read corners from {path}: {error}") from error
+
+    # Read each corner
     corners = []
     for corner in data.get("corner", []):
         try:
@@ -93,7 +97,9 @@ def read_corners(path=LIMITS):
 
 
 def supply_volts(intent, corner):
-    """Each supply of the cell at a corner: VDD is the corner's vdd, VSS 0 V, others a parameter."""
+    """Return each supply voltage of the cell at a corner. VDD takes the corner's vdd and a ground
+    supply 0 V. Any other supply takes the corner parameter of its lower-case name, and a supply
+    that the corner does not give is refused."""
     volts = {}
     for name, nominal in intent["supplies"].items():
         if name == "VDD":
@@ -111,7 +117,9 @@ _TOKENS = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()])")
 
 
 def evaluate(function, levels):
-    """Evaluate a Liberty function of pin names with !, &, | and ^."""
+    """Return the value of a Liberty function of pin names with !, &, | and ^ at the given levels. A
+    word that is no input is refused."""
+    # Split into tokens
     text = function.strip()
     tokens, position = [], 0
     while position < len(text):
@@ -120,6 +128,8 @@ def evaluate(function, levels):
             raise CharError(f"cannot read function {function!r} at {text[position:]!r}")
         tokens.append(match.group(1))
         position = match.end()
+
+    # Translate to Python
     words = []
     for token in tokens:
         if token in levels:
@@ -128,6 +138,8 @@ def evaluate(function, levels):
             words.append({"!": "not", "&": "and", "|": "or", "^": "!="}.get(token, token))
         else:
             raise CharError(f"function {function!r} names {token}, which is no input")
+
+    # Evaluate without builtins
     try:
         return bool(eval(" ".join(words), {"__builtins__": {}}))
     except SyntaxError as error:
@@ -135,13 +147,14 @@ def evaluate(function, levels):
 
 
 def arcs(intent):
-    """Every input-to-output arc with the side states that let it switch the output."""
+    """Return every input-to-output arc with each side state that lets the input switch the output."""
     signals = inputs(intent)
     found = []
     for output, pin in intent["pins"].items():
         function = pin.get("function")
         if pin["direction"] != "output" or not function:
             continue
+        # Try every side state
         for name in signals:
             others = [other for other in signals if other != name]
             for bits in itertools.product((0, 1), repeat=len(others)):
@@ -154,7 +167,8 @@ def arcs(intent):
 
 
 def latch_of(intent):
-    """Enable, data and output of an isolation latch: an isolation cell whose output has no function."""
+    """Return the enable, data and output pins of an isolation latch, or None for any other cell. An
+    isolation latch is an isolation cell with an output that has no function."""
     pins = intent["pins"]
     roles = {pin.get("isolation"): name for name, pin in pins.items()}
     free = [name for name in outputs(intent) if not pins[name].get("function")]
@@ -164,7 +178,7 @@ def latch_of(intent):
 
 
 def latch_arcs(latch):
-    """Data to output while the latch is open, and the output taking the data as the enable rises."""
+    """Return the data arc of the open latch and the arc from the rising enable."""
     return [Arc(latch.data, latch.output, ((latch.enable, 1),), True),
             Arc(latch.enable, latch.output, (), True, "rising_edge")]
 
@@ -173,7 +187,7 @@ def level(intent, volts, pin, bit):
     return volts[intent["pins"][pin]["domain"]] if bit else 0.0
 
 
-# Run a deck and read its figures
+# Run decks and read figures
 
 def run_ngspice(deck_text, run_dir):
     try:

@@ -7,9 +7,12 @@ from .model import (CONSTRAINT_SLEWS_NS, CONSTRAINTS, LOADS_PF, SLEWS_NS, CharEr
 
 
 def arc_point(arc, values, volts, window, load, where):
-    """Delays and slews in ns, energies in pJ and input charge in pC for one table point."""
+    """Return the delays and slews in ns, energies in pJ and input charge in pC of one table point."""
+    # Read the delays and slews
     out_first = "rise" if arc.positive else "fall"
     point = {key: need(values, key, where) * 1e9 for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
+
+    # Sum supply energy less leakage
     energies = {}
     for edge in ("in_rise", "in_fall"):
         total = 0.0
@@ -19,6 +22,8 @@ def arc_point(arc, values, volts, window, load, where):
                 leak = -need(values, f"i_{supply.lower()}_{edge}_end", where) * window[edge] * 1e-9
                 total += value * (charge - leak)
         energies[edge] = total * 1e12
+
+    # Record edges, energy and charge
     output_rises_on = "in_rise" if out_first == "rise" else "in_fall"
     point["output_rise_edge"] = output_rises_on
     point["energy"] = energies
@@ -27,11 +32,15 @@ def arc_point(arc, values, volts, window, load, where):
 
 
 def tabulate(intent, corner, found, results):
-    """Gather the runs into NLDM tables, pin capacitances and per-state leakage."""
+    """Return the characterisation record of one cell at one corner, with NLDM tables, pin
+    capacitances, per-state leakage and any latch constraints."""
+    # Start the record
     record = {"cell": intent["cell"], "corner": corner.__dict__, "supplies": supply_volts(intent, corner),
               "slews_ns": list(SLEWS_NS),
               "loads_pf": list(LOADS_PF), "arcs": [], "pins": {}, "leakage": []}
     volts = supply_volts(intent, corner)
+
+    # Read each arc point
     points = {}
     for kind, details, values, _, window, _ in results:
         if kind == "arc":
@@ -39,7 +48,7 @@ def tabulate(intent, corner, found, results):
             where = f"{intent['cell']} {corner.name} {arc.pin}->{arc.output} slew {slew} load {load}"
             points[(arc, slew, load)] = arc_point(arc, values, volts, window, load, where)
 
-    # Tables per arc, indexed by input slew then load
+    # Tabulate each arc
     for arc in found:
         out_volts = volts[intent["pins"][arc.output]["domain"]]
         tables = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -66,14 +75,15 @@ def tabulate(intent, corner, found, results):
             entry["type"] = arc.kind
         record["arcs"].append(entry)
 
-        # Input capacitance from the charge that the driver gives at the smallest load
+        # Take the input capacitance from the charge that the driver gives at the second slew and
+        # the smallest load
         point = points[(arc, SLEWS_NS[1], LOADS_PF[0])]
         in_volts = level(intent, volts, arc.pin, 1)
         pin = record["pins"].setdefault(arc.pin, {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
         pin["rise_capacitance"] = max(pin["rise_capacitance"], -point["pin_charge"]["in_rise"] / in_volts)
         pin["fall_capacitance"] = max(pin["fall_capacitance"], point["pin_charge"]["in_fall"] / in_volts)
 
-    # Leakage from every supply and driven input pin, in pW; inputs that a state leaves out float
+    # Add each leakage state
     signals = inputs(intent)
     for kind, details, values, source_volts, _, _ in results:
         if kind != "leak":
@@ -87,8 +97,7 @@ def tabulate(intent, corner, found, results):
         record["leakage"].append({"state": state, "floating": [name for name in signals if name not in state],
                                   "powers_pw": powers, "total_pw": sum(powers.values())})
 
-    # Stored states, from the supplies, the low enable and a driven data pin, with the output
-    # checked against the value
+    # Add the stored states
     latch = latch_of(intent)
     for kind, details, values, source_volts, _, _ in results:
         if kind != "stored":
@@ -97,8 +106,12 @@ def tabulate(intent, corner, found, results):
         where = f"{intent['cell']} {corner.name} stored {state}"
         out_volts = volts[intent["pins"][latch.output]["domain"]]
         shown = need(values, f"v({latch.output.lower()})", where) / out_volts
+
+        # Refuse a lost value
         if not (shown >= 0.9 if state[latch.output] else shown <= 0.1):
             raise CharError(f"{where}: the output is at {shown * out_volts:.3g} V, so the value was lost")
+
+        # Sum the source powers
         sources = dict(source_volts, **{latch.enable: 0.0})
         if latch.data in state:
             sources[latch.data] = level(intent, volts, latch.data, state[latch.data])
@@ -107,7 +120,7 @@ def tabulate(intent, corner, found, results):
                                   "powers_pw": powers, "total_pw": sum(powers.values()),
                                   "data_volts": need(values, f"v({latch.data.lower()})", where)})
 
-    # Setup and hold tables, indexed by data slew then enable slew
+    # Tabulate setup and hold
     searches = {details: values["boundary"] for kind, details, values, _, _, _ in results if kind == "search"}
     if searches:
         record["latch"] = {"enable": latch.enable, "data": latch.data, "output": latch.output}

@@ -14,7 +14,8 @@ GENERATOR = "char/verilog.py"
 class VerilogError(Exception):
     pass
 
-# Specify delays are the typical corner's table entry at this input slew and load index
+
+# Specify delays are read from the typical corner's tables at these slew and load indices
 SLEW_INDEX, LOAD_INDEX = 1, 1
 
 
@@ -23,6 +24,7 @@ def expression(function):
 
 
 def write_model(intent, record):
+    # Write the header
     cell = intent["cell"]
     pins = intent["pins"]
     signals = [name for name, pin in pins.items() if "use" not in pin]
@@ -35,12 +37,16 @@ def write_model(intent, record):
              "`timescale 1ns/1ps",
              "`celldefine",
              f"module {cell} ("]
+
+    # Declare the ports
     ports = [f"    {name}" for name in signals]
     lines.append(",\n".join(ports))
     lines += ["`ifdef USE_POWER_PINS", "    , " + ", ".join(supplies), "`endif", ");"]
     for name in signals:
         lines.append(f"  {pins[name]['direction']} {name};")
     lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(supplies)};", "`endif", ""]
+
+    # Model the latch or logic
     latch = record.get("latch")
     if latch and not record.get("constraints"):
         raise VerilogError(f"{cell}: the latch has no setup and hold constraints in its record")
@@ -52,6 +58,8 @@ def write_model(intent, record):
         for name in signals:
             if pins[name]["direction"] == "output":
                 lines.append(f"  assign {name} = {expression(pins[name]['function'])};")
+
+    # Write the delay paths
     lines += ["", "  specify"]
     for arc in record["arcs"]:
         rise = arc["cell_rise"][SLEW_INDEX][LOAD_INDEX]
@@ -65,8 +73,8 @@ def write_model(intent, record):
         prefix = f"if ({condition}) " if condition else ""
         lines.append(f"    {prefix}({arc['pin']} {sense} {arc['output']}) = ({rise:.4f}, {fall:.4f});")
 
-    # Setup and hold at the delays' slew, the larger of the data's two edges. $setuphold is used
-    # because the hold of the latch is negative, which $hold does not take.
+    # Use $setuphold at the delays' slew, taking the larger of the data's two edges. $hold cannot
+    # take the negative hold of the latch.
     limits = {}
     for constraint in record.get("constraints", []):
         at = record["constraint_slews_ns"].index(slew)
@@ -89,6 +97,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # Write each cell's model
     for cell in args.cells:
         path = Path(args.char) / f"{cell}.{args.corner}.json"
         if not path.is_file():

@@ -45,6 +45,8 @@ def intent_for(cell, intent_path=None):
     own = ROOT / "cells" / cell / "intent.toml"
     if own.is_file():
         return read_intent(cell, own)
+
+    # Default a kit cell's intent
     lef = read_lef(kit_path(KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef"))
     if cell not in lef.macros:
         raise CheckError(f"no intent for {cell}: it has no cells/{cell}/intent.toml and is no kit cell")
@@ -63,18 +65,23 @@ def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, 
     started = time.perf_counter()
     seconds = {}
     try:
+        # Extract unless given a netlist
         if netlist is None:
             cell = cell or top_cell(gds)
             netlist = extract(gds, cell, Path(run_root) / cell)
             seconds["extract"] = time.perf_counter() - started
         elif cell is None:
             raise CheckError("a netlist needs --cell")
+
+        # Read the intent and netlist
         checked = time.perf_counter()
         intent = intent_for(cell, intent_path)
         signals = [name for name, pin in intent["pins"].items() if "use" not in pin]
         circuit = read_netlist(netlist, cell, empty_ok=not signals)
         if not circuit.transistors and not circuit.diodes and not signals:
             return Result(cell, seconds=seconds, note="no devices and no signal pins, nothing to check")
+
+        # Run the rules
         checker = Checker(circuit, intent)
         findings = checker.run(modes)
         seconds["check"] = time.perf_counter() - checked
@@ -84,14 +91,17 @@ def check_cell(cell=None, gds=None, netlist=None, intent_path=None, modes=None, 
         return Result(cell or str(gds or netlist), error=str(error), seconds=seconds)
 
 
-# Report
+# Report the results
 
 def print_table(results, stream=sys.stdout):
+    # Print the findings
     rows = [finding.row() for result in results for finding in result.findings]
     widths = [max([len(title)] + [len(row[index]) for row in rows]) for index, title in enumerate(HEADER)]
     print("  ".join(title.ljust(width) for title, width in zip(HEADER, widths)).rstrip(), file=stream)
     for row in rows:
         print("  ".join(value.ljust(width) for value, width in zip(row, widths)).rstrip(), file=stream)
+
+    # List the judged fights
     fights = [(result.cell, fight) for result in results for fight in result.fights]
     if fights:
         print("", file=stream)
@@ -101,11 +111,15 @@ def print_table(results, stream=sys.stdout):
             margin = f"{fight.margin:g}" if fight.judged() else "none"
             print(f"  {cell}  {fight.mode}  {fight.change}  {fight.net}  {fight.kind or 'unknown'} {fight.direction}  "
                   f"ratio {fight.ratio:.3f} at {fight.point}  margin {margin}  {verdict}", file=stream)
+
+    # Add notes and errors
     for result in results:
         if result.note:
             print(f"note {result.cell}: {result.note}", file=stream)
         if result.error:
             print(f"error {result.cell}: {result.error}", file=stream)
+
+    # Count the cells by status
     clean = sum(result.status() == CLEAN for result in results)
     fired = sum(result.status() == FIRED for result in results)
     failed = sum(result.status() == FAILED for result in results)
@@ -129,7 +143,7 @@ def finish(results, json_path):
     return max((result.status() for result in results), default=FAILED)
 
 
-# Commands
+# Run the commands
 
 def built_cells():
     cells = []
@@ -141,13 +155,16 @@ def built_cells():
 
 
 def library_layouts(config):
-    """The layout of every cell in the [library] table of a sign-off configuration, by cell."""
+    """Return the layout path of each cell that the [library] table of a sign-off configuration
+    lists, keyed by cell name. A missing or malformed table is refused with CheckError."""
     try:
         library = tomllib.loads(Path(config).read_bytes().decode("utf-8")).get("library")
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"cannot read {config}: {error}") from None
     if not isinstance(library, dict):
         raise CheckError(f"{config} has no [library] table")
+
+    # Check the cells and layout
     cells, layout = library.get("cells"), library.get("layout")
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
         raise CheckError(f"{config}: [library] cells must list the cells by name")
@@ -164,6 +181,7 @@ def _kit_job(job):
 
 
 def main(argv=None):
+    # Declare the commands
     parser = argparse.ArgumentParser(prog="dimrail", description="Circuit-level QA rules for SG13G2 cells")
     commands = parser.add_subparsers(dest="command", required=True)
     check = commands.add_parser("check", help="check one cell")
@@ -182,6 +200,7 @@ def main(argv=None):
     kit.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
+    # Check one cell
     if args.command == "check":
         if not args.gds and not args.netlist:
             parser.error("check needs a GDS or --netlist")
@@ -189,6 +208,7 @@ def main(argv=None):
                             modes=args.mode, run_root=args.run)
         return finish([result], args.json)
 
+    # Check the library cells
     if args.command == "lib":
         try:
             layouts = library_layouts(args.config)
@@ -196,7 +216,7 @@ def main(argv=None):
             print(f"dimrail: {error}", file=sys.stderr)
             return FAILED
 
-        # Check the built cells first and name the missing ones after the table
+        # Check the built cells
         results, missing = [], []
         for cell, gds in layouts.items():
             if not gds.is_file():
@@ -206,17 +226,21 @@ def main(argv=None):
             print(f"checking {cell}", flush=True)
             results.append(check_cell(cell, gds=gds))
         status = finish(results, args.json)
+
+        # Name the missing layouts last
         for cell in missing:
             print(f"dimrail: {cell} is listed in {args.config} but has no layout {layouts[cell]}", file=sys.stderr)
         return status
 
-    # Extract the kit cells in parallel, one run folder each
+    # Read the kit library
     try:
         lef = read_lef(kit_path(KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef"))
         gds = kit_path(KIT_LIBRARY / "gds" / "sg13g2_stdcell.gds")
     except (NetlistError, LefError) as error:
         print(f"dimrail: {error}", file=sys.stderr)
         return FAILED
+
+    # Check kit cells in parallel
     jobs = [(cell, gds, "build/dimrail/kit") for cell in sorted(lef.macros)]
     print(f"checking {len(jobs)} kit cells with {args.jobs} workers", flush=True)
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:

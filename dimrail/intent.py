@@ -23,9 +23,12 @@ class Mode:
 
 
 def read_intent(cell_name, path=None):
+    # Find the intent file
     path = Path(path) if path else ROOT / "cells" / cell_name / "intent.toml"
     if not path.is_file():
         raise IntentError(f"no intent file {path}")
+
+    # Parse and check the file
     try:
         intent = tomllib.loads(path.read_bytes().decode("utf-8"))
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -37,7 +40,7 @@ def read_intent(cell_name, path=None):
 
 
 def check_intent(intent, where):
-    # Check the keys every view needs
+    # Check the pins and supplies
     pins = intent.get("pins")
     if not pins or not isinstance(pins, dict):
         raise IntentError(f"{where}: no pins table")
@@ -47,6 +50,8 @@ def check_intent(intent, where):
     for name, volts in supplies.items():
         if isinstance(volts, bool) or not isinstance(volts, (int, float)):
             raise IntentError(f"{where}: supply {name} has no voltage")
+
+    # Check each pin
     for name, pin in pins.items():
         if not isinstance(pin, dict):
             raise IntentError(f"{where}: pin {name} is not a table")
@@ -54,13 +59,16 @@ def check_intent(intent, where):
             raise IntentError(f"{where}: pin {name} has no direction")
         if "use" not in pin and pin.get("domain") not in supplies:
             raise IntentError(f"{where}: pin {name} names no supply as its domain")
+
+    # Check the modes
     modes(intent, where)
 
 
 def supply_roles(intent):
-    """Role of each supply from its nominal voltage, whatever it is called: VSS at 0 V, VDD for the
-    lowest supply above it (the core) and VDDH for any higher one. The unit-current table and the
-    domain rule use these roles."""
+    """Return the role of each supply, judged by its nominal voltage and not by its name.
+
+    A supply at 0 V is VSS, the lowest supply above 0 V is the core VDD and any higher one is
+    VDDH. The unit-current table and the domain rule rely on these roles."""
     supplies = intent.get("supplies", {})
     positive = [volts for volts in supplies.values() if volts > 0]
     core = min(positive, default=0.0)
@@ -79,7 +87,8 @@ def outputs(intent):
 
 
 def modes(intent, where="intent"):
-    """Supply modes; a cell that declares none has one, with every supply at its nominal voltage."""
+    """Return the supply modes of an intent. A cell that declares none has one mode, named normal,
+    with every supply at its nominal voltage."""
     supplies = intent.get("supplies", {})
     declared = intent.get("mode")
     if declared is None:
@@ -87,6 +96,7 @@ def modes(intent, where="intent"):
     if not isinstance(declared, list) or not declared:
         raise IntentError(f"{where}: mode must be an array of tables")
 
+    # Check each declared mode
     found = []
     signals = set(inputs(intent))
     for index, mode in enumerate(declared):
@@ -99,6 +109,8 @@ def modes(intent, where="intent"):
         for supply, value in volts.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
                 raise IntentError(f"{where}: mode {name} gives {supply} no voltage")
+
+        # Check held and floating pins
         held = mode.get("held", {})
         if not isinstance(held, dict):
             raise IntentError(f"{where}: held of mode {name} is not a table")
@@ -115,11 +127,15 @@ def modes(intent, where="intent"):
                 raise IntentError(f"{where}: mode {name} floats {pin!r}, which is no input")
             if pin in held:
                 raise IntentError(f"{where}: mode {name} both holds and floats {pin}")
+
+        # Keep the mode
         specified = mode.get("specified", True)
         if not isinstance(specified, bool):
             raise IntentError(f"{where}: specified of mode {name} is not true or false")
         found.append(Mode(name, {key: float(value) for key, value in volts.items()},
                           dict(held), tuple(floating), specified))
+
+    # Refuse repeated names
     names = [mode.name for mode in found]
     if len(set(names)) != len(names):
         raise IntentError(f"{where}: mode names repeat in {names}")
@@ -127,12 +143,16 @@ def modes(intent, where="intent"):
 
 
 def kit_intent(cell_name, macro):
-    """Default intent of a kit cell from its LEF macro: supplies at 1.2 V and 0 V, signals on VDD."""
+    """Return the default intent of a kit cell from its LEF macro. Its supplies sit at 1.2 V and 0 V,
+    and every signal pin is in the domain of the first power pin."""
+    # Take supplies from pin uses
     supplies, pins = {}, {}
     for pin in macro.pins:
         if pin.use in KIT_SUPPLY_VOLTS:
             supplies[pin.name] = KIT_SUPPLY_VOLTS[pin.use]
     power = [name for name, volts in supplies.items() if volts > 0]
+
+    # Give pins direction and domain
     for pin in macro.pins:
         direction = (pin.direction or "").lower()
         if pin.use in KIT_SUPPLY_VOLTS:
@@ -145,6 +165,8 @@ def kit_intent(cell_name, macro):
                 pins[pin.name]["three_state"] = True
         else:
             raise IntentError(f"{cell_name}: LEF pin {pin.name} has no direction")
+
+    # Check the built intent
     intent = {"cell": cell_name, "kind": "kit", "supplies": supplies, "pins": pins}
     check_intent(intent, f"{cell_name} (kit default)")
     return intent

@@ -17,9 +17,10 @@ LVS_RUNNER = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.
 MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
 MODEL_FILES = {"lv": MODELS / "sg13g2_moslv_parm.lib", "hv": MODELS / "sg13g2_moshv_parm.lib"}
 
-# Text layers that the kit deck connects to a conductor, so that their labels name nets
+# The kit deck connects these text layers to a conductor, and their labels name nets
 LABEL_LAYERS = ((8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25), (31, 25), (27, 25))
 
+# Sort the kit models by class
 MOS_CLASSES = {
     "sg13_lv_nmos": ("n", "lv"),
     "sg13_lv_pmos": ("p", "lv"),
@@ -31,12 +32,13 @@ DIODE_CLASSES = ("dantenna", "dpantenna", "schottky_nbl1", "isolbox", "diodevss_
                  "idiodevdd_4kv", "nmoscl_2", "nmoscl_4")
 TAP_CLASSES = ("ntap1", "ptap1")
 POLY_RESISTORS = ("rsil", "rppd", "rhigh")
-# Net breakers: Magic and CDL write lvsres, the kit deck a metal resistor of a few milliohms
+# Magic and CDL break a net with lvsres, and the kit deck with a metal resistor of a few
+# milliohms. Each one is read as a short between its two nets.
 WIRE_RESISTORS = ("lvsres", "res_metal1", "res_metal2", "res_metal3", "res_metal4", "res_metal5",
                   "res_topmetal1", "res_topmetal2")
 CAPACITOR_CLASSES = ("cap", "cap_cmim", "rfcmim", "sg13_hv_svaricap")
 
-# SPICE element of each kit device, for netlists that write devices as subcircuit calls (Magic, CDL)
+# Map models to SPICE elements
 ELEMENTS = dict({model: "M" for model in MOS_CLASSES}, **{model: "D" for model in DIODE_CLASSES},
                 **{model: "R" for model in TAP_CLASSES + POLY_RESISTORS + WIRE_RESISTORS},
                 **{model: "C" for model in CAPACITOR_CLASSES[1:]},
@@ -105,7 +107,8 @@ class Circuit:
         return {device.gate for device in self.transistors}
 
     def renamed(self, names):
-        """The same circuit with nets renamed through a mapping; nets not in it keep their names."""
+        """Return a copy of the circuit with nets renamed through a mapping. Nets not in the mapping
+        keep their names."""
         def name(net):
             return names.get(net, net)
         return Circuit(self.name, tuple(name(pin) for pin in self.pins),
@@ -119,7 +122,7 @@ class Circuit:
                         for capacitor in self.capacitors], self.top_labels)
 
 
-# Read the size range of each MOS class from the kit's models
+# Read the model size ranges
 
 @dataclass(frozen=True)
 class Limits:
@@ -135,7 +138,8 @@ MODEL_CARD = re.compile(r"\.model\s+sg13g2_(lv|hv)_(nmos|pmos)_psp\s", re.IGNORE
 
 
 def model_limits():
-    """The W and L range of every MOS class, in um, as the kit's model files state it."""
+    """Return the W and L range in um of every MOS class, as the kit's model files state it. A model
+    file that states no range for one of its classes is refused."""
     limits = {}
     for oxide, relative in MODEL_FILES.items():
         path = kit_path(relative)
@@ -149,10 +153,10 @@ def model_limits():
 
 @functools.lru_cache(maxsize=None)
 def read_model_limits(path):
-    """Read the valid ranges stated above each PSP model card of one model file.
+    """Return the valid range of each PSP model card in one model file, by kit class.
 
-    The model cards hold no lmin, lmax, wmin or wmax, so the comment block above each card,
-    which gives the valid range for the model, is the only statement of it."""
+    The cards themselves hold no lmin, lmax, wmin or wmax. The comment block above each card is
+    the only place that states its range."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -162,9 +166,11 @@ def read_model_limits(path):
     for number, line in enumerate(lines, 1):
         comment = line[1:].strip() if line.startswith("*") else None
         if comment is not None and comment.lower().startswith("valid range for model"):
+            # Open a range block
             stated, header, open_block = [], number, True
             comment = comment.split(":", 1)[-1].strip()
         elif comment is None or not comment or not open_block:
+            # Read a model card
             open_block = False
             match = MODEL_CARD.match(line)
             if match:
@@ -172,7 +178,7 @@ def read_model_limits(path):
                 limits[f"sg13_{match[1].lower()}_{kind}"] = _card_limits(path, number, header, stated, kind)
             continue
 
-        # Take one L or W range of the open block
+        # Read one range line
         if comment[:1].upper() not in ("L", "W"):
             open_block = False
             continue
@@ -188,7 +194,8 @@ def read_model_limits(path):
 
 
 def _card_limits(path, number, header, stated, kind):
-    """The L and W range that the last stated block gives a model card of one type."""
+    """Return the Limits of one model card from the last range block above it. The block must give
+    one L range and one W range for the card's type, or the card is refused."""
     if header is None:
         raise NetlistError(f"{path}, line {number}: no valid range is stated above this model card")
     ranges = {}
@@ -201,7 +208,7 @@ def _card_limits(path, number, header, stated, kind):
     return Limits(*ranges["L"], *ranges["W"], f"{Path(path).name}, line {header}")
 
 
-# Run the kit's LVS deck in extract-only mode
+# Run the kit LVS deck
 
 def lvs_runner():
     runner = kit_path(LVS_RUNNER)
@@ -225,7 +232,7 @@ def load_gds(gds):
 
 
 def _labels(layout, cell):
-    """The label texts of one cell on the layers that name nets, by layer index."""
+    """Return the text shapes of one cell on the net label layers, keyed by layer index."""
     found = {}
     for layer, datatype in LABEL_LAYERS:
         index = layout.find_layer(layer, datatype)
@@ -238,12 +245,15 @@ def _labels(layout, cell):
 
 
 def _child_labels_on_top_names(layout, top):
-    """Labels of child cells that spell a label of the top cell itself.
+    """Return the labels of child cells that spell a label of the top cell itself, ignoring case.
 
-    The kit deck names a net after every label on it, a child's included, in flat mode. A child
+    In flat mode the kit deck names a net after every label on it, a child's included. A child
     label that repeats a top pin name on another net would make that pin seem joined to the other
-    net, so the top cell's own labels must win."""
+    net, and the top cell's own labels must win."""
+    # Collect the top names
     names = {shape.text_string.casefold() for texts in _labels(layout, top).values() for shape in texts}
+
+    # Find clashing child labels
     clashes = []
     for index in top.called_cells():
         for texts in _labels(layout, layout.cell(index)).values():
@@ -252,21 +262,24 @@ def _child_labels_on_top_names(layout, top):
 
 
 def extract(gds, cell_name, run_dir, deep=False):
-    """Extract a cell from a GDS with the kit's LVS deck and return the netlist path."""
+    """Return the path of the netlist that the kit's LVS deck extracts from one cell of a GDS. A run
+    that fails is refused, and the message names its log."""
+    # Find the cell
     gds = Path(gds)
     layout = load_gds(gds)
     top = layout.cell(cell_name)
     if top is None:
         raise NetlistError(f"{gds} holds no cell {cell_name}")
 
+    # Clear the run folder
     python = sys.executable
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
-    # Extract a copy without the child labels that reuse a top pin name. In deep mode every
-    # child stays a subcircuit and its labels name only its own nets.
+    # Extract a copy without the child labels that reuse a top pin name. Deep mode needs no copy,
+    # because every child stays a subcircuit whose labels name only its own nets.
     clashes = [] if deep else _child_labels_on_top_names(layout, top)
     if clashes:
         for shape in clashes:
@@ -275,18 +288,21 @@ def extract(gds, cell_name, run_dir, deep=False):
         options.select_cell(top.cell_index())
         gds = run_dir / gds.name
         layout.write(str(gds), options)
+
+    # Run the deck
     command = [python, str(lvs_runner()), f"--layout={gds.resolve()}", f"--topcell={cell_name}",
                "--net_only", f"--run_dir={run_dir.resolve()}", f"--run_mode={'deep' if deep else 'flat'}"]
     log = run_dir / "extract.log"
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
-    # The runner names its netlist after the GDS file, not the cell
+
+    # The runner names its netlist after the GDS file, not after the cell
     netlist = run_dir / f"{gds.stem}_extracted.cir"
     if result.returncode != 0 or not netlist.is_file():
         raise NetlistError(f"kit LVS extraction of {cell_name} failed (exit {result.returncode}), see {log}")
 
-    # List the top cell's own labels beside a flat netlist, whose pin names are then exact
+    # List the top cell labels
     if not deep:
         names = sorted({shape.text_string for texts in _labels(layout, top).values() for shape in texts})
         top_labels_file(netlist).write_text("".join(f"{name}\n" for name in names))
@@ -297,7 +313,7 @@ def top_labels_file(netlist):
     return netlist.with_name(f"{netlist.stem}_top_labels.txt")
 
 
-# Read a netlist into switch-level devices
+# Read the netlist devices
 
 def _terminal(device, name):
     for terminal in device.device_class().terminal_definitions():
@@ -319,7 +335,7 @@ def _parameter(device, name):
 
 
 def _resistor_model(word):
-    """The kit class of a resistor model word ($rhigh, res_rppd, lvsres), or None."""
+    """Return the kit class that a resistor model word names ($rhigh, res_rppd, lvsres), or None."""
     model = word.lower().lstrip("$")
     if model.startswith("res_") and model[4:] in POLY_RESISTORS:
         model = model[4:]
@@ -327,12 +343,13 @@ def _resistor_model(word):
 
 
 class KitReader(db.NetlistSpiceReaderDelegate):
-    """Reads the device lines of the kit's LVS deck, of Magic's extraction and of CDL.
+    """Reader of the device lines of the kit's LVS deck, of Magic's extraction and of CDL.
 
-    Magic and CDL write devices as subcircuit calls (X0 d g s b sg13_lv_nmos), which become devices
-    here. CDL puts a lone slash before the subcircuit name and writes a model as $[rppd]. The kit's
-    deck writes its tap resistors with no value (R$1 VSS $2 ptap1 A=1p P=4u), which the plain reader
-    refuses, as it refuses a CDL resistor whose substrate is a parameter ($SUB=sub!)."""
+    Magic and CDL write devices as subcircuit calls (X0 d g s b sg13_lv_nmos), which are turned
+    into devices here. CDL puts a lone slash before the subcircuit name and writes a model as
+    $[rppd]. The kit's deck writes its tap resistors with no value (R$1 VSS $2 ptap1 A=1p P=4u),
+    which the plain reader refuses. The plain reader also refuses a CDL resistor whose substrate is
+    a parameter ($SUB=sub!)."""
 
     def __init__(self):
         super().__init__()
@@ -344,16 +361,20 @@ class KitReader(db.NetlistSpiceReaderDelegate):
         return name.lower() in ELEMENTS
 
     def parse_element(self, text, element):
+        # Strip CDL slashes and brackets
         words = [re.sub(r"^\$\[(.+)\]$", r"\1", word) for word in text.split() if word != "/"]
         if element == "R":
             words = self.resistor(words)
 
-        # The plain reader gives a MOS with no W or L a size of 100 um, so note what the line gives
+        # Note whether the line gives W and L, because the plain reader sizes a MOS without them
+        # at 100 um
         self.sized = {word.split("=", 1)[0].upper() for word in words if "=" in word} >= {"W", "L"}
         return db.NetlistSpiceReaderDelegate.parse_element(self, " ".join(words), element)
 
     def resistor(self, words):
-        """Rewrite a resistor line of a kit model as its nets, model and R=value."""
+        """Return the words of a kit resistor line as its nets, model and R=value. Other lines pass
+        unchanged."""
+        # Split nets, model and settings
         found = [index for index, word in enumerate(words) if "=" not in word and _resistor_model(word)]
         if not found:
             return words
@@ -365,13 +386,15 @@ class KitReader(db.NetlistSpiceReaderDelegate):
         substrate = [word.split("=", 1)[1] for word in settings if word.split("=", 1)[0].upper() in ("$SUB", "SUB")]
         settings = [word for word in settings if not word.startswith("$") and word.split("=", 1)[0].upper() != "SUB"]
 
-        # A number before the model is its value, as in SPICE
+        # Take a number before the model as its value, as SPICE does
         values = after
         if model in TAP_CLASSES:
             if len(before) != 2:
                 self.error(f"tap {model.upper()} needs two nets before its name")
         elif len(before) == 3 and NUMBER.fullmatch(before[2]):
             values = [before.pop()] + after
+
+        # Check the nets and value
         wanted = (2, 3) if model in POLY_RESISTORS and not substrate else (2,)
         if len(before) not in wanted or len(substrate) > 1:
             self.error(f"resistor {model} has {len(before)} net{'s' * (len(before) != 1)} before its name, "
@@ -379,15 +402,20 @@ class KitReader(db.NetlistSpiceReaderDelegate):
         nets = before + substrate
         if len(values) > 1 or (values and not NUMBER.fullmatch(values[0])):
             self.error(f"resistor {model} has {' '.join(values)} where one value can stand")
+
+        # Add a missing R setting
         if not any(word.split("=", 1)[0].upper() == "R" for word in settings):
             settings.append(f"R={values[0] if values else 0}")
         return nets + [model] + settings
 
     def element(self, circuit, element, name, model, value, nets, parameters):
+        # Turn subcircuit calls into devices
         if element == "X" and model.lower() in ELEMENTS:
             element = ELEMENTS[model.lower()]
             if element == "M" and len(nets) != 4:
                 self.error(f"{model} {name} has {len(nets)} terminals, not 4")
+
+        # Check the MOS size
         if element == "M" and model.lower() in MOS_CLASSES:
             self.check_size(model.lower(), name, parameters)
         return db.NetlistSpiceReaderDelegate.element(self, circuit, element, name, model, value, nets,
@@ -397,6 +425,8 @@ class KitReader(db.NetlistSpiceReaderDelegate):
         """Refuse a MOS outside the length and width range of its model class."""
         if not self.sized:
             self.error(f"{model} {name} gives no W or L")
+
+        # Load the model limits once
         sizes = {key.upper(): value for key, value in parameters.items()}
         if self.limits is None:
             try:
@@ -408,8 +438,8 @@ class KitReader(db.NetlistSpiceReaderDelegate):
         width, length = sizes["W"] * 1e6, sizes["L"] * 1e6
         fingers = sizes.get("NG")
 
-        # The kit deck writes parallel fingers as one device with their summed width and no ng,
-        # so the upper width limit is judged only where ng gives the finger width
+        # Judge the upper width limit only where ng gives the finger width. The kit deck writes
+        # parallel fingers as one device with their summed width and no ng.
         finger = width / fingers if fingers else width
         inside = (limits.lmin <= round(length, 6) <= limits.lmax and round(finger, 6) >= limits.wmin
                   and (not fingers or round(finger, 6) <= limits.wmax))
@@ -421,15 +451,19 @@ class KitReader(db.NetlistSpiceReaderDelegate):
 
 
 def _load(path, cell_name):
-    """Read a SPICE netlist with klayout.db and find a subcircuit, or None, by name."""
+    """Return the klayout.db netlist of a SPICE file and its subcircuit of the given name, which is
+    None when the netlist holds no such subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
+
+    # Read through the kit delegate
     netlist = db.Netlist()
     reader = KitReader()
     try:
         netlist.read(str(path), db.NetlistSpiceReader(reader))
     except RuntimeError as error:
+        # Pass on a model file error of the delegate, which klayout reports as a RuntimeError
         if reader.failure:
             raise reader.failure from None
         raise NetlistError(f"cannot read netlist {path}: {error}") from error
@@ -437,7 +471,7 @@ def _load(path, cell_name):
 
 
 def _global_nets(path):
-    """Net names that a netlist declares global, in upper case as the reader writes them.
+    """Return the net names that a netlist declares global, in upper case as the reader writes them.
 
     CDL writes the declaration as a comment (*.GLOBAL sub!), which the SPICE reader skips."""
     shared = set()
@@ -450,10 +484,11 @@ def _global_nets(path):
 
 
 def _flatten(netlist, circuit, path):
-    """Pull every child subcircuit into the circuit, so that a schematic checks as drawn.
+    """Flatten every child subcircuit into the circuit, so that a schematic is checked as drawn.
 
-    The reader makes up an empty circuit with numbered pins for a call that nothing defines, and
-    flattening it would drop the child unseen, so such a call is refused."""
+    A call to a subcircuit that the netlist does not define is refused. The reader makes up an
+    empty circuit with numbered pins for such a call, and flattening it would drop the child
+    unseen."""
     while True:
         children = {instance.circuit_ref().name: instance.circuit_ref() for instance in circuit.each_subcircuit()}
         if not children:
@@ -467,10 +502,11 @@ def _flatten(netlist, circuit, path):
 
 
 def read_netlist(path, cell_name, empty_ok=False):
-    """Read a SPICE netlist and return the named subcircuit as a Circuit.
+    """Return the named subcircuit of a SPICE netlist as a flat Circuit.
 
     With empty_ok, a netlist that holds no subcircuit at all gives a circuit with no devices,
     as the kit's deck writes for a cell with nothing to extract (the fill cells)."""
+    # Load and flatten the cell
     netlist, circuit = _load(path, cell_name)
     if circuit is None and empty_ok and not any(True for _ in netlist.each_circuit()):
         return Circuit(cell_name, ())
@@ -478,19 +514,20 @@ def read_netlist(path, cell_name, empty_ok=False):
         raise NetlistError(f"{path} holds no subcircuit {cell_name}")
     _flatten(netlist, circuit, path)
 
+    # Keep pin names as roots
     pins = tuple(pin.name() for pin in circuit.each_pin())
     union = UnionFind()
     keep = set(pins)
     raw = []
 
-    # Join the copies of a CDL global net (*.GLOBAL sub!) that flattening leaves in each child
+    # Join the copies of a CDL global net (*.GLOBAL sub!), which flattening leaves in each child
     shared = _global_nets(path)
     for net in circuit.each_net():
         name = net.expanded_name()
         if "." in name and name.rsplit(".", 1)[1].upper() in shared:
             union.join(name.rsplit(".", 1)[1], name, keep)
 
-    # Sort devices into switches, diodes, capacitors and taps
+    # Sort the devices by class
     for device in circuit.each_device():
         model = device.device_class().name.lower()
         name = device.expanded_name()
@@ -515,7 +552,7 @@ def read_netlist(path, cell_name, empty_ok=False):
             raise NetlistError(f"{cell_name}: device {name} on {nets} is of class {model}, "
                                f"which Dimrail does not know{why}")
 
-    # Rename nets joined by taps, net breakers and global names
+    # Rename the joined nets
     result = Circuit(cell_name, pins)
     for item in raw:
         if item[0] == "mos":
@@ -532,7 +569,7 @@ def read_netlist(path, cell_name, empty_ok=False):
             result.diodes.append(Diode(name, model, union.find(anode), union.find(cathode)))
     result.aliases = {net: union.find(net) for net in union.parent if union.find(net) != net}
 
-    # Take the top cell's labels that extraction listed beside the netlist
+    # Read the listed top labels
     listed = top_labels_file(Path(path))
     if listed.is_file():
         result.top_labels = frozenset(line for line in listed.read_text().splitlines() if line)
@@ -540,10 +577,14 @@ def read_netlist(path, cell_name, empty_ok=False):
 
 
 def block_cells(path, top):
-    """Count the cell subcircuits of a block netlist; a flat netlist is an error."""
+    """Return the number of calls of each cell in a block netlist, keyed by lower-case cell name. A
+    flat netlist is refused, because it holds no cell calls to count."""
+    # Find the block
     _, circuit = _load(path, top)
     if circuit is None:
         raise NetlistError(f"{path} holds no subcircuit {top}")
+
+    # Count the cell calls
     counts = {}
     for instance in circuit.each_subcircuit():
         name = instance.circuit_ref().name.lower()

@@ -16,7 +16,8 @@ MARGINS = ROOT / "dimrail" / "data" / "margins.toml"
 COLD_POINTS = ("ss_cold", "sf_cold", "fs_cold")
 KIT_CDL = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 
-# The weakest x1 output stack of the kit for each edge that a pin writes
+# Model an input pin's driver as the kit's weakest x1 stack for the edge it writes, the PMOS
+# stack of a nor4 for a rise and the NMOS stack of a nand4 for a fall
 PIN_DRIVERS = {"rise": ("sg13g2_nor4_1", "p"), "fall": ("sg13g2_nand4_1", "n")}
 
 
@@ -44,7 +45,7 @@ class Fight:
         return self.judged() and self.ratio >= self.margin
 
     def problem(self):
-        """Why a fight could not be judged."""
+        """Return a message that says why the fight could not be judged."""
         if self.kind is None:
             return (f"the fight on {self.net} at {self.change} (mode {self.mode}; writers {', '.join(self.writers)}; "
                     f"holders {', '.join(self.holders)}) matches no fight type of the ratio margin study")
@@ -54,10 +55,13 @@ class Fight:
 # Read the data files
 
 def read_margins(path=MARGINS):
+    # Parse the margins file
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise RatioError(f"cannot read margins {path}: {error}") from error
+
+    # Check each margin
     margins = {}
     for kind, directions in data.items():
         if not isinstance(directions, dict):
@@ -73,7 +77,9 @@ def read_margins(path=MARGINS):
 
 
 def kit_stack(edge):
-    """Devices of the kit's weakest x1 stack for a rising or falling write."""
+    """Return the four devices of the kit's weakest x1 stack for a rise or fall edge. PDK_ROOT
+    must be set."""
+    # Read the kit cell
     cell, kind = PIN_DRIVERS[edge]
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -82,6 +88,8 @@ def kit_stack(edge):
         circuit = read_netlist(Path(root) / KIT_CDL, cell)
     except NetlistError as error:
         raise RatioError(str(error)) from error
+
+    # Take its stack
     devices = [device for device in circuit.transistors if device.kind == kind]
     if len(devices) != 4:
         raise RatioError(f"{cell} has {len(devices)} devices of kind {kind}, not a stack of four")
@@ -105,10 +113,11 @@ class RatioModel:
         return device.w / device.l * amps
 
 
-# Find fights on the way from one stored state to the next
+# Find fights during a write
 
 def supply_role(volts, supplies, roles):
-    """Role (VSS, VDD or VDDH) of the supply at a level of a mode, the core where two share it."""
+    """Return the role (VSS, VDD or VDDH) of the supply at a given level of a mode, or None where no
+    supply sits at that level. The core role wins where two supplies share the level."""
     if volts < EPSILON:
         return "VSS"
     found = {roles[name] for name, value in supplies.items() if abs(value - volts) < EPSILON and value > 0}
@@ -118,7 +127,8 @@ def supply_role(volts, supplies, roles):
 
 
 def conductance(nodes, edges, start, ends):
-    """Effective conductance from one node to a set of grounded nodes of a conductance network."""
+    """Return the effective conductance from one node to a set of grounded nodes of a network."""
+    # Build the Laplacian
     index = {node: number for number, node in enumerate(nodes)}
     size = len(nodes)
     laplacian = np.zeros((size, size))
@@ -128,16 +138,20 @@ def conductance(nodes, edges, start, ends):
         laplacian[b, b] += value
         laplacian[a, b] -= value
         laplacian[b, a] -= value
+
+    # Fix start and end nodes
     fixed = {index[start]: 1.0}
     fixed.update({index[end]: 0.0 for end in ends})
     free = [number for number in range(size) if number not in fixed]
     volts = np.zeros(size)
     for number, value in fixed.items():
         volts[number] = value
+
+    # Solve by least squares, because nodes that reach neither end make the block singular. Such
+    # nodes carry no current and are left at zero.
     if free:
         block = laplacian[np.ix_(free, free)]
         right = -laplacian[np.ix_(free, list(fixed))] @ np.array(list(fixed.values()))
-        # Nodes that reach neither end carry no current; a least-squares solve leaves them at zero
         volts[free] = np.linalg.lstsq(block, right, rcond=None)[0]
     return float(laplacian[index[start]] @ volts)
 
@@ -152,21 +166,26 @@ class FightFinder:
 
     @property
     def model(self):
-        # Read the ratio data at the first fight, so that a cell without one never needs it
+        # Read the ratio data only at the first fight, so that a cell without fights never needs it
         return self.load_model()
 
     def transition(self, mode, change, old, sources):
-        """Step from a stored state to new inputs, letting each writer win, and judge each fight."""
+        """Return the judged fights on the way from a stored state to new inputs, letting each writer
+        win. A change that does not settle is refused with RatioError."""
+        # Start from the stored state
         values = dict(old.values)
         fights = {}
         limit = 4 * len(self.graph.nets) + 10
         for _ in range(limit):
+            # Group the conducting nets
             edges = {device: self.edge(device, sources, values) for device in self.graph.devices}
             on = [device for device, state in edges.items() if state == ON]
             union, attached, _ = self.graph.conducting_groups(on, sources)
             groups = {}
             for net in union.parent:
                 groups.setdefault(union.find(net), set()).add(net)
+
+            # Settle each group's level
             updated = dict(values)
             for root, members in groups.items():
                 touching = attached.get(root, set())
@@ -180,14 +199,19 @@ class FightFinder:
                     if fight is None:
                         continue
 
-                    # Keep the writer at its full strength, once every device of it has turned on
+                    # Keep the strongest reading of each fight, which comes once every device of the
+                    # writer has turned on
                     key = (fight.net, fight.holders)
                     if key not in fights or fight.ratio > fights[key].ratio:
                         fights[key] = fight
+
+                    # Let the writer win
                     winner = min(volts for volts, _ in touching) if fight.direction == "fall" else \
                         max(volts for volts, _ in touching)
                     for net in members:
                         updated[net] = float(winner)
+
+            # Stop at a fixed point
             if updated == values:
                 return list(fights.values())
             values = updated
@@ -208,16 +232,19 @@ class FightFinder:
         return ON if gate < self.graph.pmos_source(device, body, sources) - EPSILON else OFF
 
     def judge(self, mode, change, members, touching, edges, old, sources, values):
+        # Take the conducting devices
         devices = [device for device, state in edges.items() if state == ON
                    and (device.drain in members or device.source in members)]
 
-        # Holders stay on from the stored state and are gated by a stored net. A device gated by its
-        # own drain is a load, not a holder, whose fight the static-path rule reports.
+        # Take as holders the devices that stay on from the stored state and are gated by a loop
+        # net. A device gated by its own drain is a load, whose fight the static-path rule reports.
         persisting = [device for device in devices if old.edges.get(device) == ON]
         stored = [device for device in persisting
                   if device.gate in self.graph.loop_nets and device.gate not in device.diffusion()]
         if not stored:
             return None
+
+        # Split writer and holder sources
         changed = {net for net in sources if abs(sources[net] - old.sources.get(net, sources[net])) > EPSILON}
         held = self.reachable(members, persisting, sources)
         holder_sources = {(volts, net) for volts, net in touching if net in held and net not in changed}
@@ -228,6 +255,8 @@ class FightFinder:
         holder_levels = {volts for volts, _ in holder_sources}
         if len(writer_levels) > 1 or len(holder_levels) > 1 or writer_levels == holder_levels:
             return None
+
+        # Classify the fight
         direction = "fall" if min(writer_levels) < min(holder_levels) else "rise"
         net = self.fought_net(members)
         pins = [name for _, name in writer_sources if name in self.pins]
@@ -235,7 +264,7 @@ class FightFinder:
         margin = self.model.margins.get((kind, direction))
         drain = supply_role(max(volts for volts, _ in touching), self.supplies, self.roles)
 
-        # Judge at the cold point with the lowest ratio
+        # Take the worst cold point
         worst = None
         for point in COLD_POINTS:
             writer = self.network_strength(net, members, devices, writer_sources, point, drain, sources,
@@ -247,12 +276,14 @@ class FightFinder:
             ratio = writer / holder
             if worst is None or ratio < worst[0]:
                 worst = (ratio, point)
+
+        # Name the writers and holders
         writers = tuple(sorted(device.name for device in devices if device not in stored))
         holders = tuple(sorted(device.name for device in stored))
         return Fight(mode, change, net, kind, direction, writers, holders, worst[0], worst[1], margin)
 
     def reachable(self, members, devices, sources):
-        """Sources that the given devices join to the fought group."""
+        """Return the sources that the given devices join to the fought group."""
         found = set()
         frontier = set(members)
         seen = set(members)
@@ -269,6 +300,7 @@ class FightFinder:
         return found
 
     def fought_net(self, members):
+        # Prefer loop nets, then gates
         loop = sorted(net for net in members if net in self.graph.loop_nets)
         if loop:
             return loop[0]
@@ -276,12 +308,13 @@ class FightFinder:
         return gated[0] if gated else sorted(members)[0]
 
     def kind(self, net, stored):
-        """Type of a fight from the feedback between the fought net and the holder's gate.
+        """Return the type of a fight from the feedback between the fought net and a holder's gate,
+        or None.
 
-        A cross-coupled pair has devices of the holder's kind only, both ways. A restorer is fed
-        back through an inverter from the fought net. A latch holder is itself part of an inverter
-        driven from its gate net, as the latch PMOS of a restorer's half latch. Any other feedback
-        has no type, and no margin judges it."""
+        A cross-coupled pair (dcvsl) has devices of the holder's kind only, both ways. A restorer is
+        fed back through an inverter from the fought net. A latch holder is itself part of an
+        inverter driven from its gate net, as the latch PMOS of a restorer's half latch is. Any other
+        feedback has no type, and no margin judges it."""
         for holder in stored:
             back = {device.kind for device in self.graph.devices
                     if device.gate == net and holder.gate in device.diffusion()}
@@ -296,15 +329,15 @@ class FightFinder:
         return None
 
     def network_strength(self, net, members, devices, ends, point, drain, sources, values, pins, direction):
+        # Add the conducting devices
         nodes = sorted(members | {name for _, name in ends})
         edges = []
         for device in devices:
             if not ({device.drain, device.source} <= set(nodes)):
                 continue
 
-            # Leave out a device gated by the fought net from its own terminal, because at the
-            # start of the write its gate and drain sit together at the held level, so it carries
-            # no current
+            # Leave out a device gated by the fought net from its own terminal. At the start of the
+            # write its gate and drain sit together at the held level, and it carries no current.
             if device.gate in members and device.gate in device.diffusion():
                 continue
             gate = sources.get(device.gate, values.get(device.gate))
@@ -313,7 +346,7 @@ class FightFinder:
                 raise RatioError(f"{device.name} has its gate at no supply's level in a fight")
             edges.append((device.drain, device.source, self.model.strength(device, point, gate_supply, drain)))
 
-        # Drive a writing pin through the kit's weakest stack for its edge, from an ideal source
+        # Add the pin drivers
         grounded = [name for _, name in ends]
         for pin in pins:
             stack = self.model.stacks[direction]

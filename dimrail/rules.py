@@ -29,9 +29,12 @@ class Finding:
 
 class Checker:
     def __init__(self, circuit, intent, ratio_model=None):
+        # Start with no results
         self.ratio_model = ratio_model
         self.fights = []
         self.unjudged = []
+
+        # Read the intent and netlist
         self.intent = intent
         self.supplies = dict(intent.get("supplies", {}))
         self.roles = supply_roles(intent)
@@ -41,7 +44,7 @@ class Checker:
         self.modes = modes(intent, intent.get("cell", circuit.name))
         self.circuit = circuit = circuit.renamed(self.pin_names(circuit))
 
-        # Every pin of the intent must be a net of the netlist
+        # Check every pin is present
         present = set(circuit.pins) | circuit.nets()
         self.joined = sorted(net for net in present if "|" in net and set(net.split("|")) <= set(self.supplies))
         present.update(name for net in self.joined for name in net.split("|"))
@@ -49,12 +52,13 @@ class Checker:
         if missing:
             raise CheckError(f"{circuit.name}: pins {', '.join(missing)} of the intent are not in the netlist")
 
-        # Core supply: the lowest supply above 0 V
+        # Find core and high nets
         self.core = max((volts for name, volts in self.supplies.items() if self.roles[name] == "VDD"), default=0.0)
         self.high_nets = {name for name, volts in self.supplies.items() if volts > self.core + EPSILON}
         self.high_nets |= {pin for pin in self.inputs
                            if self.supplies.get(self.pins[pin]["domain"], 0.0) > self.core + EPSILON}
 
+        # Build the switch graph
         if self.joined:
             return
         try:
@@ -63,21 +67,23 @@ class Checker:
             raise CheckError(str(error)) from error
 
     def pin_names(self, circuit):
-        """Spell each net that carries an intent pin as the intent does.
+        """Return the intent's spelling of each net that carries an intent pin, keyed by net.
 
-        Netlists differ in case from the intent (the SPICE reader writes names in upper case). The
-        kit's deck names a net after every label on it, the labels of child cells included, as in
-        ngate|o, so a net takes the name of the one intent pin among its labels. Two supplies on one
-        net keep both names (VDD|VDDH), which the domain rule reports; two signal pins are a short.
+        Netlists differ in case from the intent, because the SPICE reader writes names in upper
+        case. The kit's deck names a net after every label on it, the labels of child cells included
+        (ngate|o), and a net takes the name of the one intent pin among its labels. Two supplies on
+        one net keep both names (VDD|VDDH), which the domain rule reports. Two signal pins on one
+        net are refused as a short.
 
-        The deck tells apart two nets of the same name by a suffix (Y and Y$1), which is dropped
-        here, so that a pin on two nets is found.
+        The deck tells apart two nets of the same name by a suffix (Y and Y$1). The suffix is
+        dropped here, so that a pin on two nets is found and refused.
 
-        A child label can repeat a top pin name on another net, as in A|Y beside Y. Extraction from a
-        GDS removes such child labels before the deck runs and lists the top cell's own labels, so
-        every pin name of its netlist is exact. In a netlist given alone, where a net carries several
-        pin names and one of them is the only pin name of another net, that name is taken as a
-        child's label, and the pin stays on the other net."""
+        A child label can repeat a top pin name on another net (A|Y beside Y). Extraction from a GDS
+        removes such child labels before the deck runs and lists the top cell's own labels, and
+        every pin name of its netlist is then exact. In a netlist given alone, where a net carries
+        several pin names and one of them is the only pin name of another net, that name is taken
+        as a child's label and the pin stays on the other net."""
+        # Collect pin labels per net
         spelled = {name.casefold(): name for name in self.pins}
         found = {}
         for net in sorted(set(circuit.pins) | circuit.nets()):
@@ -87,10 +93,13 @@ class Checker:
                                         if label.casefold() in spelled))
             if labels:
                 found[net] = labels
+
+        # Guess child labels when unlisted
         alone = set()
         if getattr(circuit, "top_labels", None) is None:
             alone = {labels[0] for labels in found.values() if len(labels) == 1}
 
+        # Name each pin net
         names = {}
         for net, labels in found.items():
             if len(labels) > 1:
@@ -100,18 +109,23 @@ class Checker:
             if len(labels) > 1 and not set(labels) <= set(self.supplies):
                 raise CheckError(f"{circuit.name}: pins {', '.join(labels)} are one net in the layout")
             names[net] = "|".join(labels)
+
+        # Refuse pins on several nets
         for name in set(names.values()):
             nets = sorted(net for net, renamed in names.items() if renamed == name)
             if len(nets) > 1:
                 raise CheckError(f"{circuit.name}: pin {name} is on {len(nets)} nets ({', '.join(nets)})")
         return names
 
-    # Input states of a mode
+    # Enumerate the input states
 
     def states(self, mode, floating_levels):
+        # Pick the free inputs
         free = [pin for pin in self.inputs if pin not in mode.held and pin not in mode.floating]
         if floating_levels:
             free += list(mode.floating)
+
+        # Drive each combination
         for bits in itertools.product((0, 1), repeat=len(free)):
             levels = dict(mode.held)
             levels.update(zip(free, bits))
@@ -133,30 +147,38 @@ class Checker:
                 stored = " ".join(f"{net}={value:g}" for net, value in sorted(solution.seeds.items()))
                 yield (f"{label} [{stored}]" if stored and len(found) > 1 else label), solution
 
-    # Run every rule over every mode
+    # Run every rule
 
     def run(self, mode_names=None):
-        # A mode that the cell is not specified for is evaluated only when asked for by name
+        # Evaluate a mode that the cell is not specified for only when it is asked for by name
         chosen = [mode for mode in self.modes
                   if (mode_names is None and mode.specified) or (mode_names is not None and mode.name in mode_names)]
+
+        # Refuse unknown modes
         if mode_names is not None:
             unknown = set(mode_names) - {mode.name for mode in self.modes}
             if unknown:
                 raise CheckError(f"{self.circuit.name}: no mode {', '.join(sorted(unknown))} in the intent")
-        # Joined supplies leave no state to evaluate
+
+        # Report joined supplies only
         if self.joined:
             return [self.finding("domain", "any", "any", [net], [],
                                  f"supplies {' and '.join(net.split('|'))} are one net; states not evaluated")
                     for net in self.joined]
+
+        # Check the wells
         findings = []
         findings += self.well_findings()
+
+        # Check each mode
         for mode in chosen:
             settled = list(self.solutions(mode, floating_levels=False))
             for label, solution in settled:
                 findings += self.static_path(mode, label, solution)
                 findings += self.domain(mode, label, solution)
 
-            # Without floating inputs both evaluations are the same states
+            # Reuse the settled states when no input floats, because both evaluations then give
+            # the same states
             if mode.floating:
                 settled = list(self.solutions(mode, floating_levels=True))
             for label, solution in settled:
@@ -165,6 +187,8 @@ class Checker:
                 if mode.floating:
                     findings += self.domain(mode, label, solution)
             findings += self.ratio(mode, settled)
+
+        # Drop repeated findings
         unique = []
         for finding in findings:
             if finding not in unique:
@@ -174,7 +198,7 @@ class Checker:
     def finding(self, rule, mode, state, nets, devices, figure):
         return Finding(self.circuit.name, rule, mode, state, tuple(nets), tuple(devices), figure)
 
-    # Ratio: a new path against a stored holder, too weak at its worst cold point
+    # Judge the ratio fights
 
     def load_ratio_model(self):
         if self.ratio_model is None:
@@ -185,13 +209,17 @@ class Checker:
         return self.ratio_model
 
     def ratio(self, mode, settled):
-        """Ratio findings; a fight that cannot be judged goes to unjudged, reported after every rule."""
+        """Return a ratio finding for each fight whose writer is too weak against a stored holder at
+        its worst cold point. A fight that cannot be judged goes to unjudged, which is reported
+        after every rule."""
         finder = FightFinder(self.graph, mode.supplies, self.roles, set(self.inputs), self.load_ratio_model)
         free = [pin for pin in self.inputs if pin not in mode.held and pin not in mode.floating]
         found = []
         for label, solution in settled:
             if solution.fights:
                 continue
+
+            # Flip each free input
             for pin in free:
                 sources = dict(solution.sources)
                 high = mode.supplies[self.pins[pin]["domain"]]
@@ -203,6 +231,8 @@ class Checker:
                 except (RatioError, CheckError) as error:
                     self.unjudged.append(str(error))
                     continue
+
+                # Report failing fights
                 for fight in fights:
                     self.fights.append(fight)
                     if not fight.judged():
@@ -214,13 +244,16 @@ class Checker:
                             f"below the margin {fight.margin:g}"))
         return found
 
-    # Static path: conducting channels join sources at different voltages
+    # Find static paths
 
     def static_path(self, mode, label, solution):
+        # Group the conducting nets
         union, attached, direct = self.graph.conducting_groups(solution.conducting(), solution.sources)
         members = {}
         for net in union.parent:
             members.setdefault(union.find(net), set()).add(net)
+
+        # Report paths between levels
         found = []
         for root, touching in sorted(attached.items()):
             if max(volts for volts, _ in touching) - min(volts for volts, _ in touching) < EPSILON:
@@ -230,6 +263,8 @@ class Checker:
             nets, devices = self.graph.path(solution, high[1], low[1], members[root])
             found.append(self.finding("static path", mode.name, label, nets, devices,
                                       f"{high[1]} {high[0]:g} V to {low[1]} {low[0]:g} V"))
+
+        # Report direct shorts
         for device in direct:
             ends = sorted(device.diffusion(), key=lambda net: (-solution.sources[net], net))
             high, low = solution.sources[ends[0]], solution.sources[ends[1]]
@@ -238,12 +273,15 @@ class Checker:
                                           f"{ends[0]} {high:g} V to {ends[1]} {low:g} V"))
         return found
 
-    # Floating: a gate or output net with no conducting path to a source
+    # Find floating nets
 
     def floating(self, mode, label, solution):
+        # Index devices by gate
         gates = {}
         for device in self.graph.devices:
             gates.setdefault(device.gate, []).append(device.name)
+
+        # Report floating gates and outputs
         found = []
         for net, value in sorted(solution.values.items()):
             if value != FLOAT:
@@ -256,13 +294,16 @@ class Checker:
                                           "gates a device" if net in gates else "output pin"))
         return found
 
-    # Weak level: a gate whose level the opposite device type passes, or below a PMOS source
+    # Find weak levels
 
     def weak_level(self, mode, label, solution):
+        # Index devices by gate
         gated = {}
         for device in self.graph.devices:
             if device.gate not in device.diffusion():
                 gated.setdefault(device.gate, []).append(device)
+
+        # Check each gated net
         links = self.channel_links(solution.conducting())
         reach = None
         found = []
@@ -279,7 +320,7 @@ class Checker:
                 continue
             names = [device.name for device in opposite]
 
-            # A driven net must reach a source at its level through devices of the strong type
+            # Check for a strong path
             if net not in solution.sources:
                 path = self.level_path(net, level, links[None], solution.sources)
                 if path is None:
@@ -295,7 +336,7 @@ class Checker:
                         f"{net} {'1' if high else '0'} only through {weak} devices, gates {', '.join(names)}"))
                     continue
 
-            # A 1 below the source of the PMOS that it gates leaves that PMOS on
+            # Report a 1 below the source of the PMOS that it gates, because it leaves that PMOS on
             if high:
                 if reach is None:
                     reach = self.reach(solution)
@@ -310,10 +351,11 @@ class Checker:
 
     @staticmethod
     def channel_links(conducting):
-        """Neighbours of each net through conducting devices: through any device (None) and by type.
+        """Return the neighbours of each net through conducting devices, keyed by None for any device
+        and by n or p for each type.
 
-        A diode-connected device stops a threshold short of the level on its far side, so it gives
-        no strong level of its type and stands only among the links of any type."""
+        A diode-connected device stops a threshold short of the level on its far side. It gives no
+        strong level of its type and stands only among the links of any type."""
         links = {None: {}, "n": {}, "p": {}}
         for device in conducting:
             diode = device.gate in device.diffusion()
@@ -324,8 +366,8 @@ class Checker:
 
     @staticmethod
     def level_path(net, level, links, sources):
-        """Shortest path over the given links from a net to a source at its level. Sources end a
-        path and are never passed through."""
+        """Return the shortest path (nets, devices) over the given links from a net to a source at
+        its level, or None. Sources end a path and are never passed through."""
         previous = {net: None}
         queue = [net]
         for current in queue:
@@ -344,10 +386,11 @@ class Checker:
                     queue.append(other)
         return None
 
-    # Domain: lv devices on high nets, forward-biased PMOS bodies, shared wells
+    # Check the supply domains
 
     def reach(self, solution):
-        """Highest source voltage that each net reaches through conducting channels."""
+        """Return the highest source voltage that each net reaches through conducting channels, or
+        None for a net that reaches none."""
         union, attached, _ = self.graph.conducting_groups(solution.conducting(), solution.sources)
         reach = dict(solution.sources)
         for net in union.parent:
@@ -359,6 +402,7 @@ class Checker:
         reach = self.reach(solution)
         found = []
         for device in self.graph.devices:
+            # Check the lv terminals
             if device.oxide == "lv":
                 for terminal, net in (("gate", device.gate), ("drain", device.drain), ("source", device.source)):
                     volts = reach.get(net)
@@ -368,6 +412,8 @@ class Checker:
                     elif volts is not None and volts > self.core + EPSILON:
                         found.append(self.finding("domain", mode.name, label, [net], [device.name],
                                                   f"lv {terminal} at {volts:g} V"))
+
+            # Check the PMOS body
             if device.kind == "p":
                 body = solution.sources.get(device.bulk, solution.values.get(device.bulk))
                 sides = [reach.get(net) for net in device.diffusion()]
@@ -378,11 +424,14 @@ class Checker:
         return found
 
     def well_findings(self):
+        # Sort the PMOS by well
         wells = {}
         for device in self.graph.devices:
             if device.kind == "p":
                 supply = next((net for net in device.diffusion() if net in self.supplies), None)
                 wells.setdefault(device.bulk, []).append((device, supply))
+
+        # Report wells of mixed supplies
         found = []
         for bulk, members in sorted(wells.items()):
             lv = {supply for device, supply in members if device.oxide == "lv" and supply}

@@ -12,6 +12,8 @@ FLOAT = "float"
 MID = "mid"
 ON, OFF, MAYBE = "on", "off", "maybe"
 EPSILON = 1e-6
+
+# Refuse a cell that needs more seeds than this, because every seed multiplies the branches to settle
 SEED_LIMIT = 12
 
 
@@ -45,10 +47,12 @@ def same(first, second):
 
 
 class SwitchGraph:
-    """Nets as nodes and transistors as source-drain edges, with the cell's loop nets found."""
+    """Switch graph of a circuit, with nets as nodes and transistors as source-drain edges. The loop
+    nets and the nets to seed are found when it is built."""
 
     def __init__(self, circuit, supplies, inputs):
-        """inputs maps each input pin to the supply of its domain."""
+        """The inputs map each input pin to the supply of its domain."""
+        # Build the channel graph
         self.circuit = circuit
         self.nominal = dict(supplies)
         self.supplies = set(supplies)
@@ -59,6 +63,8 @@ class SwitchGraph:
         self.graph.add_nodes_from(self.nets)
         for device in self.devices:
             self.graph.add_edge(device.drain, device.source, key=device.name, device=device)
+
+        # Find the groups and loops
         self.cut = set(supplies) | set(inputs)
         self.groups = self.channel_groups()
         self.group_supplies = self._group_supplies()
@@ -66,11 +72,14 @@ class SwitchGraph:
         self._tops = {}
 
     def channel_groups(self):
-        """Channel-connected groups of nets, cut at supplies and input pins."""
+        """Return the channel-connected group of each net, cut at supplies and input pins."""
+        # Join through inner channels
         union = UnionFind(self.nets)
         for device in self.devices:
             if device.drain not in self.cut and device.source not in self.cut:
                 union.join(device.drain, device.source)
+
+        # Gather the groups
         groups = {}
         for net in self.nets:
             if net not in self.cut:
@@ -78,7 +87,8 @@ class SwitchGraph:
         return {net: groups[union.find(net)] for net in self.nets if net not in self.cut}
 
     def _group_supplies(self):
-        """Cut nets that each net's channel group reaches through any device, whatever its gate."""
+        """Return the cut nets that each net's channel group reaches through any device, whatever its
+        gate."""
         by_group = {}
         for device in self.devices:
             for terminal in device.diffusion():
@@ -88,11 +98,11 @@ class SwitchGraph:
         return {net: frozenset(by_group.get(id(group), ())) for net, group in self.groups.items()}
 
     def _held(self, net, sources):
-        """Level of a net that every channel, on or off, leads only to supplies at one voltage, one
-        of them switched off in the mode.
+        """Return the level of a net whose every channel, on or off, leads only to supplies at one
+        voltage with one of them switched off in the mode, or None.
 
-        Leakage holds such a net at that voltage, as in a core inverter whose VDD and VSS are
-        both at 0 V, so it is not floating. An off channel to a powered rail is no path, so a net
+        Leakage holds such a net at that voltage, as in a core inverter whose VDD and VSS are both
+        at 0 V, and the net is not floating. An off channel to a powered rail is no path, and a net
         with only that floats. A net that an input can reach gets no such level."""
         reached = self.group_supplies.get(net, frozenset())
         if not reached or not reached <= self.supplies:
@@ -103,6 +113,7 @@ class SwitchGraph:
         return float(levels.pop()) if len(levels) == 1 else None
 
     def _loops(self):
+        # Find the loop nets
         groups = self.groups
         depends = nx.DiGraph()
         for device in self.devices:
@@ -116,7 +127,7 @@ class SwitchGraph:
             if len(component) > 1 or any(depends.has_edge(net, net) for net in component):
                 loop_nets.update(component)
 
-        # Seed a small set of nets that breaks every loop
+        # Seed nets that break loops
         remaining = depends.subgraph(loop_nets).copy()
         seeds = []
         while True:
@@ -125,16 +136,21 @@ class SwitchGraph:
                       if len(component) > 1 or remaining.has_edge(net, net)]
             if not cyclic:
                 break
+
+            # Pick a net that gates its own group first, because only seeding it breaks that loop
             pick = max(sorted(cyclic), key=lambda net: remaining.in_degree(net) * remaining.out_degree(net)
                        + (1000 if remaining.has_edge(net, net) else 0))
             seeds.append(pick)
             remaining.remove_node(pick)
+
+        # Refuse too many seeds
         if len(seeds) > SEED_LIMIT:
             raise Undecided(f"{self.circuit.name}: {len(seeds)} loop nets to seed, more than {SEED_LIMIT}")
         return loop_nets, seeds
 
     def levels(self, net, sources):
-        """Voltages a net can take: 0 V and every source that its channel group touches."""
+        """Return the sorted voltages that a net can take, which are 0 V and every source that its
+        channel group touches."""
         found = {0.0}
         group = self.groups.get(net, {net})
         for device in self.devices:
@@ -146,7 +162,8 @@ class SwitchGraph:
         return sorted(found)
 
     def top(self, net, sources):
-        """Highest voltage a net can take in any state of the mode that the sources belong to.
+        """Return the highest voltage a net can take in any state of the mode that the sources
+        belong to.
 
         A supply holds its level and an input may be at its domain's level. Any other net can keep
         charge from any state, so it reaches every such level that its channel group touches."""
@@ -168,12 +185,14 @@ class SwitchGraph:
             return sources.get(self.domains[net], self.nominal.get(self.domains[net], 0.0))
         return sources.get(net, self.nominal[net])
 
-    # Evaluate one assignment to a fixed point
+    # Settle one assignment
 
     def settle(self, sources, mids, seeds, guesses):
         values = {net: None for net in self.nets if net not in sources}
         for net in mids:
             values[net] = MID
+
+        # Iterate to a fixed point
         limit = 4 * len(self.nets) + 10
         for _ in range(limit):
             edges = {device: self._edge(device, sources, values, seeds, guesses) for device in self.devices}
@@ -210,15 +229,17 @@ class SwitchGraph:
         return ON if gate < self.pmos_source(device, body, sources) - EPSILON else OFF
 
     def pmos_source(self, device, body, sources):
-        """Level that a PMOS gate must fall below: the body, or the highest level that either
-        terminal can reach where that is lower, as for a core PMOS drawn in a VDDH well."""
+        """Return the level that a PMOS gate must fall below. That is the body, or the highest level
+        that either terminal can reach where that is lower, as for a core PMOS drawn in a VDDH
+        well."""
         return min(body, max(self.top(net, sources) for net in device.diffusion()))
 
     def conducting_groups(self, devices, sources):
         """Join nets through the given devices, cut at sources, which hold their own level.
 
-        Returns the union of non-source nets, the sources each group touches as (volts, net),
-        and the devices that join two sources directly."""
+        Return the union of non-source nets, the sources that each group touches as (volts, net)
+        keyed by root, and the devices that join two sources directly."""
+        # Join the nets
         union = UnionFind(net for net in self.nets if net not in sources)
         touching, direct = {}, []
         for device in devices:
@@ -230,6 +251,8 @@ class SwitchGraph:
                 touching.setdefault(other, set()).add((sources[source], source))
             else:
                 union.join(first, second)
+
+        # Attach the sources to roots
         attached = {}
         for net, found in touching.items():
             attached.setdefault(union.find(net), set()).update(found)
@@ -252,6 +275,8 @@ class SwitchGraph:
                 return OFF
             if device.kind == "p" and self.top(other, sources) < rail + EPSILON:
                 return OFF
+
+        # Judge the far terminal
         if not isinstance(level, float):
             return MAYBE
         if device.kind == "n":
@@ -259,8 +284,11 @@ class SwitchGraph:
         return ON if level > EPSILON else OFF
 
     def _values(self, edges, sources, mids):
+        # Group sure and possible paths
         definite, fixed_reach, _ = self.conducting_groups([d for d, state in edges.items() if state == ON], sources)
         possible, maybe_reach, _ = self.conducting_groups([d for d, state in edges.items() if state != OFF], sources)
+
+        # Give each net its value
         values = {}
         for net in self.nets:
             if net in sources:
@@ -281,13 +309,15 @@ class SwitchGraph:
                 values[net] = None
         return values
 
-    # Find every consistent fixed point of a state
+    # Solve every stored state
 
     def solve(self, sources, mids=frozenset()):
-        """Every stored state of an input assignment, and every fight that no stored state ends.
+        """Return every stored state of an input assignment, then every fight that no stored state
+        ends.
 
-        A branch that never settles is dropped. Only when every branch oscillates is the state
-        undecided, as in a ring oscillator."""
+        A branch that never settles is dropped, and Undecided is raised when every branch
+        oscillates, as in a ring oscillator."""
+        # Try every seed combination
         sources = {net: float(volts) for net, volts in sources.items()}
         choices = [self.levels(net, sources) for net in self.seed_nets]
         found, fought, oscillations = {}, {}, []
@@ -300,6 +330,8 @@ class SwitchGraph:
                 elif verdict:
                     solution.fights = verdict
                     fought.setdefault(solution.key(), solution)
+
+        # Refuse a state without solutions
         if not found and not fought:
             if oscillations:
                 raise Undecided(oscillations[0])
@@ -308,6 +340,7 @@ class SwitchGraph:
         return list(found.values()) + [solution for key, solution in fought.items() if key not in found]
 
     def _branch(self, sources, mids, seeds, guesses, oscillations):
+        # Settle this branch
         try:
             solution = self.settle(sources, mids, seeds, guesses)
         except Oscillation as error:
@@ -317,7 +350,8 @@ class SwitchGraph:
         if not unsure:
             return [solution]
 
-        # Guess the charge of floating and fighting gates, which never sets a level of its own
+        # Guess the charge on floating and fighting gates. A guess only gates devices and never
+        # sets a level of its own.
         open_nets = sorted({device.gate for device in unsure
                             if solution.values.get(device.gate) in (FLOAT, FIGHT) and device.gate not in guesses}
                            | {device.bulk for device in unsure
@@ -325,6 +359,8 @@ class SwitchGraph:
         if not open_nets:
             names = ", ".join(sorted(device.name for device in unsure))
             raise Undecided(f"{self.circuit.name}: devices {names} stay undecided")
+
+        # Branch on each guess
         results = []
         for combination in itertools.product(*(self.levels(net, sources) for net in open_nets)):
             results.extend(self._branch(sources, mids, seeds, dict(guesses, **dict(zip(open_nets, combination))),
@@ -332,18 +368,22 @@ class SwitchGraph:
         return results
 
     def _consistent(self, solution):
-        """True for a stored state, the fought loop nets for a lasting fight, False otherwise.
+        """Return True for a stored state, the fought loop nets for a lasting fight, and False
+        otherwise.
 
         A fight on a loop net is a transient of a write when letting its writer win flips the loop,
-        so it is never a stored state. It lasts when the loop net, taken at its writer's level,
-        still fights: the holder is then gated by something that the write does not reach. The
-        writer is the side that reaches the net through devices gated by no loop net."""
+        and it is never a stored state. The fight lasts when the loop net, taken at its writer's
+        level, still fights, because the holder is then gated by something that the write does not
+        reach. The writer is the side that reaches the net through devices gated by no loop net."""
+        # Drop transient fights
         fights = tuple(sorted(net for net in self.loop_nets if solution.values.get(net) == FIGHT))
         for net in fights:
             charge = solution.guesses.get(net, solution.seeds.get(net))
             writers = self._writer_levels(solution, net)
             if not writers or (len(writers) == 1 and not same(charge, next(iter(writers)))):
                 return False
+
+        # Check that each seed holds
         for net, seed in solution.seeds.items():
             value = solution.values.get(net)
             if value == FLOAT and same(solution.guesses.get(net, seed), seed):
@@ -354,7 +394,8 @@ class SwitchGraph:
         return fights or True
 
     def _writer_levels(self, solution, net):
-        """Levels of the sources that reach a net through conducting devices gated by no loop net."""
+        """Return the levels of the sources that reach a net through conducting devices gated by no
+        loop net."""
         levels, seen, frontier = set(), {net}, [net]
         for current in frontier:
             for device in solution.conducting():
@@ -368,14 +409,18 @@ class SwitchGraph:
                     frontier.append(other)
         return levels
 
-    # Paths for the report
+    # Trace paths for the report
 
     def path(self, solution, start, end, members):
-        """Shortest conducting path from one source to another through the given nets."""
+        """Return the nets and devices of the shortest conducting path from one source to another
+        through the given nets."""
+        # Keep the conducting devices
         conducting = nx.MultiGraph()
         for device in solution.conducting():
             if {device.drain, device.source} <= members | {start, end}:
                 conducting.add_edge(device.drain, device.source, key=device.name, device=device)
+
+        # Take the shortest path
         nets = nx.shortest_path(conducting, start, end)
         devices = []
         for first, second in zip(nets, nets[1:]):

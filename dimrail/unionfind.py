@@ -16,7 +16,7 @@ class UnionFind:
         first, second = self.find(first), self.find(second)
         if first == second:
             return
-        # Keep a preferred name, such as a pin's, for the joined set
+        # Keep a pin name as root
         if second in keep and first not in keep:
             first, second = second, first
         self.parent[second] = first
