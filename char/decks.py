@@ -1,5 +1,7 @@
 # Characterisation decks
 
+from dimrail import ngspice
+
 from .model import (LOADS_PF, QUICK_SLEW_NS, SEARCH_SETTLE_NS, SEARCH_STEP_PS, SETTLE_NS, SLEW_HIGH, SLEW_LOW,
                     STEP_PS, level, supply_volts)
 
@@ -7,8 +9,7 @@ from .model import (LOADS_PF, QUICK_SLEW_NS, SEARCH_SETTLE_NS, SEARCH_STEP_PS, S
 def header(cell, corner, netlist, volts):
     """Title, models, netlist, options and a source for each supply."""
     return [f"* {cell} characterisation at {corner.name}",
-            f".lib cornerMOSlv.lib mos_{corner.process}",
-            f".lib cornerMOShv.lib mos_{corner.process}",
+            *ngspice.model_lines(corner.process),
             f".include {netlist}",
             f".temp {corner.temp:g}",
             # Gear integration with a tight truncation tolerance, because the trapezoidal default
@@ -51,7 +52,7 @@ def arc_deck(intent, corner, netlist, arc, slew, load):
     lines.append(f"cload {arc.output.lower()} 0 {load}p")
     lines.append(instance(intent, nets))
 
-    # Measure delays, slews and the charge from each supply per edge
+    # Measure delays, slews and charges
     output = arc.output.lower()
     in_mid, low, high, mid = high_in / 2, out_supply * SLEW_LOW, out_supply * SLEW_HIGH, out_supply / 2
     out_first, out_second = ("rise", "fall") if arc.positive else ("fall", "rise")
@@ -108,7 +109,7 @@ def enable_deck(intent, corner, netlist, arc, slew, load, latch):
     out_supply = volts[intent["pins"][latch.output]["domain"]]
     ramp, quick = slew / (SLEW_HIGH - SLEW_LOW), QUICK_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
 
-    # Close on 0, raise the data, open; close on 1, lower the data, open
+    # Schedule both openings
     close = 1.0
     data_up = close + quick + 2.0
     open_rise = data_up + quick + 2.0
@@ -128,7 +129,7 @@ def enable_deck(intent, corner, netlist, arc, slew, load, latch):
     lines.append(f"cload {latch.output.lower()} 0 {load}p")
     lines.append(instance(intent, nets))
 
-    # Measure delays, slews and charges of the two opening edges
+    # Measure both opening edges
     enable, output = latch.enable.lower(), latch.output.lower()
     low, top, mid = out_supply * SLEW_LOW, out_supply * SLEW_HIGH, out_supply / 2
     lines += [".control", f"tran {STEP_PS}p {stop:.6g}n 0 {10 * STEP_PS}p",
@@ -136,12 +137,13 @@ def enable_deck(intent, corner, netlist, arc, slew, load, latch):
               f"meas tran delay_fall trig v({enable}) val={high / 2:g} rise=2 targ v({output}) val={mid:g} fall=1",
               f"meas tran slew_rise trig v({output}) val={low:g} rise=1 targ v({output}) val={top:g} rise=1",
               f"meas tran slew_fall trig v({output}) val={top:g} fall=1 targ v({output}) val={low:g} fall=1"]
-    # The windows take the names that arc_point reads, although both open on a rising enable
+    # Name the windows as arc_point reads them, although both open on a rising enable
     windows = {"in_rise": (open_rise, close_high), "in_fall": (open_fall, stop)}
     for edge_name, (begin, end) in windows.items():
         lines += supply_charges(volts, edge_name, begin, end)
 
-    # The enable's own charge on its rise and on the fall that closes the latch on 1
+    # Take the enable's falling charge from the edge that closes the latch on 1, because both
+    # openings are rising edges
     lines.append(f"meas tran q_pin_in_rise integ i(v{enable}) from={open_rise:.6g}n to={close_high:.6g}n")
     lines.append(f"meas tran q_pin_in_fall integ i(v{enable}) from={close_high:.6g}n to={data_down:.6g}n")
     lines += ["quit", ".endc", ".end", ""]

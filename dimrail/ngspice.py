@@ -10,10 +10,11 @@ from pathlib import Path
 SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 DECK, LOG, DONE = "deck.sp", "ngspice.log", "finished"
 
-# Figures that a deck prints as name = value, from meas and print
+# Match printed figures
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.MULTILINE)
 
-# A measure that finds no crossing prints an error line too; only the figures asked for matter there
+# Skip the error line of a measure that finds no crossing, because the wanted figures decide
+# whether such a run can be used
 FAILURE = re.compile(r"(?im)^\s*(error(?!: measure)|fatal)\b|timestep too small|aborted")
 
 
@@ -29,6 +30,28 @@ class Run:
     simulated: bool
 
 
+def model_lines(process, oxides=("lv", "hv"), mismatch=False):
+    """The kit's model library lines of a process for each oxide, with the mismatch sections on request."""
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    return [f".lib cornerMOS{oxide}.lib {section}" for oxide in oxides]
+
+
+def subcircuit(circuit):
+    """A schematic of kit MOS (a netlist.Circuit) as a subcircuit of model calls.
+
+    A CDL writes each MOS as an M line, which ngspice refuses because the kit's models are
+    subcircuits, so a schematic must be written again as X lines before it is simulated."""
+    if circuit.diodes or circuit.capacitors:
+        raise SpiceError(f"{circuit.name} holds diodes or capacitors, and only MOS are written as model calls")
+    pins = [circuit.aliases.get(pin, pin) for pin in circuit.pins]
+    if len(set(pins)) != len(pins):
+        raise SpiceError(f"{circuit.name} joins two of its pins ({' '.join(circuit.pins)})")
+    lines = [f".subckt {circuit.name} {' '.join(pins)}"]
+    lines += [f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+              f"w={device.w:g}u l={device.l:g}u" for device in circuit.transistors]
+    return "\n".join(lines + [".ends", ""])
+
+
 def spiceinit():
     """The kit's .spiceinit, held to one thread."""
     root = os.environ.get("PDK_ROOT")
@@ -39,8 +62,8 @@ def spiceinit():
     except OSError as error:
         raise SpiceError(f"cannot read the kit's .spiceinit: {error}") from error
 
-    # Hold ngspice to one thread, because its own default takes every core and parallel runs
-    # then slow each other down several times over
+    # Hold ngspice to one thread, because its default takes every core and parallel runs then
+    # slow each other down several times over
     return text + "\nset num_threads=1\n"
 
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "dimrail" / "data" / "unit_currents.csv"
 COMMAND = "python -m dimrail.unit_currents"
 
-# Points: process, temperature, VDD and VDDH
+# List each point as process, temperature, VDD and VDDH
 POINTS = {
     "tt": ("tt", 25, 1.2, 3.3),
     "ss": ("ss", 125, 1.08, 3.0),
@@ -24,16 +24,16 @@ POINTS = {
     "sf_cold": ("sf", -40, 1.08, 3.6),
     "fs_cold": ("fs", -40, 1.08, 3.6),
 }
-# Length classes, from the kit's least L up. A long lv device is far stronger than W/L times its
-# current at the least L gives, so each length has its own current per square.
+# Give each length class its own current per square, because a long lv device is far stronger
+# than W/L times its current at the least L
 LV_LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 HV_LENGTHS_UM = (0.45, 0.6, 0.9, 1.3, 1.8, 2.5, 3.6, 5.0)
 LENGTHS_UM = {"sg13_lv_nmos": LV_LENGTHS_UM, "sg13_lv_pmos": LV_LENGTHS_UM,
               "sg13_hv_nmos": HV_LENGTHS_UM, "sg13_hv_pmos": HV_LENGTHS_UM}
 WIDTH_UM = 1.0
 
-# Biases of a fight: the supply whose level drives the gate, and the supply whose half is on the
-# drain. An NMOS source sits at 0 V and a PMOS source at the drain supply's full level.
+# Bias each class as in a fight, with the gate at the first supply and the drain at half of the
+# second. An NMOS source sits at 0 V and a PMOS source at the full level of the drain supply.
 BIASES = {
     "sg13_lv_nmos": [("VDD", "VDD"), ("VDD", "VDDH")],
     "sg13_lv_pmos": [("VSS", "VDD")],
@@ -63,7 +63,7 @@ def deck(device, point, gate, drain, length):
     oxide = "hv" if "_hv_" in device else "lv"
     return "\n".join([
         f"* {device} at {point}, L = {length} um",
-        f".lib cornerMOS{oxide}.lib mos_{process}",
+        *ngspice.model_lines(process, (oxide,)),
         f".temp {temp}",
         f"vd d 0 {supply / 2:g}",
         f"vg g 0 {gate_volts:g}",

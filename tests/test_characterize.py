@@ -137,7 +137,7 @@ def second_run(deck, folder):
 
 
 def models(process):
-    return f".lib cornerMOSlv.lib mos_{process}\n.lib cornerMOShv.lib mos_{process}\n"
+    return "".join(f"{line}\n" for line in ngspice.model_lines(process))
 
 
 def test_leakage_of_unpicked_state(tmp_path):

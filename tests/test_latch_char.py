@@ -15,7 +15,9 @@ from char.model import (  # noqa: E402
 from char.search import find_boundary, stores  # noqa: E402
 from char.liberty import write_library  # noqa: E402
 from char.verilog import SLEW_INDEX, write_model  # noqa: E402
+from dimrail import ngspice  # noqa: E402
 from dimrail.intent import read_intent  # noqa: E402
+from dimrail.netlist import read_netlist  # noqa: E402
 from test_characterize import models, second_run  # noqa: E402
 
 TT = Corner("tt", "tt", 1.2, 25.0, {"vddh": 3.3})
@@ -208,7 +210,9 @@ def test_capture_point_by_sweep(tmp_path):
 
 def test_keeper_study_matches_the_drawn_cell(tmp_path):
     deck = (ROOT / "benches" / "studies" / "latch_keeper.sp").read_text()
-    values = second_run(deck, tmp_path / "keeper")
+    print(f"running the keeper study with {CELL} written from its CDL")
+    schematic = ngspice.subcircuit(read_netlist(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL))
+    values = ngspice.run(deck, tmp_path / "keeper", files={f"{CELL}.spice": schematic}).figures
     states = ("a0", "a1", "s0", "s1")
     study = max(values[f"leak_drawn_{state}_pw"] for state in states)
     # The study's stored states leave A without a source, as the characteriser's floating ones do

@@ -36,7 +36,8 @@ def bench_figures(name, cells, folder):
     if name not in _runs:
         title, rest = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
         includes = "".join(f".include {EXTRACTED / f'{cell}.spice'}\n" for cell in cells)
-        deck = (f"{title}\n.lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n{includes}.temp 25\n{rest}")
+        models = "".join(f"{line}\n" for line in ngspice.model_lines("tt"))
+        deck = f"{title}\n{models}{includes}.temp 25\n{rest}"
         print(f"running benches/{name}.sp at tt on the extracted {', '.join(cells)}")
         _runs[name] = ngspice.run(deck, folder / name).figures
     return _runs[name]

@@ -53,7 +53,7 @@ def test_flip_ratio_at_ss_cold(tmp_path):
     # Bias both devices as at the start of the flip, X at half VDDH
     deck = "\n".join([
         f"* di_lsup_x1 flip currents at {point}",
-        f".lib cornerMOShv.lib mos_{process}",
+        *ngspice.model_lines(process, ("hv",)),
         f".temp {temp}",
         f"vx x 0 {vddh / 2:g}",
         f"vgate a 0 {vdd:g}",
@@ -116,7 +116,7 @@ def test_keeper_strength_follows_ngspice(tmp_path, model, width, length, point):
     source = 0 if nmos else vdd
     deck = "\n".join([
         f"* {model} keeper {width}/{length} um at {point}",
-        f".lib cornerMOS{oxide}.lib mos_{process}",
+        *ngspice.model_lines(process, (oxide,)),
         f".temp {temp}",
         f"vd d 0 {vdd / 2:g}",
         f"vg g 0 {vdd if nmos else 0:g}",

@@ -67,10 +67,10 @@ def supply_of(family, corner):
 
 def corner_lines(title, family, corner):
     process, temp, _, _ = POINTS[corner]
-    return [f"* {title}", f".lib cornerMOS{family}.lib mos_{process}", f".temp {temp}"]
+    return [f"* {title}", *ngspice.model_lines(process, (family,)), f".temp {temp}"]
 
 
-# Decks
+# Build the decks
 
 def extraction_deck(model, corner):
     family = family_of(model)
@@ -78,7 +78,7 @@ def extraction_deck(model, corner):
     sign = -1 if model.endswith("pmos") else 1
     instance = f"{model} w={WIDTH_UM}u l={length_of(model)}u"
 
-    # Source and body sit at 0 V, so a PMOS sees negative gate and drain levels
+    # Give a PMOS negative gate and drain levels, because its source and body sit at 0 V
     return "\n".join(corner_lines(f"{model} unit device at {corner}", family, corner) + [
         "vgl gl 0 0",
         f"vdl dl 0 {sign * LINEAR_VDS:g}",
@@ -114,7 +114,7 @@ def load_fingers(ratio):
     return round(fingers)
 
 
-# Runs and parsing
+# Run and read back
 
 def simulate(run_dir, deck):
     try:
@@ -160,7 +160,7 @@ def read_level(text, where):
     return float(found[0])
 
 
-# Extraction
+# Extract the parameters
 
 def threshold(vgs, current):
     """Linear extrapolation of the transfer curve at its steepest point, less half the drain level."""
@@ -216,7 +216,7 @@ def extract(model, corner, run_root):
     return replace(device, worst=worst, worst_at=worst_at)
 
 
-# Output low level
+# Predict the output low level
 
 def formula(pull, load, ratio):
     """V_OL = (k_p / k_n) |V_DSATp|, with k = k' W/L."""
@@ -265,7 +265,7 @@ def inverter(job):
     return level
 
 
-# Study
+# Run the study
 
 def extract_all(run_root, models, corners, jobs):
     pairs = [(model, corner) for corner in corners for model in models]
@@ -327,7 +327,7 @@ def main(argv=None):
     if not 1 <= args.jobs <= JOBS:
         parser.error(f"take 1 to {JOBS} jobs")
 
-    # Extract every device, then simulate every inverter
+    # Extract devices, then simulate inverters
     models = [model for nmos, pmos, _ in FAMILIES.values() for model in (nmos, pmos)]
     try:
         devices = extract_all(args.run, models, CORNERS, args.jobs)
