@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vss vss 0 0
 
-* Up shifters from a core edge, x1 into 15 fF and x2 into 60 fF
+* Drive the up shifters
 vup up 0 pulse(0 {vdd} 1n 80p 80p 10n 20n)
 xup1 up yup1 vdd vddh vss di_lsup_x1
 cup1 yup1 0 15f
@@ -16,7 +16,7 @@ cup2 yup2 0 60f
 xup1h up yup1h vdd vddh vss di_lsup_x1
 cup1h yup1h 0 60f
 
-* Down shifters from a 3.3 V edge, the same loads
+* Drive the down shifters
 vdown down 0 pulse(0 {vddh} 1n 80p 80p 10n 20n)
 xdown1 down ydown1 vdd vss di_lsdn_x1
 cdown1 ydown1 0 15f
@@ -28,13 +28,13 @@ cdown1h ydown1h 0 60f
 .control
 tran 2p 22n
 
-* Read the rails back from the run
+* Read back the rails
 meas tran vdd_level find v(vdd) at=0.5n
 meas tran vddh_level find v(vddh) at=0.5n
 let core_half = vdd_level / 2
 let io_half = vddh_level / 2
 
-* Time every edge from input to output at half swing
+* Time edges at half swing
 meas tran up1_rise trig v(up) val=$&core_half rise=1 targ v(yup1) val=$&io_half rise=1
 meas tran up1_fall trig v(up) val=$&core_half fall=1 targ v(yup1) val=$&io_half fall=1
 meas tran up2_rise trig v(up) val=$&core_half rise=1 targ v(yup2) val=$&io_half rise=1
@@ -48,7 +48,7 @@ meas tran up1h_fall trig v(up) val=$&core_half fall=1 targ v(yup1h) val=$&io_hal
 meas tran down1h_rise trig v(down) val=$&io_half rise=1 targ v(ydown1h) val=$&core_half rise=1
 meas tran down1h_fall trig v(down) val=$&io_half fall=1 targ v(ydown1h) val=$&core_half fall=1
 
-* Take the worse edge of each pair as the x2 delay over the x1 delay
+* Compare x2 with x1
 let lsup_x2_drive = up2_rise / up1_rise
 if up2_fall / up1_fall > lsup_x2_drive
   let lsup_x2_drive = up2_fall / up1_fall
@@ -58,7 +58,7 @@ if down2_fall / down1_fall > lsdn_x2_drive
   let lsdn_x2_drive = down2_fall / down1_fall
 end
 
-* Take the worse edge of x2 over x1 when both drive 60 fF
+* Compare at equal load
 let lsup_x2_gain = up2_rise / up1h_rise
 if up2_fall / up1h_fall > lsup_x2_gain
   let lsup_x2_gain = up2_fall / up1h_fall
@@ -67,6 +67,8 @@ let lsdn_x2_gain = down2_rise / down1h_rise
 if down2_fall / down1h_fall > lsdn_x2_gain
   let lsdn_x2_gain = down2_fall / down1h_fall
 end
+
+* Print the delays in ps
 let up1_rise_ps = up1_rise * 1e12
 let up1_fall_ps = up1_fall * 1e12
 let up2_rise_ps = up2_rise * 1e12

@@ -2,33 +2,31 @@
 
 .param vdd=1.2
 
-* Give each state its own cell and sources. a0 and a1 are transparent with A driven. s0 and s1
-* hold a stored 0 or 1 with ISO_N low: alone, A is left without a source, where the pass gate's own
-* leakage puts it, and with a suffix A is driven to 0 or 1. X, XB and Y seed the stored level,
-* and held_ok checks that the latch kept it.
+* Give every state its own cell and sources. In s0 and s1 A has no source and sits where the
+* pass gate's leakage puts it, as an unpowered domain leaves it.
 
-* ISO_N = 1, A = 0
+* Pass A at 0
 vdd_a0 vdd_a0 0 {vdd}
 vss_a0 vss_a0 0 0
 va_a0 a_a0 0 0
 viso_a0 iso_n_a0 0 {vdd}
 xa0 a_a0 iso_n_a0 y_a0 vdd_a0 vss_a0 di_iso_latch_x1
 
-* ISO_N = 1, A = 1
+* Pass A at 1
 vdd_a1 vdd_a1 0 {vdd}
 vss_a1 vss_a1 0 0
 va_a1 a_a1 0 {vdd}
 viso_a1 iso_n_a1 0 {vdd}
 xa1 a_a1 iso_n_a1 y_a1 vdd_a1 vss_a1 di_iso_latch_x1
 
-* ISO_N = 0, stored 0, A floating
+* Store 0, A floating
 vdd_s0 vdd_s0 0 {vdd}
 vss_s0 vss_s0 0 0
 viso_s0 iso_n_s0 0 0
 xs0 a_s0 iso_n_s0 y_s0 vdd_s0 vss_s0 di_iso_latch_x1
 .nodeset v(xs0.x)=0 v(xs0.xb)={vdd} v(y_s0)=0
 
-* ISO_N = 0, stored 0, A = 0
+* Store 0, A at 0
 vdd_s0_a0 vdd_s0_a0 0 {vdd}
 vss_s0_a0 vss_s0_a0 0 0
 va_s0_a0 a_s0_a0 0 0
@@ -36,7 +34,7 @@ viso_s0_a0 iso_n_s0_a0 0 0
 xs0_a0 a_s0_a0 iso_n_s0_a0 y_s0_a0 vdd_s0_a0 vss_s0_a0 di_iso_latch_x1
 .nodeset v(xs0_a0.x)=0 v(xs0_a0.xb)={vdd} v(y_s0_a0)=0
 
-* ISO_N = 0, stored 0, A = 1
+* Store 0, A at 1
 vdd_s0_a1 vdd_s0_a1 0 {vdd}
 vss_s0_a1 vss_s0_a1 0 0
 va_s0_a1 a_s0_a1 0 {vdd}
@@ -44,14 +42,14 @@ viso_s0_a1 iso_n_s0_a1 0 0
 xs0_a1 a_s0_a1 iso_n_s0_a1 y_s0_a1 vdd_s0_a1 vss_s0_a1 di_iso_latch_x1
 .nodeset v(xs0_a1.x)=0 v(xs0_a1.xb)={vdd} v(y_s0_a1)=0
 
-* ISO_N = 0, stored 1, A floating
+* Store 1, A floating
 vdd_s1 vdd_s1 0 {vdd}
 vss_s1 vss_s1 0 0
 viso_s1 iso_n_s1 0 0
 xs1 a_s1 iso_n_s1 y_s1 vdd_s1 vss_s1 di_iso_latch_x1
 .nodeset v(xs1.x)={vdd} v(xs1.xb)=0 v(y_s1)={vdd}
 
-* ISO_N = 0, stored 1, A = 0
+* Store 1, A at 0
 vdd_s1_a0 vdd_s1_a0 0 {vdd}
 vss_s1_a0 vss_s1_a0 0 0
 va_s1_a0 a_s1_a0 0 0
@@ -59,7 +57,7 @@ viso_s1_a0 iso_n_s1_a0 0 0
 xs1_a0 a_s1_a0 iso_n_s1_a0 y_s1_a0 vdd_s1_a0 vss_s1_a0 di_iso_latch_x1
 .nodeset v(xs1_a0.x)={vdd} v(xs1_a0.xb)=0 v(y_s1_a0)={vdd}
 
-* ISO_N = 0, stored 1, A = 1
+* Store 1, A at 1
 vdd_s1_a1 vdd_s1_a1 0 {vdd}
 vss_s1_a1 vss_s1_a1 0 0
 va_s1_a1 a_s1_a1 0 {vdd}
@@ -70,8 +68,7 @@ xs1_a1 a_s1_a1 iso_n_s1_a1 y_s1_a1 vdd_s1_a1 vss_s1_a1 di_iso_latch_x1
 .control
 op
 
-* Sum the power from every source
-* A source's current is positive into its plus node, so the current into the cell is -i().
+* Sum every source's power
 foreach state a0 a1 s0 s0_a0 s0_a1 s1 s1_a0 s1_a1
   let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(iso_n_{$state}) * i(viso_{$state})) * 1e12
 end
@@ -79,7 +76,7 @@ foreach state a0 a1 s0_a0 s0_a1 s1_a0 s1_a1
   let leak_{$state} = leak_{$state} - v(a_{$state}) * i(va_{$state}) * 1e12
 end
 
-* Check that each state holds its level on Y
+* Check the held levels
 let level = v(vdd_a0)
 let held_ok = (v(y_a0) lt 0.1 * level) and (v(y_a1) gt 0.9 * level)
 foreach state s0 s0_a0 s0_a1
@@ -90,7 +87,7 @@ foreach state s1 s1_a0 s1_a1
 end
 print held_ok
 
-* Report each state and the worst
+* Report states and the worst
 let leak_a0_pw = leak_a0
 let leak_a1_pw = leak_a1
 let leak_s0_pw = leak_s0

@@ -2,75 +2,72 @@
 
 .param vdd=1.2
 
-* Give each cell and input state its own cell and sources. The suffix names the levels of A
-* and ISO_N and the cell. Leakage is the power from every source, the input pins included,
-* because with ISO_N low and A high the pass gate leaks from A through the clamp, which no VDD
-* current shows. The isolated state with A left without a source, as its domain switched off
-* leaves it, is the fifth state of each cell.
+* Count the input pins in the leakage, because with ISO_N low and A high the pass gate leaks
+* from A through the clamp, which no VDD current shows
 
-* di_iso_lo_x1, A = 0, ISO_N = 0
+* Isolate lo, A at 0
 vdd_a0_iso0_lo vdd_a0_iso0_lo 0 {vdd}
 vss_a0_iso0_lo vss_a0_iso0_lo 0 0
 va_a0_iso0_lo a_a0_iso0_lo 0 0
 viso_a0_iso0_lo iso_n_a0_iso0_lo 0 0
 xlo0 a_a0_iso0_lo iso_n_a0_iso0_lo y_a0_iso0_lo vdd_a0_iso0_lo vss_a0_iso0_lo di_iso_lo_x1
 
-* di_iso_lo_x1, A = 1, ISO_N = 0
+* Isolate lo, A at 1
 vdd_a1_iso0_lo vdd_a1_iso0_lo 0 {vdd}
 vss_a1_iso0_lo vss_a1_iso0_lo 0 0
 va_a1_iso0_lo a_a1_iso0_lo 0 {vdd}
 viso_a1_iso0_lo iso_n_a1_iso0_lo 0 0
 xlo1 a_a1_iso0_lo iso_n_a1_iso0_lo y_a1_iso0_lo vdd_a1_iso0_lo vss_a1_iso0_lo di_iso_lo_x1
 
-* di_iso_lo_x1, A = 0, ISO_N = 1
+* Pass lo, A at 0
 vdd_a0_iso1_lo vdd_a0_iso1_lo 0 {vdd}
 vss_a0_iso1_lo vss_a0_iso1_lo 0 0
 va_a0_iso1_lo a_a0_iso1_lo 0 0
 viso_a0_iso1_lo iso_n_a0_iso1_lo 0 {vdd}
 xlo2 a_a0_iso1_lo iso_n_a0_iso1_lo y_a0_iso1_lo vdd_a0_iso1_lo vss_a0_iso1_lo di_iso_lo_x1
 
-* di_iso_lo_x1, A = 1, ISO_N = 1
+* Pass lo, A at 1
 vdd_a1_iso1_lo vdd_a1_iso1_lo 0 {vdd}
 vss_a1_iso1_lo vss_a1_iso1_lo 0 0
 va_a1_iso1_lo a_a1_iso1_lo 0 {vdd}
 viso_a1_iso1_lo iso_n_a1_iso1_lo 0 {vdd}
 xlo3 a_a1_iso1_lo iso_n_a1_iso1_lo y_a1_iso1_lo vdd_a1_iso1_lo vss_a1_iso1_lo di_iso_lo_x1
 
-* di_iso_lo_x1, ISO_N = 0 with A floating
+* Isolate lo, A floating
 vdd_float_lo vdd_float_lo 0 {vdd}
 vss_float_lo vss_float_lo 0 0
 viso_float_lo iso_n_float_lo 0 0
 xlo4 a_float_lo iso_n_float_lo y_float_lo vdd_float_lo vss_float_lo di_iso_lo_x1
 
-* di_iso_hi_x1, A = 0, ISO_N = 0
+* Isolate hi, A at 0
 vdd_a0_iso0_hi vdd_a0_iso0_hi 0 {vdd}
 vss_a0_iso0_hi vss_a0_iso0_hi 0 0
 va_a0_iso0_hi a_a0_iso0_hi 0 0
 viso_a0_iso0_hi iso_n_a0_iso0_hi 0 0
 xhi0 a_a0_iso0_hi iso_n_a0_iso0_hi y_a0_iso0_hi vdd_a0_iso0_hi vss_a0_iso0_hi di_iso_hi_x1
 
-* di_iso_hi_x1, A = 1, ISO_N = 0
+* Isolate hi, A at 1
 vdd_a1_iso0_hi vdd_a1_iso0_hi 0 {vdd}
 vss_a1_iso0_hi vss_a1_iso0_hi 0 0
 va_a1_iso0_hi a_a1_iso0_hi 0 {vdd}
 viso_a1_iso0_hi iso_n_a1_iso0_hi 0 0
 xhi1 a_a1_iso0_hi iso_n_a1_iso0_hi y_a1_iso0_hi vdd_a1_iso0_hi vss_a1_iso0_hi di_iso_hi_x1
 
-* di_iso_hi_x1, A = 0, ISO_N = 1
+* Pass hi, A at 0
 vdd_a0_iso1_hi vdd_a0_iso1_hi 0 {vdd}
 vss_a0_iso1_hi vss_a0_iso1_hi 0 0
 va_a0_iso1_hi a_a0_iso1_hi 0 0
 viso_a0_iso1_hi iso_n_a0_iso1_hi 0 {vdd}
 xhi2 a_a0_iso1_hi iso_n_a0_iso1_hi y_a0_iso1_hi vdd_a0_iso1_hi vss_a0_iso1_hi di_iso_hi_x1
 
-* di_iso_hi_x1, A = 1, ISO_N = 1
+* Pass hi, A at 1
 vdd_a1_iso1_hi vdd_a1_iso1_hi 0 {vdd}
 vss_a1_iso1_hi vss_a1_iso1_hi 0 0
 va_a1_iso1_hi a_a1_iso1_hi 0 {vdd}
 viso_a1_iso1_hi iso_n_a1_iso1_hi 0 {vdd}
 xhi3 a_a1_iso1_hi iso_n_a1_iso1_hi y_a1_iso1_hi vdd_a1_iso1_hi vss_a1_iso1_hi di_iso_hi_x1
 
-* di_iso_hi_x1, ISO_N = 0 with A floating
+* Isolate hi, A floating
 vdd_float_hi vdd_float_hi 0 {vdd}
 vss_float_hi vss_float_hi 0 0
 viso_float_hi iso_n_float_hi 0 0
@@ -79,8 +76,7 @@ xhi4 a_float_hi iso_n_float_hi y_float_hi vdd_float_hi vss_float_hi di_iso_hi_x1
 .control
 op
 
-* Sum the power from every source
-* A source's current is positive into its plus node, so the current into the cell is -i().
+* Sum every source's power
 foreach state a0_iso0_lo a1_iso0_lo a0_iso1_lo a1_iso1_lo a0_iso0_hi a1_iso0_hi a0_iso1_hi a1_iso1_hi
   let pin_a_{$state} = -v(a_{$state}) * i(va_{$state}) * 1e12
   let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(iso_n_{$state}) * i(viso_{$state})) * 1e12 + pin_a_{$state}
@@ -90,7 +86,7 @@ foreach state float_lo float_hi
   let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(iso_n_{$state}) * i(viso_{$state})) * 1e12
 end
 
-* Report each state of di_iso_lo_x1 and the worst
+* Report di_iso_lo_x1
 let leak_a0_iso0_lo_pw = leak_a0_iso0_lo
 let leak_a1_iso0_lo_pw = leak_a1_iso0_lo
 let leak_a0_iso1_lo_pw = leak_a0_iso1_lo
@@ -110,7 +106,7 @@ end
 let leak_worst_lo_pin_a_pct = 100 * worst_pin_a_lo / leak_worst_lo_pw
 print leak_worst_lo_pw leak_worst_lo_pin_a_pct
 
-* Report each state of di_iso_hi_x1 and the worst
+* Report di_iso_hi_x1
 let leak_a0_iso0_hi_pw = leak_a0_iso0_hi
 let leak_a1_iso0_hi_pw = leak_a1_iso0_hi
 let leak_a0_iso1_hi_pw = leak_a0_iso1_hi

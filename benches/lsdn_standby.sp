@@ -2,22 +2,21 @@
 
 .param vdd=1.2 vddh=3.3
 
-* Give each input state its own cell and sources; A sits at 0 V or at VDDH.
-* Leakage is the power from every source, A included, because A drives thick gates from VDDH.
+* Count A in the leakage, because it drives thick gates from VDDH
 
-* A = 0
+* Hold x1 A low
 vdd_a0 vdd_a0 0 {vdd}
 vss_a0 vss_a0 0 0
 va_a0 a_a0 0 0
 xlow a_a0 y_a0 vdd_a0 vss_a0 di_lsdn_x1
 
-* A = VDDH
+* Raise x1 A to VDDH
 vdd_a1 vdd_a1 0 {vdd}
 vss_a1 vss_a1 0 0
 va_a1 a_a1 0 {vddh}
 xhigh a_a1 y_a1 vdd_a1 vss_a1 di_lsdn_x1
 
-* The same two states for x2
+* Repeat both for x2
 vdd_x2_a0 vdd_x2_a0 0 {vdd}
 vss_x2_a0 vss_x2_a0 0 0
 va_x2_a0 a_x2_a0 0 0
@@ -31,7 +30,7 @@ xhigh2 a_x2_a1 y_x2_a1 vdd_x2_a1 vss_x2_a1 di_lsdn_x2
 .control
 op
 
-* Sum the power from every source; a source's current is positive into its plus node
+* Sum every source's power
 foreach state a0 a1 x2_a0 x2_a1
   let leak_{$state} = -(v(vdd_{$state}) * i(vdd_{$state}) + v(vss_{$state}) * i(vss_{$state}) + v(a_{$state}) * i(va_{$state})) * 1e12
 end
@@ -39,7 +38,7 @@ let leak_a0_pw = leak_a0
 let leak_a1_pw = leak_a1
 print leak_a0_pw leak_a1_pw
 
-* Find the worst state
+* Find the worst states
 let leak_worst_pw = leak_a0
 if leak_a1 > leak_worst_pw
   let leak_worst_pw = leak_a1

@@ -10,21 +10,21 @@ va a 0 pulse(0 {vdd} 1n 50p 50p 21n 60n)
 xdut a y vdd vddh vss di_lsup_x1
 cload y 0 10f
 
-* The x2 output inverter loads X twice as much
+* Flip x2 too, because its output inverter loads X twice as much
 xdut2 a y2 vdd vddh vss di_lsup_x2
 cload2 y2 0 20f
 
 .control
 tran 5p 43n
 
-* Read the rails back from the run
+* Read back the rails
 meas tran vdd_level find v(vdd) at=1n
 meas tran vddh_level find v(vddh) at=1n
 let a_half = vdd_level / 2
 let y_low = 0.1 * vddh_level
 let y_high = 0.9 * vddh_level
 
-* Judge Y 20 ns after each edge of A
+* Judge Y after each edge
 meas tran y_after_rise find v(y) at=21n
 meas tran y_after_fall find v(y) at=42.05n
 meas tran y2_after_rise find v(y2) at=21n
@@ -34,8 +34,8 @@ let flip_ok_x2 = (y2_after_rise gt y_high) and (y2_after_fall lt y_low)
 let flip_ok = flip_ok_x1 and flip_ok_x2
 print flip_ok_x1 flip_ok_x2 flip_ok
 
-* Time each flip from A at half VDD to Y at the far 10 % of VDDH
-* The delays are measured only after a flip, so a stuck cell gives flip_ok = 0 and no failed measure.
+* Time a flip only once it has completed, because a stuck cell must give flip_ok = 0 and no
+* failed measure
 if flip_ok
   meas tran delay_rise trig v(a) val=$&a_half rise=1 targ v(y) val=$&y_high rise=1
   meas tran delay_fall trig v(a) val=$&a_half fall=1 targ v(y) val=$&y_low fall=1

@@ -1,7 +1,6 @@
 * sg13g2_LevelUp switching from the kit's own netlist at tt
 * Run from the project root with the kit's .spiceinit in the current folder:
 * PDK=ihp-sg13g2 ngspice -b benches/studies/levelup_switching.sp
-* The stimulus and load are those of lsup_switching.sp, so the two delays compare directly.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
@@ -18,7 +17,7 @@ cload y 0 10f
 .control
 tran 5p 20n
 
-* Delays from A at half VDD to Y at half VDDH, and the settled levels
+* Measure delays and levels
 meas tran delay_rise trig v(a) val=0.6 rise=1 targ v(y) val=1.65 rise=1
 meas tran delay_fall trig v(a) val=0.6 fall=1 targ v(y) val=1.65 fall=1
 meas tran y_high find v(y) at=4.5n

@@ -16,7 +16,7 @@ cload y 0 10f
 .control
 tran 5p 20n
 
-* Delays from A at half VDDH to Y at half VDD, and the settled levels
+* Measure delays and levels
 meas tran delay_rise trig v(a) val=1.65 rise=1 targ v(y) val=0.6 rise=1
 meas tran delay_fall trig v(a) val=1.65 fall=1 targ v(y) val=0.6 fall=1
 meas tran y_high find v(y) at=4.5n

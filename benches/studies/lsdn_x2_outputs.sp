@@ -1,10 +1,6 @@
 * di_lsdn_x2 inverter options on the schematic at tt
 * Run from the project root with the kit's .spiceinit in the current folder:
 * PDK=ihp-sg13g2 ngspice -b benches/studies/lsdn_x2_outputs.sp
-* The edge and loads are those of benches/drive_x2.sp. Each option is driven from the same ideal
-* source, from 0 V to VDDH, and timed from A at half VDDH to Y at half VDD. An option named hNlM has
-* N fingers of the di_lsdn_x1 hv inverter and M of its lv inverter, so h1l1 is the di_lsdn_x1
-* schematic, h1l2 the first plan for x2 and h2l2 the di_lsdn_x2 schematic.
 * The devices take the diffusion areas that the kit's model estimates when none are given, and no
 * wiring, so the delays compare the options with each other and differ from the extracted cells'.
 .lib cornerMOSlv.lib mos_tt
@@ -13,7 +9,7 @@
 .temp 25
 .param vdd=1.2 vddh=3.3
 
-* One finger of each inverter
+* Define the inverter fingers
 .subckt input A AN VDD VSS
 XMN_in AN A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMP_in AN A VDD VDD sg13_hv_pmos w=1.0u l=0.45u
@@ -24,7 +20,8 @@ XMN_out Y AN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMP_out Y AN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 .ends
 
-* Options
+* Give option hNlM N fingers of the di_lsdn_x1 hv inverter and M of its lv inverter, so h1l1 is
+* the di_lsdn_x1 schematic, h1l2 the first x2 candidate and h2l2 the di_lsdn_x2 schematic
 .subckt h1l1 A Y VDD VSS
 xin0 A AN VDD VSS input
 xout0 AN Y VDD VSS output
@@ -76,7 +73,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 va a 0 pulse(0 {vddh} 1n 80p 80p 10n 20n)
 
-* x1 into its own load and into the x2 load, every other option into the x2 load
+* Load every option
 xh1l1 a y_h1l1 vdd vss h1l1
 ch1l1 y_h1l1 0 15f
 xh1l1h a y_h1l1h vdd vss h1l1
@@ -95,7 +92,7 @@ ch4l4 y_h4l4 0 60f
 .control
 tran 2p 22n
 
-* Time both edges of every option
+* Time both edges
 let io_half = 1.65
 let core_half = 0.6
 foreach option h1l1 h1l1h h1l2 h2l2 h2l4 h4l2 h4l4
@@ -103,7 +100,7 @@ foreach option h1l1 h1l1h h1l2 h2l2 h2l4 h4l2 h4l4
   meas tran fall_$option trig v(a) val=$&io_half fall=1 targ v(y_$option) val=$&core_half fall=1
 end
 
-* Print each option in ps, with its worse edge over x1 into 15 fF (drive) and into 60 fF (gain)
+* Print delays, drive and gain
 foreach option h1l1 h1l1h h1l2 h2l2 h2l4 h4l2 h4l4
   let rise_ps_$option = rise_$option * 1e12
   let fall_ps_$option = fall_$option * 1e12

@@ -1,11 +1,6 @@
 * di_lsup_x2 output options on the schematic at tt
 * Run from the project root with the kit's .spiceinit in the current folder:
 * PDK=ihp-sg13g2 ngspice -b benches/studies/lsup_x2_outputs.sp
-* The edge and loads are those of benches/drive_x2.sp. Each option is driven from the same ideal
-* source and timed from A at half VDD to Y at half VDDH. The options are x1 (the di_lsup_x1
-* schematic), out2 (x1 with twice its output inverter, the first plan for x2), x2 (the di_lsup_x2
-* schematic), out4 (the x2 core with four times the x1 output inverter) and xb (the x2 core with X
-* unloaded and a two-stage output from XB, an x1 output inverter into four times that).
 * The devices take the diffusion areas that the kit's model estimates when none are given, and no
 * wiring, so the delays compare the options with each other and differ from the extracted cells'.
 .lib cornerMOSlv.lib mos_tt
@@ -14,7 +9,7 @@
 .temp 25
 .param vdd=1.2 vddh=3.3
 
-* Core and output stages, one finger each
+* Define the stage fingers
 .subckt core A X XB VDD VDDH VSS
 XMN_inv A_N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_inv A_N A VDD VDD sg13_lv_pmos w=0.75u l=0.13u
@@ -30,7 +25,9 @@ XMP_out1 OUT IN VDDH VDDH sg13_hv_pmos w=0.58u l=0.45u
 XMN_out OUT IN VSS VSS sg13_hv_nmos w=1.0u l=0.45u
 .ends
 
-* Options
+* Compare x1, out2 (twice the x1 output inverter, the first x2 candidate), x2, out4 (the x2 core
+* with four x1 output inverters) and xb (the x2 core with X unloaded and an x1 output inverter on XB
+* driving four more)
 .subckt lsup_x1 A Y VDD VDDH VSS
 xcore A X XB VDD VDDH VSS core
 xout X Y VDDH VSS output
@@ -73,7 +70,7 @@ vddh vddh 0 {vddh}
 vss vss 0 0
 va a 0 pulse(0 {vdd} 1n 80p 80p 10n 20n)
 
-* x1 into its own load and into the x2 load, every other option into the x2 load
+* Load every option
 xx1 a y_x1 vdd vddh vss lsup_x1
 cx1 y_x1 0 15f
 xx1h a y_x1h vdd vddh vss lsup_x1
@@ -90,7 +87,7 @@ cxb y_xb 0 60f
 .control
 tran 2p 22n
 
-* Time both edges of every option
+* Time both edges
 let core_half = 0.6
 let io_half = 1.65
 foreach option x1 x1h out2 x2 out4 xb
@@ -98,7 +95,7 @@ foreach option x1 x1h out2 x2 out4 xb
   meas tran fall_$option trig v(a) val=$&core_half fall=1 targ v(y_$option) val=$&io_half fall=1
 end
 
-* Print each option in ps, with its worse edge over x1 into 15 fF (drive) and into 60 fF (gain)
+* Print delays, drive and gain
 foreach option x1 x1h out2 x2 out4 xb
   let rise_ps_$option = rise_$option * 1e12
   let fall_ps_$option = fall_$option * 1e12
