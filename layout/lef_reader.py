@@ -91,6 +91,12 @@ class _LefReader:
         return (self.number(values[0], line, f"SIZE of {what}"),
                 self.number(values[2], line, f"SIZE of {what}"))
 
+    def end(self, kind, name, line, inside):
+        """Read the name after an END and fail unless it closes the block being read."""
+        closer, _ = self.take(inside)
+        if closer != name:
+            self.fail(line, f"END {closer} closes {kind} {name}")
+
     def skip_block(self, opener, closer, line):
         while True:
             word, _ = self.take(f"{opener} block from line {line}")
@@ -127,9 +133,7 @@ class _LefReader:
         while True:
             word, line = self.take(inside)
             if word == "END":
-                closer, _ = self.take(inside)
-                if closer != name:
-                    self.fail(line, f"END {closer} closes SITE {name}")
+                self.end("SITE", name, line, inside)
                 if size is None:
                     self.fail(start, f"SITE {name} has no SIZE")
                 return size, start
@@ -144,9 +148,7 @@ class _LefReader:
         while True:
             word, line = self.take(inside)
             if word == "END":
-                closer, _ = self.take(inside)
-                if closer != name:
-                    self.fail(line, f"END {closer} closes MACRO {name}")
+                self.end("MACRO", name, line, inside)
                 if macro.size is None:
                     self.fail(start, f"MACRO {name} has no SIZE")
                 return macro
@@ -170,9 +172,7 @@ class _LefReader:
         while True:
             word, line = self.take(inside)
             if word == "END":
-                closer, _ = self.take(inside)
-                if closer != name:
-                    self.fail(line, f"END {closer} closes PIN {name}")
+                self.end("PIN", name, line, inside)
                 return pin
             if word == "USE":
                 words = self.statement(inside)
