@@ -34,6 +34,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--run", default="build/magic")
     args = parser.parse_args(argv)
+
+    # Build each cell
     kit = read_kit()
     for cell_name in args.cells:
         path = build(cell_name, args.out, args.run, kit)

@@ -9,13 +9,14 @@ from . import layers
 from .kit_bounds import read_kit
 from .magic_devices import Device, generate
 
+# Contact, via and metal rules
 CONTACT = 160
 CONTACT_SPACE = 180
 CONTACT_IN_ACTIV = 70
 CONTACT_IN_POLY = 70
 METAL1_END = 50
-TAP_PITCH = 480
-TAP_OFFSET = 240
+METAL1_SPACE = 180
+METAL2_WIDTH = 200
 VIA1 = 190
 VIA1_END = 50
 VIA1_SIDE = 10
@@ -23,18 +24,42 @@ VIA2 = 190
 VIA2_END = 50
 VIA2_SIDE = 5
 
-# Core rows: NMOS tops and PMOS bottoms line up on either side of the gate-contact band
+# Tap contact pitch
+TAP_PITCH = 480
+TAP_OFFSET = 240
+
+# Half pad sizes around cuts
+LANDING = CONTACT // 2 + METAL1_END
+PAD = CONTACT // 2 + CONTACT_IN_POLY
+VIA1_LONG, VIA1_SHORT = VIA1 // 2 + VIA1_END, VIA1 // 2 + VIA1_SIDE
+VIA2_LONG, VIA2_SHORT = VIA2 // 2 + VIA2_END, VIA2 // 2 + VIA2_SIDE
+
+# The Metal1 of a gate contact runs this much further up and down to reach the minimum area
+# (0.09 um^2).
+AREA_STRETCH = 45
+
+# Device edges beside the band
 N_TOP, P_BOTTOM = 1330, 2300
 
-# Device geometry of the generators. A contact column stands LV_CONTACT or HV_CONTACT from its
-# gate, and the diffusion ends ACTIV_PAST_GATE beyond the gate edge in both oxides.
+# A contact column of the generators stands LV_CONTACT or HV_CONTACT from its gate, and the
+# diffusion ends ACTIV_PAST_GATE beyond the gate edge in both oxides.
 LV_N, LV_P = "sg13_lv_nmos", "sg13_lv_pmos"
 HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
 LV_L, HV_L = 130, 450
 LV_GATE, HV_GATE = LV_L // 2, HV_L // 2
 LV_CONTACT, HV_CONTACT = 255, 415
 ACTIV_PAST_GATE = 340
-METAL1_SPACE = 180
+
+# The generators end a gate ENDCAP past its diffusion. A shape drawn on from another starts
+# OVERLAP inside it, so poly drawn on from a gate end starts GATE_JOIN past the diffusion.
+ENDCAP = 180
+OVERLAP = 10
+GATE_JOIN = ENDCAP - OVERLAP
+
+
+def suffixes(count):
+    """Name suffixes of the fingers of a device, none for a single finger."""
+    return [""] if count == 1 else [str(index) for index in range(count)]
 
 
 @dataclass
@@ -65,7 +90,7 @@ class CellLayout:
         if self.core_well is None:
             self.core_well = (0, self.width)
 
-    # Devices and plain shapes
+    # Place devices and plain shapes
 
     def device(self, name, kind, w, l, x, y, skip=()):
         """Place a generator device with its gate centred at (x, y), leaving out the skip layers."""
@@ -75,12 +100,12 @@ class CellLayout:
         return placement
 
     def nmos(self, name, w, x, l=LV_L):
-        """An lv NMOS hanging from the top of the NMOS row; returns its bottom and top."""
+        """Hang an lv NMOS from the top of the NMOS row and return its bottom and top."""
         self.device(name, LV_N, w, l, x, N_TOP - w // 2)
         return N_TOP - w, N_TOP
 
     def pmos(self, name, w, x, l=LV_L):
-        """An lv PMOS standing on the bottom of the PMOS row; returns its bottom and top."""
+        """Stand an lv PMOS on the bottom of the PMOS row and return its bottom and top."""
         self.device(name, LV_P, w, l, x, P_BOTTOM + w // 2)
         return P_BOTTOM, P_BOTTOM + w
 
@@ -96,20 +121,38 @@ class CellLayout:
     def metal2(self, x0, y0, x1, y1):
         self.rect(layers.METAL2, x0, y0, x1, y1)
 
-    # Contacts and vias
+    def band_gate(self, x):
+        """Join the lv gates at x across the band, from the NMOS gate end to the PMOS one."""
+        self.poly(x - LV_GATE, N_TOP + GATE_JOIN, x + LV_GATE, P_BOTTOM - GATE_JOIN)
+
+    def to_rails(self, vss=(), vdd=()):
+        """Run the Metal1 of each contact column into its rail."""
+        for box in vss:
+            self.metal1(box[0], self.kit.vss_rail[1] - OVERLAP, box[2], box[3])
+        for box in vdd:
+            self.metal1(box[0], box[1], box[2], self.kit.vdd_rail[0] + OVERLAP)
+
+    def strap(self, lower, upper):
+        """Join two contact columns, one above the other, on Metal1."""
+        self.metal1(lower[0], lower[1], lower[2], upper[3])
+
+    # Draw contacts and vias
 
     def diff_contacts(self, x, bottom, top, metal=True, side=METAL1_END):
-        """Contacts at x on Activ from bottom to top; returns the Metal1 box."""
+        """Draw contacts at x on Activ from bottom to top and return their Metal1 box."""
         span = top - bottom - 2 * CONTACT_IN_ACTIV
         count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
         used = count * CONTACT + (count - 1) * CONTACT_SPACE
         if used > span:
             raise ValueError(f"{self.name}: no room for a contact at x={x} from {bottom} to {top}")
-        y = bottom + CONTACT_IN_ACTIV + (span - used) // 2
-        for _ in range(count):
-            self.rect(layers.CONT, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-            y += CONTACT + CONTACT_SPACE
+
+        # Centre the contact column
         first = bottom + CONTACT_IN_ACTIV + (span - used) // 2
+        for index in range(count):
+            y = first + index * (CONTACT + CONTACT_SPACE)
+            self.rect(layers.CONT, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
+
+        # Cover the column on Metal1
         box = (x - CONTACT // 2 - side, first - METAL1_END,
                x + CONTACT // 2 + side, first + used + METAL1_END)
         if metal:
@@ -117,31 +160,29 @@ class CellLayout:
         return box
 
     def poly_contact(self, x, y, metal=None):
-        """Gate contact centred at (x, y) with its poly pad; metal gives the Metal1 box."""
+        """Draw a gate contact centred at (x, y) with its poly pad and return its Metal1 box.
+        The Metal1 defaults to a landing stretched to the minimum area."""
         half = CONTACT // 2
         self.rect(layers.CONT, x - half, y - half, x + half, y + half)
-        pad = half + CONTACT_IN_POLY
-        self.poly(x - pad, y - pad, x + pad, y + pad)
-        # Stretch the default pad to the Metal1 minimum area (0.09 um^2)
+        self.poly(x - PAD, y - PAD, x + PAD, y + PAD)
         if metal is None:
-            metal = (x - half - METAL1_END, y - half - METAL1_END - 45,
-                     x + half + METAL1_END, y + half + METAL1_END + 45)
+            metal = (x - LANDING, y - LANDING - AREA_STRETCH, x + LANDING, y + LANDING + AREA_STRETCH)
         self.metal1(*metal)
+        return metal
 
     def via1(self, x, y):
         half = VIA1 // 2
         self.rect(layers.VIA1, x - half, y - half, x + half, y + half)
-        self.metal1(x - half - VIA1_SIDE, y - half - VIA1_END, x + half + VIA1_SIDE, y + half + VIA1_END)
-        self.metal2(x - half - VIA1_END, y - half - VIA1_SIDE, x + half + VIA1_END, y + half + VIA1_SIDE)
+        self.metal1(x - VIA1_SHORT, y - VIA1_LONG, x + VIA1_SHORT, y + VIA1_LONG)
+        self.metal2(x - VIA1_LONG, y - VIA1_SHORT, x + VIA1_LONG, y + VIA1_SHORT)
 
     def via2(self, x, y):
         half = VIA2 // 2
         self.rect(layers.VIA2, x - half, y - half, x + half, y + half)
-        self.metal2(x - half - VIA2_SIDE, y - half - VIA2_END, x + half + VIA2_SIDE, y + half + VIA2_END)
-        self.rect(layers.METAL3, x - half - VIA2_END, y - half - VIA2_SIDE,
-                  x + half + VIA2_END, y + half + VIA2_SIDE)
+        self.metal2(x - VIA2_SHORT, y - VIA2_LONG, x + VIA2_SHORT, y + VIA2_LONG)
+        self.rect(layers.METAL3, x - VIA2_LONG, y - VIA2_SHORT, x + VIA2_LONG, y + VIA2_SHORT)
 
-    # Pins
+    # Draw pins
 
     def pin(self, net, layer_name, x0, y0, x1, y1):
         drawing, pin, _ = layers.PIN_LAYERS[layer_name]
@@ -149,7 +190,7 @@ class CellLayout:
         self.rect(pin, x0, y0, x1, y1)
         self.pins.append((net, layer_name, db.Box(x0, y0, x1, y1)))
 
-    # Row template
+    # Draw the row template
 
     def template(self):
         kit = self.kit
@@ -157,11 +198,11 @@ class CellLayout:
         template = kit.template
         well_left, well_right = self.core_well
 
-        # Supply rails
+        # Draw the supply rails
         for net, (bottom, top) in (("VSS", kit.vss_rail), ("VDD", kit.vdd_rail)):
             self.pin(net, "Metal1", 0, bottom, width, top)
 
-        # Substrate tap under VSS, cut where a VDDH island sits
+        # Cut the tap under islands
         tap = db.Region(db.Box(0, template.tap_activ_bottom, width, template.tap_activ_top))
         for left, right in self.tap_cuts:
             tap -= db.Region(db.Box(left, template.tap_activ_bottom, right, template.tap_activ_top))
@@ -170,34 +211,37 @@ class CellLayout:
             self.rect(layers.ACTIV, box.left, box.bottom, box.right, box.top)
         self.rect(layers.PSD, -template.tap_psd_side_reach, template.tap_psd_bottom,
                   width + template.tap_psd_side_reach, template.tap_psd_top)
+
+        # Contact the remaining tap
         tap_y = (template.tap_activ_bottom + template.tap_activ_top) // 2
         for x in range(TAP_OFFSET, width, TAP_PITCH):
             contact = db.Box(x - CONTACT // 2, tap_y - CONTACT // 2, x + CONTACT // 2, tap_y + CONTACT // 2)
             if (db.Region(contact.enlarged(CONTACT_IN_ACTIV, 0)) - tap).is_empty():
                 self.rect(layers.CONT, contact.left, contact.bottom, contact.right, contact.top)
 
-        # Well tap under VDD
+        # Draw the well tap
         self.rect(layers.ACTIV, 0, template.ntap_activ_bottom, width, template.ntap_activ_top)
         ntap_y = (template.ntap_activ_bottom + template.ntap_activ_top) // 2
         for x in range(TAP_OFFSET, width, TAP_PITCH):
             self.rect(layers.CONT, x - CONTACT // 2, ntap_y - CONTACT // 2,
                       x + CONTACT // 2, ntap_y + CONTACT // 2)
 
-        # Core well, with a full-width band along the top edge where it is narrower than the cell.
-        # The band stops where a flipped row above starts its own well, so any neighbour above
-        # merges with it; a well edge ending on the top edge would leave a notch under NW.b.
+        # Draw the core well with a full-width band along the top edge where the well is narrower
+        # than the cell. The band stops where a flipped row above starts its own well, so that any
+        # neighbour above merges with it. A well edge ending on the top edge would leave a notch
+        # under NW.b.
         self.rect(layers.NWELL, well_left - template.nwell_side_reach, template.nwell_bottom,
                   well_right + template.nwell_side_reach, template.nwell_top)
         self.rect(layers.NWELL, -template.nwell_side_reach, 2 * self.height - template.nwell_top,
                   width + template.nwell_side_reach, template.nwell_top)
 
-        # Implants and markers
+        # Draw implants and markers
         self.rect(layers.PSD, well_left - template.pmos_psd_side_reach, template.pmos_psd_bottom,
                   well_right + template.pmos_psd_side_reach, template.pmos_psd_top)
         self.rect(layers.PR_BOUNDARY, 0, 0, width, self.height)
         self.rect(layers.DIGIBND, 0, 0, width, self.height)
 
-    # Output
+    # Write the layout
 
     def write(self, path, run_dir):
         generated = generate([placement.device for placement in self.placements], run_dir)
@@ -211,7 +255,7 @@ class CellLayout:
                 index[pair] = layout.layer(*pair)
             return index[pair]
 
-        # Copy device shapes, flattened
+        # Copy the device shapes, flattened
         for placement in self.placements:
             source = generated[placement.device]
             cell = source.cell(placement.device.cell_name)
@@ -223,7 +267,7 @@ class CellLayout:
                 region = db.Region(cell.begin_shapes_rec(source_index))
                 top.shapes(layer(pair)).insert(region.transformed(shift))
 
-        # Draw wiring, template and labels
+        # Draw template, wiring and labels
         self.template()
         for pair, box in self.shapes:
             top.shapes(layer(pair)).insert(box)
@@ -231,7 +275,7 @@ class CellLayout:
             text_layer = layers.PIN_LAYERS[layer_name][2]
             top.shapes(layer(text_layer)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
 
-        # Merge each layer so shared diffusion and overlapping poly are one shape
+        # Merge each drawn layer
         for pair, layer_index in index.items():
             if pair in (layers.METAL1_TEXT, layers.METAL2_TEXT, layers.METAL3_TEXT):
                 continue
@@ -241,6 +285,7 @@ class CellLayout:
             shapes.clear()
             shapes.insert(region)
 
+        # Write without timestamps
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()

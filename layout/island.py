@@ -55,7 +55,7 @@ def read_rules(table=None, deck=None, dbu=0.001):
             raise KitError(f"{table_path}: no value for {name}")
         rules[name] = _rule_dbu(values[name], dbu, f"{table_path}: {name}")
 
-    # Read the DigiBnd rules from the maximal deck
+    # Read the DigiBnd rules
     found = dict(_OUTPUT.findall(_read_text(deck_path, "DRC deck")))
     for name in DECK_RULES:
         if name not in found:
@@ -98,30 +98,30 @@ def island_bounds(kit, rules):
     height = kit.site_height
     worst = kit.worst
 
-    # Wells of the flipped row above reach down past the top edge
+    # Clear the wells above
     above = 2 * height - worst.nwell_top.value
     top = above - rules["NW_b1"]
 
-    # Facing substrate tap below, and the same island mirrored across VSS
+    # The bottom clears the facing substrate tap and the same island mirrored across VSS.
     bottom = max(worst.tap_activ_past_vss.value + rules["NW_f"], up(-(-rules["NW_b"] // 2)))
 
-    # Side neighbour well, measured corner to corner
+    # Clear the side neighbour well
     side = worst.nwell_side_reach.value + diagonal(rules["NW_b1"],
                                                    worst.nwell_bottom_near_side.value - top)
 
-    # P+ inside the island and hv N+ above it
+    # Bound P+ and hv N+
     p_bottom = bottom + rules["NW_c1_dig"]
     p_top = top - rules["NW_c1_dig"]
     n_bottom = p_top + rules["pSD_i1"] + rules["pSD_j1"]
     n_top = above - rules["NW_d1_dig"]
 
-    # Thick oxide clears the facing tap and its own mirror image
+    # Bound the thick oxide
     oxide_edge = up(rules["TGO_e"] // 2)
     oxide_bottom = max(worst.tap_activ_past_vss.value + rules["TGO_b"], oxide_edge)
     facing_ntap = 2 * height - kit.template.ntap_activ_top
     oxide_top = min(height - oxide_edge, facing_ntap - rules["TGO_b"])
 
-    # Fail when the kit leaves no room
+    # Refuse a kit without room
     if p_top - p_bottom <= 0:
         raise KitError(f"no room for hv P+ in the island ({kit.um(bottom)} to {kit.um(top)} um)")
     if oxide_bottom > p_bottom - rules["TGO_a"]:

@@ -150,8 +150,6 @@ def _rails(lef, dbu, use, skipped):
             continue
 
         # Collect full-width rails
-        # A rail may overhang the cell because sg13g2_nor3_2 draws its VSS rail
-        # out to 4.325 um in a 4.32 um cell.
         spans = set()
         for pin in pins:
             for rect in pin.rects:
@@ -159,6 +157,9 @@ def _rails(lef, dbu, use, skipped):
                     continue
                 where = f"{lef.path}:{rect.line}"
                 x1, y1, x2, y2 = (to_dbu(value, dbu, where) for value in rect.box)
+
+                # A rail may overhang the cell, because sg13g2_nor3_2 draws its VSS rail out to
+                # 4.325 um in a 4.32 um cell.
                 if min(x1, x2) <= 0 and max(x1, x2) >= width:
                     spans.add((min(y1, y2), max(y1, y2)))
         if not spans:
@@ -169,6 +170,7 @@ def _rails(lef, dbu, use, skipped):
             raise KitError(f"{lef.path}: MACRO {name} has several USE {use} rails {sorted(spans)}")
         found[name] = spans.pop()
 
+    # Require the cells to agree
     values = sorted(set(found.values()))
     if not values:
         raise KitError(f"{lef.path}: no cell has a full-width {RAIL_LAYER} USE {use} rail")
@@ -261,7 +263,7 @@ def _measure(layout, cell, width, height, near_side):
         else:
             values["nwell_bottom_near_side"] = near.bbox().bottom
 
-        # Find pSD over the PMOS region
+        # Find the PMOS pSD
         pmos = [polygon for polygon in psd.overlapping(nwell).each()
                 if not polygon.bbox().bottom < 0 < polygon.bbox().top]
         if not pmos:
@@ -345,14 +347,14 @@ def read_kit(lef=None, gds=None):
     vss_rail = _rails(lef_data, dbu, "GROUND", skipped)
     vdd_rail = _rails(lef_data, dbu, "POWER", skipped)
 
-    # Match LEF cells to GDS cells
+    # Match LEF and GDS cells
     if not any(layout.cell(name) is not None for name in lef_data.macros):
         raise KitError(f"{gds_path} contains none of the cells in {lef_path}")
     for cell in sorted(layout.top_cells(), key=lambda cell: cell.name):
         if cell.name not in lef_data.macros:
             skipped.append(Skip(cell.name, "in the GDS but not in the LEF", GDS_BOUNDS))
 
-    # Measure every LEF cell in the GDS
+    # Measure every LEF cell
     near_side = to_dbu(NEAR_SIDE_UM, dbu, "near side distance")
     samples = {bound: [] for bound in GDS_BOUNDS}
     measured = []
@@ -386,10 +388,12 @@ def read_kit(lef=None, gds=None):
             skipped.append(Skip(name, reason, bounds))
         measured.append(name)
 
+    # Require every bound
     for bound, found in samples.items():
         if not found:
             raise KitError(f"no cell in {gds_path} gives {bound}")
 
+    # Take common and worst values
     template = Template(**{item.name: _most_common(samples[item.name])
                            for item in fields(Template)})
     worst = WorstCase(**{item.name: _worst(samples[item.name], WORST_SENSE[item.name])

@@ -21,9 +21,11 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 PR_BOUNDARY = (189, 4)
 
-# Kept from the device generators; their contacts, metal and port labels are redrawn
+# Only these layers are kept from the device generators, whose contacts, metal and port labels are
+# redrawn.
 DEVICE_LAYERS = (ACTIV, GATPOLY, NSD, PSD, NWELL, THICKGATEOX)
 
+# Drawing, pin and label layers
 PIN_LAYERS = {
     "Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
     "Metal2": (METAL2, METAL2_PIN, METAL2_TEXT),

@@ -43,7 +43,7 @@ def tcl_script(devices):
         if device.kind not in KINDS:
             raise DeviceError(f"no generator for {device.kind}")
 
-        # Gate contacts and via stacks are left to klayout.db
+        # Leave contacts to klayout.db
         params = (f"w {device.w / 1000:.3f} l {device.l / 1000:.3f} nf 1 m 1 "
                   "topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0")
         lines += [
@@ -62,6 +62,8 @@ def generate(devices, run_dir):
     """Run Magic once for every distinct device and return {Device: klayout Cell layout}."""
     devices = sorted(set(devices), key=lambda device: device.cell_name)
     script_text = tcl_script(devices)
+
+    # Clear the run folder
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -80,6 +82,7 @@ def generate(devices, run_dir):
     if result.returncode != 0:
         raise DeviceError(f"magic exited {result.returncode}, see {log}")
 
+    # Read each device back
     generated = {}
     for device in devices:
         path = run_dir / f"{device.cell_name}.gds"

@@ -41,6 +41,8 @@ def read_tracks(path, dbu=0.001):
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise TracksError(f"cannot read tracks {path}: {error}") from error
+
+    # Read each make_tracks line
     grids = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -144,11 +146,13 @@ def pin_access(macro, tracks, site, height, shape, dbu=0.001):
         if region.is_empty():
             raise TracksError(f"{macro.name}: pin {pin.name} has no {PIN_LAYER} shape")
 
-        # Block the cell's own Metal2 and that of its other pins
+        # Block the cell's other Metal2
         blocked = obstruction.dup()
         for name, other in metal2.items():
             if name != pin.name:
                 blocked += other
+
+        # Count access at every phase
         counts = {(x, y): len(access_points(region, x, y, tracks, shape, blocked))
                   for x in x_phases for y in y_phases}
         found.append(PinAccess(macro.name, pin.name, counts))
@@ -163,6 +167,8 @@ def check(lef_paths, kit_cells=(), tracks_path=None):
     if ROUTE_LAYER not in grids:
         raise TracksError(f"{tracks_path or flow / TRACKS_FILE}: no tracks for {ROUTE_LAYER}")
     shape = via(read_rules(dbu=kit.dbu))
+
+    # Read the macros
     ours = [macro for path in lef_paths for macro in read_lef(path).macros.values()]
     library = read_lef(kit_file(None, KIT_LEF)).macros if kit_cells else {}
     missing = [name for name in kit_cells if name not in library]
@@ -194,7 +200,7 @@ def main(argv=None):
         print(f"tracks: {error}", file=sys.stderr)
         return 2
 
-    # Print the count at each phase, then the kit's cells for comparison
+    # Print the counts
     print(f"{'cell':<18}{'pin':<7}{'least':>6}{'most':>6}  access points at each track phase")
     print_table(ours)
     if kit_cells:

@@ -26,6 +26,8 @@ def placed_islands(layout, top, cell_name, below):
     islands = cell_islands(layout, cell, below)
     if islands.is_empty():
         raise WellError(f"{cell_name} has no NWell island below {below}")
+
+    # Collect every placed copy
     found = db.Region()
     iterator = top.begin_instances_rec()
     while not iterator.at_end():
@@ -44,8 +46,12 @@ def island_spacing(layout, top, islands, spacing):
     if index is None:
         raise WellError("the layout has no NWell layer")
     wells = db.Region(top.begin_shapes_rec(index)).merged()
+
+    # Refuse wells joined to islands
     others = wells.not_interacting(islands)
     joined = wells.interacting(islands) - islands
     if not joined.is_empty():
         raise WellError(f"NWell joins a VDDH island at {joined.bbox()}")
+
+    # Measure the island spacing
     return islands.separation_check(others, spacing, False, db.Metrics.Euclidian)
