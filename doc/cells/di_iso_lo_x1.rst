@@ -1,7 +1,7 @@
 di_iso_lo_x1
 ============
 
-di_iso_lo_x1 is a pass-gate isolation cell that holds its output low while isolation is asserted. It is used where a signal leaves a domain that may be switched off: while ISO_N is low, the output is 0 whatever A does, and A may float.
+di_iso_lo_x1 is a pass-gate isolation cell that holds its output low while isolation is asserted. Use it where a signal leaves a domain that may be switched off. While ISO_N is low, the output is 0 whatever A does, and A may float.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -57,49 +57,36 @@ An inverter makes ISO from ISO_N. A transmission gate (MN_pass gated by ISO_N, M
 Layout
 ------
 
-The cell is 10 sites wide (4.80 um by 3.78 um, 18.144 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The inputs are at the left and the output at the right. The ISO inverter comes first, then the transmission gate, the clamp and the X inverter on one diffusion run in each row, then the output inverter on a run of its own. XB reaches the output gate on Metal1 in the gate-contact band, so the cell has no Metal2. The isolation cells' shared builder (``layout/iso.py``) draws these parts for di_iso_lo_x1, di_iso_hi_x1 and di_iso_latch_x1 alike.
+The inputs are at the left and the output at the right. The ISO inverter comes first. The transmission gate, the clamp and the X inverter follow on one diffusion run in each row, and the output inverter has a run of its own. XB reaches the output gate on Metal1 in the gate-contact band, so the cell has no Metal2. The shared builder of the isolation cells (``layout/iso.py``) draws these parts for di_iso_lo_x1, di_iso_hi_x1 and di_iso_latch_x1 alike.
 
-Each pin has a Metal1 bar on a Metal2 track row, so that a Via1 fits on a track crossing at every placement (see the user guide page Pin access). ISO_N runs from the left edge along the 1.68 um row, A along the 2.94 um row above the PMOS contacts of ISO and X, which keep one contact each, and Y along the 1.68 um row over the output inverter. The ISO_N bar needs about 0.38 um of left margin, and the output inverter needs its own diffusion run, so the cell is two sites wider than the 8-site layout that had no bars. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
+Each pin has a Metal1 bar on a Metal2 track row, so that a Via1 fits on a track crossing at every placement (see the Pin access page).
 
-The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um.
-
-Leakage
--------
-
-Leakage in an input state is the net power delivered by every source, the input pins included. With ISO_N low and A high, X is clamped to VSS and the two off devices of the transmission gate leak from A through the clamp, so a figure taken from the VDD current alone would leave out about a quarter of the total. The table gives the figures of the bench ``benches/iso_standby.sp`` on the extracted netlist at tt (1.2 V, 25 C), from ``signoff sim signoff/dimrail.toml iso_standby --corner tt``, with the isolated state once more with A left without a source, as a switched-off domain leaves it.
-
-.. list-table:: Leakage at tt, all sources
+.. list-table:: Pin bars
    :header-rows: 1
 
+   * - pin
+     - track row (um)
+     - bar
+   * - ISO_N
+     - 1.68
+     - from the left edge
    * - A
-     - ISO_N
-     - leakage (pW)
-   * - 0
-     - 0
-     - 135.3
-   * - 1
-     - 0
-     - 185.4
-   * - 0
-     - 1
-     - 164.6
-   * - 1
-     - 1
-     - 165.9
-   * - floating
-     - 0
-     - 135.3
+     - 2.94
+     - above the PMOS contacts of ISO and X, which keep one contact each
+   * - Y
+     - 1.68
+     - over the output inverter
 
-The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty, within the limit of twice that figure, which the spec row iso_lo_standby_leakage holds. The Liberty holds the same five figures, the floating one as a comment beside the four driven states, and ``tests/test_leakage_views.py`` holds its worst state to the bench's within 1 %. In that state 27.4% of the power enters through A. At ss (1.08 V, 125 C) the worst state is A = 0, ISO_N = 1 at 983 pW. The limit is stated at tt only.
+The cell is 10 sites wide (4.80 um by 3.78 um, 18.144 um^2, figure di_iso_lo_x1.area_um2 of ``signoff run``). The area goal of 12 um^2 is not met and stands in signoff/pending. The ISO_N bar needs about 0.38 um of left margin, and the output inverter needs its own diffusion run, so the cell is two sites wider than the 8-site layout that had no bars. For comparison, the kit's sg13g2_xor2_1 (10 transistors) is 8 sites and sg13g2_mux2_1 (12 transistors) is 10 sites.
 
-The bench's sum was compared once with the source currents of the same state: 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.
+The PMOS of the output inverter is 1.00 um wide, not the 1.12 um of sg13g2_inv_1, because the gate-contact band between the rows pushes the PMOS row up to y = 2.30 um.
 
 Timing
 ------
 
 The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib come from the project's ngspice runs on the netlist that ``signoff extract`` writes (``make lib``), with 5 input slews by 5 loads per arc. The arc from A is characterised with ISO_N high and the arc from ISO_N with A high. The Verilog model views/verilog/di_iso_lo_x1.v takes its specify delays from the tt tables at an input slew of 0.08 ns and a load of 5 fF.
 
-The table compares the cell with sg13g2_and2_1, which performs the same function, at an input slew of 0.08 ns into 15 fF. The figures are printed by ``python -m char.datasheet``, from our Liberty and the kit's typical and slow Liberty files. The kit's leakage is the figure that its Liberty gives.
+The table compares the cell with sg13g2_and2_1, which performs the same function, at an input slew of 0.08 ns into 15 fF. You get the figures from ``python -m char.datasheet``, which reads the project's Liberty and the kit's typical and slow Liberty files. The leakage of the kit cell is the figure that its Liberty gives.
 
 .. list-table:: Delay and leakage against sg13g2_and2_1
    :header-rows: 1
@@ -168,4 +155,37 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - A&B
      - 9.072
 
-The Liberty gives the four driven states with a when each and the isolated state with A floating as a comment, because no when can name an undriven pin and a second when over the same levels would count that leakage twice in a power analysis. Its cell_leakage_power (162.8 pW at tt) weights the four driven states alike. The pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area of sg13g2_and2_1. In return a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. The worst-state leakage at tt (185.4 pW) against sg13g2_buf_1 (110.3 pW) is given under Leakage.
+Against sg13g2_and2_1, the pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area. In return, a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. Leakage below compares the worst state with sg13g2_buf_1.
+
+Leakage
+-------
+
+Leakage in an input state is the net power delivered by every source, the input pins included. With ISO_N low and A high, X is clamped to VSS, and the two off devices of the transmission gate leak from A through the clamp. A figure taken from the VDD current alone would leave out about a quarter of the total. The bench ``benches/iso_standby.sp`` runs on the extracted netlist at tt (1.2 V, 25 C). It also takes the isolated state with A left without a source, as a switched-off domain leaves it. You get the table below from ``signoff sim signoff/dimrail.toml iso_standby --corner tt``.
+
+.. list-table:: Leakage at tt, all sources
+   :header-rows: 1
+
+   * - A
+     - ISO_N
+     - leakage (pW)
+   * - 0
+     - 0
+     - 135.3
+   * - 1
+     - 0
+     - 185.4
+   * - 0
+     - 1
+     - 164.6
+   * - 1
+     - 1
+     - 165.9
+   * - floating
+     - 0
+     - 135.3
+
+The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power of sg13g2_buf_1 in the kit's typical Liberty. That is within the limit of twice that figure, which the spec row iso_lo_standby_leakage holds. In that state 27.4% of the power enters through A. At ss (1.08 V, 125 C) the worst state is A = 0, ISO_N = 1, with the figure given under Timing. The limit is stated at tt only.
+
+The Liberty holds the same five figures. It gives the four driven states with a when each and the isolated state with A floating as a comment beside them, because no when can name an undriven pin, and a second when over the same levels would count that leakage twice in a power analysis. Its cell_leakage_power, the mean leakage under Timing, weights the four driven states alike. ``tests/test_leakage_views.py`` holds the worst state of the Liberty to that of the bench within 1 %.
+
+The sum of the bench was compared once with the source currents of the same state. 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.

@@ -1,7 +1,7 @@
 di_lsup_x1
 ==========
 
-di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH). It is a row cell of sg13g2_stdcell height and abuts the kit's cells on both sides and across both rails. VDDH reaches the cell on its own Metal3 strap over the VSS rail, so the cell needs no third rail. For a 3.3 V net with a heavy load, di_lsup_x2 is its second drive.
+di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O supply (VDDH). It is a row cell of sg13g2_stdcell height, and you can abut it to the kit's cells on both sides and across both rails. VDDH reaches the cell on its own Metal3 strap over the VSS rail, so the cell needs no third rail. For a 3.3 V net with a heavy load, use di_lsup_x2, the second drive of this cell.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -30,7 +30,9 @@ di_lsup_x1 shifts a signal from the 1.2 V core supply (VDD) up to the 3.3 V I/O 
 Circuit
 -------
 
-A core inverter makes A_N. Two hv NMOS pull-downs, MN_x gated by A and MN_xb gated by A_N, write the cross-coupled hv PMOS pair MP_x and MP_xb on VDDH. The hv inverter MP_out0, MP_out1 and MN_out drives Y from X. With A high, MN_x pulls X low against MP_x, MP_xb turns on and Y rises to VDDH. The pull-downs must overpower the PMOS that holds the old state, so the flip is a ratioed fight whose hardest point is cold with VDD low and VDDH high. The ratio rule and its flip bench judge that fight.
+A core inverter makes A_N. Two hv NMOS pull-downs, MN_x gated by A and MN_xb gated by A_N, write the cross-coupled hv PMOS pair MP_x and MP_xb on VDDH. The hv inverter MP_out0, MP_out1 and MN_out drives Y from X. With A high, MN_x pulls X low against MP_x, MP_xb turns on and Y rises to VDDH.
+
+The pull-downs must overpower the PMOS that holds the old state, so the flip is a ratioed fight. Its hardest point is cold, with VDD low and VDDH high. The ratio rule and the flip bench judge that fight (see Flip at the cold point).
 
 .. list-table:: Devices
    :header-rows: 1
@@ -54,12 +56,10 @@ A core inverter makes A_N. Two hv NMOS pull-downs, MN_x gated by A and MN_xb gat
      - sg13_hv_nmos
      - 1.00/0.45
 
-The cell is not specified with VDD off. A and A_N then float into the gates of the pull-downs, which can turn both on together. Use di_lsup_en_x1 where the core may be switched off.
-
 Layout
 ------
 
-The hv PMOS sit in an NWell island tied to VDDH, in the lower half of the cell next to the VSS rail. A cell flipped below shares the VSS rail and the Metal3 strap, so the two facing islands are one net and need only the same-net NWell space. Every bound of the island is computed at build time by ``layout/island.py`` from the worst-case kit wells that ``layout/kit_bounds.py`` measures over all sg13g2_stdcell cells, and from the rule values of the kit's DRC decks. The recipe refuses to build when a kit change leaves them no room.
+The hv PMOS sit in an NWell island tied to VDDH, in the lower half of the cell next to the VSS rail. A cell flipped below shares the VSS rail and the Metal3 strap, so the two facing islands are one net and need only the same-net NWell space. ``layout/island.py`` computes every bound of the island at build time. It works from the worst-case kit wells that ``layout/kit_bounds.py`` measures over all sg13g2_stdcell cells, and from the rule values of the kit's DRC decks. If a kit change leaves the island no room, the recipe refuses to build.
 
 .. list-table:: Island bounds with the installed kit
    :header-rows: 1
@@ -86,9 +86,9 @@ The hv PMOS sit in an NWell island tied to VDDH, in the lower half of the cell n
      - 2.08 to 3.08
      - pSD.i1 and pSD.j1 from the P+ band, NW.d1.dig to the row above
 
-The island carries DigiBnd, as every di\_ cell does, because the thick-oxide NWell rules inside it (NW.c1.dig, NW.d1.dig, NW.e1.dig) are what let an hv PMOS fit the row at all. The island is tapped by an N+ tie to VDDH beside the PMOS strip. The substrate tap under VSS is cut where the island sits. The PMOS pSD runs down to the VSS line, where it merges with the pSD of a facing tap.
+The island carries DigiBnd, as every di\_ cell does. The thick-oxide NWell rules inside it (NW.c1.dig, NW.d1.dig, NW.e1.dig) are what let an hv PMOS fit the row at all. An N+ tie to VDDH beside the PMOS strip taps the island. The substrate tap under VSS is cut where the island sits. The PMOS pSD runs down to the VSS line, where it merges with the pSD of a facing tap.
 
-The cell's own VDD well holds only the core inverter PMOS at the left edge, with a full-width band along the top edge from 3.39 um. A flipped row above draws its NWell down to 3.39 um anyway. Without the band, the end of a narrow well on the top edge would leave a notch of less than NW.b (0.62 um) against some neighbour above, because sites are only 0.48 um apart.
+The cell's own VDD well holds only the core inverter PMOS at the left edge, with a full-width band along the top edge. The band starts at the height that a flipped row above draws its NWell down to anyway (see the island top above). Without the band, the end of a narrow well on the top edge would leave a notch of less than NW.b (0.62 um) against some neighbour above, because sites are only 0.48 um apart.
 
 The VDDH strap is a Metal3 bar as wide as the VSS rail and centred on it. It reaches the island through Via2 and Metal2. The Via2 stacks sit on site centres only, so those of a facing cell at any site offset either coincide with them or clear V2.b.
 
@@ -114,7 +114,7 @@ The VDDH strap is a Metal3 bar as wide as the VSS rail and centred on it. It rea
      - 1.29
      - 9.495
 
-The cell is 21 sites wide, 10.08 um by 3.78 um or 38.102 um^2 (figure di_lsup_x1.area_um2 of ``signoff run``), within the budget of 40 um^2. The goal of 35 um^2 is not met. The core well and NW.b1 fix the island's left edge at 3.045 um, and the island holds four contacted hv gates and its tie, 4.74 um in all. The right pull-down and the thick-oxide edge end at 9.495 um, and the oxide must stay 0.43 um inside the cell edge to clear a mirrored neighbour (TGO.e). The cell needs at least 9.925 um, which rounds up to 21 sites. The goal would need 19 sites (9.12 um).
+The core well and NW.b1 fix the left edge of the island, and the island holds four contacted hv gates and its tie, 4.74 um in all. The right pull-down and the thick-oxide edge end where the floorplan shows, and the oxide must stay 0.43 um inside the cell edge to clear a mirrored neighbour (TGO.e). The cell therefore needs at least 9.925 um, which rounds up to 21 sites. It is 10.08 um by 3.78 um, or 38.102 um^2 (figure di_lsup_x1.area_um2 of ``signoff run``), within the budget of 40 um^2. The goal of 35 um^2 is not met. The goal would need 19 sites (9.12 um).
 
 Timing and leakage
 ------------------
@@ -143,9 +143,12 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 419.7
      - A
 
-The worst state at tt (A = 1, 55.1 pW) is half of the 110.3 pW that the kit's typical Liberty gives sg13g2_buf_1. Of the A = 0 state (24.8 pW), 6.5% comes from VDDH. ``tests/test_characterize.py`` compares that share with a separate ngspice deck.
+The worst state at tt (A = 1) leaks half of the 110.3 pW that the kit's typical Liberty gives sg13g2_buf_1. In the A = 0 state (24.8 pW), 6.5% of the power comes from VDDH. ``tests/test_characterize.py`` compares that share with a separate ngspice deck.
 
-The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCVSL core with an input inverter of 2.75/4.75 um and an output inverter of 1.9/3.9 um. It is not a row cell. The two study decks below drive each cell with a 50 ps edge into 10 fF at tt. di_lsup_x1 is simulated from its extracted netlist and sg13g2_LevelUp from the kit's schematic netlist.
+Comparison with sg13g2_LevelUp
+------------------------------
+
+The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCVSL core. Its input inverter is 2.75/4.75 um and its output inverter 1.9/3.9 um. It is not a row cell. The two study decks below drive each cell with a 50 ps edge into the load of the table at tt. di_lsup_x1 is simulated from its extracted netlist and sg13g2_LevelUp from the kit's schematic netlist.
 
 .. list-table:: Delay A to Y into 10 fF at tt
    :header-rows: 1
@@ -166,6 +169,14 @@ The kit's own level shifter, sg13g2_LevelUp in its I/O library, has the same DCV
      - 628
      - benches/studies/levelup_switching.sp
 
-The rising delay meets the goal of 400 ps, by 0.4 ps once the Y pin carries its bar for the Metal2 tracks (see Pin access), and the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node, which makes it slower into a small load although it drives a large one far better.
+The rising delay meets the goal of 400 ps, by 0.4 ps once the Y pin carries its bar for the Metal2 tracks (see the Pin access page). It also meets the budget of 530 ps. The large output inverter of sg13g2_LevelUp loads its DCVSL node. That makes it slower into a small load, although it drives a large one far better.
 
-The flip is a ratioed fight that is hardest cold, with VDD low and VDDH high. The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as the spec row lsup_flip_cold at tt and ss, at -40 C with VDD at 1.08 V and VDDH at 3.6 V, and as lsup_flip_cold_mismatch with 20 mismatch samples at tt at the same point. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.
+Flip at the cold point
+----------------------
+
+The flip bench ``benches/lsup_flip.sp`` runs in ``signoff run`` as two spec rows at -40 C with VDD at 1.08 V and VDDH at 3.6 V. The row lsup_flip_cold runs it at tt and ss. The row lsup_flip_cold_mismatch runs it with 20 mismatch samples at tt at the same point. The ratio rule judges the same fight from the netlist, against the dcvsl.fall margin of the Ratio margin study. The sf and fs corners at the cold point run only in that study, which signoff/pending lists.
+
+Supply modes
+------------
+
+The cell is not specified with VDD off. A and A_N then float into the gates of the pull-downs, which can turn both on together. If the core may be switched off, use di_lsup_en_x1 instead.
