@@ -87,6 +87,8 @@ def write_cell(intent, record, area):
     cell = intent["cell"]
     pins = intent["pins"]
     power, ground = supplies_of(intent)
+    if not power or not ground:
+        raise LibertyError(f"{cell}: the intent gives no {'power' if not power else 'ground'} pin")
     several = len([name for name, volts in intent["supplies"].items() if volts > 0]) > 1
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
 

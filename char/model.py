@@ -117,8 +117,8 @@ _TOKENS = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()])")
 
 
 def evaluate(function, levels):
-    """Return the value of a Liberty function of pin names with !, &, | and ^ at the given levels. A
-    word that is no input is refused."""
+    """Return the value of a Liberty function of pin names with !, ^, & and | at the given levels,
+    binding in that order as Liberty does. A word that is no input is refused."""
     # Split into tokens
     text = function.strip()
     tokens, position = [], 0
@@ -128,22 +128,47 @@ def evaluate(function, levels):
             raise CharError(f"cannot read function {function!r} at {text[position:]!r}")
         tokens.append(match.group(1))
         position = match.end()
-
-    # Translate to Python
-    words = []
     for token in tokens:
-        if token in levels:
-            words.append("True" if levels[token] else "False")
-        elif token in {"!": "not", "&": "and", "|": "or", "^": "!=", "(": "(", ")": ")"}:
-            words.append({"!": "not", "&": "and", "|": "or", "^": "!="}.get(token, token))
-        else:
+        if token not in "!&|^()" and token not in levels:
             raise CharError(f"function {function!r} names {token}, which is no input")
 
-    # Evaluate without builtins
-    try:
-        return bool(eval(" ".join(words), {"__builtins__": {}}))
-    except SyntaxError as error:
-        raise CharError(f"cannot read function {function!r}") from error
+    # Descend from the loosest operator
+    def operand(at):
+        if at >= len(tokens):
+            raise CharError(f"cannot read function {function!r}: it ends early")
+        token = tokens[at]
+        if token == "!":
+            value, at = operand(at + 1)
+            return not value, at
+        if token == "(":
+            value, at = either(at + 1)
+            if at >= len(tokens) or tokens[at] != ")":
+                raise CharError(f"cannot read function {function!r}: a bracket is not closed")
+            return value, at + 1
+        if token in "&|^)":
+            raise CharError(f"cannot read function {function!r} at {token!r}")
+        return bool(levels[token]), at + 1
+
+    def chain(at, mark, inner, join):
+        value, at = inner(at)
+        while at < len(tokens) and tokens[at] == mark:
+            other, at = inner(at + 1)
+            value = join(value, other)
+        return value, at
+
+    def exclusive(at):
+        return chain(at, "^", operand, lambda first, second: first != second)
+
+    def both(at):
+        return chain(at, "&", exclusive, lambda first, second: first and second)
+
+    def either(at):
+        return chain(at, "|", both, lambda first, second: first or second)
+
+    value, at = either(0)
+    if at != len(tokens):
+        raise CharError(f"cannot read function {function!r} at {tokens[at]!r}")
+    return value
 
 
 def arcs(intent):

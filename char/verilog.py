@@ -77,11 +77,15 @@ def write_model(intent, record):
     # take the negative hold of the latch.
     limits = {}
     for constraint in record.get("constraints", []):
+        if slew not in record.get("constraint_slews_ns", ()):
+            raise VerilogError(f"{cell}: no setup or hold table at the delays' slew of {slew:g} ns")
         at = record["constraint_slews_ns"].index(slew)
         kind, edge = constraint["type"].split("_")
         limits[kind] = max(constraint[key][at][at] for key in ("rise_constraint", "fall_constraint"))
         reference = f"{'negedge' if edge == 'falling' else 'posedge'} {constraint['related']}"
         data = constraint["pin"]
+    if limits and set(limits) != {"setup", "hold"}:
+        raise VerilogError(f"{cell}: the record gives {', '.join(sorted(limits))} but not both setup and hold")
     if limits:
         lines.append(f"    $setuphold({reference}, {data}, {limits['setup']:.4f}, {limits['hold']:.4f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]

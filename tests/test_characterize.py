@@ -30,8 +30,25 @@ def test_evaluate():
     assert evaluate("A | !(B & C)", {"A": 0, "B": 1, "C": 1}) is False
 
 
+@pytest.mark.parametrize("function, levels, expected", [
+    # A chain of exclusive ORs is odd parity, never a chained comparison
+    ("A ^ B ^ C", {"A": 1, "B": 0, "C": 1}, False),
+    ("A ^ B ^ C", {"A": 1, "B": 1, "C": 1}, True),
+    # ! binds before ^, ^ before &, and & before |, in either order of writing
+    ("!A ^ B", {"A": 1, "B": 1}, True),
+    ("A & B ^ C", {"A": 1, "B": 0, "C": 1}, True),
+    ("B ^ C & A", {"A": 1, "B": 0, "C": 1}, True),
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, True),
+    ("B & C | A", {"A": 1, "B": 0, "C": 0}, True),
+])
+def test_evaluate_precedence(function, levels, expected):
+    print(f"evaluating {function!r} at {levels}")
+    assert evaluate(function, levels) is expected
+
+
 @pytest.mark.parametrize("function, message", [("A & Q", "names Q"), ("A &", "cannot read function"),
-                                               ("A + B", "cannot read function")])
+                                               ("A + B", "cannot read function"), ("(A & B", "not closed"),
+                                               ("A B", "cannot read function"), ("A & )", "cannot read function")])
 def test_garbled_function(function, message):
     print(f"evaluating {function!r}")
     with pytest.raises(CharError, match=message):

@@ -147,3 +147,26 @@ def test_datasheet_needs_a_state():
     from char.liberty_reader import LibertyError as ReaderError
     with pytest.raises(ReaderError, match="no leakage_power"):
         leakage(Group("cell", ["probe"], {"cell_leakage_power": "5"}))
+
+
+def test_latch_with_one_constraint_is_refused():
+    record = probe_record([item(1.0, ISO_N=1), item(2.0, ISO_N=0)], latch=True)
+    record["constraint_slews_ns"] = [0.02, 0.08]
+    record["constraints"] = [{"pin": "A", "related": "ISO_N", "type": "setup_falling",
+                              "rise_constraint": [[0.1, 0.1], [0.1, 0.1]], "fall_constraint": [[0.1, 0.1], [0.1, 0.1]]}]
+    print("writing a latch model with a setup table and no hold table")
+    with pytest.raises(VerilogError, match="not both setup and hold"):
+        write_model(probe_intent(), record)
+    print("writing it with no table at the delays' slew")
+    record["constraint_slews_ns"] = [0.02, 0.5]
+    with pytest.raises(VerilogError, match="no setup or hold table at the delays' slew"):
+        write_model(probe_intent(), record)
+
+
+def test_cell_without_ground_pin_is_refused():
+    intent = probe_intent()
+    intent["pins"] = {name: pin for name, pin in intent["pins"].items() if name != "VSS"}
+    record = probe_record([item(1.0, ISO_N=1, A=0), item(1.0, ISO_N=1, A=1), item(2.0, ISO_N=0)])
+    print("writing a cell whose intent has no ground pin")
+    with pytest.raises(LibertyError, match="probe: the intent gives no ground pin"):
+        write_library("probe", [record], {"probe": intent}, {"probe": 10.0})

@@ -103,7 +103,7 @@ The write bench ``benches/iso_latch_write.sp`` drives the cell from the two kit 
      - 0.749 to 0.842
      - 0.524 to 0.547
 
-Hot, at 125 C and 1.08 V, the rising write takes 0.566 ns at tt and 0.738 ns at ss (``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08``).
+Hot, at 125 C and 1.08 V, the rising write takes 0.566 ns at tt and 0.738 ns at ss (``signoff sim signoff/dimrail.toml iso_latch_write --corner tt,ss --at temp=125 --at vdd=1.08``).
 
 The sf_cold and fs_cold points of the ratio rule are not locked corners of ``signoff``, so the bench does not run there, and the ratio rule judges them. The study deck ``benches/studies/latch_write_processes.sp`` runs the same writes on the schematic of the cell at the same temperature and VDD, once for each process, and every write completes.
 
@@ -282,7 +282,7 @@ Leakage in each state is the power from every source, A included where it is dri
      - 113.1
      - 529.3
 
-The floating states stand as comments beside the driven ones, because no when can name an undriven pin, and a second when over the same levels would count that leakage twice in a power analysis. cell_leakage_power (150.9 pW at tt) weights each state by the chance of its when with every pin at 0 or 1 alike, so the two transparent states count a quarter each and the six held ones an eighth.
+The floating states stand as comments beside the driven ones, because no when can name an undriven pin, and a second when over the same levels would count that leakage twice in a power analysis. cell_leakage_power (150.9 pW at tt) weights each state by the chance of its when with every pin at 0 or 1 alike, so the two transparent states count a quarter each and the four held ones with A driven an eighth.
 
 The worst state at tt holds a 0 while A is driven high (!ISO_N&!Y&A). The transmission gate is off, and its two devices leak from A into X, which the keeper NMOS holds at VSS. The state is within the budget of twice sg13g2_buf_1 (220.6 pW, 2 x 110.3 pW from the kit's typical Liberty) and is 0.41 times the 417.2 pW of the kit's own latch, sg13g2_dlhq_1. ``signoff run`` holds it in the spec row iso_latch_standby_leakage at tt, from ``benches/iso_latch_standby.sp``, a second method on the same extracted netlist.
 
@@ -322,7 +322,7 @@ The keeper was chosen on the deck ``benches/studies/latch_keeper.sp``, which com
      - 133.2
      - 126.4
 
-A keeper NMOS with a quarter of the thin-oxide gate area (the second row) still leaves a worst state above the budget given under Leakage. Only the thick-oxide and the clocked keepers bring every state under that budget, and their leakage is the same within 2 %.
+A keeper NMOS with a quarter of the thin-oxide gate area (the second row) still leaves a worst state above the budget given under Leakage. Only the thick-oxide and the clocked keepers bring every state under that budget, and their worst states agree within 2 %.
 
 The thick-oxide keeper was chosen. It is two devices where the clocked keeper needs four. Its single gate column fits the band between the ISO_N and ISO straps at the left and the forward inverter. The clocked keeper would need ISO in the NMOS row and ISO_N in the PMOS row of a column right of the transmission gate, crossing both straps. The cost of the thick-oxide keeper is a fight on every write, which the ratio rule judges (see the keeper write table under Keeper) and the write bench shows won at every cold point. The oxide spacing is also a cost, and it fits in the 14 sites of the cell.
 

@@ -155,7 +155,7 @@ The table compares the cell with sg13g2_and2_1, which performs the same function
      - A&B
      - 9.072
 
-Against sg13g2_and2_1, the pass-gate form costs 4% to 8% of delay from A at tt, 30 ps to 40 ps more from ISO_N, 18% more mean leakage and twice the area. In return, a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. Leakage below compares the worst state with sg13g2_buf_1.
+Against sg13g2_and2_1, the pass-gate form costs 4% to 8% of delay from A at tt, 28 ps and 39 ps more from ISO_N than sg13g2_and2_1 takes from B, 18% more mean leakage and twice the area. In return, a floating A reaches no gate while isolation is asserted, and A and ISO_N cannot be exchanged unnoticed. Leakage below compares the worst state with sg13g2_buf_1.
 
 Leakage
 -------
@@ -188,4 +188,4 @@ The worst state (A = 1, ISO_N = 0) is 1.68 times the 110.3 pW cell_leakage_power
 
 The Liberty holds the same five figures. It gives the four driven states with a when each and the isolated state with A floating as a comment beside them, because no when can name an undriven pin, and a second when over the same levels would count that leakage twice in a power analysis. Its cell_leakage_power, the mean leakage under Timing, weights the four driven states alike. ``tests/test_leakage_views.py`` holds the worst state of the Liberty to that of the bench within 1 %.
 
-The sum of the bench was compared once with the source currents of the same state. 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.42 pW, as printed. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.
+The sum of the bench was compared once with the source currents of the same state. 1.2 V times (112.25 pA from VDD plus 42.26 pA into A) gives 185.41 pW, against the 185.42 pW printed from the unrounded currents. The schematic gives 191.5 pW in the same state, 3% more, because its drain and source areas are the kit's defaults while the layout shares diffusion.

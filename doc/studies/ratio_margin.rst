@@ -477,7 +477,7 @@ What was not run
 ----------------
 
 * Mismatch at the two cold points that are not the worst, and at tt and ss.
-* The warm corners (tt at 25 C and ss at 125 C) in the sweeps. On the flip bench at ss (125 C, VDDH 3.0 V) the drawn di_lsup_x1 flips in 1.189 ns rising and 1.149 ns falling (``signoff sim CONFIG lsup_flip --corner ss``). The hv keeper of di_iso_latch_x1 has its gate close to its threshold, so its rising write was also run hot. The rule's model gives it a ratio of 4.22 at ss and 125 C against 2.10 at fs_cold, and the write bench passes at ss and tt at 125 C and 1.08 V (0.738 ns and 0.566 ns rising, ``signoff sim signoff/dimrail.toml iso_latch_write --corner ss --at temp=125 --at vdd=1.08``).
+* The warm corners (tt at 25 C and ss at 125 C) in the sweeps. On the flip bench at ss (125 C, VDDH 3.0 V) the drawn di_lsup_x1 flips in 1.189 ns rising and 1.149 ns falling (``signoff sim CONFIG lsup_flip --corner ss``). The hv keeper of di_iso_latch_x1 has its gate close to its threshold, so its rising write was also run hot. The rule's model gives it a ratio of 4.22 at ss and 125 C against 2.10 at fs_cold, and the write bench passes at ss and tt at 125 C and 1.08 V (0.738 ns and 0.566 ns rising, ``signoff sim signoff/dimrail.toml iso_latch_write --corner tt,ss --at temp=125 --at vdd=1.08``).
 * Global process variation beyond the corners, other input slews than 50 ps, and other failure windows than 20 ns.
 * The keeper latch and the half latch on extracted layout. Both are schematic benches. The drawn di_iso_latch_x1 is written on its extracted netlist by the write bench of ``signoff run`` instead, at tt and ss at -40 C and 1.08 V and in 20 mismatch samples.
 * dcvsl.rise, restorer.rise and keeper fights on VDDH, which have no margin in ``dimrail/data/margins.toml``.
