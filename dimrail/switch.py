@@ -169,7 +169,8 @@ class SwitchGraph:
         charge from any state, so it reaches every such level that its channel group touches."""
         if net in self.supplies or net in self.domains:
             return self._high(net, sources)
-        key = (net, tuple(sorted(sources.items())))
+        # Key the level by the mode's supplies alone, because the inputs' present levels do not move it
+        key = (net, tuple(sorted((name, volts) for name, volts in sources.items() if name in self.supplies)))
         if key not in self._tops:
             group = self.groups.get(net, {net})
             found = [0.0]
