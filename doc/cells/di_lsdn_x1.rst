@@ -121,6 +121,8 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
 
 The rising edge, where MN_in sees the full 3.3 V on its gate, is faster than sg13g2_buf_1. The falling edge is slow. When A falls, MP_in must raise AN, and its gate swing is only VDD against a thick-oxide threshold, so MP_in gives little current.
 
+The ss Liberty holds at VDD 1.08 V, VDDH 3.0 V and 125 C only. Because the cell is slower at -40 C than at 125 C, this Liberty does not bound its delay in a block that runs colder.
+
 Y has a bar for its Via1 access on the 2.10 um Metal2 track row, 0.18 um above the AN band (see the Pin access page). Commit 6219a9e added it, and also lowered the gate band and shortened the output PMOS contact column to make room. That change slowed the falling edge at tt by 16 ps. Run in a checkout of each commit, ``python -m char.datasheet`` gives the falling delays below.
 
 .. list-table:: Falling delay at tt, from the Liberty of each commit

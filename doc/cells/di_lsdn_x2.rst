@@ -132,6 +132,8 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
 
 The figures into 60 fF are read from the Liberty tables between their 40 fF and 100 fF points.
 
+The ss Liberty holds at VDD 1.08 V, VDDH 3.0 V and 125 C only. Because the cell is slower at -40 C than at 125 C, this Liberty does not bound its delay in a block that runs colder.
+
 Leakage in each state is the power from every source, A included. ``benches/lsdn_standby.sp`` on the extracted netlist gives the figures below (``signoff sim signoff/dimrail.toml lsdn_standby --corner tt``), the same as the Liberty. The spec row lsdn_x2_standby_leakage holds the worst state at tt to twice the 181.5 pW of sg13g2_buf_2 in the kit's typical Liberty.
 
 .. list-table:: Leakage at tt, all sources

@@ -143,6 +143,8 @@ The Liberty files views/lib/tt/dimrail_tt.lib and views/lib/ss/dimrail_ss.lib co
      - 419.7
      - A
 
+The ss Liberty holds at VDD 1.08 V, VDDH 3.0 V and 125 C only. Because the cell is slower at a higher VDDH, this Liberty does not bound its delay when VDDH is above 3.0 V, as it is at its nominal 3.3 V.
+
 The worst state at tt (A = 1) leaks half of the 110.3 pW that the kit's typical Liberty gives sg13g2_buf_1. In the A = 0 state (24.8 pW), 6.5% of the power comes from VDDH. ``tests/test_characterize.py`` compares that share with a separate ngspice deck.
 
 Comparison with sg13g2_LevelUp

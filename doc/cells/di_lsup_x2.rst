@@ -153,6 +153,8 @@ The Liberty and Verilog views come from the project's ngspice runs on the netlis
 
 The figures into 60 fF are read from the Liberty tables between their 40 fF and 100 fF points. sg13g2_buf_2 is a 1.2 V buffer and cannot drive a 3.3 V net. It is listed as the kit's cell of the same drive.
 
+The ss Liberty holds at VDD 1.08 V, VDDH 3.0 V and 125 C only. Because the cell is slower at a higher VDDH, this Liberty does not bound its delay when VDDH is above 3.0 V, as it is at its nominal 3.3 V.
+
 Leakage in each state is the power from every source, VDDH and A included. ``benches/lsup_standby.sp`` on the extracted netlist gives the figures below (``signoff sim signoff/dimrail.toml lsup_standby --corner tt``), the same as the Liberty. Both states leak twice what x1 leaks, as every device is doubled. The spec row lsup_x2_standby_leakage holds the worst state at tt to twice the 181.5 pW of sg13g2_buf_2 in the kit's typical Liberty.
 
 .. list-table:: Leakage at tt, all sources
